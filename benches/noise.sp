@@ -1,0 +1,30 @@
+autia noise: input-referred noise current, 1 to 400 MHz
+.include ../cells/autia_rx.sp
+.include bias_probe.inc
+VDD vdd 0 {vdd}
+X1 vdd 0 iin outp outn autia_rx
+
+Ipd pd 0 dc 20u ac 1
+Cpd pd 0 1.5p
+Rpd pd iin 50
+Clp outp 0 200f
+Cln outn 0 200f
+
+.control
+save outp outn x1.xbias.nr vrep#branch
+tran 1n 1u
+let ibias = v(x1.xbias.nr) * (-i(vrep))
+write bias.raw ibias
+op
+let ibias = v(x1.xbias.nr) * (-i(vrep))
+write op.raw ibias
+ac dec 50 1Meg 1G
+let vdiff = v(outp) - v(outn)
+write ac.raw vdiff
+* noise needs every node saved again
+delete all
+noise v(outp,outn) ipd dec 50 1Meg 1G
+setplot noise1
+write noise.raw onoise_spectrum
+.endc
+.end

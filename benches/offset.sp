@@ -1,0 +1,21 @@
+autia offset: differential output at 20 uA, mid-eye
+.include ../cells/autia_rx.sp
+.include bias_probe.inc
+VDD vdd 0 {vdd}
+X1 vdd 0 iin outp outn autia_rx
+
+Ipd pd 0 dc 20u
+Cpd pd 0 1.5p
+Rpd pd iin 50
+Clp outp 0 200f
+Cln outn 0 200f
+
+.control
+save outp outn x1.xbias.nr vrep#branch
+tran 1n 1u
+let ibias = v(x1.xbias.nr) * (-i(vrep))
+write bias.raw ibias
+let vdiff = v(outp) - v(outn)
+write offset.raw vdiff
+.endc
+.end

@@ -1,0 +1,39 @@
+autia startup: supply ramps from zero in 1 us and in 100 us
+.include ../cells/autia_rx.sp
+.include bias_probe.inc
+XRrst rst 0 0 rsil w=0.5u l=50u b=0
+Vrst rst 0 1
+
+* FAST RAMP
+Vfast vfast 0 pwl(0 0 1u {vdd})
+X1 vfast 0 iin1 outp1 outn1 autia_rx
+Ipd1 pd1 0 dc 20u
+Cpd1 pd1 0 1.5p
+Rpd1 pd1 iin1 50
+Clp1 outp1 0 200f
+Cln1 outn1 0 200f
+
+* SLOW RAMP
+Vslow vslow 0 pwl(0 0 100u {vdd})
+X2 vslow 0 iin2 outp2 outn2 autia_rx
+Ipd2 pd2 0 dc 20u
+Cpd2 pd2 0 1.5p
+Rpd2 pd2 iin2 50
+Clp2 outp2 0 200f
+Cln2 outn2 0 200f
+
+.control
+save vfast vslow x1.xbias.nr x2.xbias.nr x1.xbias.st_a x1.xbias.st_b x2.xbias.st_a x2.xbias.st_b vrep#branch vrst#branch vfast#branch vslow#branch
+tran 10n 130u
+let ibias = v(x1.xbias.nr) * (-i(vrep))
+let istart = (v(x1.xbias.st_a) - v(x1.xbias.st_b)) * (-i(vrst))
+let isupply = -i(vfast)
+let vdd = v(vfast)
+write startup_fast.raw ibias istart isupply vdd
+let ibias = v(x2.xbias.nr) * (-i(vrep))
+let istart = (v(x2.xbias.st_a) - v(x2.xbias.st_b)) * (-i(vrst))
+let isupply = -i(vslow)
+let vdd = v(vslow)
+write startup_slow.raw ibias istart isupply vdd
+.endc
+.end

@@ -1,0 +1,21 @@
+autia thd: 100 uA peak-to-peak on 60 uA at 10 MHz
+.include ../cells/autia_rx.sp
+.include bias_probe.inc
+VDD vdd 0 {vdd}
+X1 vdd 0 iin outp outn autia_rx
+
+Ipd pd 0 sin(60u 50u 10Meg)
+Cpd pd 0 1.5p
+Rpd pd iin 50
+Clp outp 0 200f
+Cln outn 0 200f
+
+.control
+save outp outn x1.xbias.nr vrep#branch
+tran 0.1n 700n 0 0.1n
+let ibias = v(x1.xbias.nr) * (-i(vrep))
+write bias.raw ibias
+let vdiff = v(outp) - v(outn)
+write thd.raw vdiff
+.endc
+.end

@@ -1,0 +1,26 @@
+autia zin: input impedance without the photodiode
+.include ../cells/autia_rx.sp
+.include bias_probe.inc
+VDD vdd 0 {vdd}
+X1 vdd 0 iin outp outn autia_rx
+
+* TEST CURRENT
+* photocurrent sense: the source draws current out of iin, so zin = -v(iin)
+Iin iin 0 dc 20u ac 1
+
+Clp outp 0 200f
+Cln outn 0 200f
+
+.control
+save iin x1.xbias.nr vrep#branch
+tran 1n 1u
+let ibias = v(x1.xbias.nr) * (-i(vrep))
+write bias.raw ibias
+op
+let ibias = v(x1.xbias.nr) * (-i(vrep))
+write op.raw ibias
+ac dec 50 1Meg 10G
+let zin = -v(iin)
+write zin.raw zin
+.endc
+.end

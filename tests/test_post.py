@@ -1,0 +1,393 @@
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from autia import design, post, prbs
+from conftest import (
+    LEVEL, PERIOD, ROOT, START, rl_parallel_c, second_order_step, synthetic_eye, tone, two_pole,
+    two_pole_f3db, two_pole_loss_db, two_pole_peaking_db, write_raw,
+)
+
+FREQ = np.logspace(6, 10, 401)
+FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
+
+
+def run(folder, bench, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = post.main([bench])
+    out, err = capsys.readouterr()
+    figures = {}
+    for line in out.splitlines():
+        match = FIGURE.match(line)
+        assert match, line
+        figures[match.group(1)] = float(match.group(2))
+    return code, figures, err
+
+
+def bias(folder, current=10e-6, op=None, **extra):
+    time = np.linspace(0, 1e-6, 101)
+    vectors = {"time": time, "ibias": current * (1 - np.exp(-time / 20e-9))}
+    vectors.update({name: np.full(time.size, value) for name, value in extra.items()})
+    write_raw(folder / "bias.raw", ("Transient Analysis", vectors))
+    operating_point(folder, current if op is None else op)
+
+
+def operating_point(folder, current):
+    write_raw(folder / "op.raw", ("Operating Point", {"v(vdd)": np.array([3.3]),
+                                                      "ibias": np.array([current])}))
+
+
+def ac_file(folder, gain=1580.0, f0=500e6, q=0.8):
+    vdiff = two_pole(FREQ, f0, q, gain)
+    write_raw(folder / "ac.raw", ("AC Analysis", {"frequency": FREQ, "vdiff": vdiff}))
+
+
+def assert_failed(code, figures, err):
+    assert code != 0
+    assert figures == {}
+    assert err.startswith("error:")
+
+
+# BENCHES
+
+def test_ac(tmp_path, monkeypatch, capsys):
+    bias(tmp_path, vcm=1.52)
+    ac_file(tmp_path)
+    code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
+    assert code == 0, err
+    assert list(figures) == ["zt_db", "bw_mhz", "vcm_v"]
+    loss = two_pole_loss_db(500e6, 0.8, design.F_REF)
+    assert figures["zt_db"] == pytest.approx(20 * np.log10(1580) - loss, abs=1e-3)
+    assert figures["bw_mhz"] == pytest.approx(
+        two_pole_f3db(500e6, 0.8, design.F_REF) / 1e6, rel=0.01)
+    assert figures["vcm_v"] == pytest.approx(1.52, rel=1e-5)
+
+
+def test_zin(tmp_path, monkeypatch, capsys):
+    bias(tmp_path)
+    z = rl_parallel_c(FREQ, 42.0, 30e-9, 0.8e-12)
+    write_raw(tmp_path / "zin.raw", ("AC Analysis", {"frequency": FREQ, "zin": z}))
+    code, figures, err = run(tmp_path, "zin", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures["rin_ohm"] == pytest.approx(rl_parallel_c(10e6, 42.0, 30e-9, 0.8e-12).real,
+                                               rel=1e-4)
+    phases = np.degrees(np.angle(rl_parallel_c(np.logspace(6, 10, 100001), 42.0, 30e-9, 0.8e-12)))
+    assert figures["phase_max_deg"] == pytest.approx(phases.max(), rel=1e-3)
+
+
+def loop_files(folder, q_sig, q_dum, zeta_sig, zeta_dum, single=True):
+    plots = {
+        half: ("AC Analysis", {"frequency": FREQ, "iloop": two_pole(FREQ, 1e9, q, 0.9)})
+        for half, q in (("sig", q_sig), ("dum", q_dum))
+    }
+    if single:
+        write_raw(folder / "loop_ac.raw", plots["sig"], plots["dum"])
+    else:
+        for half in ("sig", "dum"):
+            write_raw(folder / f"loop_ac_{half}.raw", plots[half])
+    time = np.linspace(0, 300e-9, 30001)
+    for half, zeta in (("sig", zeta_sig), ("dum", zeta_dum)):
+        current = second_order_step(time, design.LOOP_STEP_T, zeta, 200e6, 50e-6, 70e-6)
+        write_raw(folder / f"loop_tr_{half}.raw",
+                  ("Transient Analysis", {"time": time, "iloop": current}))
+
+
+def peak_db(q):
+    return two_pole_peaking_db(1e9, q, design.F_REF)
+
+
+def overshoot_pct(zeta):
+    return 100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta**2))
+
+
+@pytest.mark.parametrize("single", [True, False])
+@pytest.mark.parametrize("q_sig, q_dum, zeta_sig, zeta_dum", [
+    (0.9, 1.5, 0.5, 0.3),
+    (1.5, 0.9, 0.3, 0.5),
+])
+def test_loop(tmp_path, monkeypatch, capsys, single, q_sig, q_dum, zeta_sig, zeta_dum):
+    bias(tmp_path)
+    loop_files(tmp_path, q_sig, q_dum, zeta_sig, zeta_dum, single)
+    code, figures, err = run(tmp_path, "loop", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures["peaking_sig_db"] == pytest.approx(peak_db(q_sig), rel=0.01)
+    assert figures["peaking_dum_db"] == pytest.approx(peak_db(q_dum), rel=0.01)
+    assert figures["peaking_db"] == pytest.approx(peak_db(1.5), rel=0.01)
+    assert figures["overshoot_pct"] == pytest.approx(overshoot_pct(0.3), rel=0.01)
+
+
+def test_loop_both_forms(tmp_path, monkeypatch, capsys):
+    bias(tmp_path)
+    loop_files(tmp_path, 0.9, 1.5, 0.5, 0.3, single=True)
+    loop_files(tmp_path, 0.9, 1.5, 0.5, 0.3, single=False)
+    assert_failed(*run(tmp_path, "loop", monkeypatch, capsys))
+
+
+def test_loop_one_plot(tmp_path, monkeypatch, capsys):
+    bias(tmp_path)
+    loop_files(tmp_path, 0.9, 1.5, 0.5, 0.3)
+    write_raw(tmp_path / "loop_ac.raw",
+              ("AC Analysis", {"frequency": FREQ, "iloop": two_pole(FREQ, 1e9, 0.9)}))
+    code, figures, err = run(tmp_path, "loop", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "expected 2" in err
+
+
+def test_noise(tmp_path, monkeypatch, capsys):
+    bias(tmp_path)
+    write_raw(tmp_path / "ac.raw", ("AC Analysis", {
+        "frequency": FREQ, "vdiff": 2000 / (1 + 1j * FREQ / 1e12)}))
+    density = 1.5e-8
+    write_raw(tmp_path / "noise.raw", ("Noise Spectral Density Curves", {
+        "frequency": FREQ, "onoise_spectrum": np.full(FREQ.size, density)}))
+    code, figures, err = run(tmp_path, "noise", monkeypatch, capsys)
+    assert code == 0, err
+    expected = density * np.sqrt(400e6 - 1e6) / 2000 * 1e6
+    assert figures["in_rms_ua"] == pytest.approx(expected, rel=1e-4)
+
+
+def link_file(folder, sign=1.0, stop=design.LINK_STOP + 1e-9):
+    bits = np.array(prbs.pattern())
+    time, v = synthetic_eye(sign * np.where(bits, LEVEL, -LEVEL))
+    keep = time <= stop
+    write_raw(folder / "link.raw", ("Transient Analysis", {"time": time[keep], "vdiff": v[keep]}))
+
+
+def test_link(tmp_path, monkeypatch, capsys):
+    assert (PERIOD, START) == (design.BIT_PERIOD, design.LINK_START)
+    bias(tmp_path)
+    link_file(tmp_path)
+    code, figures, err = run(tmp_path, "link", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures == pytest.approx({"margin_mv": 50.0, "bit_errors": 0, "delay_ns": 1.12})
+
+
+def test_link_wrong_sign(tmp_path, monkeypatch, capsys):
+    bias(tmp_path)
+    link_file(tmp_path, sign=-1.0)
+    code, figures, err = run(tmp_path, "link", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures["margin_mv"] == pytest.approx(-50.0)
+    assert figures["bit_errors"] > 100
+
+
+def test_link_short_record(tmp_path, monkeypatch, capsys):
+    bias(tmp_path)
+    link_file(tmp_path, stop=design.LINK_STOP - 5e-9)
+    code, figures, err = run(tmp_path, "link", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "record ends" in err
+
+
+def test_thd(tmp_path, monkeypatch, capsys):
+    bias(tmp_path)
+    time = np.linspace(0, 1.0e-6, 20001)
+    a2 = 0.05 * 10 ** (-35 / 20)
+    write_raw(tmp_path / "thd.raw", ("Transient Analysis", {
+        "time": time, "vdiff": tone(time, {1: (0.05, 0.0), 2: (a2, 0.7)})}))
+    code, figures, err = run(tmp_path, "thd", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures["thd_dbc"] == pytest.approx(-35, abs=0.1)
+
+
+def test_offset(tmp_path, monkeypatch, capsys):
+    bias(tmp_path)
+    time = np.linspace(0, 1e-6, 1001)
+    vdiff = -2.5e-3 + 1e-3 * np.exp(-time / 50e-9)
+    write_raw(tmp_path / "offset.raw", ("Transient Analysis", {"time": time, "vdiff": vdiff}))
+    code, figures, err = run(tmp_path, "offset", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures == {"vos_mv": pytest.approx(-2.5, rel=1e-4)}
+
+
+def startup_file(folder, ramp, ramp_end, tau, ibias=10e-6, istart=1e-6, isupply=3e-3):
+    time = np.linspace(0, ramp_end + 40e-6, 40001)
+    after = np.maximum(time - ramp_end, 0)
+    vectors = {
+        "time": time,
+        "ibias": ibias * (1 - np.exp(-after / tau)),
+        "istart": np.full(time.size, istart),
+        "isupply": np.full(time.size, isupply),
+        "vdd": 3.3 * np.minimum(time / ramp_end, 1),
+    }
+    write_raw(folder / f"startup_{ramp}.raw", ("Transient Analysis", vectors))
+
+
+def test_startup(tmp_path, monkeypatch, capsys):
+    startup_file(tmp_path, "fast", design.RAMP_FAST, 1.5e-6, 10.5e-6, 2e-6, 3e-3)
+    startup_file(tmp_path, "slow", design.RAMP_SLOW, 0.5e-6, 9.5e-6, 1e-6, 2.5e-3)
+    code, figures, err = run(tmp_path, "startup", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures["t_start_us"] == pytest.approx(1.5 * np.log(50), rel=0.01)
+    assert figures["ibias_ua"] == pytest.approx(9.5, rel=1e-4)
+    assert figures["istart_ua"] == pytest.approx(2.0, rel=1e-4)
+    assert figures["power_mw"] == pytest.approx(3.3 * 2.5, rel=1e-4)
+
+
+def test_startup_bias_outside(tmp_path, monkeypatch, capsys):
+    startup_file(tmp_path, "fast", design.RAMP_FAST, 1.5e-6)
+    startup_file(tmp_path, "slow", design.RAMP_SLOW, 0.5e-6, ibias=14e-6)
+    code, figures, err = run(tmp_path, "startup", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "startup_slow.raw" in err and "outside" in err
+
+
+def test_startup_supply_sign(tmp_path, monkeypatch, capsys):
+    startup_file(tmp_path, "fast", design.RAMP_FAST, 1.5e-6)
+    startup_file(tmp_path, "slow", design.RAMP_SLOW, 0.5e-6, isupply=-3e-3)
+    assert_failed(*run(tmp_path, "startup", monkeypatch, capsys))
+
+
+# NGSPICE FILES
+
+def test_ngspice_bench_files(cases, monkeypatch, capsys):
+    resistance, capacitance = 1e3, 0.5e-12
+    pole = 1 / (2 * np.pi * resistance * capacitance)
+    ratio = design.F_REF / pole
+    code, figures, err = run(cases / "bench", "ac", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures["zt_db"] == pytest.approx(60 - 10 * np.log10(1 + ratio**2), abs=1e-3)
+    assert figures["bw_mhz"] == pytest.approx(pole * np.sqrt(1 + 2 * ratio**2) / 1e6, rel=0.01)
+    # 10 uA through the 1 kOhm of outp only
+    assert figures["vcm_v"] == pytest.approx(1.505, rel=1e-6)
+    code, figures, err = run(cases / "bench", "noise", monkeypatch, capsys)
+    assert code == 0, err
+    low, high = design.NOISE_BAND
+    thermal = 4 * 1.380649e-23 * 300.15 * resistance
+    # outn's resistor unfiltered, outp's behind the pole
+    power = thermal * ((high - low) + pole * (np.arctan(high / pole) - np.arctan(low / pole)))
+    zt = resistance / np.sqrt(1 + ratio**2)
+    assert figures["in_rms_ua"] == pytest.approx(np.sqrt(power) / zt * 1e6, rel=0.01)
+
+
+# FAILURES
+
+def test_missing_bias(tmp_path, monkeypatch, capsys):
+    ac_file(tmp_path)
+    code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "bias.raw" in err
+
+
+@pytest.mark.parametrize("current", [5e-6, 14e-6])
+def test_bias_outside(tmp_path, monkeypatch, capsys, current):
+    bias(tmp_path, current, vcm=1.5)
+    ac_file(tmp_path)
+    code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "outside" in err
+
+
+@pytest.mark.parametrize("bench", ["ac", "zin", "loop", "noise"])
+@pytest.mark.parametrize("op", [None, 0.0, 10.5e-6])
+def test_operating_point(tmp_path, monkeypatch, capsys, bench, op):
+    # a dead .op under a live transient, or one 5 % off it, voids the small-signal figures
+    all_files(tmp_path, 10e-6)
+    if op is None:
+        (tmp_path / "op.raw").unlink()
+    else:
+        operating_point(tmp_path, op)
+    code, figures, err = run(tmp_path, bench, monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "op.raw" in err
+
+
+def test_truncated_raw(tmp_path, monkeypatch, capsys):
+    bias(tmp_path, vcm=1.5)
+    ac_file(tmp_path)
+    blob = (tmp_path / "ac.raw").read_bytes()
+    (tmp_path / "ac.raw").write_bytes(blob[: len(blob) * 2 // 3])
+    code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "truncated" in err
+
+
+def test_real_where_complex(tmp_path, monkeypatch, capsys):
+    bias(tmp_path, vcm=1.5)
+    write_raw(tmp_path / "ac.raw", ("AC Analysis", {
+        "frequency": FREQ, "vdiff": np.abs(two_pole(FREQ, 500e6, 0.8, 1000))}))
+    code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "expected complex" in err
+
+
+def test_measure_failure(tmp_path, monkeypatch, capsys):
+    bias(tmp_path, vcm=1.5)
+    write_raw(tmp_path / "ac.raw", ("AC Analysis", {
+        "frequency": FREQ, "vdiff": 1000 / (1 + 1j * FREQ / 1e12)}))
+    code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "never falls" in err
+
+
+def test_unknown_bench(tmp_path, monkeypatch, capsys):
+    code, figures, err = run(tmp_path, "dc", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+
+
+def test_default_folder(tmp_path, monkeypatch, capsys):
+    bias(tmp_path)
+    time = np.linspace(0, 1e-6, 11)
+    write_raw(tmp_path / "offset.raw", ("Transient Analysis", {
+        "time": time, "vdiff": np.full(time.size, 1e-3)}))
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.chdir(tmp_path)
+    assert post.main(["offset"]) == 0
+    assert capsys.readouterr().out == "vos_mv = 1\n"
+
+
+# COMMAND LINE
+
+def command(folder, bench):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "autia.post", bench], cwd=ROOT,
+                          env=environment, capture_output=True, text=True, timeout=60)
+
+
+def test_command(tmp_path):
+    bias(tmp_path, vcm=1.5)
+    ac_file(tmp_path)
+    result = command(tmp_path, "ac")
+    assert result.returncode == 0, result.stderr
+    assert [FIGURE.match(line).group(1) for line in result.stdout.splitlines()] == [
+        "zt_db", "bw_mhz", "vcm_v"]
+
+
+def test_command_failure(tmp_path):
+    ac_file(tmp_path)
+    result = command(tmp_path, "ac")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert result.stderr.startswith("error:")
+
+
+# EVERY BENCH
+
+def all_files(folder, current):
+    bias(folder, current, vcm=1.5)
+    ac_file(folder)
+    write_raw(folder / "zin.raw", ("AC Analysis", {
+        "frequency": FREQ, "zin": rl_parallel_c(FREQ, 42.0, 30e-9, 0.8e-12)}))
+    loop_files(folder, 0.9, 1.5, 0.5, 0.3)
+    write_raw(folder / "noise.raw", ("Noise Spectral Density Curves", {
+        "frequency": FREQ, "onoise_spectrum": np.full(FREQ.size, 1e-8)}))
+    link_file(folder)
+    time = np.linspace(0, 1e-6, 20001)
+    for name in ("thd", "offset"):
+        write_raw(folder / f"{name}.raw", ("Transient Analysis", {
+            "time": time, "vdiff": tone(time, {1: (0.05, 0.0), 2: (0.001, 0.0)})}))
+
+
+@pytest.mark.parametrize("bench", [name for name in post.BENCHES if name != "startup"])
+def test_bias_checked_first(tmp_path, monkeypatch, capsys, bench):
+    all_files(tmp_path, 10e-6)
+    code, figures, err = run(tmp_path, bench, monkeypatch, capsys)
+    assert code == 0 and figures, err
+    bias(tmp_path, 14e-6, vcm=1.5)
+    code, figures, err = run(tmp_path, bench, monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "bias.raw" in err and "outside" in err

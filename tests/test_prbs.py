@@ -1,0 +1,98 @@
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from autia import design, prbs
+from conftest import ROOT
+
+UNITS = {"n": 1e-9, "u": 1e-6, "": 1.0}
+
+
+def pwl_of(text):
+    """(time, current) pairs of the include's Ipd source."""
+    body = " ".join(
+        line.lstrip("+") for line in text.splitlines() if line.startswith(("Ipd", "+"))
+    )
+    match = re.fullmatch(r"\s*Ipd pd vss PWL\((.*)\)\s*", body)
+    assert match, body[:80]
+    values = [float(number) * UNITS[unit]
+              for number, unit in re.findall(r"([-+0-9.eE]+)([nu]?)", match.group(1))]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_period_and_balance():
+    bits = prbs.prbs7()
+    assert len(bits) == 127
+    assert sum(bits) == 64
+    assert bits[:7] == [1] * 7
+    # x^7 + x^6 + 1 recurrence, cyclic over one period
+    assert all(bits[(n + 7) % 127] == bits[n] ^ bits[(n + 1) % 127] for n in range(127))
+    windows = {tuple(bits[(n + j) % 127] for j in range(7)) for n in range(127)}
+    assert len(windows) == 127 and (0,) * 7 not in windows
+
+
+def test_pattern_repeats():
+    assert prbs.pattern() == prbs.prbs7() * design.LINK_PATTERNS
+    assert len(prbs.pattern()) == 381
+
+
+def test_include_levels():
+    text = prbs.include()
+    first = text.splitlines()[0]
+    assert first.startswith("*") and "python3 -m autia.prbs" in first and "not edit" in first
+    assert sum(line.startswith("Ipd") for line in text.splitlines()) == 1
+    time, current = pwl_of(text)
+    assert time[0] == 0 and np.all(np.diff(time) > 0)
+    bits = np.array(prbs.pattern())
+    centres = design.LINK_START + (np.arange(bits.size) + 0.5) * design.BIT_PERIOD
+    expected = np.where(bits, design.I_ONE, design.I_ZERO)
+    assert np.allclose(np.interp(centres, time, current), expected, rtol=0, atol=1e-12)
+    # first level held from 0, last held to the end
+    assert current[0] == pytest.approx(expected[0]) and current[-1] == pytest.approx(expected[-1])
+
+
+def test_include_edges():
+    time, current = pwl_of(prbs.include())
+    bits = np.array(prbs.pattern())
+    changes = np.nonzero(bits[1:] != bits[:-1])[0] + 1
+    boundaries = design.LINK_START + changes * design.BIT_PERIOD
+    assert time.size == 1 + 2 * changes.size
+    middle = np.interp(boundaries + design.EDGE / 2, time, current)
+    assert np.allclose(middle, (design.I_ONE + design.I_ZERO) / 2, rtol=0, atol=1e-12)
+    before = np.interp(boundaries - 1e-12, time, current)
+    assert np.allclose(before, np.where(bits[changes - 1], design.I_ONE, design.I_ZERO))
+
+
+def test_command_output():
+    result = subprocess.run([sys.executable, "-m", "autia.prbs"], cwd=ROOT,
+                            capture_output=True, text=True, check=True)
+    assert result.stdout == prbs.include()
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def test_include_in_ngspice(tmp_path):
+    (tmp_path / "prbs7.inc").write_text(prbs.include())
+    (tmp_path / "check.sp").write_text(
+        "prbs7 include check\n"
+        ".include prbs7.inc\n"
+        "Vss vss 0 0\n"
+        "Rload pd vss 1k\n"
+        ".control\n"
+        "set num_threads=1\n"
+        "tran 0.1n 1.6u\n"
+        "wrdata levels.txt v(pd)\n"
+        ".endc\n"
+        ".end\n"
+    )
+    subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True,
+                   check=True, timeout=60)
+    table = np.loadtxt(tmp_path / "levels.txt")
+    bits = np.array(prbs.pattern())
+    centres = design.LINK_START + (np.arange(bits.size) + 0.5) * design.BIT_PERIOD
+    # current leaves pd through the source
+    current = -np.interp(centres, table[:, 0], table[:, 1]) / 1e3
+    assert np.allclose(current, np.where(bits, design.I_ONE, design.I_ZERO), atol=1e-9)
