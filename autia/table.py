@@ -4,7 +4,9 @@ import sys
 from pathlib import Path
 
 LINE = re.compile(r"^(\w+) (tt[^:]*): (.+)$")
-FIGURE = re.compile(r"(\w+)=(\S+)")
+NUMBER = r"-?[0-9.]+(?:[eE][-+]?[0-9]+)?"
+# one figure, or a mismatch run's range and sigma: vos_mv=-3.7854..5.1877(sigma 2.26)
+FIGURE = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER})\(sigma ({NUMBER})\))?(?=[,\s]|$)")
 
 
 class TableError(Exception):
@@ -19,10 +21,15 @@ def figures(log):
         if not match:
             continue
         bench, where, rest = match.groups()
-        pairs = FIGURE.findall(rest)
-        if not pairs:
+        found = FIGURE.findall(rest)
+        if not found:
             raise TableError(f"{log}: no figure in '{line}'")
-        rows.extend((bench, where, name, float(value)) for name, value in pairs)
+        for name, value, high, sigma in found:
+            if high:
+                text = f"{float(value):.4g} to {float(high):.4g}, sigma {float(sigma):.3g}"
+            else:
+                text = f"{float(value):.4g}"
+            rows.append((bench, where, name, text))
     if not rows:
         raise TableError(f"{log}: no figures")
     return rows
@@ -35,7 +42,7 @@ def markdown(rows):
         "| bench | figure | value | where |",
         "|---|---|---|---|",
     ]
-    lines += [f"| {bench} | {name} | {value:.4g} | {where} |" for bench, where, name, value in rows]
+    lines += [f"| {bench} | {name} | {value} | {where} |" for bench, where, name, value in rows]
     return "\n".join(lines) + "\n"
 
 

@@ -16,3 +16,60 @@ capacitor. In 2 of 24 fixed-seed mismatch samples at tt the operating point ende
 solution (the sink gate at about 1e15 V, every sink off), which read as a 20 mV offset. The node had
 no DC path but the resistor, whose r3_cmc model flattens at large voltage. Fix: the sinks share the
 diode's gate node directly, and the bypass capacitor sits on that node.
+
+## Bias cascode diodes sized for too much drop (autia_bias)
+The PMOS cascode bias diode first drawn at W/L 0.25 put 1.9 V on itself and pushed the wide-swing
+cascode on the right of the core into triode. The NMOS cascode diode at 2/2 um left only 0.12 to
+0.15 V on the multiplied device's drain, marginal for weak inversion at 105 C. Fix: the PMOS diode
+widened to 1.5/2 um (the mirror devices now sit at 0.30 to 0.45 V) and the NMOS diode made 1/3 um
+(0.27 to 0.39 V on the multiplied device).
+
+## Post-amplifier pair too short for matching (autia_post)
+A pair at L = 0.5 um gave 2.4 mV input offset sigma. The kit's 3 nm length sigma does not scale with
+area, and the threshold rolls off steeply at short L. Fix: L = 0.65 um and W = 240 um, about 1.1 mV,
+at the cost of 40 % more input capacitance.
+
+## Post-amplifier gain short of its target (autia_post)
+The first sizing gave a gain of 1.52 instead of 1.80, because the pair's body effect (gmb/gm 0.14 to
+0.16) multiplies the degeneration. Fix: Rl and Rdeg sized from Rl / ((1 + eta) Rdeg/2 + 1/gm).
+
+## Output common mode below 1 V at ss_hot (autia_sf)
+The followers' output sat at 0.97 V at ss_hot. The load drop is PTAT (a VT/R bias through an rsil
+load, 0.98 V at 105 C) on a 3.0 V supply. Fix: the load drop held to 0.76 V at tt (pair gm/Id 11)
+and the follower L to 0.7 um, which gives 1.02 V.
+
+## Post-amplifier and followers too slow (autia_post)
+The post-amplifier with the followers first reached only 0.61 to 0.70 GHz at tt, because the
+followers' input (Cgd plus the lagging Cgs) sits on a 1.4 to 1.6 kOhm load. Fix: a 396 fF cap_cmim
+across Rdeg (a zero near 360 MHz), giving 1.08 GHz with at most 0.63 dB of peaking.
+
+## Split tails passed their mismatch to the output (autia_post)
+Tails with 0.2 V of degeneration and L = 2 um gave 1.2 mV of output offset sigma, because split
+tails pass about 75 % of a tail-current mismatch to the output. Fix: 0.3 V of degeneration and
+94/4 um tails, giving 0.5 mV.
+
+## Noise bench stopped short of its band (benches/noise.sp)
+The noise sweep ran to 400 MHz, but ngspice's noise analysis stops at the last decade point below
+the stop frequency (398 MHz), so the 1 to 400 MHz integral had no data at its upper edge and the
+post script refused it. Fix: the noise sweep runs to 1 GHz and the integral is cut at 400 MHz.
+
+## Noise analysis with a save list (benches/noise.sp)
+With the bench's `save` list still in force, ngspice aborted the noise analysis ("no data saved for
+Noise analysis"). Fix: `delete all` before the noise analysis.
+
+## Operating point failed in some mismatch samples (all benches)
+Some offset samples failed gmin and source stepping and fell back to ngspice's transient operating
+point: 5 of 250 in the first run (ss_cold and ff_cold), 20 of 50 at ss_cold in a later one. Their
+figures were sound, since the bias check passed, but a failed operating point is an error in this
+project. The r3_cmc resistors see voltages far beyond their range in the first Newton steps, and
+which samples fail moves with every change of options. itl1=1000 let the plain Newton iteration
+settle on a non-physical point (tt at 3.6 V, seed 22), whose transient then stopped with 'timestep
+too small'; noopiter moved the failures to ff_cold (18 samples). Fix: rshunt=1e12, a 1 TOhm shunt
+from every node to ground, which left no sample without a converged operating point at ss_hot,
+ss_cold and ff_cold and changed the offset figures by less than 0.1 mV.
+
+## Pad share hidden from the loop bench (benches/loop.sp)
+With part of the 1.5 pF placed directly on iin, the loop bench first read the current through the
+50 Ohm, which still includes the pad's current, and reported 0.46 dB of peaking at tt. The current
+into the regulated cascode is that current less the pad's, which peaks by 2.0 dB. Fix: the pad's
+capacitor returns through its own 0 V source and its current is subtracted.
