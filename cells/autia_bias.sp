@@ -1,4 +1,3 @@
-* autia_bias
 .subckt autia_bias vdd vss ibc ibp ibf
 * Junction areas: as/ad stay 0 so the kit subcircuit computes them from w and ng.
 

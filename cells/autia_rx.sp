@@ -1,4 +1,3 @@
-* autia receiver top
 .subckt autia_rx vdd vss iin outp outn
 Xbias vdd vss ibc ibp ibf autia_bias
 Xcore vdd vss iin dref ibc vos vor autia_core
