@@ -306,22 +306,16 @@ def test_truncated_raw(tmp_path, monkeypatch, capsys):
     assert "truncated" in err
 
 
-def test_real_where_complex(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("vdiff, message", [
+    (np.abs(two_pole(FREQ, 500e6, 0.8, 1000)), "expected complex"),
+    (1000 / (1 + 1j * FREQ / 1e12), "never falls"),
+])
+def test_bad_ac(tmp_path, monkeypatch, capsys, vdiff, message):
     bias(tmp_path, vcm=1.5)
-    write_raw(tmp_path / "ac.raw", ("AC Analysis", {
-        "frequency": FREQ, "vdiff": np.abs(two_pole(FREQ, 500e6, 0.8, 1000))}))
+    write_raw(tmp_path / "ac.raw", ("AC Analysis", {"frequency": FREQ, "vdiff": vdiff}))
     code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
     assert_failed(code, figures, err)
-    assert "expected complex" in err
-
-
-def test_measure_failure(tmp_path, monkeypatch, capsys):
-    bias(tmp_path, vcm=1.5)
-    write_raw(tmp_path / "ac.raw", ("AC Analysis", {
-        "frequency": FREQ, "vdiff": 1000 / (1 + 1j * FREQ / 1e12)}))
-    code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
-    assert_failed(code, figures, err)
-    assert "never falls" in err
+    assert message in err
 
 
 def test_unknown_bench(tmp_path, monkeypatch, capsys):
