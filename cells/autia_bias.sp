@@ -2,15 +2,16 @@
 * Junction areas: as/ad stay 0 so the kit subcircuit computes them from w and ng.
 
 * CORE
-* unit device, weak inversion
-XUNIT ngate ngate vss vss sg13_hv_nmos w=100u l=1u ng=10
+* unit device, weak inversion; 400 um2, because its Vth mismatch against n VT ln 8 (about 70 mV)
+* is the reference current's error
+XUNIT ngate ngate vss vss sg13_hv_nmos w=200u l=2u ng=20
 * eight units, same 10u fingers
-XMULTIPLE right_bottom ngate nr vss sg13_hv_nmos w=800u l=1u ng=80
+XMULTIPLE right_bottom ngate nr vss sg13_hv_nmos w=1600u l=2u ng=160
 * fixes drain against supply
 XMULTIPLE_CASCODE pgate ncascode right_bottom vss sg13_hv_nmos w=20u l=1u ng=2
-* about 6 kOhm, 852 squares
+* about 6.2 kOhm, 876 squares
 * Sets I = n VT ln(8) / R; the rsil tempco nearly cancels that of VT.
-XCORE_RESISTOR nr vss vss rsil w=1u l=42.6u b=19
+XCORE_RESISTOR nr vss vss rsil w=1u l=43.8u b=19
 * long L for matching
 XLEFT_TOP left_top pgate vdd vdd sg13_hv_pmos w=20u l=2u ng=2
 XLEFT_CASCODE ngate pcascode left_top vdd sg13_hv_pmos w=20u l=1u ng=2

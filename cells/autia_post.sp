@@ -3,36 +3,45 @@
 
 * BIAS
 * W/L 1, L as tails
-XDIODE ibp ibp diode_source vss sg13_hv_nmos w=4u l=4u ng=1
-* 14.4 kOhm, 0.29 V drop
-XDIODE_RESISTOR diode_source vss vss rsil w=0.5u l=52.875u b=19
+XDIODE ibp ibp diode_source vss sg13_hv_nmos w=8u l=8u ng=1
+* 20 kOhm, 0.4 V drop
+XDIODE_RESISTOR diode_source vss vss rsil w=0.5u l=113.508u b=12
 
 * TAILS
-* 23.5 x diode, 470 uA
-XTAIL_P source_p ibp tail_p vss sg13_hv_nmos w=94u l=4u ng=10
-XTAIL_N source_n ibp tail_n vss sg13_hv_nmos w=94u l=4u ng=10
-* 637 Ohm, 0.3 V drop
-XTAIL_RESISTOR_P tail_p vss vss rsil w=2u l=43.83u b=3
-XTAIL_RESISTOR_N tail_n vss vss rsil w=2u l=43.83u b=3
+* 27.5 x diode, 550 uA
+* long L for current matching
+XTAIL_P source_p ibp tail_p vss sg13_hv_nmos w=220u l=8u ng=22
+XTAIL_N source_n ibp tail_n vss sg13_hv_nmos w=220u l=8u ng=22
+* 727 Ohm, 0.4 V drop
+* 4 um wide for matching
+XTAIL_RESISTOR_P tail_p vss vss rsil w=4u l=100.706u b=3
+XTAIL_RESISTOR_N tail_n vss vss rsil w=4u l=100.706u b=3
 
 * PAIR
-* gm/Id 11, 156 um2 each
-* Not minimum L: the kit's unscaled 3 nm length mismatch gives 2.4 mV sigma at 0.5 um.
-XINPUT_P outn inp source_p vss sg13_hv_nmos w=240u l=0.65u ng=24
-XINPUT_N outp inn source_n vss sg13_hv_nmos w=240u l=0.65u ng=24
+* gm/Id 9.6, 192 um2 each
+* The kit's 3 nm length sigma does not shrink with area: it still gives 0.5 mV at 0.8 um, but a longer L costs more vos bandwidth than it saves.
+XINPUT_P drain_n inp source_p vss sg13_hv_nmos w=240u l=0.8u ng=24
+XINPUT_N drain_p inn source_n vss sg13_hv_nmos w=240u l=0.8u ng=24
+
+* CASCODES
+* Gates on vdd: vos sits Rd x 0.2 mA (0.32 V) below vdd, which leaves the pair at least 0.15 V above saturation at every corner.
+* Miller off vos, drains off outputs
+XCASCODE_P outn vdd drain_n vss sg13_hv_nmos w=160u l=0.45u ng=16
+XCASCODE_N outp vdd drain_p vss sg13_hv_nmos w=160u l=0.45u ng=16
 
 * DEGENERATION
-* 1.12 kOhm, gm*Rdeg/2 = 3.0
-* gain Rl/((1+eta)*Rdeg/2+1/gm), eta 0.16
-XDEGENERATION source_p source_n vss rsil w=1u l=39.475u b=3
-* 396 fF, zero near 360 MHz
-* A 16.5 um square already peaks 0.75 dB at ss_cold.
-XBOOST source_p source_n cap_cmim w=16.25u l=16.25u
+* 952 Ohm, gm*Rdeg/2 = 2.5
+* gain 1.17 with the loads
+XDEGENERATION source_p source_n vss rsil w=1u l=68.068u b=1
+* 908 fF, zero near 185 MHz
+* Its lift makes up for the vos pole (Rd x 360 fF); a larger square buys little bandwidth and peaks the chain past 1 dB at ss_hot.
+XBOOST source_p source_n cap_cmim w=24.6u l=24.6u
 
 * LOADS
-* 1.62 kOhm, 0.76 V drop
-XLOAD_P vdd outp vss rsil w=1u l=28.315u b=7
-XLOAD_N vdd outn vss rsil w=1u l=28.315u b=7
+* 892 Ohm, 0.49 V drop
+* 3 um wide: 0.03 % mismatch
+XLOAD_P vdd outp vss rsil w=3u l=93.309u b=3
+XLOAD_N vdd outn vss rsil w=3u l=93.309u b=3
 
 * WIRE LOAD
 * estimated wire load
@@ -40,5 +49,7 @@ XWIRE_OUTP outp vss cparasitic c=5f
 XWIRE_OUTN outn vss cparasitic c=5f
 XWIRE_SOURCE_P source_p vss cparasitic c=3f
 XWIRE_SOURCE_N source_n vss cparasitic c=3f
+XWIRE_DRAIN_P drain_p vss cparasitic c=3f
+XWIRE_DRAIN_N drain_n vss cparasitic c=3f
 XWIRE_IBP ibp vss cparasitic c=2f
 .ends autia_post

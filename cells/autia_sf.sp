@@ -3,24 +3,25 @@
 
 * BIAS
 * W/L 1, L as sinks
-XDIODE ibf ibf diode_source vss sg13_hv_nmos w=2u l=2u ng=1
-* 9.6 kOhm, 0.19 V drop
-XDIODE_RESISTOR diode_source vss vss rsil w=0.5u l=50.34u b=13
+XDIODE ibf ibf diode_source vss sg13_hv_nmos w=4u l=4u ng=1
+* 15 kOhm, 0.3 V drop
+XDIODE_RESISTOR diode_source vss vss rsil w=0.5u l=110.636u b=9
 
 * SINKS
-* 19.5 x diode, 390 uA
-XSINK_P outp ibf sink_p vss sg13_hv_nmos w=39u l=2u ng=4
-XSINK_N outn ibf sink_n vss sg13_hv_nmos w=39u l=2u ng=4
-* 512 Ohm, 0.2 V drop
-XSINK_RESISTOR_P sink_p vss vss rsil w=2u l=72.085u b=1
-XSINK_RESISTOR_N sink_n vss vss rsil w=2u l=72.085u b=1
+* 19 x diode, 380 uA
+XSINK_P outp ibf sink_p vss sg13_hv_nmos w=76u l=4u ng=8
+XSINK_N outn ibf sink_n vss sg13_hv_nmos w=76u l=4u ng=8
+* 789 Ohm, 0.3 V drop
+* 4 um wide for matching
+XSINK_RESISTOR_P sink_p vss vss rsil w=4u l=109.636u b=3
+XSINK_RESISTOR_N sink_n vss vss rsil w=4u l=109.636u b=3
 
 * FOLLOWERS
-* gm/Id 10, 112 um2 each
+* gm/Id 7.5, 320 um2 each
 * gain 0.84, bulk on substrate
-* L is 0.7 um because a longer follower's higher Vgs takes the ss_hot output below 1 V.
-XFOLLOWER_P vdd inp outp vss sg13_hv_nmos w=160u l=0.7u ng=16
-XFOLLOWER_N vdd inn outn vss sg13_hv_nmos w=160u l=0.7u ng=16
+* L is 1.6 um: the length mismatch falls to 0.3 mV a device and the higher Vgs holds the ff_cold output under 2 V; a wider follower loads the post's outputs more than it saves.
+XFOLLOWER_P vdd inp outp vss sg13_hv_nmos w=200u l=1.6u ng=20
+XFOLLOWER_N vdd inn outn vss sg13_hv_nmos w=200u l=1.6u ng=20
 
 * WIRE LOAD
 * estimated wire load

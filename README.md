@@ -28,19 +28,28 @@ extracted netlist.
 
 | figure | limit | tt | worst corner |
 |---|---|---|---|
-| transimpedance at 10 MHz | >= 60 dBOhm | 63.80 dBOhm | 60.46 dBOhm (ff_cold) |
-| -3 dB bandwidth | >= 250 MHz (stretch 350) | 374 MHz | 300 MHz (ss_hot) |
-| booster peaking, worse half | <= 3 dB | 0.44 dB | 0.75 dB (ss_hot) |
-| input resistance at 10 MHz | <= 60 Ohm | 37.0 Ohm | 54.9 Ohm (ss_hot) |
-| largest input phase below resonance | >= 1 deg | 46 deg | 35 deg (ff_hot) |
-| input noise, 1 to 400 MHz | <= 0.5 uA rms | 0.225 uA | 0.261 uA (ff_hot) |
-| eye margin, PRBS7 250 Mb/s | >= 10 mV | 30.7 mV | 16.8 mV (ff_cold) |
+| transimpedance at 10 MHz | >= 60 dBOhm | 63.85 dBOhm | 60.46 dBOhm (ff_cold) |
+| -3 dB bandwidth | >= 250 MHz (stretch 350) | 358 MHz | 283 MHz (ss_hot) |
+| booster peaking, worse half | <= 3 dB | 0.28 dB | 0.63 dB (ss_hot) |
+| input resistance at 10 MHz | <= 60 Ohm | 38.6 Ohm | 57.3 Ohm (ss_hot) |
+| largest input phase below resonance | >= 1 deg | 43 deg | 41 deg (ff_hot) |
+| input noise, 1 to 400 MHz | <= 0.5 uA rms | 0.20 uA | 0.21 uA (ff_hot) |
+| eye margin, PRBS7 250 Mb/s | >= 10 mV | 30.9 mV | 16.3 mV (ff_cold) |
 | bit errors, 381 bits | 0 | 0 | 0 |
-| THD, 100 uA pp on 60 uA, 10 MHz | <= -30 dBc (stretch -40) | -72.7 dBc | -63.4 dBc (ff_hot) |
-| offset, \|mean\| + 3 sigma, 50 samples | <= 10 mV | 6.9 mV | 12.4 mV (ss_hot), unmet |
-| power at 3.3 V, 27 C | <= 18 mW | 10.7 mW | |
+| THD, 100 uA pp on 60 uA, 10 MHz | <= -30 dBc (stretch -40) | -64.4 dBc | -60.8 dBc (ss_hot) |
+| offset, \|mean\| + 3 sigma, 50 samples | <= 10 mV | 3.5 mV | 9.75 mV (ss_hot) |
+| power at 3.3 V, 27 C | <= 18 mW | 11.5 mW | |
 | bias start-up, 1 us and 100 us ramps | <= 10 us | 0 us | 0 us |
-| output common mode | 1.0 to 2.0 V | 1.46 V | 1.04 V (ss_hot) |
+| output common mode | 1.0 to 2.0 V | 1.59 V | 1.24 V (ss_hot), 1.93 V (ff_cold) |
+
+With 0.75 pF of the 1.5 pF on the pin itself (the MCU's pad and ESD), undamped by the photodiode's
+50 Ohm, the booster peaks by at most 1.79 dB, the bandwidth stays at or above 291 MHz and every bit
+is right at every corner.
+
+The offset row has no margin. Its 50 fixed seeds give 9.75 mV at ss_hot and 9.30 mV at ff, bcs,
+105 C and 3.6 V, but 200 other seeds (operating point only) give 10.6 and 10.1 mV there. About
+6.5 mV of it is the mean, the 20 uA reference current's error (it follows VT/R of rsil) times the
+transimpedance, which no sizing removes.
 
 The bias settles within 2 % before either supply ramp ends, so the start-up time reads 0 us. Every
 bench refuses to print a figure unless the bias core current lies within 0.75 to 1.35 times its

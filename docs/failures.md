@@ -73,3 +73,42 @@ With part of the 1.5 pF placed directly on iin, the loop bench first read the cu
 50 Ohm, which still includes the pad's current, and reported 0.46 dB of peaking at tt. The current
 into the regulated cascode is that current less the pad's, which peaks by 2.0 dB. Fix: the pad's
 capacitor returns through its own 0 V source and its current is subtracted.
+
+## Offset over its limit in the first cut (whole receiver)
+The first cut missed the offset row at three corners: |mean| + 3 sigma was 12.4 mV at ss_hot, 12.1 at
+ff_cold, 11.6 at ff_hot and 13.0 at ff, bcs, 105 C and 3.6 V (50 fixed-seed samples each). The mean
+is the reference current's error times the transimpedance (+6 mV at ss_hot, -4 to -5 mV at the fast
+corners) and cannot be trimmed away. The random part came mostly after the core: with mismatch in
+one block at a time at ss_hot (30 seeds), the post-amplifier gave 2.4 mV sigma at the output, the
+followers 1.3, the core 0.85 and the bias 0.3. Three changes, each simulated on its own before the
+next, brought the row within its limit on its 50 fixed seeds:
+- Post-amplifier and followers. Rd went from 1.0 to 1.6 kOhm and the post-amplifier's gain from
+  1.85 to 1.17, so its input offset counts less. Cascodes with their gates on vdd keep the pair's
+  Miller capacitance off vos, which pays for the larger Rd; the pair is 240/0.8 um, the loads and
+  degeneration resistors are wider, and the followers are 200/1.6 um. Output sigma at ss_hot: post
+  2.4 to 1.1 mV, followers 1.3 to 0.6 mV; bandwidth at ss_hot 300 to 284 MHz.
+- Core current. The CG current went from 0.3 to 0.2 mA, with a wider CG device and more booster
+  current to keep gm1, Rin and the booster's damping; every offset current of the core scales with
+  the CG current. Core sigma at ss_hot: 0.81 to 0.51 mV.
+- Bias unit area. The bias core's Vth mismatch, set against n VT ln 8 (about 70 mV), gave the
+  reference current a 1 % error; the unit and the eight-times device went from L = 1 to 2 um at the
+  same W/L. Bias share at ss_hot: 0.38 to 0.31 mV.
+
+Variants tried on the way and dropped: a larger pair (260 to 330 um2, L = 1.3 um), whose vos pole
+fell to 100 to 150 MHz because its gate-bulk capacitance is never bootstrapped; one tail with two
+source resistors, whose mismatch replaced the tails' and whose bodies loaded the sources; a long,
+narrow pair (80 to 150 um by 1.5 to 3 um), 150 to 220 MHz for no offset gain; followers at 200 to
+250 uA, which took the ff_cold output common mode over 2 V; Rd of 2.0 kOhm with the 0.3 mA core,
+274 MHz at ss_hot and 2.01 V of output common mode at ff_cold. Block sigmas from 30 seeds scatter by
+about 13 %, so the sizing was checked with 100 to 200 seeds.
+
+The margin is nil. On the row's own 50 seeds ss_hot reads 9.75 mV, but 200 other seeds (1001 to
+1200, operating point only) give a mean of +6.5 mV and a 3 sigma of 4.1 mV at ss_hot, 10.6 mV in
+all, and 10.1 mV at ff, bcs, 105 C and 3.6 V.
+
+## CG sinks out of saturation at the hot corners (autia_core)
+The CG sinks and the 20 uA reference sink sat 0.04 V (ss_hot) to 0.17 V (ff_hot) below saturation.
+At 105 C iin, one booster Vgs above ground, sits lowest (0.71 V at ff_hot), while the drop on the
+sinks' degeneration, a VT/R current through an rsil, is PTAT. The sinks' currents then depend on
+iin, which moved the offset's mean. Fix: the degeneration drop cut from 0.43 to 0.30 V at tt and the
+mirror unit widened from W/L 4 to 6, which leaves at least 0.04 V at ff_hot and 0.16 V at ss_hot.

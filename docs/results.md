@@ -2,33 +2,33 @@
 
 | bench | figure | value | where |
 |---|---|---|---|
-| ac | zt_db | 63.8 | tt |
-| ac | bw_mhz | 374.3 | tt |
-| ac | vcm_v | 1.456 | tt |
-| ac | zt_db | 63.8 | tt cpad=0.75p |
-| ac | bw_mhz | 400.9 | tt cpad=0.75p |
-| ac | vcm_v | 1.456 | tt cpad=0.75p |
-| link | margin_mv | 30.67 | tt |
+| ac | zt_db | 63.85 | tt |
+| ac | bw_mhz | 357.9 | tt |
+| ac | vcm_v | 1.591 | tt |
+| ac | zt_db | 63.85 | tt cpad=0.75p |
+| ac | bw_mhz | 369.5 | tt cpad=0.75p |
+| ac | vcm_v | 1.591 | tt cpad=0.75p |
+| link | margin_mv | 30.91 | tt |
 | link | bit_errors | 0 | tt |
-| link | delay_ns | 4.04 | tt |
-| link | margin_mv | 30.67 | tt cpad=0.75p |
+| link | delay_ns | 4.24 | tt |
+| link | margin_mv | 30.91 | tt cpad=0.75p |
 | link | bit_errors | 0 | tt cpad=0.75p |
-| link | delay_ns | 4.04 | tt cpad=0.75p |
-| loop | peaking_db | 0.4353 | tt |
-| loop | overshoot_pct | 11.38 | tt |
-| loop | peaking_sig_db | 0.4353 | tt |
-| loop | peaking_dum_db | 0.3975 | tt |
-| loop | peaking_db | 2.013 | tt cpad=0.75p |
-| loop | overshoot_pct | 22.7 | tt cpad=0.75p |
-| loop | peaking_sig_db | 2.013 | tt cpad=0.75p |
-| loop | peaking_dum_db | 0.3976 | tt cpad=0.75p |
-| noise | in_rms_ua | 0.2249 | tt |
-| offset | vos_mv | -3.785 to 5.188, sigma 2.26 | tt mismatch |
-| offset | vos_mv | -4.117 to 5.351, sigma 2.37 | tt vdd=3.6 mismatch |
+| link | delay_ns | 4.24 | tt cpad=0.75p |
+| loop | peaking_db | 0.2817 | tt |
+| loop | overshoot_pct | 10.03 | tt |
+| loop | peaking_sig_db | 0.2817 | tt |
+| loop | peaking_dum_db | 0.2501 | tt |
+| loop | peaking_db | 1.674 | tt cpad=0.75p |
+| loop | overshoot_pct | 20.09 | tt cpad=0.75p |
+| loop | peaking_sig_db | 1.674 | tt cpad=0.75p |
+| loop | peaking_dum_db | 0.2501 | tt cpad=0.75p |
+| noise | in_rms_ua | 0.2015 | tt |
+| offset | vos_mv | -3.063 to 2.061, sigma 1.17 | tt mismatch |
+| offset | vos_mv | -3.155 to 1.996, sigma 1.21 | tt vdd=3.6 mismatch |
 | startup | t_start_us | 0 | tt |
-| startup | ibias_ua | 9.991 | tt |
-| startup | istart_ua | 4.239e-07 | tt |
-| startup | power_mw | 10.7 | tt |
-| thd | thd_dbc | -72.7 | tt |
-| zin | rin_ohm | 36.97 | tt |
-| zin | phase_max_deg | 46.14 | tt |
+| startup | ibias_ua | 10.01 | tt |
+| startup | istart_ua | 5.357e-07 | tt |
+| startup | power_mw | 11.52 | tt |
+| thd | thd_dbc | -64.36 | tt |
+| zin | rin_ohm | 38.59 | tt |
+| zin | phase_max_deg | 43.19 | tt |
