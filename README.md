@@ -11,8 +11,8 @@ mid-eye. All devices are sg13_hv on the 3.3 V I/O supply (3.0 to 3.6 V), -40 to 
                     autia_rx
    iin  --+--> autia_core: signal RGC (CG + booster, Rd, Rb) ----- vos --> inn  autia_post       autia_sf
   (pin)   |               dummy RGC + 50 Ohm / 1.5 pF copy ------ vor --> inp  degenerated  --> source    --> outp
-          |               NMOS mirror: CG sinks, 20 uA ref sink               NMOS pair,        followers --> outn
-          |                     ^ ibc                                          rsil loads         (200 fF each)
+          |               NMOS mirror: CG sinks, 20 uA ref sink               cascoded NMOS     followers --> outn
+          |                     ^ ibc                                          pair, rsil loads   (200 fF each)
           |  autia_bias: constant-gm core (weak inversion, rsil), start-up, cascoded PMOS outputs
           |                     ibc -> core    ibp -> post    ibf -> followers
 ```
@@ -84,3 +84,4 @@ failing item is listed in signoff/pending, which CI prints.
 | tests/ | pytest tests of the measures; tests/cases holds their inputs |
 | signoff/ | the locked limits, the project's configuration and the pending list |
 | docs/ | design review coverage, design failures, results |
+| doc/ | the design review's table of failing cases |
