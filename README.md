@@ -51,6 +51,11 @@ The offset row has no margin. Its 50 fixed seeds give 9.75 mV at ss_hot and 9.30
 6.5 mV of it is the mean, the 20 uA reference current's error (it follows VT/R of rsil) times the
 transimpedance, which no sizing removes.
 
+Three of the design targets, which are tighter than the limits, are not reached: the bandwidth at
+tt is 358 MHz against a 400 MHz target (the larger Rd that the offset needed lowers the vos pole),
+the eye margin at ff_cold is 16.3 mV against 17 mV, and the input resistance at tt is 38.6 Ohm
+against 38 Ohm.
+
 The bias settles within 2 % before either supply ramp ends, so the start-up time reads 0 us. Every
 bench refuses to print a figure unless the bias core current lies within 0.75 to 1.35 times its
 10 uA design value, in the transient and, for the small-signal benches, in the operating point.
@@ -69,8 +74,8 @@ The tests and the sign-off, which is what CI runs (`.ci/run`):
 
 `make check` runs pytest on the measurement package and then `signoff run` on every configuration
 in signoff/. The project needs ngspice (45), the IHP SG13G2 kit under `PDK_ROOT`
-(`$PDK_ROOT/ihp-sg13g2`), the `signoff` command, and Python 3 with numpy, scipy, matplotlib and
-pytest (`pip install -r requirements.txt`, which `.ci/run` does). The last line that `signoff run`
+(`$PDK_ROOT/ihp-sg13g2`), the `signoff` command, and Python 3 with numpy and pytest, which
+`make` installs from requirements.txt. The last line that `signoff run`
 prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in signoff/pending, which CI prints.
 
