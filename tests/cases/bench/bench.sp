@@ -1,5 +1,5 @@
 rc stand-in for the ac and noise benches
-* BUILD: ngspice -b bench.sp in this folder
+* BUILD: ngspice -b bench.sp in this folder; it writes the raw files beside it (bias, op, ac, noise)
 * SIGNAL
 Iin 0 outp DC 10u AC 1
 Rp outp vcmref 1k
