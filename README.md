@@ -23,7 +23,7 @@ outp - outn = +Zt (Ipd - 20 uA), positive for a one.
 
 Schematic simulations of the whole receiver (every block as transistors, estimated wire loads), from
 `signoff run signoff/autia.toml` at the five corners of the specification. The typical column is
-also what `make` writes to docs/results.md. No layout is drawn yet, so no figure comes from an
+also what `make` writes to doc/results.md. No layout is drawn yet, so no figure comes from an
 extracted netlist.
 
 | figure | limit | tt | worst corner |
