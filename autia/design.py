@@ -28,6 +28,8 @@ THD_HARMONICS = 9  # highest harmonic counted
 LOOP_STEP_T = 100e-9  # step time in loop transients
 
 # START-UP
-RAMP_FAST = 1e-6  # end of fast supply ramp
-RAMP_SLOW = 100e-6  # end of slow supply ramp
+STARTS = ("fast", "slow", "dead")  # 1 us ramp, 100 us ramp, release from the dead state
+STARTUP_SUPPLY = 0.9  # a start is timed from the supply's reaching this fraction of its value
 STARTUP_TOL = 0.02  # settling band, relative
+STARTUP_RECORD = 30e-6  # shortest record after a start's reference instant
+DEAD_CURRENT = 0.01  # dead start: core current at release over design, at most

@@ -13,6 +13,10 @@ class BiasError(MeasureError):
     pass
 
 
+class NotSettledError(MeasureError):
+    pass
+
+
 class Eye(NamedTuple):
     margin: float
     bit_errors: int
@@ -176,9 +180,27 @@ def settle_time(time, x, t_from, tol=0.02):
         return 0.0
     j = outside[-1]
     if j == time.size - 1:
-        raise MeasureError("settle time: never settles within the record")
+        raise NotSettledError("settle time: never settles within the record")
     crossing = time[j] + (time[j + 1] - time[j]) * excess[j] / (excess[j] - excess[j + 1])
     return float(max(crossing - t_from, 0.0))
+
+
+def reach_time(time, x, fraction):
+    """First instant at which x reaches fraction of its steady value; time[0] if it starts there."""
+    time, x = _times(time, x, "reach time")
+    if not 0 < fraction <= 1:
+        raise MeasureError(f"reach time: fraction {fraction} outside (0, 1]")
+    final = steady(time, x)
+    if final <= 0:
+        raise MeasureError(f"reach time: steady value {final:.4g} not positive")
+    target = fraction * final
+    reached = np.nonzero(x >= target)[0]
+    if reached.size == 0:
+        raise MeasureError(f"reach time: never reaches {target:.4g}")
+    j = reached[0]
+    if j == 0:
+        return float(time[0])
+    return float(time[j - 1] + (time[j] - time[j - 1]) * (target - x[j - 1]) / (x[j] - x[j - 1]))
 
 
 def overshoot(time, i, t_step):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from autia import design, measure, prbs, rawfile
-from autia.measure import MeasureError
+from autia.measure import BiasError, MeasureError, NotSettledError
 from autia.rawfile import RawFileError
 
 
@@ -158,34 +158,55 @@ def post_offset(folder):
     return [("vos_mv", measure.steady(plot["time"], plot["vdiff"]) * 1e3)]
 
 
-def post_startup(folder):
-    runs = {}
-    for ramp, ramp_end in (("fast", design.RAMP_FAST), ("slow", design.RAMP_SLOW)):
-        name = f"startup_{ramp}.raw"
-        plot = _plot(folder, name, ("time", "ibias", "istart", "isupply", "vdd"), "tran")
-        time = plot["time"]
-        ibias = measure.steady(time, plot["ibias"])
+def _start(folder, name, dead):
+    """One start's figures; a start that fails gives the record's length as its time."""
+    path = f"startup_{name}.raw"
+    plot = _plot(folder, path, ("time", "ibias", "istart", "isupply", "vdd"), "tran")
+    time, ibias = plot["time"], plot["ibias"]
+    try:
+        reference = measure.reach_time(time, plot["vdd"], design.STARTUP_SUPPLY)
+        if dead:
+            if reference != time[0]:
+                raise PostError("supply not at its value at the release")
+            if abs(ibias[0]) > design.DEAD_CURRENT * design.IBIAS_DESIGN:
+                raise PostError(f"core current {ibias[0] * 1e6:.4g} uA at the release, not dead")
+        if time[-1] - reference < design.STARTUP_RECORD:
+            raise PostError(
+                f"record ends {(time[-1] - reference) * 1e6:.4g} us after the start, "
+                f"shorter than {design.STARTUP_RECORD * 1e6:.4g} us"
+            )
+        steady = measure.steady(time, ibias)
         try:
-            measure.bias_check(ibias)
-        except MeasureError as error:
-            raise PostError(f"{name}: {error}") from None
+            measure.bias_check(steady)
+            t_start = measure.settle_time(time, ibias, reference, design.STARTUP_TOL)
+        except (BiasError, NotSettledError):
+            t_start = float(time[-1] - time[0])
         power = measure.steady(time, plot["vdd"] * plot["isupply"])
         if power <= 0:
-            raise PostError(f"{name}: supply power {power:.4g} W not positive, isupply sign")
-        runs[ramp] = {
-            "t_start": measure.settle_time(time, plot["ibias"], ramp_end, design.STARTUP_TOL),
-            "ibias": ibias,
-            "istart": measure.steady(time, plot["istart"]),
-            "power": power,
-        }
-    worst_start = measure.worst({ramp: runs[ramp]["t_start"] for ramp in runs}, "max")[1]
-    largest_istart = measure.worst({ramp: runs[ramp]["istart"] for ramp in runs}, "max")[1]
+            raise PostError(f"supply power {power:.4g} W not positive, isupply sign")
+        istart = measure.steady(time, plot["istart"])
+    except (MeasureError, PostError) as error:
+        raise PostError(f"{path}: {error}") from None
+    return {"t_start": t_start, "ibias": steady, "istart": istart, "power": power}
+
+
+def _bias_worst(currents):
+    """The lowest steady bias, or the highest where none lies below the window but one above."""
+    low, high = (design.IBIAS_DESIGN * factor for factor in design.BIAS_WINDOW)
+    lowest = measure.worst(currents, "min")[1]
+    highest = measure.worst(currents, "max")[1]
+    return highest if lowest >= low and highest > high else lowest
+
+
+def post_startup(folder):
+    runs = {name: _start(folder, name, name == "dead") for name in design.STARTS}
+    figures = {key: {name: runs[name][key] for name in runs} for key in runs["dead"]}
     return [
-        ("t_start_us", worst_start * 1e6),
-        ("ibias_ua", runs["slow"]["ibias"] * 1e6),
-        ("istart_ua", largest_istart * 1e6),
+        ("t_start_us", measure.worst(figures["t_start"], "max")[1] * 1e6),
+        ("ibias_ua", _bias_worst(figures["ibias"]) * 1e6),
+        ("istart_ua", measure.worst(figures["istart"], "max")[1] * 1e6),
         ("power_mw", runs["slow"]["power"] * 1e3),
-    ]
+    ] + [(f"t_start_{name}_us", runs[name]["t_start"] * 1e6) for name in design.STARTS]
 
 
 BENCHES = {

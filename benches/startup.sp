@@ -1,4 +1,4 @@
-autia startup: supply ramps from zero in 1 us and in 100 us
+autia startup: supply ramps of 1 us and 100 us from zero, and a start from the dead state
 .include ../cells/autia_rx.sp
 .include bias_probe.inc
 XRrst rst 0 0 rsil w=0.5u l=50u b=0
@@ -22,8 +22,22 @@ Rpd2 pd2 iin2 50
 Clp2 outp2 0 200f
 Cln2 outn2 0 200f
 
+* DEAD START
+* The core's gates are held off by .ic during the operating point only (no uic), so the
+* transient starts from zero core current at full supply, with no ramp to help the start-up.
+Vdead vdead 0 dc {vdd}
+X3 vdead 0 iin3 outp3 outn3 autia_rx
+Ipd3 pd3 0 dc 20u
+Cpd3 pd3 0 1.5p
+Rpd3 pd3 iin3 50
+Clp3 outp3 0 200f
+Cln3 outn3 0 200f
+.ic v(x3.xbias.ngate)=0 v(x3.xbias.pgate)={vdd}
+
 .control
-save vfast vslow x1.xbias.nr x2.xbias.nr x1.xbias.st_a x1.xbias.st_b x2.xbias.st_a x2.xbias.st_b vrep#branch vrst#branch vfast#branch vslow#branch
+save vfast vslow vdead vrep#branch vrst#branch vfast#branch vslow#branch vdead#branch
+save x1.xbias.nr x1.xbias.st_a x1.xbias.st_b x2.xbias.nr x2.xbias.st_a x2.xbias.st_b
+save x3.xbias.nr x3.xbias.st_a x3.xbias.st_b
 tran 10n 130u
 let ibias = v(x1.xbias.nr) * (-i(vrep))
 let istart = (v(x1.xbias.st_a) - v(x1.xbias.st_b)) * (-i(vrst))
@@ -35,5 +49,10 @@ let istart = (v(x2.xbias.st_a) - v(x2.xbias.st_b)) * (-i(vrst))
 let isupply = -i(vslow)
 let vdd = v(vslow)
 write startup_slow.raw ibias istart isupply vdd
+let ibias = v(x3.xbias.nr) * (-i(vrep))
+let istart = (v(x3.xbias.st_a) - v(x3.xbias.st_b)) * (-i(vrst))
+let isupply = -i(vdead)
+let vdd = v(vdead)
+write startup_dead.raw ibias istart isupply vdd
 .endc
 .end

@@ -1,34 +1,228 @@
 Design review
 =============
 
-A second review of the plan and the specification, made by reading, raised the cases below. Each
-was run on the schematic of the whole receiver with the shortest bench that shows it, and each one
-that held is kept as a row of signoff/autia.toml.
+The receiver's plan was reviewed before any design work (R1 to R10). A second reading of the plan
+and the specification added the cases S1 and S2, and a review of the first landing, which put the
+whole receiver on the schematic, found L1 to L7. A reading of the plan for the drawn core and the
+model found D1 to D4. Every finding was shown with a failing case.
+
+Rows are rows of signoff/autia.toml and of the limits it includes, which `signoff run
+signoff/autia.toml` runs at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot). Tests are
+pytest functions under tests/, run by `make test`. The figures quoted come from runs on the
+schematic of every block, except those of L3, which were run with the drawn core extracted. Cells
+that still wait for work are marked FILL-IN.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 10 35 25
+   :widths: 5 30 8 32 25
 
-   * - Failing case
+   * - Id
+     - Failing case
      - Severity
      - Fix, or the reason for none
      - Covered by
-   * - The MCU pad and ESD sit directly on iin, but every bench put the whole 1.5 pF behind the
+   * - R1
+     - A bias that never starts passes. At ss_cold with a 100 us ramp and the core stuck at zero
+       current, t_start measured against its own final value reads 0 us, power reads 0 mW under
+       its lone maximum, and offset samples from a dead operating point read 0 mV and shrink the
+       3 sigma.
+     - High
+     - Every post script checks the bias core current (v(nr) over a replica of the core's rsil)
+       against 0.75 to 1.35 times its 10 uA design value before it prints a figure, in the
+       transient and, for ac, zin, loop and noise, in the operating point, which must agree with
+       the transient within 2 %. Steady states come from transients. The startup bench prints
+       ibias_ua and istart_ua, and a start whose steady current leaves the window reads the
+       record's length as its start-up time.
+     - Rows bias_startup, bias_current_low, bias_current_high and startup_branch_off. Tests
+       test_post.py::test_bias_checked_first, test_bias_outside, test_operating_point,
+       test_missing_bias, test_startup_never_starts and test_startup_bias_high.
+   * - R2
+     - Offset misses at the hot corners as budgeted, and the fast and hot corner was missing. At
+       ss_hot the reference current is 11 % low (it follows VT/R) and with Zt of 2.3 to 2.55 kOhm
+       gives -5 to -6 mV, plus about 7 mV of random 3 sigma. At ff, bcs and 105 C it is 18 % high,
+       +6 to +7 mV, a case no corner held.
+     - High
+     - Corner ff_hot (ff, bcs, 3.0 V, 105 C) is in the limits, with offset there. Zt at tt is held
+       near 1.6 kOhm and the reference current is 20 uA at tt. The row is met on its 50 fixed
+       seeds with no margin (9.75 mV at ss_hot, -8.81 mV at ff_hot), see L6.
+     - Row offset at all five corners, 50 samples each, and row offset_fast_hot_high_supply.
+   * - R3
+     - The weak-inversion bias, a constant post-amplifier gain and THD exclude each other. At
+       ff_cold a strong-inversion pair fed from VT/R loses gain as sqrt(mu VT R), so Zt falls to
+       60.0 dBOhm from 64. A weak-inversion pair gives about -14 dBc of HD2 at the THD input.
+     - High
+     - autia_post sets its gain by a ratio of rsil resistors, with source degeneration between
+       split tails. gm Rdeg/2 is 2.5 at tt rather than the planned 3, traded for a lower input
+       offset. Zt at ff_cold is 60.46 dBOhm and THD is -60.8 dBc at worst (ss_hot).
+     - Rows transimpedance and thd at every corner.
+   * - R4
+     - The dummy booster loop is under-damped, and no row sees either loop. With a bare 1.5 pF
+       the dummy half has a Q of 1.7 to 2.4 (5 to 8 dB near 1 to 1.7 GHz) and rings on vor, while
+       outp-outn hides the input resonance under the later poles.
+     - High
+     - The dummy's photodiode copy is a 50 Ohm rsil in series with 1.5 pF of cap_cmim. The loop
+       bench injects at iin through the photodiode model and at dref, and prints the worse half's
+       peaking and overshoot and each half's peaking.
+     - Rows booster_peaking and loop_overshoot. Tests test_post.py::test_loop and
+       test_measure.py::test_peaking_two_pole.
+   * - R5
+     - The output common mode leaves the comparator's range unchecked: about 1.94 V at 3.6 V and
+       -40 C, about 1.14 V at 3.0 V and 105 C, for a level centred at 1.55 V at tt.
+     - Medium
+     - ac.vcm_v is printed and held to 1.0 to 2.0 V. It reads 1.24 V at ss_hot and 1.93 V at
+       ff_cold.
+     - Rows output_common_mode_low and output_common_mode_high at every corner.
+   * - R6
+     - The plan's wiring inverts every bit. vos - vor is negative for a one and an NMOS pair
+       inverts, so vos on inp gives 381 wrong bits while an unsigned margin passes.
+     - High
+     - outp - outn = +A (inp - inn) in every block, and autia_rx wires vor to the post-amplifier's
+       inp and vos to inn. The eye measure is signed against the sent bits.
+     - Rows function_typical, function and eye_margin. Tests test_measure.py::test_eye_wrong_sign
+       and test_post.py::test_link_wrong_sign.
+   * - R7
+     - The model's planted circuit fault cannot be caught by bw_err_pct. The model is refitted
+       from the faulty transistors, so both bandwidths move together.
+     - High
+     - The model bench will print its own bw_mhz and zt_db, and a project row model.bw_mhz >= 250
+       will catch that fault. The model, its bench, the row and the fault are not built yet and
+       are listed in signoff/pending.
+     - FILL-IN
+   * - R8
+     - The random offset budget left out the followers. A follower pair sized for speed (about
+       20 um2) alone gives 6.6 mV of 3 sigma.
+     - High
+     - The followers are 320 um2 each (200/1.6 um) and the post-amplifier's pair 192 um2 each.
+       With mismatch in one block at a time at ss_hot the followers give 0.6 mV of output sigma
+       and the post-amplifier 1.1 mV.
+     - Row offset. The offset bench runs the whole receiver, followers included, with mismatch in
+       every device.
+   * - R9
+     - Bare resistive CG sinks break offset and input resistance. V(iin)/R turns the booster's
+       threshold mismatch into a current error (about 3 mV sigma at the output), and at ss_hot
+       the sink current falls and Rin rises to 60 to 64 Ohm.
+     - High
+     - The CG sinks are NMOS devices degenerated by rsil. Rin is 57.3 Ohm at ss_hot.
+     - Rows input_resistance and offset at every corner.
+   * - R10
+     - The peaking budget named the wrong corner. At ss_hot gm1 and gm2 fall and the input
+       inductance doubles, so zeta drops to about 0.84 times its tt value, 2.4 to 2.8 dB if tt
+       sits at 1.5 dB.
+     - Medium
+     - ss_hot is taken as the binding corner, with a target of at most 1 dB at tt. The worse half
+       peaks by 0.28 dB at tt and 0.63 dB at ss_hot.
+     - Row booster_peaking at every corner.
+   * - S1
+     - The MCU pad and ESD sit directly on iin, but every bench put the whole 1.5 pF behind the
        photodiode's 50 Ohm, which damps the booster resonance. With 0.75 pF on the pin, an
        under-damped input stage could peak above 3 dB with no row to show it.
      - High
      - The pad and ESD share is stated as up to 0.75 pF of the 1.5 pF. The ac, loop and link
        benches take a parameter cpad that moves that share onto iin, and the loop bench subtracts
        the pad's current so that it reads the current into the regulated cascode. With the booster
-       load drawn narrow (see docs/failures.md) the case holds the limits at every corner: at most
-       1.8 dB of peaking, 21 % overshoot, a bandwidth of at least 290 MHz and no bit error.
+       load drawn narrow (doc/failures.md, "Booster load too wide") the case holds the limits at
+       every corner: at most 1.79 dB of peaking, 21 % overshoot, a bandwidth of at least 290 MHz
+       and no bit error.
      - Rows booster_peaking_pad, loop_overshoot_pad, bandwidth_pad, eye_margin_pad and
        function_pad, at every corner with cpad = 0.75 pF.
-   * - Offset was never checked hot at 3.6 V, where the bias mirrors see the most drain voltage
-       and the reference current is highest.
+   * - S2
+     - Offset was never checked hot at 3.6 V, where the bias mirrors see the most drain voltage.
      - High
-     - The bias mirrors are cascoded: ibc moves 0.17 %/V at tt and 0.15 %/V at ff and 105 C, so the
-       supply adds well under 1 mV. The case first failed on the random part of the offset
-       (-12.95 mV); after the offset work in docs/failures.md it reads -9.30 mV on its 50 seeds,
+     - The bias mirrors are cascoded: ibc moves 0.17 %/V at tt and 0.15 %/V at ff and 105 C, so
+       the supply adds well under 1 mV. The case first failed on the random part of the offset
+       (-12.95 mV). After the offset work in doc/failures.md it reads -9.30 mV on its 50 seeds,
        with no margin (about 10.1 mV on 200 other seeds).
      - Row offset_fast_hot_high_supply (ff_hot at 3.6 V, 50 samples).
+   * - L1
+     - A fresh machine fails the tests. tests/test_measure.py imports scipy, which
+       requirements.txt did not list, so `make check` stopped with ModuleNotFoundError where scipy
+       was never installed.
+     - High
+     - requirements.txt lists numpy, scipy and pytest. `make` builds a fresh environment in
+       build/venv from it and puts its bin first on PATH for every step, the sign-off's post
+       scripts included, so a missing package fails everywhere.
+     - Make targets deps and test, which `make check` and .ci/run call.
+   * - L2
+     - The link bench's photocurrent returned to a floating node. benches/prbs7.inc connected Ipd
+       between pd and vss, a net nothing else touches at the deck's top level, held only by the
+       1 TOhm rshunt. rshunt=1e12 hides any such net in every bench.
+     - High
+     - autia/prbs.py returns Ipd to node 0, and benches/prbs7.inc is generated again. rshunt stays,
+       since the operating points of some mismatch samples need it.
+     - Tests test_benches.py::test_bench_nets_connected (every deck under benches/ with its
+       includes there, every top-level net on two elements or more), test_dangling_net_found
+       (tests/cases/dangling.sp must fail) and test_bench_includes_read.
+   * - L3
+     - The start-up circuit was never made to work. Both supply ramps start the core before the
+       ramp ends (t_start read 0 us at every corner), and a ramp's displacement current can
+       start a core whose start-up circuit is broken.
+     - High
+     - The startup bench adds a start from the dead state: the supply at its value, the core's
+       gates held at zero current (ngate at 0, pgate at the supply) by .ic during the operating
+       point, then released. t_start_us is the worst of the three starts, timed from the supply's
+       reaching 90 % of its value or from the release, and the post script checks that the core
+       is dead at the release and that each record runs at least 30 us past its start. A start
+       that fails prints its record's length as t_start_us, and ibias_ua is the lowest steady
+       current of the three starts (the highest where one lies above the window and none below
+       it). The dead start settles in 0.44 us (ff_cold) to 0.67 us (ss_hot).
+     - Rows bias_startup and bias_current_low. Fault bias_startup_never_kicks, which wires the
+       kick device's gate to ngate: every start then stays dead at every corner and t_start_us
+       reads the record's 130 us. Tests test_post.py::test_startup, test_startup_worst_start,
+       test_startup_never_starts, test_startup_never_settles, test_startup_not_dead_at_release
+       and test_startup_short_record.
+   * - L4
+     - A comment in the limits was wrong. The ff_hot corner's comment said the reference current
+       is highest there, but it is highest at ff_cold (12.33 uA of core current against 11.64).
+     - Low
+     - The limits were copied again from the corrected lock, and the reason of the row
+       offset_fast_hot_high_supply and the case S2 no longer repeat the error.
+     - The sign-off's lock check, which compares signoff/autia.limits.toml with the lock.
+   * - L5
+     - Two documentation folders and two review tables. This file held only S1 and S2, while
+       R1 to R10 sat in a separate file under docs/.
+     - Low
+     - Every document is under doc/, and this table holds every finding.
+     - No test, since a document's place needs none.
+   * - L6
+     - The offset row has no margin: 9.75 mV at ss_hot on the 50 fixed seeds, and about 10.6 mV
+       at ss_hot and 10.1 mV at ff, bcs, 105 C and 3.6 V on 200 other seeds. The mean is Zt at
+       the corner times the reference current's error, and Zt spreads 2.07 times across the
+       corners. The random part is mostly the post-amplifier (1.1 mV sigma) and the followers
+       (0.6 mV).
+     - High
+     - FILL-IN. The aim is at most 9 mV on the fixed seeds at every corner and below 10 mV on a
+       200-seed population run outside CI.
+     - Rows offset and offset_fast_hot_high_supply. The 200-seed run: FILL-IN.
+   * - L7
+     - The stretch bandwidth is missed where Zt is highest: 283 MHz at ss_hot against 350 MHz.
+       Rd's rise with temperature and wcs lowers the vos pole.
+     - Low
+     - FILL-IN. A Zt that spreads less across the corners helps both this and L6.
+     - Row bandwidth_stretch, printed and gating nothing.
+   * - D1
+     - A planted fault in a drawn cell's schematic reaches no simulation once its layout is
+       extracted.
+     - Medium
+     - Circuit faults go into cells that stay schematic, or their patches change the layout
+       script too. bias_startup_never_kicks patches autia_bias, which is not drawn. The fault
+       caught by the model's own bandwidth is not built yet.
+     - Fault bias_startup_never_kicks (row bias_startup). The model's fault: FILL-IN.
+   * - D2
+     - The core's single-finger mirror devices and single-bar resistors cannot be drawn common
+       centroid or interleaved.
+     - Medium
+     - FILL-IN. The core's netlist is to be cut into unit devices and resistor segments before
+       the offset is closed on it.
+     - FILL-IN
+   * - D3
+     - A crossing kept as a row needs a corner, which every locked row would then run at.
+     - Low
+     - Crossings are kept as project rows on a locked corner with a changed parameter, such as
+       offset_fast_hot_high_supply at ff_hot with vdd = 3.6 V. FILL-IN for the crossings run.
+     - FILL-IN
+   * - D4
+     - The sign-off's Python steps could run in another environment than the Makefile's.
+     - Medium
+     - The Makefile puts build/venv/bin first on PATH for every recipe, so the post scripts that
+       `signoff run` starts use the same environment (see L1).
+     - Make targets tt, test and signoff.

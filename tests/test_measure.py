@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from autia import design, measure, prbs
-from autia.measure import BiasError, MeasureError
+from autia.measure import BiasError, MeasureError, NotSettledError
 from conftest import (
     DELAY, LEVEL, PERIOD, START, rl_parallel_c, second_order_step, synthetic_eye, tone, two_pole,
     two_pole_f3db, two_pole_loss_db, two_pole_peaking_db,
@@ -293,8 +293,26 @@ def test_settle_time_already_settled():
 
 def test_settle_time_never():
     time = np.linspace(0, 10e-6, 1001)
-    with pytest.raises(MeasureError, match="never settles"):
+    with pytest.raises(NotSettledError, match="never settles"):
         measure.settle_time(time, 1e-5 + time, 1e-6)
+
+
+def test_reach_time_ramp():
+    time = np.linspace(0, 150e-6, 1501)
+    supply = 3.3 * np.minimum(time / 100e-6, 1)
+    assert measure.reach_time(time, supply, 0.9) == pytest.approx(90e-6, rel=1e-9)
+    assert measure.reach_time(time, supply, 0.45) == pytest.approx(45e-6, rel=1e-9)
+
+
+def test_reach_time_held():
+    time = np.linspace(2e-6, 30e-6, 101)
+    assert measure.reach_time(time, np.full(time.size, 3.6), 0.9) == 2e-6
+
+
+@pytest.mark.parametrize("supply", [np.zeros(11), -np.linspace(0, 3.3, 11)])
+def test_reach_time_no_supply(supply):
+    with pytest.raises(MeasureError, match="not positive"):
+        measure.reach_time(np.linspace(0, 1e-6, 11), supply, 0.9)
 
 
 # BIAS WINDOW

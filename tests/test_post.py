@@ -204,41 +204,149 @@ def test_offset(tmp_path, monkeypatch, capsys):
     assert figures == {"vos_mv": pytest.approx(-2.5, rel=1e-4)}
 
 
-def startup_file(folder, ramp, ramp_end, tau, ibias=10e-6, istart=1e-6, isupply=3e-3):
-    time = np.linspace(0, ramp_end + 40e-6, 40001)
-    after = np.maximum(time - ramp_end, 0)
+RAMPS = {"fast": 1e-6, "slow": 100e-6, "dead": 0.0}  # supply ramp; 0 holds it from the start
+
+
+def startup_file(folder, name, tau, ibias=10e-6, istart=1e-6, isupply=3e-3, after=40e-6,
+                 wobble=0.0):
+    """Bias rising with tau from 90 % of the supply ramp, or from the release at 0."""
+    ramp = RAMPS[name]
+    time = np.linspace(0, ramp + after, 40001)
+    since = np.maximum(time - 0.9 * ramp, 0)
     vectors = {
         "time": time,
-        "ibias": ibias * (1 - np.exp(-after / tau)),
+        "ibias": ibias * (1 - np.exp(-since / tau)) * (1 + wobble * np.sin(time / 1e-6)),
         "istart": np.full(time.size, istart),
         "isupply": np.full(time.size, isupply),
-        "vdd": 3.3 * np.minimum(time / ramp_end, 1),
+        "vdd": 3.3 * np.minimum(time / ramp, 1) if ramp else np.full(time.size, 3.3),
     }
-    write_raw(folder / f"startup_{ramp}.raw", ("Transient Analysis", vectors))
+    write_raw(folder / f"startup_{name}.raw", ("Transient Analysis", vectors))
+
+
+def startup_files(folder, **changes):
+    taus = {"fast": 1.5e-6, "slow": 0.5e-6, "dead": 0.8e-6}
+    for name, tau in taus.items():
+        startup_file(folder, name, **dict({"tau": tau}, **changes.get(name, {})))
+
+
+def settling(tau):
+    return tau * np.log(50) * 1e6
 
 
 def test_startup(tmp_path, monkeypatch, capsys):
-    startup_file(tmp_path, "fast", design.RAMP_FAST, 1.5e-6, 10.5e-6, 2e-6, 3e-3)
-    startup_file(tmp_path, "slow", design.RAMP_SLOW, 0.5e-6, 9.5e-6, 1e-6, 2.5e-3)
+    startup_files(tmp_path, fast={"ibias": 10.5e-6, "istart": 2e-6},
+                  slow={"ibias": 9.5e-6, "isupply": 2.5e-3})
     code, figures, err = run(tmp_path, "startup", monkeypatch, capsys)
     assert code == 0, err
-    assert figures["t_start_us"] == pytest.approx(1.5 * np.log(50), rel=0.01)
-    assert figures["ibias_ua"] == pytest.approx(9.5, rel=1e-4)
-    assert figures["istart_ua"] == pytest.approx(2.0, rel=1e-4)
-    assert figures["power_mw"] == pytest.approx(3.3 * 2.5, rel=1e-4)
+    assert figures == pytest.approx({
+        "t_start_us": settling(1.5e-6),
+        "ibias_ua": 9.5,
+        "istart_ua": 2.0,
+        "power_mw": 3.3 * 2.5,
+        "t_start_fast_us": settling(1.5e-6),
+        "t_start_slow_us": settling(0.5e-6),
+        "t_start_dead_us": settling(0.8e-6),
+    }, rel=2e-3)
 
 
-def test_startup_bias_outside(tmp_path, monkeypatch, capsys):
-    startup_file(tmp_path, "fast", design.RAMP_FAST, 1.5e-6)
-    startup_file(tmp_path, "slow", design.RAMP_SLOW, 0.5e-6, ibias=14e-6)
+@pytest.mark.parametrize("slowest", ["fast", "slow", "dead"])
+def test_startup_worst_start(tmp_path, monkeypatch, capsys, slowest):
+    taus = {"fast": 0.4e-6, "slow": 0.6e-6, "dead": 0.2e-6}
+    taus[slowest] = 2e-6
+    for name, tau in taus.items():
+        startup_file(tmp_path, name, tau)
+    code, figures, err = run(tmp_path, "startup", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures["t_start_us"] == pytest.approx(settling(2e-6), rel=2e-3)
+    for name, tau in taus.items():
+        assert figures[f"t_start_{name}_us"] == pytest.approx(settling(tau), rel=2e-3)
+
+
+@pytest.mark.parametrize("dead", ["fast", "slow", "dead"])
+def test_startup_never_starts(tmp_path, monkeypatch, capsys, dead):
+    # a core that stays off still prints, so that the rows fail rather than the run
+    startup_files(tmp_path, **{dead: {"ibias": 2e-11, "istart": 0.0, "after": 50e-6}})
+    code, figures, err = run(tmp_path, "startup", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures["t_start_us"] == pytest.approx(RAMPS[dead] * 1e6 + 50)
+    assert figures["ibias_ua"] == pytest.approx(2e-5, rel=1e-3)
+    assert figures["istart_ua"] == pytest.approx(1.0)
+    assert figures["power_mw"] == pytest.approx(9.9)
+
+
+def test_startup_never_settles(tmp_path, monkeypatch, capsys):
+    startup_files(tmp_path, dead={"wobble": 0.05})
+    code, figures, err = run(tmp_path, "startup", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures["t_start_dead_us"] == pytest.approx(40)
+    assert figures["t_start_us"] == pytest.approx(40)
+    assert figures["ibias_ua"] == pytest.approx(10, rel=0.05)
+
+
+@pytest.mark.parametrize("high", ["fast", "dead"])
+def test_startup_bias_high(tmp_path, monkeypatch, capsys, high):
+    startup_files(tmp_path, **{high: {"ibias": 14e-6}})
+    code, figures, err = run(tmp_path, "startup", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures["ibias_ua"] == pytest.approx(14, rel=1e-3)
+    assert figures[f"t_start_{high}_us"] == pytest.approx(RAMPS[high] * 1e6 + 40)
+
+
+@pytest.mark.parametrize("currents", [(5e-6, 14e-6), (14e-6, 5e-6)])
+def test_startup_bias_low_and_high(tmp_path, monkeypatch, capsys, currents):
+    startup_files(tmp_path, fast={"ibias": currents[0]}, dead={"ibias": currents[1]})
+    code, figures, err = run(tmp_path, "startup", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures["ibias_ua"] == pytest.approx(5, rel=1e-3)
+
+
+def test_startup_not_dead_at_release(tmp_path, monkeypatch, capsys):
+    startup_files(tmp_path)
+    time = np.linspace(0, 40e-6, 4001)
+    write_raw(tmp_path / "startup_dead.raw", ("Transient Analysis", {
+        "time": time, "ibias": np.full(time.size, 10e-6), "istart": np.zeros(time.size),
+        "isupply": np.full(time.size, 3e-3), "vdd": np.full(time.size, 3.3)}))
     code, figures, err = run(tmp_path, "startup", monkeypatch, capsys)
     assert_failed(code, figures, err)
-    assert "startup_slow.raw" in err and "outside" in err
+    assert "startup_dead.raw" in err and "not dead" in err
+
+
+def test_startup_short_record(tmp_path, monkeypatch, capsys):
+    startup_files(tmp_path, slow={"after": 15e-6})
+    code, figures, err = run(tmp_path, "startup", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "startup_slow.raw" in err and "shorter" in err
 
 
 def test_startup_supply_sign(tmp_path, monkeypatch, capsys):
-    startup_file(tmp_path, "fast", design.RAMP_FAST, 1.5e-6)
-    startup_file(tmp_path, "slow", design.RAMP_SLOW, 0.5e-6, isupply=-3e-3)
+    startup_files(tmp_path, slow={"isupply": -3e-3})
+    code, figures, err = run(tmp_path, "startup", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "isupply" in err
+
+
+@pytest.mark.parametrize("name", ["fast", "slow", "dead"])
+def test_startup_missing_file(tmp_path, monkeypatch, capsys, name):
+    startup_files(tmp_path)
+    (tmp_path / f"startup_{name}.raw").unlink()
+    code, figures, err = run(tmp_path, "startup", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert f"startup_{name}.raw" in err
+
+
+def test_startup_truncated_file(tmp_path, monkeypatch, capsys):
+    startup_files(tmp_path)
+    blob = (tmp_path / "startup_dead.raw").read_bytes()
+    (tmp_path / "startup_dead.raw").write_bytes(blob[: len(blob) // 2])
+    code, figures, err = run(tmp_path, "startup", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "truncated" in err
+
+
+def test_startup_garbled_file(tmp_path, monkeypatch, capsys):
+    startup_files(tmp_path)
+    blob = (tmp_path / "startup_fast.raw").read_bytes()
+    (tmp_path / "startup_fast.raw").write_bytes(blob.replace(b"No. Points:", b"Points:", 1))
     assert_failed(*run(tmp_path, "startup", monkeypatch, capsys))
 
 

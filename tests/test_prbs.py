@@ -17,7 +17,7 @@ def pwl_of(text):
     body = " ".join(
         line.lstrip("+") for line in text.splitlines() if line.startswith(("Ipd", "+"))
     )
-    match = re.fullmatch(r"\s*Ipd pd vss PWL\((.*)\)\s*", body)
+    match = re.fullmatch(r"\s*Ipd pd 0 PWL\((.*)\)\s*", body)
     assert match, body[:80]
     values = [float(number) * UNITS[unit]
               for number, unit in re.findall(r"([-+0-9.eE]+)([nu]?)", match.group(1))]
@@ -79,8 +79,7 @@ def test_include_in_ngspice(tmp_path):
     (tmp_path / "check.sp").write_text(
         "prbs7 include check\n"
         ".include prbs7.inc\n"
-        "Vss vss 0 0\n"
-        "Rload pd vss 1k\n"
+        "Rload pd 0 1k\n"
         ".control\n"
         "set num_threads=1\n"
         "tran 0.1n 1.6u\n"
