@@ -23,7 +23,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # TYPICAL CORNER TABLE
-tt: deps benches/prbs7.inc
+tt: deps benches/prbs7.inc layout
 	mkdir -p build/tt
 	set -e; for b in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$b --corner tt > build/tt/$$b.log 2>&1 || { cat build/tt/$$b.log; exit 1; }; \
@@ -40,8 +40,25 @@ check: test signoff
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps benches/prbs7.inc
+signoff: deps benches/prbs7.inc layout
 	set -e; for c in $(CONFIGS); do signoff run $$c; done
 
 clean:
 	rm -rf build
+
+# LAYOUT
+# The core's GDS is rebuilt on every call: it takes seconds and follows the script exactly.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout layout-png
+
+layout:
+	mkdir -p build/layout
+	rm -f build/layout/autia_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/autia_core.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	test -s build/layout/autia_core.gds
+
+# KLayout's Python (PYTHON_EXE) draws the picture with the kit's layer colours
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/autia_core_png.py build/layout/autia_core.gds doc/autia_core_layout.png
