@@ -17,11 +17,18 @@ XSINK_RESISTOR_P sink_p vss vss rsil w=4u l=109.636u b=3
 XSINK_RESISTOR_N sink_n vss vss rsil w=4u l=109.636u b=3
 
 * FOLLOWERS
-* gm/Id 7.5, 320 um2 each
-* gain 0.84, bulk on substrate
-* L is 1.6 um: the length mismatch falls to 0.3 mV a device and the higher Vgs holds the ff_cold output under 2 V; a wider follower loads the post's outputs more than it saves.
-XFOLLOWER_P vdd inp outp vss sg13_hv_nmos w=200u l=1.6u ng=20
-XFOLLOWER_N vdd inn outn vss sg13_hv_nmos w=200u l=1.6u ng=20
+* four 50/1.6 um units a side, 320 um2, gm/Id 7.5, gain 0.84, bulk on substrate
+* Separate units average the kit's per-instance length error; the L of 1.6 um and its higher Vgs
+* hold the ff_cold output under 2 V. A wider or longer follower loads the post-amplifier's outputs
+* more than it saves (L of 2 um: 267 MHz at ss_hot against 300).
+XFOLLOWER_P1 vdd inp outp vss sg13_hv_nmos w=50u l=1.6u ng=5
+XFOLLOWER_P2 vdd inp outp vss sg13_hv_nmos w=50u l=1.6u ng=5
+XFOLLOWER_P3 vdd inp outp vss sg13_hv_nmos w=50u l=1.6u ng=5
+XFOLLOWER_P4 vdd inp outp vss sg13_hv_nmos w=50u l=1.6u ng=5
+XFOLLOWER_N1 vdd inn outn vss sg13_hv_nmos w=50u l=1.6u ng=5
+XFOLLOWER_N2 vdd inn outn vss sg13_hv_nmos w=50u l=1.6u ng=5
+XFOLLOWER_N3 vdd inn outn vss sg13_hv_nmos w=50u l=1.6u ng=5
+XFOLLOWER_N4 vdd inn outn vss sg13_hv_nmos w=50u l=1.6u ng=5
 
 * WIRE LOAD
 * estimated wire load
