@@ -62,3 +62,37 @@ layout:
 # KLayout's Python (PYTHON_EXE) draws the picture with the kit's layer colours
 layout-png: layout
 	$${PYTHON_EXE:-python3} layout/autia_core_png.py build/layout/autia_core.gds doc/autia_core_layout.png
+
+# RECORDS OUTSIDE CI
+# Both write their figures into doc/, failures too, with one sign-off run a corner so that each
+# corner's result is the sign-off's own. `make -j2 crossings JOBS=4` runs two corners at a time.
+JOBS ?= 2
+CROSSINGS := crossings/autia_crossings.toml
+CROSSING_CORNERS := ss_cold_high ss_hot_high ff_cold_low ss_bcs_cold_low ss_bcs_hot_low ss_bcs_hot_high \
+  ff_wcs_cold_low ff_wcs_cold_high ff_wcs_hot_low ff_wcs_hot_high sf_cold_low sf_hot_high fs_cold_low fs_hot_high
+OFFSET_CROSSINGS := ss_hot_high ss_bcs_hot_high ff_wcs_hot_high ss_cold_high
+CROSSING_RUN = signoff sim $(CROSSINGS) BENCHES --corner CORNER -j $(JOBS) --out build/crossings/CORNER
+POPULATION := crossings/autia_population.toml
+POPULATION_CORNERS := ss_hot ff_hot_high
+POPULATION_RUN = signoff sim $(POPULATION) offset --seed 1000 --corner CORNER -j $(JOBS) --out build/population/CORNER
+
+.PHONY: crossings offset-population FORCE
+
+crossings: deps benches/prbs7.inc layout
+	rm -rf build/crossings
+	$(MAKE) $(CROSSING_CORNERS:%=build/crossings/%.log)
+	$(PYTHON) crossings/report.py $(CROSSINGS) build/crossings doc/crossings.md "$(CROSSING_RUN)"
+
+# a corner that misses a row still writes its table; the report reads every result
+build/crossings/%.log: FORCE
+	mkdir -p build/crossings
+	-$(subst BENCHES,startup zin loop ac $(if $(filter $*,$(OFFSET_CROSSINGS)),offset),$(subst CORNER,$*,$(CROSSING_RUN))) > $@ 2>&1
+
+offset-population: deps layout
+	rm -rf build/population
+	$(MAKE) $(POPULATION_CORNERS:%=build/population/%.log)
+	$(PYTHON) crossings/population.py $(POPULATION) build/population doc/offset_population.md "$(POPULATION_RUN)"
+
+build/population/%.log: FORCE
+	mkdir -p build/population
+	-$(subst CORNER,$*,$(POPULATION_RUN)) > $@ 2>&1

@@ -9,8 +9,9 @@ model found D1 to D4. Every finding was shown with a failing case.
 Rows are rows of signoff/autia.toml and of the limits it includes, which `signoff run
 signoff/autia.toml` runs at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot). Tests are
 pytest functions under tests/, run by `make test`. The figures quoted come from runs on the
-schematic of every block, except those of L3, which were run with the drawn core extracted. Cells
-that still wait for work are marked FILL-IN.
+schematic of every block for R1 to R10, S1, S2 and L1, L2, L4, L5. Those of L3, L6, L7 and D1 to D4
+were run with the drawn core extracted (capacitance only) and the other blocks as schematics.
+Parts not built yet are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +88,7 @@ that still wait for work are marked FILL-IN.
      - The model bench will print its own bw_mhz and zt_db, and a project row model.bw_mhz >= 250
        will catch that fault. The model, its bench, the row and the fault are not built yet and
        are listed in signoff/pending.
-     - FILL-IN
+     - Not covered yet: the model, its bench, row model_bw_mhz and the fault are pending.
    * - R8
      - The random offset budget left out the followers. A follower pair sized for speed (about
        20 um2) alone gives 6.6 mV of 3 sigma.
@@ -130,8 +131,8 @@ that still wait for work are marked FILL-IN.
      - High
      - The bias mirrors are cascoded: ibc moves 0.17 %/V at tt and 0.15 %/V at ff and 105 C, so
        the supply adds well under 1 mV. The case first failed on the random part of the offset
-       (-12.95 mV). After the offset work in doc/failures.md it reads -9.30 mV on its 50 seeds,
-       with no margin (about 10.1 mV on 200 other seeds).
+       (-12.95 mV). After the offset work in doc/failures.md it reads -9.56 mV on its 50 seeds
+       and 9.64 mV on 200 other seeds (doc/offset_population.md).
      - Row offset_fast_hot_high_supply (ff_hot at 3.6 V, 50 samples).
    * - L1
      - A fresh machine fails the tests. tests/test_measure.py imports scipy, which
@@ -190,14 +191,22 @@ that still wait for work are marked FILL-IN.
        corners. The random part is mostly the post-amplifier (1.1 mV sigma) and the followers
        (0.6 mV).
      - High
-     - FILL-IN. The aim is at most 9 mV on the fixed seeds at every corner and below 10 mV on a
-       200-seed population run outside CI.
-     - Rows offset and offset_fast_hot_high_supply. The 200-seed run: FILL-IN.
+     - The post-amplifier pair and the followers are drawn as separate units, the bias mirror
+       PMOS are 6 um long, and ibc is 2.4 % over twice the core current so that the reference
+       errs alike at the hot corners. Three recorded attempts (doc/failures.md) miss the 9 mV aim
+       on the fixed seeds (worst 9.56 mV at ff_hot, 3.6 V), because about 6 mV is the mean set by
+       rsil's spread and temperature coefficient. The 200 other seeds stay below 10 mV (9.03 mV at
+       ss_hot, 9.64 mV at ff_hot, 3.6 V). The missed aim is listed in signoff/pending.
+     - Rows offset and offset_fast_hot_high_supply. `make offset-population`, recorded in
+       doc/offset_population.md.
    * - L7
      - The stretch bandwidth is missed where Zt is highest: 283 MHz at ss_hot against 350 MHz.
        Rd's rise with temperature and wcs lowers the vos pole.
      - Low
-     - FILL-IN. A Zt that spreads less across the corners helps both this and L6.
+     - Not fixed. The bandwidth at ss_hot is 292 MHz on the extracted core (283 MHz before,
+       on the schematic), lifted by the segmented Rd, whose body capacitance now sits mostly
+       on inner nets. A Zt that spreads less needs a gain or reference scheme other than rsil
+       loads and a VT/R reference, which the specification's rsil loads and L6 rule out here.
      - Row bandwidth_stretch, printed and gating nothing.
    * - D1
      - A planted fault in a drawn cell's schematic reaches no simulation once its layout is
@@ -206,20 +215,28 @@ that still wait for work are marked FILL-IN.
      - Circuit faults go into cells that stay schematic, or their patches change the layout
        script too. bias_startup_never_kicks patches autia_bias, which is not drawn. The fault
        caught by the model's own bandwidth is not built yet.
-     - Fault bias_startup_never_kicks (row bias_startup). The model's fault: FILL-IN.
+     - Fault bias_startup_never_kicks (row bias_startup), caught at every corner. The model's
+       fault is pending.
    * - D2
      - The core's single-finger mirror devices and single-bar resistors cannot be drawn common
        centroid or interleaved.
      - Medium
-     - FILL-IN. The core's netlist is to be cut into unit devices and resistor segments before
-       the offset is closed on it.
-     - FILL-IN
+     - autia_core is cut into 44 separate 6/2 um mirror units (M0 2, M4 2, M3s 20, M3d 20),
+       ABBA halves of M1 and M2, and rsil chains (Rd and Rs 10 segments, Rb 5, R0 and R4 25),
+       each segment shortened for its contact heads. The offset was closed on this netlist, and
+       layout/autia_core.tcl draws it common-centroid and interleaved.
+     - LVS in `signoff run signoff/autia_core.toml`, which matches the drawn units and segments
+       to the netlist; layout fault layout_cg_gate_via.
    * - D3
      - A crossing kept as a row needs a corner, which every locked row would then run at.
      - Low
      - Crossings are kept as project rows on a locked corner with a changed parameter, such as
-       offset_fast_hot_high_supply at ff_hot with vdd = 3.6 V. FILL-IN for the crossings run.
-     - FILL-IN
+       offset_fast_hot_high_supply at ff_hot with vdd = 3.6 V and
+       startup_branch_off_cold_high_supply at ss_cold with vdd = 3.6 V. Crossings that need
+       another process or passives corner are listed in signoff/pending with that corner.
+     - `make crossings` (crossings/autia_crossings.toml, 14 crossings), recorded in
+       doc/crossings.md. Rows offset_fast_hot_high_supply and
+       startup_branch_off_cold_high_supply.
    * - D4
      - The sign-off's Python steps could run in another environment than the Makefile's.
      - Medium

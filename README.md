@@ -8,7 +8,7 @@ being limited by it. A matched dummy half sinks a 20 uA reference current and se
 mid-eye. All devices are sg13_hv on the 3.3 V I/O supply (3.0 to 3.6 V), -40 to 105 C.
 
 ```
-                    autia_rx
+                    autia_rx                       (autia_core drawn: layout/autia_core.tcl)
    iin  --+--> autia_core: signal RGC (CG + booster, Rd, Rb) ----- vos --> inn  autia_post       autia_sf
   (pin)   |               dummy RGC + 50 Ohm / 1.5 pF copy ------ vor --> inp  degenerated  --> source    --> outp
           |               NMOS mirror: CG sinks, 20 uA ref sink               cascoded NMOS     followers --> outn
@@ -21,46 +21,68 @@ outp - outn = +Zt (Ipd - 20 uA), positive for a one.
 
 ## Results
 
-Schematic simulations of the whole receiver (every block as transistors, estimated wire loads), from
-`signoff run signoff/autia.toml` at the five corners of the specification. The typical column is
-also what `make` writes to doc/results.md. No layout is drawn yet, so no figure comes from an
-extracted netlist.
+Every figure below comes from one run of `signoff run signoff/autia.toml` at the five corners of the
+specification, with autia_core extracted from its layout (capacitance only) and autia_bias,
+autia_post and autia_sf simulated as schematics with junction areas and estimated wire loads. The
+sign-off's own table labels these rows "on the schematic", because part of the receiver still is.
+The typical column is also what `make` writes to doc/results.md.
 
 | figure | limit | tt | worst corner |
 |---|---|---|---|
-| transimpedance at 10 MHz | >= 60 dBOhm | 63.85 dBOhm | 60.46 dBOhm (ff_cold) |
-| -3 dB bandwidth | >= 250 MHz (stretch 350) | 358 MHz | 283 MHz (ss_hot) |
-| booster peaking, worse half | <= 3 dB | 0.28 dB | 0.63 dB (ss_hot) |
-| input resistance at 10 MHz | <= 60 Ohm | 38.6 Ohm | 57.3 Ohm (ss_hot) |
-| largest input phase below resonance | >= 1 deg | 43 deg | 41 deg (ff_hot) |
+| transimpedance at 10 MHz | >= 60 dBOhm | 63.67 dBOhm | 60.33 dBOhm (ff_cold) |
+| -3 dB bandwidth | >= 250 MHz (stretch 350) | 369 MHz | 292 MHz (ss_hot) |
+| booster peaking, worse half | <= 3 dB | 0.35 dB | 0.71 dB (ss_hot) |
+| input resistance at 10 MHz | <= 60 Ohm | 38.2 Ohm | 56.7 Ohm (ss_hot) |
+| largest input phase below resonance | >= 1 deg | 41 deg | 39 deg (ff_hot) |
 | input noise, 1 to 400 MHz | <= 0.5 uA rms | 0.20 uA | 0.21 uA (ff_hot) |
-| eye margin, PRBS7 250 Mb/s | >= 10 mV | 30.9 mV | 16.3 mV (ff_cold) |
+| eye margin, PRBS7 250 Mb/s | >= 10 mV | 30.0 mV | 15.5 mV (ff_cold) |
 | bit errors, 381 bits | 0 | 0 | 0 |
-| THD, 100 uA pp on 60 uA, 10 MHz | <= -30 dBc (stretch -40) | -64.4 dBc | -60.8 dBc (ss_hot) |
-| offset, \|mean\| + 3 sigma, 50 samples | <= 10 mV | 3.5 mV | 9.75 mV (ss_hot) |
-| power at 3.3 V, 27 C | <= 18 mW | 11.5 mW | |
-| bias start-up, 1 us and 100 us ramps | <= 10 us | 0 us | 0 us |
+| THD, 100 uA pp on 60 uA, 10 MHz | <= -30 dBc (stretch -40) | -64.9 dBc | -60.9 dBc (ss_hot) |
+| offset, \|mean\| + 3 sigma, 50 samples | <= 10 mV | 3.8 mV | 9.56 mV (ff_hot, 3.6 V) |
+| power at 3.3 V, 27 C | <= 18 mW | 11.55 mW | |
+| bias start-up, worst of three starts | <= 10 us | 0.53 us | 0.67 us (ss_hot) |
 | output common mode | 1.0 to 2.0 V | 1.59 V | 1.24 V (ss_hot), 1.93 V (ff_cold) |
 
 With 0.75 pF of the 1.5 pF on the pin itself (the MCU's pad and ESD), undamped by the photodiode's
-50 Ohm, the booster peaks by at most 1.79 dB, the bandwidth stays at or above 291 MHz and every bit
-is right at every corner.
+50 Ohm, the booster peaks by at most 1.75 dB, the bandwidth stays at or above 300 MHz and every bit
+is right at every corner. The core alone, fed by the bias cell and loaded by the post-amplifier,
+passes DRC, LVS and its input resistance row in `signoff run signoff/autia_core.toml`.
 
-The offset row has no margin. Its 50 fixed seeds give 9.75 mV at ss_hot and 9.30 mV at ff, bcs,
-105 C and 3.6 V, but 200 other seeds (operating point only) give 10.6 and 10.1 mV there. About
-6.5 mV of it is the mean, the 20 uA reference current's error (it follows VT/R of rsil) times the
-transimpedance, which no sizing removes.
+The bias starts from the dead state (supply present, the core's gates held off and then released)
+as well as from 1 us and 100 us supply ramps. The dead start is the slowest of the three at every
+corner. Every bench refuses to print a figure unless the bias core current lies within 0.75 to
+1.35 times its 10 uA design value. ngspice's devices are silent in transient, so the eye margin
+holds no random noise; the input noise is a separate .noise figure.
 
-Three of the design targets, which are tighter than the limits, are not reached: the bandwidth at
-tt is 358 MHz against a 400 MHz target (the larger Rd that the offset needed lowers the vos pole),
-the eye margin at ff_cold is 16.3 mV against 17 mV, and the input resistance at tt is 38.6 Ohm
-against 38 Ohm.
+### Margins and open points
 
-The bias settles within 2 % before either supply ramp ends, so the start-up time reads 0 us. Every
-bench refuses to print a figure unless the bias core current lies within 0.75 to 1.35 times its
-10 uA design value, in the transient and, for the small-signal benches, in the operating point.
-ngspice's devices are silent in transient, so the eye margin holds no random noise; the input noise
-is a separate .noise figure. Unmet rows and unbuilt parts are listed in signoff/pending.
+- Offset. We design for at most 9 mV on the fixed seeds and below 10 mV on other seeds. The second
+  part holds: 200 other seeds (`make offset-population`, doc/offset_population.md) give 9.03 mV at
+  ss_hot and 9.64 mV at ff_hot, 3.6 V. The first does not: three recorded attempts (doc/failures.md)
+  leave 9.56 mV at ff_hot, 3.6 V and 9.18 mV at ff_hot. About 6 mV of it is the mean, the 20 uA
+  reference current's error times the transimpedance. Both follow rsil, whose spread and
+  temperature coefficient set that floor.
+- Corner crossings (`make crossings`, doc/crossings.md). Each block's shortest bench was run at 14
+  crossings of process, passives, supply and temperature. The transimpedance at ss devices with bcs
+  passives, -40 C and 3.0 V reads 59.79 dBOhm, short of 60. More gain meets it but takes the offset
+  row over its limit at ff_hot, 3.6 V, so the case stays unmet in signoff/pending, where it waits for
+  a locked corner. The start-up branch that stayed on cold at 3.6 V was mended.
+- The stretch bandwidth is missed at ss_hot (292 MHz against 350). Two design targets tighter than
+  the limits are missed as well: 369 MHz at tt against 400, and an eye margin of 15.5 mV at ff_cold
+  against 17.
+- The Verilog-A model, its fault and the datasheet are not built yet (signoff/pending).
+
+## Layout
+
+The core (both regulated-cascode halves, the photodiode copy and the reference mirror) is drawn by
+layout/autia_core.tcl, a Magic script that places the kit's device generators and wires them. It is
+243.5 by 158.1 um. Rd, Rb, Rs and R0/R4 are chains of rsil segments interleaved ABBA with their
+matched twins. The common-gate and booster rows run dummy, A, B, B, A, dummy. The mirror is two rows
+of 22 units, the second mirrored, so every group is common-centroid. Each row has its own substrate
+ring, and every port and probed net is labelled on metal4. The GDS and the extraction are built by
+`make layout` and by the sign-off, never committed.
+
+![autia_core layout](doc/autia_core_layout.png)
 
 ## Use
 
@@ -72,21 +94,31 @@ The tests and the sign-off, which is what CI runs (`.ci/run`):
 
     make check
 
-`make check` runs pytest on the measurement package and then `signoff run` on every configuration
-in signoff/. The project needs ngspice (45), the IHP SG13G2 kit under `PDK_ROOT`
-(`$PDK_ROOT/ihp-sg13g2`), the `signoff` command, and Python 3 with numpy and pytest, which
-`make` installs from requirements.txt. The last line that `signoff run`
+`make` creates a Python environment under build/venv from requirements.txt (numpy, scipy, pytest)
+and puts it first on PATH for every step, the sign-off's post scripts included. `make check` runs
+pytest on the measurement package, draws the core, and runs `signoff run` on every configuration in
+signoff/. The project needs ngspice (45), Magic, KLayout, the IHP SG13G2 kit under `PDK_ROOT`
+(`$PDK_ROOT/ihp-sg13g2`), the `signoff` command and Python 3. The last line that `signoff run`
 prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 failing item is listed in signoff/pending, which CI prints.
+
+Records outside CI:
+
+| target | writes |
+|---|---|
+| `make crossings` | doc/crossings.md, every crossing's figures against their limits |
+| `make offset-population` | doc/offset_population.md, the offset on 200 other seeds |
+| `make layout-png` | doc/autia_core_layout.png |
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: autia_bias, autia_core, autia_post, autia_sf, and the top autia_rx |
-| benches/ | ngspice decks: ac, zin, loop, noise, link, thd, offset, startup; prbs7.inc is generated by `python3 -m autia.prbs` |
+| layout/ | the core's Magic script and the script that draws its picture |
+| benches/ | ngspice decks: ac, zin, loop, noise, link, thd, offset, startup, core_zin; prbs7.inc is generated by `python -m autia.prbs` |
 | autia/ | raw-file reader, measures and the benches' post script |
-| tests/ | pytest tests of the measures; tests/cases holds their inputs |
-| signoff/ | the locked limits, the project's configuration and the pending list |
-| docs/ | design review coverage, design failures, results |
-| doc/ | the design review's table of failing cases |
+| tests/ | pytest tests of the measures and the decks; tests/cases holds their inputs, tests/faults the planted faults |
+| signoff/ | the locked limits, the project's configurations (autia, autia_core) and the pending list |
+| crossings/ | the configurations and report scripts of the crossings and the offset population |
+| doc/ | design review, design failures, crossings, offset population, results, layout picture |

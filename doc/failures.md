@@ -112,3 +112,127 @@ At 105 C iin, one booster Vgs above ground, sits lowest (0.71 V at ff_hot), whil
 sinks' degeneration, a VT/R current through an rsil, is PTAT. The sinks' currents then depend on
 iin, which moved the offset's mean. Fix: the degeneration drop cut from 0.43 to 0.30 V at tt and the
 mirror unit widened from W/L 4 to 6, which leaves at least 0.04 V at ff_hot and 0.16 V at ss_hot.
+
+## Offset short of its 9 mV design margin (autia_bias, autia_post, autia_sf)
+The offset row has a limit of 10 mV, and we design for at most 9 mV on the row's 50 fixed seeds at
+every corner and below 10 mV on a population of 200 other seeds. Before the changes below the
+receiver read 9.75 mV at ss_hot and 9.30 mV at ff, bcs, 105 C, 3.6 V (the first core netlist). The
+attempts ran on the core as re-cut for its layout (mirror as 6/2 um units, resistors as segments).
+All figures here are on the schematic.
+
+The mean is Zt (Ipd - Iref). Zt follows rsil and Iref follows VT / R of the same rsil, so at the hot
+corners the mean is about Zt x 20 uA x 0.14 / (1 +- 0.14), 5.3 mV at ss_hot and 5.6 mV at ff_hot,
+3.6 V, however Iref is centred. The bias core also sits in moderate inversion, which raises its
+current over VT ln 8 / R by 11 % at ss_hot and 13.7 % at ff_hot, so the hot means differ by a
+further 0.5 mV. The random part was split by turning mismatch off block by block (operating point,
+seeds 1001 to 1060, ss_hot): post-amplifier 1.00 mV sigma (its pair alone 0.97), followers 0.54,
+core 0.58, bias 0.35 (the PMOS mirror tops 0.30).
+
+Three attempts, each run on the 50 fixed seeds (`signoff sim signoff/autia.toml offset --schematic`),
+|mean| + 3 sigma in mV. The kept design is attempt 2 with the centring described last, run on the
+extracted core (`signoff sim signoff/autia.toml offset`):
+
+| attempt | ss_hot | ff_hot, 3.6 V | ff_hot | ff_cold | ss_cold | tt |
+|---|---|---|---|---|---|---|
+| before | 9.75 | 9.30 | 8.81 | 8.66 | 6.26 | 3.5 |
+| 1 | 9.37 | 9.47 | 9.08 | 8.45 | 5.91 | 3.60 |
+| 2 | 9.29 | 9.17 | 8.80 | 8.22 | 5.87 | 3.45 |
+| 3 | 9.19 | 9.12 | 8.75 | 8.19 | 5.81 | 3.41 |
+| kept | 8.81 | 9.56 | 9.18 | 8.44 | 5.61 | 3.77 |
+
+- Attempt 1. The post-amplifier pair and the followers are drawn as separate units (six 40/0.8 um
+  and four 50/1.6 um a side, same totals), because the kit draws its 3 nm length error once an
+  instance whatever the width. The bias PMOS mirror tops and outputs went from L = 2 to 6 um for a
+  lower gm/Id. ibc was made 1.6 % larger than twice the core current to centre the reference
+  between ss_hot and ff_hot. Sigma at ss_hot: post-amplifier 1.00 to 0.80 mV, followers 0.54 to
+  0.46, bias 0.35 to 0.18. Means moved from +6.5 / -5.3 mV to +6.0 / -5.8 mV (ss_hot / ff_hot,
+  3.6 V), but the fixed seeds drew a larger sigma at ff_hot, 3.6 V than before.
+- Attempt 2. The post-amplifier's gain was cut by 2 % (degeneration 952 to 979 Ohm), which leaves
+  60.33 dBOhm at ff_cold, and ibc was set 1.3 % over twice the core current. This is the design
+  kept, with the centring below.
+- Attempt 3. The post-amplifier loads were widened from 3 to 4.5 um (load mismatch 0.27 to 0.18 mV
+  at ss_hot) and ibc set 1.45 % over. It gained 0.1 mV but cost 19 MHz at ss_hot (274 against
+  293 MHz), so it was dropped.
+
+Variants simulated on the way and dropped:
+- A longer pair (six 40/1.2 um units a side): post-amplifier sigma 0.64 mV, but 189 MHz at ss_hot
+  and 238 MHz at tt, and 59.9 dBOhm at ff_cold unless the degeneration is shortened.
+- A wider pair (nine 40/0.8 um units): 225 MHz at ss_hot.
+- Followers at L = 2 um or W = 300 um: sigma 0.41 mV, but 267 and 252 MHz at ss_hot. A larger
+  boost capacitor buys the bandwidth back only with 2 dB of peaking at ss_hot.
+- A bias core twice as wide (deeper weak inversion, less skew between ss and ff): the start-up
+  detector, which mirrors the unit device, could no longer hold its sense node low, the start-up
+  branch stayed on at every corner and the offset read -14 mV at tt.
+- A bias core at a quarter of its W/L (to help the detector): moderate inversion, Iref 42 % high at
+  tt and a spread like a strong-inversion reference.
+
+The mean cannot be cut further in the post-amplifier, the followers or the bias. Its floor is set by
+rsil's process spread and by Zt's temperature coefficient, so a lower floor needs either a gain
+that drifts less than rsil with temperature or a trimmed reference, and both change the
+architecture. The random part left is the post-amplifier pair (about 0.7 mV), the core (0.58 mV,
+mostly the CG sinks at 0.41 mV), the followers (0.46 mV) and the bias (0.18 mV). The pair and the
+followers are held at their size by the bandwidth at ss_hot (293 MHz against 250).
+
+The corner crossings then showed the offset at ff devices with wcs passives, 105 C and 3.6 V at
+10.07 mV (mean +6.5 mV, 50 fixed seeds, extracted core), because ff devices give the chain more gain
+than ss devices at the same rsil. ibc was raised to 2.4 % over twice the core current, which moves
+the nominal means to +6.1 mV there, -6.2 mV at ss with bcs passives, 105 C, 3.6 V, -6.1 mV at
+ff_hot, 3.6 V and +5.5 mV at ss_hot. The worst corner of the row is then ff_hot at 3.6 V instead of
+ss_hot, at 9.56 mV on the fixed seeds. On 200 other seeds (`make offset-population`) the kept design
+reads 9.03 mV at ss_hot and 9.64 mV at ff_hot, 3.6 V, both below 10 mV. With the spread of Zt across
+the corners and crossings no centring brings all of them under 9 mV.
+
+
+## Re-cut core moved the offset's fixed seeds (autia_core)
+Cutting the mirror into 44 separate units and the halves into ABBA instances left the nominal
+offset where it was (0.17 mV at tt with no mismatch), but the 50 fixed seeds then drew other
+mismatch: at ss_hot the row read 10.68 mV (sigma 1.29 mV) against 9.75 mV before, on the
+schematic with the estimated wire loads in both runs. The shift, about two standard errors of the
+mean and of sigma, shows that the row had no margin rather than that the re-cut is worse. Fix: the
+offset work below was closed on the re-cut netlist.
+
+## Segmented resistors lifted the bandwidth (autia_core)
+The re-cut first split only the transistors, which cost 2 MHz and 2 degrees of input phase at tt
+through their extra junction area. Segmenting Rd and Rb then gave 9 MHz back: the kit's rsil model
+puts half of a bar's body capacitance at each of its ends, so a chain of segments keeps most of it
+on inner nets instead of on vos and gs. The figures are kept from the segmented netlist, which is
+what the layout draws.
+
+## First floorplan loaded the input and the booster nodes (layout)
+The first floorplan ran every net along the far side of the array on long metal3 tracks to metal4
+spines: the extraction gave 88 fF on gs, 66 fF on vos and 141 fF on iin, against 4, 8 and 10 fF of
+estimated wire load. Fix: the spines placed beside the transistor rows, each drawn only as long as
+its connections, and the Rb and Rd chains turned so their ends face the rows: 35, 22 and 93 fF.
+
+## DRC on the generators' small pads and on painted rings (layout)
+The kit generator's separate gate pads (0.23 x 0.29 um) and the 0.5 um rsil heads fall under the
+Metal2 minimum area (112, then 56 errors), and on a 0.6 um painted substrate ring Magic snaps its
+contacts only 0.05 um from the diffusion edge (about 3,400 Cnt.c and Cnt.g2 errors). Fix: the pads
+and heads grown outward on Metal2, and the rings drawn as 0.8 um of tap diffusion with a 0.36 um
+contact strip in the middle.
+
+## Start-up branch left on cold at the highest supply (autia_bias)
+The corner crossings (`make crossings`) found the start-up branch still carrying 0.73 uA at ss
+devices with wcs passives, -40 C, 3.6 V and 1.37 uA at ff devices with wcs passives, -40 C, 3.6 V,
+against at most 0.1 uA. The detector (20/1 um) could not hold its sense node low against the
+always-on pull-up, which is strongest at 3.6 V, while the bias unit's gate sits lowest there; sense
+stayed at 0.74 V and the kick device conducted. Fix: the detector drawn as 40/2 um, the unit's W/L
+at its length: the branch then carries 6 pA and 0.18 nA at those crossings, and the dead start
+still settles within 0.7 us at every corner. Row startup_branch_off_cold_high_supply (ss_cold at
+3.6 V) keeps the case in CI.
+
+## Transimpedance short at slow devices with fast passives (whole receiver)
+At ss devices with bcs passives, -40 C and 3.0 V the crossings gave 59.79 dBOhm against at least
+60, on the extracted core. The rsil is as low as at ff_cold, but ss devices take about 6 % of the
+chain's gain: 0.18 dB is the lower supply (60.15 dBOhm at ff devices, 3.0 V) and 0.36 dB the slower
+pair and followers. Three attempts, each run with `signoff sim crossings/autia_crossings.toml ac
+--corner ss_bcs_cold_low` and the rows' corners:
+- post-amplifier degeneration back from 979 to 952 Ohm: 59.96 dBOhm, still short;
+- degeneration rsil 67 um long (about 940 Ohm): 60.06 dBOhm, 66.85 dBOhm and 284 MHz at ss_hot;
+- degeneration rsil 65 um long (about 910 Ohm): 60.24 dBOhm, 67.04 dBOhm and 278 MHz at ss_hot.
+The offset's mean grows with the gain: on the row's 50 fixed seeds (`signoff sim signoff/autia.toml
+offset --corner ff_hot,ss_hot`) the 67 um degeneration gives 9.84 mV at ff_hot and 3.6 V and the
+65 um one 10.04 mV, over the limit, against 9.56 mV with the kept 70 um. The 70 um degeneration is kept, and the
+crossing stays listed in signoff/pending with the corner it needs. Both rows are set by the spread
+of an rsil transimpedance across corners: the floor of the offset at the hot corners and the
+transimpedance at the cold fast-resistor ones move together with the gain.
