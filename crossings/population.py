@@ -4,7 +4,7 @@ import sys
 import tomllib
 from pathlib import Path
 
-from report import ReportError, corner_text, netlists, verdicts
+from report import ReportError, corner_text, main, netlists, verdicts
 
 STATISTIC = ", 3sigma of "
 
@@ -58,21 +58,5 @@ def markdown(config_path, run_root, command):
     return "\n".join(lines) + "\n", failures
 
 
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 4:
-        print("usage: population.py CONFIG RUN_ROOT OUTPUT COMMAND", file=sys.stderr)
-        return 2
-    config_path, run_root, output, command = argv
-    try:
-        text, failures = markdown(config_path, run_root, command)
-    except (OSError, ReportError, KeyError, ValueError) as error:
-        print(f"population.py: {error}", file=sys.stderr)
-        return 1
-    Path(output).write_text(text)
-    print(f"{output}: {failures} missed")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(markdown=markdown, script="population.py"))

@@ -78,16 +78,17 @@ def markdown(config_path, run_root, command):
     return "\n".join(lines) + "\n", failures
 
 
-def main(argv=None):
+def main(argv=None, markdown=markdown, script="report.py"):
+    """CONFIG RUN_ROOT OUTPUT COMMAND: write OUTPUT, fail only where a table can't be read."""
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 4:
-        print("usage: report.py CONFIG RUN_ROOT OUTPUT COMMAND", file=sys.stderr)
+        print(f"usage: {script} CONFIG RUN_ROOT OUTPUT COMMAND", file=sys.stderr)
         return 2
     config_path, run_root, output, command = argv
     try:
         text, failures = markdown(config_path, run_root, command)
-    except (OSError, ReportError, KeyError) as error:
-        print(f"report.py: {error}", file=sys.stderr)
+    except (OSError, ReportError, KeyError, ValueError) as error:
+        print(f"{script}: {error}", file=sys.stderr)
         return 1
     Path(output).write_text(text)
     print(f"{output}: {failures} missed or missing")

@@ -1,0 +1,80 @@
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "crossings"))
+import report  # noqa: E402
+
+HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+CONFIG = """
+[[corner]]
+name = "cold"
+process = "ss"
+vdd = 3.0
+temp = -40
+res = "bcs"
+
+[[corner]]
+name = "hot"
+process = "ff"
+vdd = 3.6
+temp = 105
+
+[[spec]]
+name = "gain"
+figure = "ac.zt_db"
+min = 60
+about = "gain at 10 MHz"
+
+[[spec]]
+name = "offset"
+figure = "offset.vos_mv"
+min = -10
+max = 10
+corners = ["hot"]
+about = "offset, |mean| + 3 sigma"
+"""
+
+
+def run(root, corner, rows):
+    folder = root / corner
+    (folder / "spec").mkdir(parents=True)
+    (folder / "netlists").mkdir()
+    (folder / "netlists" / "cell.schematic.spice").write_text("")
+    (folder / "spec" / "table.md").write_text(HEAD + "".join(rows))
+
+
+def test_verdicts_read_escaped_bar(tmp_path):
+    table = tmp_path / "table.md"
+    table.write_text(HEAD + "| offset, \\|mean\\| + 3 sigma | at most 10 | 10.04 | mV | hot | 1 | 10.04 | missed |\n")
+    assert report.verdicts(table) == {"offset, |mean| + 3 sigma": ("at most 10", "10.04", "mV", "missed")}
+
+
+@pytest.mark.parametrize("text", ["", "no table\n", HEAD + "| a | b |\n"])
+def test_verdicts_garbled_fail(tmp_path, text):
+    table = tmp_path / "table.md"
+    table.write_text(text)
+    with pytest.raises(report.ReportError):
+        report.verdicts(table)
+
+
+def test_markdown_results_and_missing_run(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text(CONFIG)
+    run(tmp_path, "hot", ["| gain at 10 MHz | at least 60 | 61.2 | dBOhm | hot | 61.2 | 61.2 | met |\n",
+                          "| offset, \\|mean\\| + 3 sigma | at most 10 | -10.2 | mV | hot | -10.2 | 3 | missed |\n"])
+    text, failures = report.markdown(config, tmp_path, "signoff sim")
+    # cold has no run, so its one row is a failure; hot misses its offset
+    assert failures == 2
+    assert "| cold | ss, bcs passives, -40 C, 3.0 V | gain |  |  |  | no figure |" in text
+    assert "| hot | ff, typical passives, 105 C, 3.6 V | gain | 61.2 | at least 60 | dBOhm | met |" in text
+    assert "| offset | -10.2 |" in text and "missed" in text
+
+
+def test_markdown_refuses_shared_description(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text(CONFIG.replace('about = "gain at 10 MHz"', 'about = "offset, |mean| + 3 sigma"'))
+    with pytest.raises(report.ReportError):
+        report.markdown(config, tmp_path, "signoff sim")
