@@ -293,8 +293,13 @@ def worst(values, key="min"):
     return corner, values[corner]
 
 
+def bias_window():
+    """Lowest and highest allowed steady bias core current, A."""
+    return tuple(design.IBIAS_DESIGN * factor for factor in design.BIAS_WINDOW)
+
+
 def bias_check(ibias):
-    low, high = (design.IBIAS_DESIGN * factor for factor in design.BIAS_WINDOW)
+    low, high = bias_window()
     if not (np.isfinite(ibias) and low <= ibias <= high):
         raise BiasError(
             f"bias current {ibias * 1e6:.4g} uA outside {low * 1e6:.4g} .. {high * 1e6:.4g} uA"

@@ -192,7 +192,7 @@ def _start(folder, name, dead):
 
 def _bias_worst(currents):
     """The lowest steady bias, or the highest where none lies below the window but one above."""
-    low, high = (design.IBIAS_DESIGN * factor for factor in design.BIAS_WINDOW)
+    low, high = measure.bias_window()
     lowest = measure.worst(currents, "min")[1]
     highest = measure.worst(currents, "max")[1]
     return highest if lowest >= low and highest > high else lowest

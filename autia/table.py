@@ -7,8 +7,6 @@ LINE = re.compile(r"^(\w+) (tt[^:]*): (.+)$")
 NUMBER = r"-?[0-9.]+(?:[eE][-+]?[0-9]+)?"
 # one figure, or a mismatch run's range and sigma: vos_mv=-3.7854..5.1877(sigma 2.26)
 FIGURE = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER})\(sigma ({NUMBER})\))?(?=[,\s]|$)")
-
-
 NETLISTS = re.compile(r"^Not a sign-off\. (.+); runs in ")
 
 
