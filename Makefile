@@ -1,5 +1,5 @@
 CONFIG   := signoff/autia.toml
-BENCHES  := ac zin loop noise link thd offset startup
+BENCHES  := ac zin loop noise link thd offset startup model
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # PYTHON ENVIRONMENT
@@ -9,7 +9,7 @@ VENV     := build/venv
 PYTHON   := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps tt check test signoff clean
+.PHONY: all deps tt check test signoff clean model
 
 all: tt
 
@@ -23,7 +23,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # TYPICAL CORNER TABLE
-tt: deps benches/prbs7.inc layout
+tt: deps benches/prbs7.inc layout model
 	mkdir -p build/tt
 	set -e; for b in $(BENCHES); do \
 	  signoff sim $(CONFIG) $$b --corner tt > build/tt/$$b.log 2>&1 || { cat build/tt/$$b.log; exit 1; }; \
@@ -34,13 +34,22 @@ tt: deps benches/prbs7.inc layout
 benches/prbs7.inc: autia/prbs.py autia/design.py | deps
 	$(PYTHON) -m autia.prbs > $@
 
+# VERILOG-A MODEL
+MODEL := build/model/autia.osdi
+
+model: $(MODEL)
+
+$(MODEL): model/autia.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
 # TESTS AND SIGN-OFF
 check: test signoff
 
-test: deps
+test: deps $(MODEL)
 	$(PYTHON) -m pytest -q tests
 
-signoff: deps benches/prbs7.inc layout
+signoff: deps benches/prbs7.inc layout model
 	set -e; for c in $(CONFIGS); do signoff run $$c; done
 
 clean:
@@ -96,3 +105,25 @@ offset-population: deps layout
 build/population/%.log: FORCE
 	mkdir -p build/population
 	-$(subst CORNER,$*,$(POPULATION_RUN)) > $@ 2>&1
+
+# MODEL RECORDS
+# The model bench fits the model at each corner on the transistors; the records then run the
+# fitted model alone: long PRBS eyes with its input noise, and THD against amplitude.
+RECORD_CORNERS := tt ff_cold
+RECORD_RUN = signoff sim $(CONFIG) model --corner CORNER -j 1 --out build/records/CORNER
+
+.PHONY: model-records datasheet
+
+model-records: deps benches/prbs7.inc layout $(MODEL)
+	rm -rf build/records
+	$(MAKE) -j$(JOBS) $(RECORD_CORNERS:%=build/records/%.log)
+	$(PYTHON) -m autia.records build/records doc "$(RECORD_RUN)" $(RECORD_CORNERS)
+
+build/records/%.log: FORCE
+	mkdir -p build/records
+	$(subst CORNER,$*,$(RECORD_RUN)) > $@ 2>&1
+
+# DATASHEET
+# From the last `make signoff` (build/signoff/autia) and the model records in doc/.
+datasheet: deps layout-png
+	$(PYTHON) -m autia.datasheet build/signoff/autia doc

@@ -33,3 +33,15 @@ STARTUP_SUPPLY = 0.9  # a start is timed from the supply's reaching this fractio
 STARTUP_TOL = 0.02  # settling band, relative
 STARTUP_RECORD = 30e-6  # shortest record after a start's reference instant
 DEAD_CURRENT = 0.01  # dead start: core current at release over design, at most
+
+# PHOTODIODE
+C_PD = 1.5e-12  # photodiode capacitance, F
+R_PD = 50.0  # photodiode series resistance, Ohm
+I_REF = 20e-6  # reference sink, the eye's decision level, A
+
+# MODEL FIT
+FIT_SPAN = 1.5  # response fitted up to this multiple of the transistors' bandwidth
+A3_LOG_RANGE = (-4.0, 4.0)  # searched log10 of the cubic term, 1/V^2
+# THD runs for the cubic term, (dc, amplitude) in A: the locked input and one twice as large,
+# both reaching down to 10 uA
+THD_RUNS = ((60e-6, 50e-6), (110e-6, 100e-6))

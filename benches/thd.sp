@@ -4,7 +4,9 @@ autia thd: 100 uA peak-to-peak on 60 uA at 10 MHz
 VDD vdd 0 {vdd}
 X1 vdd 0 iin outp outn autia_rx
 
-Ipd pd 0 sin(60u 50u 10Meg)
+* the model bench reruns this deck at a second amplitude
+.param thd_dc=60u thd_amp=50u
+Ipd pd 0 sin({thd_dc} {thd_amp} 10Meg)
 Cpd pd 0 1.5p
 Rpd pd iin 50
 Clp outp 0 200f
