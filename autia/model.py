@@ -59,7 +59,8 @@ def model_deck(params, osdi=None):
         params.card(),
         "Ipd pd 0 dc 20u ac 1",
         f"Cpd pd 0 {design.C_PD:g}",
-        f"Rpd pd iin {design.R_PD:g}",
+        # noiseless: the fitted input noise already holds this resistor's share
+        f"Rpd pd iin {design.R_PD:g} noisy=0",
         "N1 iin outp outn 0 autia_fit",
         "Clp outp 0 200f",
         "Cln outn 0 200f",

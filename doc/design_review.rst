@@ -85,10 +85,16 @@ Parts not built yet are listed in signoff/pending.
      - The model's planted circuit fault cannot be caught by bw_err_pct. The model is refitted
        from the faulty transistors, so both bandwidths move together.
      - High
-     - The model bench will print its own bw_mhz and zt_db, and a project row model.bw_mhz >= 250
-       will catch that fault. The model, its bench, the row and the fault are not built yet and
-       are listed in signoff/pending.
-     - Not covered yet: the model, its bench, row model_bw_mhz and the fault are pending.
+     - The model bench prints its own bw_mhz and zt_db beside bw_err_pct, and the project row
+       model_bw_mhz (at least 250 MHz) judges the model's own bandwidth. Fault
+       follower_length_slip (the follower units entered 16 um long for 1.6 um) takes the chain
+       to 41 to 85 MHz in `signoff sim signoff/autia.toml model` on a patched copy; the refitted
+       model follows within 3 %, so model_bandwidth still passes and model_bw_mhz fails at every
+       corner. Two slips tried first moved too little to be caught at ff_cold: the post-amplifier's
+       boost capacitor 100 times too small (272 MHz) and the follower sinks 10 times too narrow
+       (384 MHz).
+     - Rows model_bandwidth and model_bw_mhz; fault follower_length_slip (fails
+       spec:model_bw_mhz). Tests test_fit.py and test_model.py.
    * - R8
      - The random offset budget left out the followers. A follower pair sized for speed (about
        20 um2) alone gives 6.6 mV of 3 sigma.
@@ -213,10 +219,10 @@ Parts not built yet are listed in signoff/pending.
        extracted.
      - Medium
      - Circuit faults go into cells that stay schematic, or their patches change the layout
-       script too. bias_startup_never_kicks patches autia_bias, which is not drawn. The fault
-       caught by the model's own bandwidth is not built yet.
-     - Fault bias_startup_never_kicks (row bias_startup), caught at every corner. The model's
-       fault is pending.
+       script too. bias_startup_never_kicks patches autia_bias and follower_length_slip patches
+       autia_sf, neither of which is drawn.
+     - Faults bias_startup_never_kicks (row bias_startup) and follower_length_slip (row
+       model_bw_mhz), each caught at every corner.
    * - D2
      - The core's single-finger mirror devices and single-bar resistors cannot be drawn common
        centroid or interleaved.

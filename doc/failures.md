@@ -236,3 +236,17 @@ offset --corner ff_hot,ss_hot`) the 67 um degeneration gives 9.84 mV at ff_hot a
 crossing stays listed in signoff/pending with the corner it needs. Both rows are set by the spread
 of an rsil transimpedance across corners: the floor of the offset at the hot corners and the
 transimpedance at the cold fast-resistor ones move together with the gain.
+
+## Model noise counted the photodiode resistor twice (model bench)
+The first model bench gave the model 0.2049 uA rms of input noise at tt against the transistors'
+0.2021 uA. The input noise density is fitted to the noise bench, whose photodiode model already
+holds the 50 Ohm resistor's thermal noise, and the model's own deck put a noisy 50 Ohm in front of it
+again. Fix: the model deck's photodiode resistor is noiseless (noisy=0). At ss_hot the model then
+reads 0.20524 uA against 0.20523 uA (`signoff sim signoff/autia.toml model --corner ss_hot`).
+
+## Cubic compression hidden by the solver's tolerance (model)
+A DC sweep of the model at 40 uA gave an output without its cubic term: 3.3 uV of compression on
+32 mV is below ngspice's default reltol of 1e-3, so Newton stopped on the linear step from the
+previous point. Every deck that measures the model's levels or distortion sets a tight reltol
+(1e-7) and vntol. The model bench itself runs the model in ac and .noise only, which are linear.
+
