@@ -56,6 +56,7 @@ def test_main_refuses_without_signoff_environment(monkeypatch, capsys):
 def quiet_init(tmp_path, monkeypatch):
     init = tmp_path / "init"
     init.mkdir()
+    (init / ".spiceinit").write_text("set num_threads=1\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(init))
     assert OSDI.exists(), f"{OSDI} missing: run make model"
     return tmp_path
