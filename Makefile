@@ -119,11 +119,13 @@ model-records: deps benches/prbs7.inc layout $(MODEL)
 	$(MAKE) -j$(JOBS) $(RECORD_CORNERS:%=build/records/%.log)
 	$(PYTHON) -m autia.records build/records doc "$(RECORD_RUN)" $(RECORD_CORNERS)
 
+# a corner whose model bench fails is still reported: the records write its failure down
 build/records/%.log: FORCE
 	mkdir -p build/records
-	$(subst CORNER,$*,$(RECORD_RUN)) > $@ 2>&1
+	-$(subst CORNER,$*,$(RECORD_RUN)) > $@ 2>&1
 
 # DATASHEET
-# From the last `make signoff` (build/signoff/autia) and the model records in doc/.
+# From the last `make signoff` (build/signoff/autia) and the model records in doc/; it fails on
+# any missing or unread input rather than leave a figure out.
 datasheet: deps layout-png
-	$(PYTHON) -m autia.datasheet build/signoff/autia doc
+	$(PYTHON) -m autia.datasheet build/signoff/autia doc $(CONFIG)

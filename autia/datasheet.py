@@ -1,0 +1,993 @@
+import csv
+import json
+import re
+import sys
+import tomllib
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from autia import design, measure, post, prbs
+from autia.measure import MeasureError
+from autia.post import PostError
+from autia.rawfile import RawFileError
+
+CONFIG = Path("signoff/autia.toml")
+COMMAND = "signoff run signoff/autia.toml"
+TYPICAL = "tt"
+TOP = "autia_rx"
+CORE = "autia_core"
+PORTS = (
+    ("vdd", "supply", "the MCU's 3.3 V I/O supply"),
+    ("vss", "ground", ""),
+    ("iin", "input", "photodiode cathode, with the anode on vss"),
+    ("outp", "output", "source follower, above outn for a one"),
+    ("outn", "output", "source follower"),
+)
+COMPARATOR_LOAD = 200e-15  # per output, F
+PNG_LIMIT = 100_000  # bytes
+VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+THD_HEADER = ["corner", "dc_ua", "amplitude_ua_pp", "thd_dbc"]
+FIT_KEYS = ("zt", "f0", "q", "a3", "vos", "rin", "in_psd", "vcm", "iref")
+MODEL_FIGURES = ("bw_mhz", "transistor_bw_mhz", "bw_err_pct", "zt_db", "transistor_zt_db",
+                 "fit_error_db")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+class Value(NamedTuple):
+    corner: str
+    at: tuple  # ((name, value), ...) as the sign-off prints it
+    statistic: str  # '' for a plain figure
+    samples: int
+    value: float
+    unit: str
+
+    @property
+    def folder(self):
+        return self.corner + "".join(f"_{name}_{value}" for name, value in self.at)
+
+
+class TableRow(NamedTuple):
+    about: str
+    limit: str
+    worst: str
+    unit: str
+    where: str
+    least: str
+    greatest: str
+    status: str
+
+
+class Row(NamedTuple):
+    name: str
+    bench: str
+    about: str
+    unit: str
+    limit: str
+    status: str
+    stretch: bool
+    project: bool
+    at: tuple
+    samples: int
+    statistic: str
+    corners: tuple
+    values: tuple  # of Value
+
+
+class Spread(NamedTuple):
+    low: float
+    low_corner: str
+    typical: tuple  # the typical corner's values, empty where the row does not hold there
+    high: float
+    high_corner: str
+
+
+# CONFIGURATION
+
+def load_config(path):
+    """(corners, rows, benches) of a sign-off configuration, the included limits first as signoff orders them.
+
+    Included paths are relative to the project's root, the folder above the configuration's.
+    """
+    path = Path(path)
+    root = path.resolve().parent.parent
+    try:
+        own = tomllib.loads(path.read_text())
+        includes = own.get("include", [])
+        includes = [includes] if isinstance(includes, str) else includes
+        parts = [tomllib.loads((root / name).read_text()) for name in includes] + [own]
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    corners = [corner for part in parts for corner in part.get("corner", [])]
+    if not corners:
+        raise DatasheetError(f"{path}: no corners")
+    rows = []
+    for index, part in enumerate(parts):
+        project = index == len(parts) - 1 and len(parts) > 1
+        for spec in part.get("spec", []):
+            rows.append(dict(spec, project=project))
+    if not rows:
+        raise DatasheetError(f"{path}: no [[spec]] rows")
+    benches = [bench for part in parts for bench in part.get("bench", [])]
+    return corners, rows, benches
+
+
+# SIGN-OFF TABLES
+
+WHERE = re.compile(r"^(?P<corner>\w+)(?P<at>(?: [\w.]+=\S+)*)"
+                   r"(?:, (?P<statistic>[\w/]+) of (?P<samples>\d+) samples)?$")
+
+
+def parse_where(text, corners):
+    """Corner, 'at' conditions, statistic and sample count of a values.csv 'where'."""
+    match = WHERE.match(text)
+    if not match or match.group("corner") not in corners:
+        raise DatasheetError(f"unread where {text!r}")
+    at = tuple(tuple(word.split("=", 1)) for word in match.group("at").split())
+    samples = int(match.group("samples") or 0)
+    return match.group("corner"), at, match.group("statistic") or "", samples
+
+
+def read_values(path, corners):
+    """{row: [Value, ...]} from the sign-off's spec/values.csv."""
+    path = Path(path)
+    try:
+        with open(path, newline="") as handle:
+            lines = list(csv.reader(handle))
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    if not lines or lines[0] != VALUES_COLUMNS:
+        raise DatasheetError(f"{path}: header is not {','.join(VALUES_COLUMNS)}")
+    values = {}
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(VALUES_COLUMNS):
+            raise DatasheetError(f"{path}:{number}: {len(line)} fields, not {len(VALUES_COLUMNS)}")
+        name, where, text, unit, _ = line
+        try:
+            value = float(text)
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: value {text!r} is not a number") from None
+        if not np.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: value {text!r} is not finite")
+        try:
+            corner, at, statistic, samples = parse_where(where, corners)
+        except DatasheetError as error:
+            raise DatasheetError(f"{path}:{number}: {error}") from None
+        values.setdefault(name, []).append(Value(corner, at, statistic, samples, value, unit))
+    if not values:
+        raise DatasheetError(f"{path}: no values")
+    return values
+
+
+def read_table(path):
+    """[TableRow, ...] from the sign-off's spec/table.md, in its order."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+
+    def cells(line):
+        # a description may hold an escaped bar
+        if not (line.startswith("|") and line.endswith("|")):
+            return None
+        return [cell.strip().replace("\x00", "|")
+                for cell in line.replace("\\|", "\x00")[1:-1].split("|")]
+
+    if len(lines) < 3 or cells(lines[0]) != TABLE_HEADER or set(lines[1]) != set("|-"):
+        raise DatasheetError(f"{path}: not a sign-off table")
+    rows = []
+    for number, line in enumerate(lines[2:], 3):
+        if not line.strip():
+            continue
+        found = cells(line)
+        if found is None or len(found) != len(TABLE_HEADER):
+            raise DatasheetError(f"{path}:{number}: unread line {line[:60]!r}")
+        rows.append(TableRow(*found))
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    return rows
+
+
+def join_rows(config_rows, corners, table_rows, values):
+    """The configuration's rows, each with its sign-off table line and its values.
+
+    The table names a row by its description only, and two rows may share one, so the table is
+    read in the configuration's order and every description and unit must agree.
+    """
+    if len(table_rows) != len(config_rows):
+        raise DatasheetError(f"the sign-off table has {len(table_rows)} rows, the configuration "
+                             f"{len(config_rows)}: the run is not of this configuration")
+    names = [spec["name"] for spec in config_rows]
+    extra = sorted(set(values) - set(names))
+    if extra:
+        raise DatasheetError(f"values.csv has rows the configuration lacks: {', '.join(extra)}")
+    rows = []
+    for spec, line in zip(config_rows, table_rows):
+        name = spec["name"]
+        if line.about != spec.get("about", ""):
+            raise DatasheetError(f"row {name}: the sign-off table's line {line.about[:50]!r} "
+                                 "is not this row's description")
+        if line.unit != spec.get("unit", ""):
+            raise DatasheetError(f"row {name}: unit {line.unit!r} in the table, "
+                                 f"{spec.get('unit', '')!r} in the configuration")
+        found = values.get(name)
+        if not found:
+            raise DatasheetError(f"row {name}: no values in values.csv "
+                                 f"(the sign-off table says {line.status!r})")
+        expected = tuple(spec.get("corners", corners))
+        rows.append(Row(
+            name=name, bench=spec["figure"].split(".")[0], about=line.about, unit=line.unit,
+            limit=line.limit, status=line.status, stretch=bool(spec.get("stretch")),
+            project=spec["project"], at=tuple((key, str(value)) for key, value in spec.get("at", {}).items()),
+            samples=int(spec.get("samples", 0)), statistic=spec.get("statistic", ""),
+            corners=expected, values=tuple(found)))
+        spread(rows[-1])
+    return rows
+
+
+# CORNERS
+
+def spread(row, typical=TYPICAL):
+    """Least and greatest value over the row's corners, with their corners, and the typical one's.
+
+    A plain row holds one value at each corner. A mismatch row holds two, the ends of its
+    statistic's band (mean -/+ 3 sigma), so its least and greatest are the bands' outer ends.
+    """
+    per_corner = {}
+    for value in row.values:
+        per_corner.setdefault(value.corner, []).append(value.value)
+    missing = [corner for corner in row.corners if corner not in per_corner]
+    extra = [corner for corner in per_corner if corner not in row.corners]
+    if missing or extra:
+        raise DatasheetError(f"row {row.name}: values at {', '.join(per_corner) or 'no corner'}, "
+                             f"the row holds at {', '.join(row.corners)}")
+    count = 2 if row.samples else 1
+    for corner, found in per_corner.items():
+        if len(found) != count:
+            raise DatasheetError(f"row {row.name}: {len(found)} values at {corner}, expected {count}")
+    low = {corner: min(found) for corner, found in per_corner.items()}
+    high = {corner: max(found) for corner, found in per_corner.items()}
+    low_corner, low_value = measure.worst({c: low[c] for c in row.corners}, "min")
+    high_corner, high_value = measure.worst({c: high[c] for c in row.corners}, "max")
+    middle = tuple(sorted(per_corner[typical])) if typical in per_corner else ()
+    return Spread(low_value, low_corner, middle, high_value, high_corner)
+
+
+def pick_corner(values, key):
+    """(corner, value) of the smallest ('min') or largest ('max') figure; ties go to the earlier corner."""
+    try:
+        return measure.worst(values, key)
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def row_by_name(rows, name):
+    found = [row for row in rows if row.name == name]
+    if len(found) != 1:
+        raise DatasheetError(f"the configuration has {len(found)} rows named {name}")
+    return found[0]
+
+
+def plain_values(row):
+    """{corner: value} of a row with one value a corner."""
+    if row.samples:
+        raise DatasheetError(f"row {row.name} is a mismatch row")
+    return {value.corner: value.value for value in row.values}
+
+
+# NETLISTS
+
+CELL_COMMENT = re.compile(r"^\* (\w+)(, extracted by Magic)?$")
+
+
+def cells_source(path):
+    """{cell: 'extracted' or 'schematic'} from the cells.spice that a bench's run simulated."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    if not lines or not lines[0].startswith("* The cells of bench "):
+        raise DatasheetError(f"{path}: does not start with '* The cells of bench'")
+    kinds = {}
+    label = None
+    for line in lines[1:]:
+        if line.startswith("*"):
+            match = CELL_COMMENT.match(line)
+            label = (match.group(1), "extracted" if match.group(2) else "schematic") if match else None
+        elif line.lower().startswith(".subckt"):
+            cell = line.split()[1]
+            if label is None or label[0] != cell:
+                raise DatasheetError(f"{path}: .subckt {cell} has no line saying where it comes from")
+            kinds[cell] = label[1]
+            label = None
+    if CORE not in kinds:
+        raise DatasheetError(f"{path}: no {CORE}")
+    return kinds
+
+
+def source_label(kinds, model=False):
+    core = "extracted core" if kinds[CORE] == "extracted" else "schematic"
+    if model:
+        return f"model, fitted on the {core}" if kinds[CORE] == "extracted" else \
+            "model, fitted on the schematic"
+    return core
+
+
+def run_folders(run, bench, value):
+    """The run folders behind one value: one, or one a mismatch sample."""
+    base = Path(run) / "spec" / bench
+    if value.samples:
+        return [base / f"{value.folder}_sample_{index}" for index in range(1, value.samples + 1)]
+    return [base / value.folder]
+
+
+def row_source(run, row, model_benches):
+    labels = set()
+    for value in row.values:
+        for folder in run_folders(run, row.bench, value):
+            labels.add(source_label(cells_source(folder / "cells.spice"), row.bench in model_benches))
+    if len(labels) != 1:
+        raise DatasheetError(f"row {row.name}: its runs simulated different netlists: "
+                             f"{', '.join(sorted(labels))}")
+    return labels.pop()
+
+
+# LOGS AND RECORDS
+
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def read_figures(path):
+    """{name: value} of a log that prints 'name = number' lines and nothing else."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    figures = {}
+    for number, line in enumerate(lines, 1):
+        match = FIGURE_LINE.match(line.strip())
+        try:
+            if not match:
+                raise ValueError
+            figures[match.group(1)] = float(match.group(2))
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: unread line {line[:60]!r}") from None
+    if not figures:
+        raise DatasheetError(f"{path}: no figures")
+    return figures
+
+
+def figure(path, name):
+    figures = read_figures(path)
+    if name not in figures:
+        raise DatasheetError(f"{path}: no {name}")
+    return figures[name]
+
+
+def read_fit(folder, corner):
+    """(parameters, figures) of the model bench at one corner, from fit.json and command.log."""
+    path = Path(folder) / "fit.json"
+    try:
+        record = json.loads(path.read_text())
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    if record.get("corner") != corner:
+        raise DatasheetError(f"{path}: fitted at {record.get('corner')!r}, not {corner}")
+    parameters = record.get("parameters", {})
+    missing = [key for key in FIT_KEYS if not isinstance(parameters.get(key), (int, float))]
+    if missing:
+        raise DatasheetError(f"{path}: no parameter {', '.join(missing)}")
+    figures = read_figures(Path(folder) / "command.log")
+    missing = [key for key in MODEL_FIGURES if key not in figures]
+    if missing:
+        raise DatasheetError(f"{Path(folder) / 'command.log'}: no {', '.join(missing)}")
+    return {key: float(parameters[key]) for key in FIT_KEYS}, figures
+
+
+def read_thd_amplitude(path):
+    """{corner: (amplitude_ua_pp array, thd_dbc array)} from the model records' THD sweep."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror or error}") from None
+    if not lines or not lines[0].startswith("# generated"):
+        raise DatasheetError(f"{path}: first line is not '# generated ...'")
+    if len(lines) < 2 or lines[1].split(",") != THD_HEADER:
+        raise DatasheetError(f"{path}: header is not {','.join(THD_HEADER)}")
+    sweeps = {}
+    for number, line in enumerate(lines[2:], 3):
+        fields = line.split(",")
+        try:
+            if len(fields) != len(THD_HEADER):
+                raise ValueError
+            corner = fields[0]
+            dc, amplitude, thd = (float(field) for field in fields[1:])
+            if not (corner and np.isfinite([dc, amplitude, thd]).all() and amplitude > 0):
+                raise ValueError
+        except ValueError:
+            raise DatasheetError(f"{path}:{number}: unread line {line[:60]!r}") from None
+        sweeps.setdefault(corner, []).append((amplitude, thd))
+    if not sweeps:
+        raise DatasheetError(f"{path}: no points")
+    result = {}
+    for corner, points in sweeps.items():
+        points.sort()
+        result[corner] = (np.array([p[0] for p in points]), np.array([p[1] for p in points]))
+    return result
+
+
+def first_line(path):
+    try:
+        with open(path) as handle:
+            return handle.readline().strip()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+
+
+LIMIT_PART = re.compile(r"^at (least|most) (\S+)$")
+
+
+def limit_bounds(text):
+    """(low, high) of a sign-off limit such as 'at least -10, at most 10'; None where unbounded."""
+    low = high = None
+    parts = [part.strip() for part in text.split(",")]
+    for part in parts:
+        match = LIMIT_PART.match(part)
+        try:
+            if not match:
+                raise ValueError
+            number = float(match.group(2))
+        except ValueError:
+            raise DatasheetError(f"unread limit {text!r}") from None
+        if match.group(1) == "least":
+            low = number
+        else:
+            high = number
+    return low, high
+
+
+# WAVEFORMS
+
+def _plot(folder, name, vectors, kind):
+    try:
+        return post._plot(Path(folder), name, vectors, kind)
+    except (RawFileError, PostError) as error:
+        raise DatasheetError(str(error)) from None
+
+
+def transimpedance(folder):
+    plot = _plot(folder, "ac.raw", ("frequency", "vdiff"), "ac")
+    return plot["frequency"], np.abs(plot["vdiff"])
+
+
+def input_impedance(folder):
+    plot = _plot(folder, "zin.raw", ("frequency", "zin"), "ac")
+    zin = plot["zin"]
+    return plot["frequency"], np.abs(zin), np.degrees(np.unwrap(np.angle(zin)))
+
+
+def noise_density(noise_freq, onoise, ac_freq, zt):
+    """Input noise current density, A/sqrt(Hz): output noise over |Zt| at the same frequency."""
+    noise_freq, onoise = measure._frequencies(noise_freq, onoise, "noise density")
+    ac_freq, zt = measure._frequencies(ac_freq, zt, "noise density")
+    if noise_freq[0] < ac_freq[0] * (1 - 1e-9) or noise_freq[-1] > ac_freq[-1] * (1 + 1e-9):
+        raise DatasheetError("noise density: the noise sweep reaches outside the ac sweep")
+    gain = np.exp(np.interp(np.log(noise_freq), np.log(ac_freq), np.log(np.abs(zt))))
+    return noise_freq, np.abs(onoise) / gain
+
+
+def input_noise(folder):
+    noise = _plot(folder, "noise.raw", ("frequency", "onoise_spectrum"), "noise")
+    ac = _plot(folder, "ac.raw", ("frequency", "vdiff"), "ac")
+    try:
+        return noise_density(noise["frequency"], noise["onoise_spectrum"],
+                             ac["frequency"], ac["vdiff"])
+    except MeasureError as error:
+        raise DatasheetError(f"{folder}: {error}") from None
+
+
+def fold_eye(time, v, start, period, delay, count):
+    """Traces two bits long, one for each pair of sent bits, each starting half a bit before the
+    even bit's sampling instant, so both instants fall at 0.5 and 1.5 bit periods.
+
+    Returns (x, [trace, ...]) on a grid of 200 points a bit, x in seconds from the trace's start.
+    A pair whose trace the record does not hold whole is an error.
+    """
+    time, v = measure._times(time, v, "eye fold")
+    if not (period > 0 and delay >= 0 and count >= 2):
+        raise DatasheetError("eye fold: period and count must be positive, delay not negative")
+    x = np.arange(400) * (2 * period / 400)
+    traces = []
+    for k in range(0, count - 1, 2):
+        origin = start + k * period + delay - period / 2
+        if origin < time[0] or origin + x[-1] > time[-1]:
+            raise DatasheetError(f"eye fold: bits {k} and {k + 1} lie outside the record")
+        traces.append(np.interp(origin + x, time, v))
+    return x, traces
+
+
+def eye(folder):
+    plot = _plot(folder, "link.raw", ("time", "vdiff"), "tran")
+    delay = figure(Path(folder) / "post.log", "delay_ns") * 1e-9
+    x, traces = fold_eye(plot["time"], plot["vdiff"], design.LINK_START, design.BIT_PERIOD,
+                         delay, len(prbs.pattern()))
+    return x, traces, delay
+
+
+def startup(folder):
+    """{start: (time from the supply's reaching its 90 % or the release, ibias)}."""
+    starts = {}
+    for name in design.STARTS:
+        plot = _plot(folder, f"startup_{name}.raw", ("time", "ibias", "vdd"), "tran")
+        try:
+            reference = measure.reach_time(plot["time"], plot["vdd"], design.STARTUP_SUPPLY)
+        except MeasureError as error:
+            raise DatasheetError(f"{folder}/startup_{name}.raw: {error}") from None
+        starts[name] = (plot["time"] - reference, plot["ibias"])
+    return starts
+
+
+def offset_samples(run, value):
+    return np.array([figure(folder / "post.log", "vos_mv") for folder in run_folders(run, "offset", value)])
+
+
+def model_response(folder):
+    """(freq, |Zt| of the transistors, |Zt| of the fitted model) from the model bench's own runs."""
+    transistor = _plot(Path(folder) / "ac", "ac.raw", ("frequency", "vdiff"), "ac")
+    model = _plot(Path(folder) / "model", "model_ac.raw", ("frequency", "vdiff"), "ac")
+    if not np.array_equal(transistor["frequency"], model["frequency"]):
+        raise DatasheetError(f"{folder}: the model's and the transistors' sweeps differ")
+    return transistor["frequency"], np.abs(transistor["vdiff"]), np.abs(model["vdiff"])
+
+
+# RUN
+
+def read_report(path):
+    """The verdict line of a sign-off run, from its report.json."""
+    path = Path(path)
+    try:
+        report = json.loads(path.read_text())
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    verdict = report.get("verdict") if isinstance(report, dict) else None
+    if verdict not in ("PASS", "OPEN", "FAIL", "PARTIAL", "ERROR"):
+        raise DatasheetError(f"{path}: no verdict")
+    return f"SIGNOFF {verdict}"
+
+
+def top_ports(path):
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror}") from None
+    for line in lines:
+        words = line.split()
+        if words[:2] == [".subckt", TOP]:
+            return tuple(words[2:])
+    raise DatasheetError(f"{path}: no .subckt {TOP}")
+
+
+def corner_text(corner):
+    passives = corner.get("res", "typical")
+    return f"{corner['process']}, {passives} passives, {corner['vdd']:g} V, {corner['temp']:g} C"
+
+
+def folder_source(folders, model=False):
+    labels = {source_label(cells_source(Path(folder) / "cells.spice"), model) for folder in folders}
+    if len(labels) != 1:
+        raise DatasheetError(f"{', '.join(map(str, folders))}: different netlists: "
+                             f"{', '.join(sorted(labels))}")
+    return labels.pop()
+
+
+# DOCUMENT
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def conditions(row):
+    notes = [f"at {name}={value}" for name, value in row.at]
+    if row.samples:
+        notes.append(f"mismatch, mean -/+ 3 sigma of {row.samples} samples"
+                     if row.statistic == "3sigma" else
+                     f"mismatch, {row.statistic or 'every one'} of {row.samples} samples")
+    if row.stretch:
+        notes.append("stretch, gates nothing")
+    return ", ".join(notes)
+
+
+def electrical_table(rows, sources, corner_names):
+    lines = ["| row | description | conditions | min | typ (tt) | max | limit | unit | source | status |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        result = spread(row)
+        typical = " to ".join(number(value) for value in result.typical)
+        if tuple(row.corners) != tuple(corner_names):
+            only = f"{', '.join(row.corners)} only"
+        else:
+            only = ""
+        notes = ", ".join(part for part in (conditions(row), only) if part)
+        about = row.about.replace("|", "\\|")
+        lines.append(
+            f"| {row.name} | {about} | {notes} | {number(result.low)} ({result.low_corner}) "
+            f"| {typical} | {number(result.high)} ({result.high_corner}) | {row.limit} "
+            f"| {row.unit} | {sources[row.name]} | {row.status} |")
+    return lines
+
+
+BLOCK_DIAGRAM = """\
+```
+               autia_rx
+  iin --+--> autia_core (drawn): signal RGC ----------------- vos --> inn  autia_post     autia_sf
+ (pin)  |      CG + booster, Rd, Rb                                         degenerated -> source    -> outp
+        |    dummy RGC, 50 Ohm + 1.5 pF copy, 20 uA sink ----- vor --> inp  NMOS pair,    followers -> outn
+        |    NMOS mirror (common centroid)                                  rsil loads    (200 fF each)
+        |          ^ ibc
+        |  autia_bias: constant-gm core, start-up --- ibp -> post, ibf -> followers
+```"""
+
+
+def build(run, doc, config=CONFIG, command=COMMAND):
+    """Reads every input first, then draws the plots and writes doc/datasheet.md."""
+    run, doc = Path(run), Path(doc)
+    problems = []
+
+    def attempt(function, *args):
+        try:
+            return function(*args)
+        except DatasheetError as error:
+            problems.append(str(error))
+            return None
+
+    # SIGN-OFF RUN
+    if not run.is_dir():
+        raise DatasheetError(f"{run}: no such run folder")
+    verdict = attempt(read_report, run / "report.json")
+    corners, config_rows, benches = load_config(config)
+    corner_names = [corner["name"] for corner in corners]
+    if TYPICAL not in corner_names:
+        raise DatasheetError(f"{config}: no corner {TYPICAL}")
+    model_benches = {bench["name"] for bench in benches if "command" in bench}
+    values = attempt(read_values, run / "spec" / "values.csv", corner_names)
+    table = attempt(read_table, run / "spec" / "table.md")
+    rows = attempt(join_rows, config_rows, corner_names, table, values) \
+        if values is not None and table is not None else None
+    sources = {}
+    for row in rows or []:
+        sources[row.name] = attempt(row_source, run, row, model_benches)
+    ports = attempt(top_ports, Path(config).resolve().parent.parent / "cells" / f"{TOP}.sp")
+    if ports is not None and ports != tuple(port for port, _, _ in PORTS):
+        problems.append(f"{TOP} has ports {' '.join(ports)}, the datasheet "
+                        f"{' '.join(port for port, _, _ in PORTS)}")
+
+    # WAVEFORMS
+    spec = run / "spec"
+    ac = {c: attempt(transimpedance, spec / "ac" / c) for c in corner_names}
+    zin = {c: attempt(input_impedance, spec / "zin" / c) for c in corner_names}
+    noise = {c: attempt(input_noise, spec / "noise" / c) for c in corner_names}
+    sources_ac = attempt(folder_source, [spec / "ac" / c for c in corner_names])
+    sources_zin = attempt(folder_source, [spec / "zin" / c for c in corner_names])
+    sources_noise = attempt(folder_source, [spec / "noise" / c for c in corner_names])
+
+    eye_corners = startup_corners = offset_groups = None
+    slowest = 0.0
+    margins = {}
+    if rows:
+        margin_row = attempt(row_by_name, rows, "eye_margin")
+        start_row = attempt(row_by_name, rows, "bias_startup")
+        if margin_row:
+            margins = plain_values(margin_row)
+            narrow = pick_corner(margins, "min")[0]
+            eye_corners = [TYPICAL] + ([narrow] if narrow != TYPICAL else [])
+        if start_row:
+            slow, slowest = pick_corner(plain_values(start_row), "max")
+            startup_corners = [TYPICAL] + ([slow] if slow != TYPICAL else [])
+        offset_groups = {}
+        for row in rows:
+            if row.bench != "offset":
+                continue
+            for value in row.values:
+                label = " ".join([value.corner] + [f"{k}={v}" for k, v in value.at])
+                if label in offset_groups:
+                    offset_groups[label][2].append(value.value)
+                else:
+                    offset_groups[label] = (value, attempt(offset_samples, run, value), [value.value])
+    eyes = {c: attempt(eye, spec / "link" / c) for c in eye_corners or []}
+    starts = {c: attempt(startup, spec / "startup" / c) for c in startup_corners or []}
+    sources_eye = attempt(folder_source, [spec / "link" / c for c in eye_corners or []]) \
+        if eye_corners else None
+    sources_start = attempt(folder_source, [spec / "startup" / c for c in startup_corners]) \
+        if startup_corners else None
+    sources_offset = attempt(folder_source, [folder for value, _, _ in (offset_groups or {}).values()
+                                             for folder in run_folders(run, "offset", value)]) \
+        if offset_groups else None
+
+    # MODEL
+    fits = {c: attempt(read_fit, spec / "model" / c, c) for c in corner_names}
+    sources_model = attempt(folder_source, [spec / "model" / c for c in corner_names], True)
+    sources_fit = attempt(folder_source, [spec / "model" / c for c in corner_names])
+    error_corner = None
+    if all(fits.values()):
+        error_corner = pick_corner({c: fits[c][1]["bw_err_pct"] for c in corner_names}, "max")[0]
+    model_corners = [TYPICAL] + ([error_corner] if error_corner not in (None, TYPICAL) else [])
+    responses = {c: attempt(model_response, spec / "model" / c) for c in model_corners}
+    thd = attempt(read_thd_amplitude, doc / "thd_amplitude.csv")
+    thd_origin = attempt(first_line, doc / "thd_amplitude.csv")
+    for name in ("model_records.md", "autia_core_layout.png"):
+        if not (doc / name).is_file():
+            problems.append(f"{doc / name}: no such file")
+
+    limits = {}
+    for name in ("transimpedance", "thd", "offset"):
+        if rows:
+            row = attempt(row_by_name, rows, name)
+            limits[name] = attempt(limit_bounds, row.limit) if row else None
+    if problems:
+        raise DatasheetError("\n".join(dict.fromkeys(problems)))
+
+    # PLOTS
+    from autia import plots
+
+    drawn = {}
+    drawn["transimpedance"] = plots.transimpedance(
+        doc / "datasheet_transimpedance.png", ac, limits["transimpedance"][0])
+    drawn["input_impedance"] = plots.input_impedance(doc / "datasheet_input_impedance.png", zin)
+    drawn["input_noise"] = plots.input_noise(doc / "datasheet_input_noise.png", noise,
+                                             design.NOISE_BAND)
+    panels = [(f"{c}, margin {margins[c]:.3g} mV",
+               eyes[c][0], eyes[c][1], margins[c] * 1e-3) for c in eye_corners]
+    drawn["eye"] = plots.eye(doc / "datasheet_eye.png", panels, design.BIT_PERIOD)
+    drawn["thd_amplitude"] = plots.thd_amplitude(doc / "datasheet_thd_amplitude.png", thd,
+                                                 limits["thd"][1])
+    drawn["offset"] = plots.offset(doc / "datasheet_offset.png",
+                                   {label: (samples, sorted(band))
+                                    for label, (_, samples, band) in offset_groups.items()},
+                                   limits["offset"])
+    # the window holds the slowest start, read in us
+    drawn["startup"] = plots.startup(doc / "datasheet_startup.png", starts,
+                                     (-1e-6, max(4e-6, 1.5e-6 * slowest)))
+    drawn["model"] = plots.model(doc / "datasheet_model.png", responses)
+    for path in drawn.values():
+        if path.stat().st_size >= PNG_LIMIT:
+            raise DatasheetError(f"{path}: {path.stat().st_size} bytes, at most {PNG_LIMIT}")
+
+    # TEXT
+    typical = corners[corner_names.index(TYPICAL)]
+    vdd = [corner["vdd"] for corner in corners]
+    temp = [corner["temp"] for corner in corners]
+
+    def raw(bench, name):
+        return f"{run}/spec/{bench}/CORNER/{name}"
+
+    lines = [
+        f"<!-- generated by `make datasheet` (python3 -m autia.datasheet {run} {doc} {config}) from the "
+        f"sign-off run in {run}; do not edit -->",
+        "",
+        "# autia datasheet",
+        "",
+        "autia is a photocurrent receiver IP on IHP SG13G2 for a general-purpose microcontroller.",
+        "A photodiode of 1.5 pF sits on an MCU pin, and autia turns its 250 Mb/s NRZ photocurrent",
+        "(plastic optical fibre or a fast optical encoder) into a differential voltage for the",
+        "MCU's comparator. The input stage is a regulated cascode. Its common-source booster drives",
+        "the gate of the common-gate device, so the input resistance falls by the booster's gain and",
+        "the booster's roll-off makes the input inductive, resonating with the photodiode instead of",
+        "being limited by it. A matched dummy regulated cascode, loaded by a copy of the photodiode,",
+        "sinks a 20 uA reference current and places the decision level mid-eye. A resistively loaded",
+        "differential pair and source followers drive the comparator. Every device is sg13_hv on",
+        "the 3.3 V I/O supply.",
+        "",
+        BLOCK_DIAGRAM,
+        "",
+        "outp - outn = +Zt (Ipd - 20 uA), positive for a one.",
+        "",
+        "The core (both regulated-cascode halves, the photodiode copy and the reference mirror) is",
+        "drawn in Magic by layout/autia_core.tcl. The bias, post-amplifier and followers stay",
+        "schematic.",
+        "",
+        "![autia_core layout](autia_core_layout.png)",
+        "",
+        "## Ports",
+        "",
+        f"| port of {TOP} | kind | notes |",
+        "|---|---|---|",
+        *[f"| {port} | {kind} | {notes} |" for port, kind, notes in PORTS],
+        "",
+        "## Operating conditions",
+        "",
+        "The sign-off covers these ranges and no others. No absolute maximum ratings are",
+        "characterised beyond them.",
+        "",
+        "| condition | min | typ | max | unit |",
+        "|---|---|---|---|---|",
+        f"| supply vdd | {min(vdd):g} | {typical['vdd']:g} | {max(vdd):g} | V |",
+        f"| temperature | {min(temp):g} | {typical['temp']:g} | {max(temp):g} | C |",
+        f"| photodiode capacitance | | {design.C_PD * 1e12:g} | | pF |",
+        f"| photodiode series resistance | | {design.R_PD:g} | | Ohm |",
+        f"| photocurrent, 0 and 1 | {design.I_ZERO * 1e6:g} | | {design.I_ONE * 1e6:g} | uA |",
+        f"| bit rate, PRBS7 | | {1e-6 / design.BIT_PERIOD:g} | | Mb/s |",
+        f"| photocurrent edges | | {design.EDGE * 1e12:g} | | ps |",
+        f"| comparator load, each output | | {COMPARATOR_LOAD * 1e15:g} | | fF |",
+        "",
+        "## Electrical characteristics",
+        "",
+        f"Every figure below comes from one sign-off run, `{command}`, whose folder is {run} and",
+        f"whose verdict line reads `{verdict}`. Min and max are taken over the corners that a row",
+        "holds at, with the corner in parentheses, and typ is the tt corner. Limits and status are",
+        "the sign-off's own, read from its spec/table.md, and the values from its spec/values.csv.",
+        "",
+        "| corner | conditions |",
+        "|---|---|",
+        *[f"| {corner['name']} | {corner_text(corner)} |" for corner in corners],
+        "",
+        "The source column is read from the cells.spice of every run behind a row. There, a core",
+        f"written as '{CORE}, extracted by Magic' is the extracted core (capacitance only), and the",
+        "other cells are schematics with junction areas and estimated wire loads. Note that the",
+        "sign-off's status says 'on the schematic' for every row of a configuration of kind",
+        "models, also where the core is extracted. A model row's figure comes from the Verilog-A",
+        "model that the model bench fits at each corner on those netlists.",
+        "",
+        "Rows with 'at cpad=0.75p' put 0.75 pF of the 1.5 pF (the pin's pad and ESD) directly on",
+        "iin. Mismatch rows give the ends of the band mean -/+ 3 sigma over their fixed-seed",
+        "samples at each corner, so min and max are the outer ends and typ is the tt band.",
+        "",
+        "### Rows of the specification",
+        "",
+        *electrical_table([row for row in rows if not row.project], sources, corner_names),
+        "",
+        "### Project rows",
+        "",
+        *electrical_table([row for row in rows if row.project], sources, corner_names),
+        "",
+        "## Curves",
+        "",
+        "Each plot is drawn by autia/plots.py, called by autia/datasheet.py. Every plot but the",
+        "THD record comes from the sign-off run of the table above.",
+        "",
+        "### Transimpedance",
+        "",
+        "![transimpedance](datasheet_transimpedance.png)",
+        "",
+        f"Differential transimpedance at the five corners, from {raw('ac', 'ac.raw')} (vdiff over",
+        f"the 1 A ac source), {sources_ac}.",
+        "",
+        "### Input impedance",
+        "",
+        "![input impedance](datasheet_input_impedance.png)",
+        "",
+        f"Magnitude and phase of the input impedance at the five corners, from",
+        f"{raw('zin', 'zin.raw')} (zin), {sources_zin}. The phase is positive below the resonance",
+        "with the photodiode, where the input is inductive.",
+        "",
+        "### Input noise",
+        "",
+        "![input noise](datasheet_input_noise.png)",
+        "",
+        "Input noise current density at the five corners: onoise_spectrum of",
+        f"{raw('noise', 'noise.raw')} over |vdiff| of the same run's ac.raw, {sources_noise}. The",
+        "dotted lines mark the 1 to 400 MHz band of the input noise row.",
+        "",
+        "### Eye",
+        "",
+        "![eye](datasheet_eye.png)",
+        "",
+        f"PRBS7 at 250 Mb/s, 0 to 40 uA, folded over two bit periods, at "
+        f"{' and '.join(eye_corners)}"
+        + (f" ({eye_corners[-1]} has the narrowest eye margin)" if len(eye_corners) > 1 else
+           " (tt also has the narrowest eye margin)")
+        + f". From {raw('link', 'link.raw')} (vdiff), sampled at the delay_ns of that run's",
+        f"post.log, {sources_eye}. The red lines are the eye margin. ngspice's devices are silent",
+        "in transient, so the eye holds no random noise. The input noise is the separate .noise",
+        "figure above.",
+        "",
+        "### Offset",
+        "",
+        "![offset](datasheet_offset.png)",
+        "",
+        "Untrimmed differential output offset of every fixed-seed mismatch sample, from the",
+        f"vos_mv of each {run}/spec/offset/CORNER_sample_N/post.log, {sources_offset}. The black",
+        "bars are the sign-off's band, mean -/+ 3 sigma, and the dashed lines the limit.",
+        "",
+        "### Start-up",
+        "",
+        "![start-up](datasheet_startup.png)",
+        "",
+        f"Bias core current for the three starts ({', '.join(design.STARTS)}: 1 us and 100 us",
+        "supply ramps, and release from the dead state) at "
+        f"{' and '.join(startup_corners)}"
+        + (f" ({startup_corners[-1]} starts slowest)" if len(startup_corners) > 1 else
+           " (tt also starts slowest)")
+        + f", from {raw('startup', 'startup_*.raw')} (ibias), {sources_start}. Time runs from",
+        "the supply's reaching 90 % of its value, or from the release.",
+        "",
+        "## Model",
+        "",
+        "The Verilog-A model (model/autia.va) holds a transimpedance, a complex pole pair,",
+        "cubic compression, an output offset and an input noise current. The model bench fits its",
+        f"parameters at each corner from block simulations ({sources_fit}),",
+        f"and writes them to {run}/spec/model/CORNER/fit.json.",
+        "",
+        "| parameter | unit | " + " | ".join(corner_names) + " |",
+        "|---|---|" + "---|" * len(corner_names),
+    ]
+    scales = (("zt", "Ohm", 1), ("f0", "MHz", 1e-6), ("q", "", 1), ("a3", "1/V^2", 1),
+              ("vos", "mV", 1e3), ("rin", "Ohm", 1), ("in_psd", "pA/sqrt(Hz)", None),
+              ("vcm", "V", 1), ("iref", "uA", 1e6))
+    for key, unit, scale in scales:
+        cells = [number(np.sqrt(fits[c][0][key]) * 1e12 if scale is None else fits[c][0][key] * scale)
+                 for c in corner_names]
+        name = "input noise density" if key == "in_psd" else key
+        lines.append(f"| {name} | {unit} | " + " | ".join(cells) + " |")
+    lines += [
+        "",
+        "The model's own bandwidth against the transistors', both behind the photodiode model, as",
+        f"printed in {run}/spec/model/CORNER/command.log:",
+        "",
+        "| corner | transistors (MHz) | model (MHz) | error (%) | transistors (dBOhm) | model (dBOhm) "
+        "| worst fit error (dB) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for c in corner_names:
+        f = fits[c][1]
+        lines.append(f"| {c} | {number(f['transistor_bw_mhz'])} | {number(f['bw_mhz'])} "
+                     f"| {number(f['bw_err_pct'])} | {number(f['transistor_zt_db'])} "
+                     f"| {number(f['zt_db'])} | {number(f['fit_error_db'])} |")
+    lines += [
+        "",
+        "![model against transistors](datasheet_model.png)",
+        "",
+        f"Transimpedance of the transistors (solid) and of the fitted model (dashed) at "
+        f"{' and '.join(model_corners)}"
+        + (f" ({model_corners[-1]} has the largest bandwidth error)" if len(model_corners) > 1
+           else " (tt also has the largest bandwidth error)")
+        + f", from {run}/spec/model/CORNER/ac/ac.raw and model/model_ac.raw, {sources_model}.",
+        "",
+        "### Model records",
+        "",
+        "![THD against amplitude](datasheet_thd_amplitude.png)",
+        "",
+        "THD against input amplitude of the fitted model alone at " + " and ".join(thd) + ", from",
+        f"[thd_amplitude.csv](thd_amplitude.csv), written by `make model-records`. Its first line",
+        f"reads `{thd_origin.lstrip('# ')}`. The dashed line is the THD limit.",
+        "The long PRBS eyes and the records' other figures are in [model_records.md](model_records.md).",
+        "",
+    ]
+    text = "\n".join(lines)
+    for stale in doc.glob("datasheet_*.png"):
+        if stale not in drawn.values():
+            stale.unlink()
+    (doc / "datasheet.md").write_text(text)
+    return doc / "datasheet.md"
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (2, 3):
+        print("error: usage: python3 -m autia.datasheet RUN_FOLDER DOC_FOLDER [CONFIG]",
+              file=sys.stderr)
+        return 2
+    try:
+        path = build(*argv)
+    except DatasheetError as error:
+        print(f"error: datasheet:\n{error}", file=sys.stderr)
+        return 1
+    print(f"{path}: written")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,2 @@
+.subckt autia_rx vdd vss iin outp outn
+.ends autia_rx
