@@ -4,9 +4,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from autia import design, fit, measure, post, rawfile
+from autia import design, fit, measure, post
 from autia.measure import MeasureError
 from autia.post import PostError
 from autia.rawfile import RawFileError
@@ -180,12 +178,12 @@ def main(argv=None):
         ("rin_ohm", params.rin),
         ("fit_error_db", error_db),
     ]
-    bad = [name for name, value in figures if not np.isfinite(value)]
-    if bad:
-        print(f"error: model: figures not finite: {', '.join(bad)}", file=sys.stderr)
+    try:
+        post.check_finite(figures)
+    except PostError as error:
+        print(f"error: model: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    post.print_figures(figures)
     return 0
 
 

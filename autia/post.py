@@ -223,6 +223,17 @@ BENCHES = {
 
 # COMMAND
 
+def check_finite(figures):
+    for name, value in figures:
+        if not np.isfinite(value):
+            raise PostError(f"figure {name} is {value}")
+
+
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 1 or argv[0] not in BENCHES:
@@ -232,9 +243,7 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
     try:
         figures = BENCHES[bench](folder)
-        for name, value in figures:
-            if not np.isfinite(value):
-                raise PostError(f"figure {name} is {value}")
+        check_finite(figures)
     except (RawFileError, MeasureError, PostError) as error:
         print(f"error: {bench}: {error}", file=sys.stderr)
         return 1
@@ -242,8 +251,7 @@ def main(argv=None):
         print(f"error: {bench}: internal {type(error).__name__}: {error}", file=sys.stderr)
         return 1
     # figures only once every measure has passed
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

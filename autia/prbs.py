@@ -2,23 +2,30 @@ import sys
 
 from autia import design
 
-LENGTH = 127
+
+def sequence(order, seed):
+    """One period of the maximal sequence of x^order + x^(order-1) + 1, MSB first.
+
+    The first order bits are the seed; s[n + order] = s[n] ^ s[n + 1].
+    """
+    mask = (1 << order) - 1
+    if not 0 < seed <= mask:
+        raise ValueError(f"seed {seed:#x} not a nonzero {order}-bit value")
+    register = seed
+    bits = []
+    for _ in range(mask):
+        bits.append((register >> (order - 1)) & 1)
+        feedback = ((register >> (order - 1)) ^ (register >> (order - 2))) & 1
+        register = ((register << 1) | feedback) & mask
+    return bits
 
 
 def prbs7(seed=0x7F):
-    """One period of PRBS7, x^7 + x^6 + 1, register bits shifted out MSB first.
+    return sequence(7, seed)
 
-    The first seven bits are the seed; s[n + 7] = s[n] ^ s[n + 1].
-    """
-    if not 0 < seed < 0x80:
-        raise ValueError(f"seed {seed:#x} not a nonzero 7-bit value")
-    register = seed
-    bits = []
-    for _ in range(LENGTH):
-        bits.append((register >> 6) & 1)
-        feedback = ((register >> 6) ^ (register >> 5)) & 1
-        register = ((register << 1) | feedback) & 0x7F
-    return bits
+
+def prbs15(seed=0x7FFF):
+    return sequence(15, seed)
 
 
 def pattern(repeats=design.LINK_PATTERNS):

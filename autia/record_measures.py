@@ -6,9 +6,6 @@ from scipy import special
 from autia import design, fit, measure
 from autia.measure import MeasureError
 
-PRBS15_LENGTH = 32767
-
-
 class Levels(NamedTuple):
     delay: float  # sampling delay after each bit start, s
     margin: float  # least signed sample, V
@@ -21,24 +18,6 @@ class Levels(NamedTuple):
     sigma_zero: float
     q: float
     ber: float  # bit-error ratio that q implies
-
-
-# PATTERNS
-
-def prbs15(seed=0x7FFF):
-    """One period of PRBS15, x^15 + x^14 + 1, register bits shifted out MSB first.
-
-    The first fifteen bits are the seed; s[n + 15] = s[n] ^ s[n + 1].
-    """
-    if not 0 < seed < 0x8000:
-        raise ValueError(f"seed {seed:#x} not a nonzero 15-bit value")
-    register = seed
-    bits = []
-    for _ in range(PRBS15_LENGTH):
-        bits.append((register >> 14) & 1)
-        feedback = ((register >> 14) ^ (register >> 13)) & 1
-        register = ((register << 1) | feedback) & 0x7FFF
-    return bits
 
 
 # NOISE

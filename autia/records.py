@@ -141,7 +141,7 @@ def receiver(suffix):
 # LONG EYES
 
 def patterns():
-    return {"prbs7": prbs.prbs7() * PRBS7_REPEATS, "prbs15": measures.prbs15()}
+    return {"prbs7": prbs.prbs7() * PRBS7_REPEATS, "prbs15": prbs.prbs15()}
 
 
 def eye_stop(count):

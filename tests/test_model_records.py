@@ -18,7 +18,7 @@ TT = fit.Parameters(zt=1556.85, f0=343.286e6, q=0.80910, a3=0.060471, vos=-0.547
 
 
 def test_prbs15_period_and_balance():
-    bits = measures.prbs15()
+    bits = prbs.prbs15()
     assert len(bits) == 32767
     assert sum(bits) == 16384
     assert bits[:15] == [1] * 15
@@ -32,7 +32,7 @@ def test_prbs15_period_and_balance():
 def test_prbs15_bad_seed():
     for seed in (0, 0x8000):
         with pytest.raises(ValueError, match="seed"):
-            measures.prbs15(seed)
+            prbs.prbs15(seed)
 
 
 # NOISE
