@@ -25,7 +25,10 @@ Every figure below comes from one run of `signoff run signoff/autia.toml` at the
 specification, with autia_core extracted from its layout (capacitance only) and autia_bias,
 autia_post and autia_sf simulated as schematics with junction areas and estimated wire loads. The
 sign-off's own table labels these rows "on the schematic", because part of the receiver still is.
-The typical column is also what `make` writes to doc/results.md.
+The model rows come from the Verilog-A model fitted at each corner on those netlists. The run ends
+in SIGNOFF PASS, and so does `signoff run signoff/autia_core.toml`. The typical column is also what
+`make` writes to doc/results.md. The datasheet, doc/datasheet.md, gives minimum, typical and
+maximum of every row from the same run, with its curves.
 
 | figure | limit | tt | worst corner |
 |---|---|---|---|
@@ -42,6 +45,8 @@ The typical column is also what `make` writes to doc/results.md.
 | power at 3.3 V, 27 C | <= 18 mW | 11.55 mW | |
 | bias start-up, worst of three starts | <= 10 us | 0.53 us | 0.67 us (ss_hot) |
 | output common mode | 1.0 to 2.0 V | 1.59 V | 1.24 V (ss_hot), 1.93 V (ff_cold) |
+| model bandwidth against the transistors' | <= 10 % | 0.84 % | 0.85 % (ff_hot) |
+| model's own bandwidth | >= 250 MHz | 372 MHz | 293 MHz (ss_hot) |
 
 With 0.75 pF of the 1.5 pF on the pin itself (the MCU's pad and ESD), undamped by the photodiode's
 50 Ohm, the booster peaks by at most 1.75 dB, the bandwidth stays at or above 300 MHz and every bit
@@ -53,6 +58,15 @@ as well as from 1 us and 100 us supply ramps. The dead start is the slowest of t
 corner. Every bench refuses to print a figure unless the bias core current lies within 0.75 to
 1.35 times its 10 uA design value. ngspice's devices are silent in transient, so the eye margin
 holds no random noise; the input noise is a separate .noise figure.
+
+The model carries what is too long for the sign-off (`make model-records`, doc/model_records.md,
+with the model fitted at tt and at ff_cold, the corner of the narrowest eye). With its input noise
+added as a seeded current, 12700 bits of PRBS7 and 32767 of PRBS15 are all decided right, with
+margins of 29.2 mV at tt and 14.8 mV at ff_cold. THD at 10 MHz stays below -30 dBc up to the
+largest photocurrent that the receiver takes (587 uA at tt, where its incremental transimpedance
+has halved), which gives a dynamic range of at least 60 dB over the input noise. The cubic is
+fitted at 100 and 200 uA peak to peak and is off by 2 dB at tt and 5 dB at ff_cold there, so the
+model's THD near the top of that range is optimistic.
 
 ### Margins and open points
 
