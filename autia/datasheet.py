@@ -87,6 +87,24 @@ class Spread(NamedTuple):
     high_corner: str
 
 
+# FILES
+
+def read_lines(path):
+    try:
+        return Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror or error}") from None
+
+
+def read_json(path):
+    try:
+        return json.loads(Path(path).read_text())
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error.strerror or error}") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+
+
 # CONFIGURATION
 
 def load_config(path):
@@ -167,10 +185,7 @@ def read_values(path, corners):
 def read_table(path):
     """[TableRow, ...] from the sign-off's spec/table.md, in its order."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error.strerror}") from None
+    lines = read_lines(path)
 
     def cells(line):
         # a description may hold an escaped bar
@@ -289,10 +304,7 @@ CELL_COMMENT = re.compile(r"^\* (\w+)(, extracted by Magic)?$")
 def cells_source(path):
     """{cell: 'extracted' or 'schematic'} from the cells.spice that a bench's run simulated."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error.strerror}") from None
+    lines = read_lines(path)
     if not lines or not lines[0].startswith("* The cells of bench "):
         raise DatasheetError(f"{path}: does not start with '* The cells of bench'")
     kinds = {}
@@ -347,10 +359,7 @@ FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 def read_figures(path):
     """{name: value} of a log that prints 'name = number' lines and nothing else."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error.strerror}") from None
+    lines = read_lines(path)
     figures = {}
     for number, line in enumerate(lines, 1):
         match = FIGURE_LINE.match(line.strip())
@@ -375,12 +384,7 @@ def figure(path, name):
 def read_fit(folder, corner):
     """(parameters, figures) of the model bench at one corner, from fit.json and command.log."""
     path = Path(folder) / "fit.json"
-    try:
-        record = json.loads(path.read_text())
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+    record = read_json(path)
     if record.get("corner") != corner:
         raise DatasheetError(f"{path}: fitted at {record.get('corner')!r}, not {corner}")
     parameters = record.get("parameters", {})
@@ -397,10 +401,7 @@ def read_fit(folder, corner):
 def read_thd_amplitude(path):
     """{corner: (amplitude_ua_pp array, thd_dbc array)} from the model records' THD sweep."""
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error.strerror or error}") from None
+    lines = read_lines(path)
     if not lines or not lines[0].startswith("# generated"):
         raise DatasheetError(f"{path}: first line is not '# generated ...'")
     if len(lines) < 2 or lines[1].split(",") != THD_HEADER:
@@ -556,12 +557,7 @@ def model_response(folder):
 def read_report(path):
     """The verdict line of a sign-off run, from its report.json."""
     path = Path(path)
-    try:
-        report = json.loads(path.read_text())
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error.strerror}") from None
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
+    report = read_json(path)
     verdict = report.get("verdict") if isinstance(report, dict) else None
     if verdict not in ("PASS", "OPEN", "FAIL", "PARTIAL", "ERROR"):
         raise DatasheetError(f"{path}: no verdict")
@@ -570,10 +566,7 @@ def read_report(path):
 
 def top_ports(path):
     path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error.strerror}") from None
+    lines = read_lines(path)
     for line in lines:
         words = line.split()
         if words[:2] == [".subckt", TOP]:

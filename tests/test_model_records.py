@@ -14,27 +14,6 @@ TT = fit.Parameters(zt=1556.85, f0=343.286e6, q=0.80910, a3=0.060471, vos=-0.547
                     in_psd=1.12134e-22, vcm=1.5910)
 
 
-# PRBS15
-
-
-def test_prbs15_period_and_balance():
-    bits = prbs.prbs15()
-    assert len(bits) == 32767
-    assert sum(bits) == 16384
-    assert bits[:15] == [1] * 15
-    # x^15 + x^14 + 1 recurrence, cyclic over one period
-    assert all(bits[(n + 15) % 32767] == bits[n] ^ bits[(n + 1) % 32767] for n in range(32767))
-    extended = bits + bits[:14]
-    windows = {tuple(extended[n:n + 15]) for n in range(32767)}
-    assert len(windows) == 32767 and (0,) * 15 not in windows
-
-
-def test_prbs15_bad_seed():
-    for seed in (0, 0x8000):
-        with pytest.raises(ValueError, match="seed"):
-            prbs.prbs15(seed)
-
-
 # NOISE
 
 

@@ -24,15 +24,26 @@ def pwl_of(text):
     return np.array(values[0::2]), np.array(values[1::2])
 
 
-def test_period_and_balance():
-    bits = prbs.prbs7()
-    assert len(bits) == 127
-    assert sum(bits) == 64
-    assert bits[:7] == [1] * 7
-    # x^7 + x^6 + 1 recurrence, cyclic over one period
-    assert all(bits[(n + 7) % 127] == bits[n] ^ bits[(n + 1) % 127] for n in range(127))
-    windows = {tuple(bits[(n + j) % 127] for j in range(7)) for n in range(127)}
-    assert len(windows) == 127 and (0,) * 7 not in windows
+@pytest.mark.parametrize("generator, order", [(prbs.prbs7, 7), (prbs.prbs15, 15)])
+def test_period_and_balance(generator, order):
+    bits = generator()
+    period = 2 ** order - 1
+    assert len(bits) == period
+    assert sum(bits) == 2 ** (order - 1)
+    assert bits[:order] == [1] * order
+    # x^n + x^(n-1) + 1 recurrence, cyclic over one period
+    assert all(bits[(n + order) % period] == bits[n] ^ bits[(n + 1) % period]
+               for n in range(period))
+    extended = bits + bits[:order - 1]
+    windows = {tuple(extended[n:n + order]) for n in range(period)}
+    assert len(windows) == period and (0,) * order not in windows
+
+
+@pytest.mark.parametrize("generator, bad", [(prbs.prbs7, (0, 0x80)), (prbs.prbs15, (0, 0x8000))])
+def test_bad_seed(generator, bad):
+    for seed in bad:
+        with pytest.raises(ValueError, match="seed"):
+            generator(seed)
 
 
 def test_pattern_repeats():
