@@ -56,17 +56,21 @@ clean:
 	rm -rf build
 
 # LAYOUT
-# The core's GDS is rebuilt on every call: it takes seconds and follows the script exactly.
+# Every block's GDS is rebuilt on every call: each takes seconds and follows its script exactly.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+BLOCKS  := autia_core autia_bias autia_post autia_sf
+DRAWN   := $(foreach b,$(BLOCKS),$(if $(wildcard layout/$(b).tcl),$(b)))
 
 .PHONY: layout layout-png
 
-layout:
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: FORCE
 	mkdir -p build/layout
-	rm -f build/layout/autia_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/autia_core.tcl > build/layout/magic.log 2>&1 \
-	  || { tail -20 build/layout/magic.log; exit 1; }
-	test -s build/layout/autia_core.gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 \
+	  || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
 
 # KLayout's Python (PYTHON_EXE) draws the picture with the kit's layer colours
 layout-png: layout
