@@ -69,15 +69,21 @@ def _operating_point(folder, bias):
 
 # BENCHES
 
+SINK_MARGINS = ("margin_cg", "margin_dummy", "margin_ref")
+
+
 def post_ac(folder):
-    bias = _bias(folder, ("vcm",))
+    bias = _bias(folder, ("vcm",) + SINK_MARGINS)
     _operating_point(folder, bias)
     ac = _plot(folder, "ac.raw", ("frequency", "vdiff"), "ac")
     zt_db, f3db = measure.bandwidth(ac["frequency"], ac["vdiff"], design.F_REF)
+    margins = {name: measure.steady(bias["time"], bias[name]) for name in SINK_MARGINS}
     return [
         ("zt_db", zt_db),
         ("bw_mhz", f3db / 1e6),
         ("vcm_v", measure.steady(bias["time"], bias["vcm"])),
+        ("peaking_db", measure.peaking(ac["frequency"], ac["vdiff"], design.F_REF)),
+        ("sink_margin_v", measure.worst(margins, "min")[1]),
     ]
 
 

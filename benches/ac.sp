@@ -1,6 +1,7 @@
 autia ac: transimpedance, bandwidth and output common mode
 .include ../cells/autia_rx.sp
 .include bias_probe.inc
+.include sink_probe.inc
 .param cpad=0
 VDD vdd 0 {vdd}
 X1 vdd 0 iin outp outn autia_rx
@@ -17,11 +18,15 @@ Clp outp 0 200f
 Cln outn 0 200f
 
 .control
-save outp outn x1.xbias.nr vrep#branch
+save outp outn x1.xbias.nr vrep#branch iin x1.xcore.din ncg nref
+save @n.xmcg.nsg13_hv_nmos[vdss] @n.xmref.nsg13_hv_nmos[vdss]
 tran 1n 1u
 let ibias = v(x1.xbias.nr) * (-i(vrep))
 let vcm = (v(outp) + v(outn)) / 2
-write bias.raw ibias vcm
+let margin_cg = v(iin) - v(ncg) - @n.xmcg.nsg13_hv_nmos[vdss]
+let margin_dummy = v(x1.xcore.din) - v(ncg) - @n.xmcg.nsg13_hv_nmos[vdss]
+let margin_ref = v(x1.xcore.din) - v(nref) - @n.xmref.nsg13_hv_nmos[vdss]
+write bias.raw ibias vcm margin_cg margin_dummy margin_ref
 op
 let ibias = v(x1.xbias.nr) * (-i(vrep))
 write op.raw ibias

@@ -1,14 +1,17 @@
-# SIZES (as in cells/autia_core.sp)
-set cg_w 10;     set cg_l 0.45;   set cg_nf 3          ;# M1s, M1d: two halves each
-set bst_w 10;    set bst_l 0.45;  set bst_nf 4         ;# M2s, M2d: two halves each
-set unit_w 6;    set unit_l 2                          ;# mirror unit
-set rd_w 2;      set rd_l 44.87;  set rd_n 10          ;# Rds, Rdd segments
-set rs_w 2;      set rs_l 41.77;  set rs_n 10          ;# Rss, Rsd segments
-set rb_w 0.5;    set rb_l 41.93;  set rb_n 5           ;# Rbs, Rbd segments
-set r0_w 0.5;    set r0_l 42.38;  set r0_n 25          ;# R0, R4 segments
-set rpd_w 4;     set rpd_l 28
-set cpd_side 15.78                                     ;# four units, 2 x 2
-set cnb_side 18
+# SIZES
+# Every size comes from cells/autia_core.sp; the generators take the width of one finger.
+source layout/netlist.tcl
+netlist_read cells/autia_core.sp
+set cg_l [size M1s1 l];    set cg_nf [size M1s1 ng];    set cg_w [expr {[size M1s1 w] / $cg_nf}]
+set bst_l [size M2s1 l];   set bst_nf [size M2s1 ng];   set bst_w [expr {[size M2s1 w] / $bst_nf}]
+set unit_w [size M3s1 w];  set unit_l [size M3s1 l]
+set rd_w [size Rds1 w];    set rd_l [size Rds1 l];      set rd_n [llength [instances Rds*]]
+set rs_w [size Rss1 w];    set rs_l [size Rss1 l];      set rs_n [llength [instances Rss*]]
+set rb_w [size Rbs1 w];    set rb_l [size Rbs1 l];      set rb_n [llength [instances Rbs*]]
+set r0_w [size R01 w];     set r0_l [size R01 l];       set r0_n [llength [instances R0*]]
+set rpd_w [size Rpd w];    set rpd_l [size Rpd l]
+set cpd_side [size Cpd1 w]                               ;# four units, 2 x 2
+set cnb_side [size Cnb1 w]
 
 # Mirror rows, read left to right. s: M3s, d: M3d, 0: M0, 4: M4, x: shorted dummy.
 # The second row is the first reversed, so every group is common-centroid.
@@ -202,6 +205,14 @@ proc bar_pair {cell l pitch n x0 y first_side nets_a nets_b below above} {
                 [expr {$x + 0.18}] [expr {$y + $side * ($head + 0.345)}]
         }
     }
+    # dummy bars at both ends, shorted along their length and tied to vss below the row, so
+    # that the end bars of both chains see the same neighbours
+    foreach i [list -1 [expr {2 * $n}]] {
+        set x [expr {$x0 + $i * $pitch}]
+        place $cell $x $y
+        rect metal2 [expr {$x - 0.18}] [expr {$y - $head - 0.345}] [expr {$x + 0.18}] [expr {$y + $head + 0.345}]
+        bar_end vss $x [expr {$y - $head}] $below
+    }
     foreach letter {a b} {
         set p $positions($letter)
         for {set k 1} {$k < $n} {incr k} {
@@ -279,13 +290,14 @@ proc build {} {
     delete
 
     # x of the resistor groups; Rs starts right of Rb so that no two stubs meet in the channel
+    # each array carries a dummy bar at either end, one pitch beyond its first and last bar
     set x_rpd 2.5
-    set x_rb [expr {$x_rpd + $rpd_w / 2.0 + 2.5}]
-    set x_rd [expr {$x_rb + (2 * $rb_n - 1) * $narrow_bar_pitch + 3.6}]
-    set ra_right [expr {$x_rd + (2 * $rd_n - 1) * $wide_bar_pitch + 2.5}]
+    set x_rb [expr {$x_rpd + $rpd_w / 2.0 + 2.5 + $narrow_bar_pitch}]
+    set x_rd [expr {$x_rb + 2 * $rb_n * $narrow_bar_pitch + 3.6 + $wide_bar_pitch}]
+    set ra_right [expr {$x_rd + 2 * $rd_n * $wide_bar_pitch + 2.5}]
     set x_rs [expr {$x_rd + 1}]
-    set x_r0 [expr {$x_rs + 2 * $rs_n * $wide_bar_pitch + 4}]
-    set rb_right [expr {$x_r0 + (2 * $r0_n - 1) * $narrow_bar_pitch + 2.5}]
+    set x_r0 [expr {$x_rs + (2 * $rs_n + 1) * $wide_bar_pitch + 4 + $narrow_bar_pitch}]
+    set rb_right [expr {$x_r0 + 2 * $r0_n * $narrow_bar_pitch + 2.5}]
 
     # y of the rows: each ring clears its bars' heads, each channel its rings
     set ring_low 6.8

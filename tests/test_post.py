@@ -41,6 +41,10 @@ def operating_point(folder, current):
                                                       "ibias": np.array([current])}))
 
 
+# the ac bench's transient vectors: output common mode and the sinks' margins above saturation
+AC_BIAS = {"vcm": 1.5, "margin_cg": 0.3, "margin_dummy": 0.25, "margin_ref": 0.2}
+
+
 def ac_file(folder, gain=1580.0, f0=500e6, q=0.8):
     vdiff = two_pole(FREQ, f0, q, gain)
     write_raw(folder / "ac.raw", ("AC Analysis", {"frequency": FREQ, "vdiff": vdiff}))
@@ -55,16 +59,37 @@ def assert_failed(code, figures, err):
 # BENCHES
 
 def test_ac(tmp_path, monkeypatch, capsys):
-    bias(tmp_path, vcm=1.52)
+    bias(tmp_path, **dict(AC_BIAS, vcm=1.52))
     ac_file(tmp_path)
     code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
     assert code == 0, err
-    assert list(figures) == ["zt_db", "bw_mhz", "vcm_v"]
+    assert list(figures) == ["zt_db", "bw_mhz", "vcm_v", "peaking_db", "sink_margin_v"]
     loss = two_pole_loss_db(500e6, 0.8, design.F_REF)
     assert figures["zt_db"] == pytest.approx(20 * np.log10(1580) - loss, abs=1e-3)
     assert figures["bw_mhz"] == pytest.approx(
         two_pole_f3db(500e6, 0.8, design.F_REF) / 1e6, rel=0.01)
     assert figures["vcm_v"] == pytest.approx(1.52, rel=1e-5)
+    # a two-pole response peaks by Q / sqrt(1 - 1 / 4Q^2) over its DC gain
+    peak = 20 * np.log10(0.8 / np.sqrt(1 - 1 / (4 * 0.8**2)))
+    assert figures["peaking_db"] == pytest.approx(peak + loss, abs=0.02)
+    assert figures["sink_margin_v"] == pytest.approx(0.2, rel=1e-5)
+
+
+@pytest.mark.parametrize("margins", [(0.12, 0.3, 0.25), (0.3, 0.25, 0.12), (0.25, 0.12, 0.3)])
+def test_ac_sink_margin_least(tmp_path, monkeypatch, capsys, margins):
+    bias(tmp_path, vcm=1.5, **dict(zip(("margin_cg", "margin_dummy", "margin_ref"), margins)))
+    ac_file(tmp_path)
+    code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures["sink_margin_v"] == pytest.approx(0.12, rel=1e-5)
+
+
+def test_ac_without_sink_margins(tmp_path, monkeypatch, capsys):
+    bias(tmp_path, vcm=1.5)
+    ac_file(tmp_path)
+    code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "margin_cg" in err
 
 
 def test_zin(tmp_path, monkeypatch, capsys):
@@ -362,6 +387,7 @@ def test_ngspice_bench_files(cases, monkeypatch, capsys):
     assert figures["bw_mhz"] == pytest.approx(pole * np.sqrt(1 + 2 * ratio**2) / 1e6, rel=0.01)
     # 10 uA through the 1 kOhm of outp only
     assert figures["vcm_v"] == pytest.approx(1.505, rel=1e-6)
+    assert figures["sink_margin_v"] == pytest.approx(0.2, rel=1e-6)
     code, figures, err = run(cases / "bench", "noise", monkeypatch, capsys)
     assert code == 0, err
     low, high = design.NOISE_BAND
@@ -383,7 +409,7 @@ def test_missing_bias(tmp_path, monkeypatch, capsys):
 
 @pytest.mark.parametrize("current", [5e-6, 14e-6])
 def test_bias_outside(tmp_path, monkeypatch, capsys, current):
-    bias(tmp_path, current, vcm=1.5)
+    bias(tmp_path, current, **AC_BIAS)
     ac_file(tmp_path)
     code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
     assert_failed(code, figures, err)
@@ -405,7 +431,7 @@ def test_operating_point(tmp_path, monkeypatch, capsys, bench, op):
 
 
 def test_truncated_raw(tmp_path, monkeypatch, capsys):
-    bias(tmp_path, vcm=1.5)
+    bias(tmp_path, **AC_BIAS)
     ac_file(tmp_path)
     blob = (tmp_path / "ac.raw").read_bytes()
     (tmp_path / "ac.raw").write_bytes(blob[: len(blob) * 2 // 3])
@@ -419,7 +445,7 @@ def test_truncated_raw(tmp_path, monkeypatch, capsys):
     (1000 / (1 + 1j * FREQ / 1e12), "never falls"),
 ])
 def test_bad_ac(tmp_path, monkeypatch, capsys, vdiff, message):
-    bias(tmp_path, vcm=1.5)
+    bias(tmp_path, **AC_BIAS)
     write_raw(tmp_path / "ac.raw", ("AC Analysis", {"frequency": FREQ, "vdiff": vdiff}))
     code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
     assert_failed(code, figures, err)
@@ -451,12 +477,12 @@ def command(folder, bench):
 
 
 def test_command(tmp_path):
-    bias(tmp_path, vcm=1.5)
+    bias(tmp_path, **AC_BIAS)
     ac_file(tmp_path)
     result = command(tmp_path, "ac")
     assert result.returncode == 0, result.stderr
     assert [FIGURE.match(line).group(1) for line in result.stdout.splitlines()] == [
-        "zt_db", "bw_mhz", "vcm_v"]
+        "zt_db", "bw_mhz", "vcm_v", "peaking_db", "sink_margin_v"]
 
 
 def test_command_failure(tmp_path):
@@ -470,7 +496,7 @@ def test_command_failure(tmp_path):
 # EVERY BENCH
 
 def all_files(folder, current):
-    bias(folder, current, vcm=1.5)
+    bias(folder, current, **AC_BIAS)
     ac_file(folder)
     write_raw(folder / "zin.raw", ("AC Analysis", {
         "frequency": FREQ, "zin": rl_parallel_c(FREQ, 42.0, 30e-9, 0.8e-12)}))
@@ -489,7 +515,7 @@ def test_bias_checked_first(tmp_path, monkeypatch, capsys, bench):
     all_files(tmp_path, 10e-6)
     code, figures, err = run(tmp_path, bench, monkeypatch, capsys)
     assert code == 0 and figures, err
-    bias(tmp_path, 14e-6, vcm=1.5)
+    bias(tmp_path, 14e-6, **AC_BIAS)
     code, figures, err = run(tmp_path, bench, monkeypatch, capsys)
     assert_failed(code, figures, err)
     assert "bias.raw" in err and "outside" in err

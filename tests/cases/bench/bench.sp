@@ -15,7 +15,10 @@ set num_threads=1
 tran 5n 100n
 let ibias = i(vsense)
 let vcm = (v(outp) + v(outn)) / 2
-write bias.raw ibias vcm
+let margin_cg = v(vb) - 0.7
+let margin_dummy = v(vb) - 0.8
+let margin_ref = v(vb) - 0.75
+write bias.raw ibias vcm margin_cg margin_dummy margin_ref
 op
 let ibias = i(vsense)
 write op.raw ibias
