@@ -63,7 +63,15 @@ DRAWN   := $(foreach b,$(BLOCKS),$(if $(wildcard layout/$(b).tcl),$(b)))
 
 .PHONY: layout layout-png
 
-layout: $(DRAWN:%=build/layout/%.gds)
+layout: $(DRAWN:%=build/layout/%.gds) build/layout/autia_rx.gds build/layout/autia_rx.sp
+
+# the macro places the blocks' GDS and writes its LEF abstract beside its own
+build/layout/autia_rx.gds: $(DRAWN:%=build/layout/%.gds)
+
+# the macro's schematic for its LVS: the top with every block it instantiates
+build/layout/autia_rx.sp: cells/autia_rx.sp $(BLOCKS:%=cells/%.sp)
+	mkdir -p build/layout
+	cat $(BLOCKS:%=cells/%.sp) cells/autia_rx.sp > $@
 
 build/layout/%.gds: FORCE
 	mkdir -p build/layout
