@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 # BIAS
 IBIAS_DESIGN = 10e-6  # bias core current at tt, A
 BIAS_WINDOW = (0.75, 1.35)  # allowed steady bias over design
@@ -35,8 +38,26 @@ STARTUP_RECORD = 30e-6  # shortest record after a start's reference instant
 DEAD_CURRENT = 0.01  # dead start: core current at release over design, at most
 
 # PHOTODIODE
-C_PD = 1.5e-12  # photodiode capacitance, F
-R_PD = 50.0  # photodiode series resistance, Ohm
+# The benches' own photodiode and comparator load, so that every deck, the fit and the
+# datasheet use the same values.
+PHOTODIODE = Path(__file__).resolve().parents[1] / "benches" / "photodiode.inc"
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def subcircuit_defaults(path, name):
+    """The numeric parameter defaults on the .subckt line of name in path."""
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", name]:
+            found = re.findall(r"(\w+)=([0-9.]+(?:e-?[0-9]+)?)([fpnum]?)\b", line)
+            return {key: float(value) * SCALE[unit] for key, value, unit in found}
+    raise ValueError(f"{path}: no .subckt {name}")
+
+
+_PHOTODIODE = subcircuit_defaults(PHOTODIODE, "photodiode")
+C_PD = _PHOTODIODE["cpd"]  # photodiode capacitance, F
+R_PD = _PHOTODIODE["rpd"]  # photodiode series resistance, Ohm
+C_LOAD = subcircuit_defaults(PHOTODIODE, "comparator_load")["cload"]  # each output, F
 I_REF = 20e-6  # reference sink, the eye's decision level, A
 
 # MODEL FIT

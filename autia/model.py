@@ -55,13 +55,12 @@ def model_deck(params, osdi=None):
     return "\n".join([
         "autia model: fitted Verilog-A receiver behind the photodiode model",
         params.card(),
+        f".include {design.PHOTODIODE}",
         "Ipd pd 0 dc 20u ac 1",
-        f"Cpd pd 0 {design.C_PD:g}",
         # noiseless: the fitted input noise already holds this resistor's share
-        f"Rpd pd iin {design.R_PD:g} noisy=0",
+        "Xpd pd iin 0 photodiode noisy=0",
         "N1 iin outp outn 0 autia_fit",
-        "Clp outp 0 200f",
-        "Cln outn 0 200f",
+        "Xload outp outn comparator_load",
         ".control",
         *load,
         "ac dec 50 1Meg 10G",

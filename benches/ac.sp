@@ -1,21 +1,18 @@
 autia ac: transimpedance, bandwidth and output common mode
 .include ../cells/autia_rx.sp
 .include bias_probe.inc
+.include photodiode.inc
 .include sink_probe.inc
 .param cpad=0
 VDD vdd 0 {vdd}
 X1 vdd 0 iin outp outn autia_rx
 
 * PHOTODIODE
-* cpad is the share of the 1.5 pF that sits on the pin itself, undamped by the 50 Ohm
 Ipd pd 0 dc 20u ac 1
-Cpd pd 0 {1.5p-cpad}
-Rpd pd iin 50
-Cpad iin 0 {cpad+1e-18}
+Xpd pd iin 0 photodiode cpad={cpad}
 
 * COMPARATOR INPUTS
-Clp outp 0 200f
-Cln outn 0 200f
+Xload outp outn comparator_load
 
 .control
 save outp outn x1.xbias.nr vrep#branch iin x1.xcore.din ncg nref

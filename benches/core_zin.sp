@@ -3,6 +3,7 @@ autia core_zin: input impedance of the core alone, fed by the bias cell
 .include ../cells/autia_post.sp
 .include ../cells/autia_sf.sp
 .include bias_probe.inc
+.include photodiode.inc
 VDD vdd 0 {vdd}
 Xbias vdd 0 ibc ibp ibf autia_bias
 Xcore vdd 0 iin dref ibc vos vor autia_core
@@ -11,8 +12,7 @@ Xcore vdd 0 iin dref ibc vos vor autia_core
 * the core drives the receiver's own post-amplifier and followers
 Xpost vdd 0 vor vos ibp pop pon autia_post
 Xsf vdd 0 pop pon ibf outp outn autia_sf
-Clp outp 0 200f
-Cln outn 0 200f
+Xload outp outn comparator_load
 
 * TEST CURRENT
 * photocurrent sense: the source draws current out of iin, so zin = -v(iin)

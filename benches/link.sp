@@ -1,17 +1,15 @@
 autia link: PRBS7 at 250 Mb/s, 0 to 40 uA, 100 ps edges
 .include ../cells/autia_rx.sp
 .include bias_probe.inc
+.include photodiode.inc
 .include prbs7.inc
 .param cpad=0
 VDD vdd 0 {vdd}
 X1 vdd 0 iin outp outn autia_rx
 
 * PHOTODIODE
-Cpd pd 0 {1.5p-cpad}
-Rpd pd iin 50
-Cpad iin 0 {cpad+1e-18}
-Clp outp 0 200f
-Cln outn 0 200f
+Xpd pd iin 0 photodiode cpad={cpad}
+Xload outp outn comparator_load
 
 .control
 save outp outn x1.xbias.nr vrep#branch

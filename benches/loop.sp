@@ -4,6 +4,7 @@ autia loop: booster loop peaking and step response of both halves
 .include ../cells/autia_post.sp
 .include ../cells/autia_sf.sp
 .include bias_probe.inc
+.include photodiode.inc
 .param cpad=0
 .param acsig=1 acdum=0
 VDD vdd 0 {vdd}
@@ -15,14 +16,11 @@ Xpost vdd 0 vor vos ibp pop pon autia_post
 Xsf vdd 0 pop pon ibf outp outn autia_sf
 XCw1 vos 0 cparasitic c=15f
 XCw2 vor 0 cparasitic c=15f
-Clp outp 0 200f
-Cln outn 0 200f
+Xload outp outn comparator_load
 
 * INJECTION
 Ipd pd 0 dc 20u ac {acsig} pulse(20u 22u 100n 100p 100p 1 2)
-Cpd pd 0 {1.5p-cpad}
-Rpd pd iin 50
-Cpad iin padn {cpad+1e-18}
+Xpd pd iin padn photodiode cpad={cpad}
 * the pad's current leaves the RGC's input current, so it is measured apart
 Vpad padn 0 0
 Idum dref 0 dc 0 ac {acdum} pulse(0 2u 100n 100p 100p 1 2)

@@ -1,14 +1,13 @@
 autia offset: differential output at 20 uA, mid-eye
 .include ../cells/autia_rx.sp
 .include bias_probe.inc
+.include photodiode.inc
 VDD vdd 0 {vdd}
 X1 vdd 0 iin outp outn autia_rx
 
 Ipd pd 0 dc 20u
-Cpd pd 0 1.5p
-Rpd pd iin 50
-Clp outp 0 200f
-Cln outn 0 200f
+Xpd pd iin 0 photodiode
+Xload outp outn comparator_load
 
 .control
 save outp outn x1.xbias.nr vrep#branch

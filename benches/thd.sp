@@ -1,16 +1,15 @@
 autia thd: 100 uA peak-to-peak on 60 uA at 10 MHz
 .include ../cells/autia_rx.sp
 .include bias_probe.inc
+.include photodiode.inc
 VDD vdd 0 {vdd}
 X1 vdd 0 iin outp outn autia_rx
 
 * the model bench reruns this deck at a second amplitude
 .param thd_dc=60u thd_amp=50u
 Ipd pd 0 sin({thd_dc} {thd_amp} 10Meg)
-Cpd pd 0 1.5p
-Rpd pd iin 50
-Clp outp 0 200f
-Cln outn 0 200f
+Xpd pd iin 0 photodiode
+Xload outp outn comparator_load
 
 .control
 save outp outn x1.xbias.nr vrep#branch

@@ -1,6 +1,7 @@
 autia zin: input impedance without the photodiode
 .include ../cells/autia_rx.sp
 .include bias_probe.inc
+.include photodiode.inc
 VDD vdd 0 {vdd}
 X1 vdd 0 iin outp outn autia_rx
 
@@ -8,8 +9,7 @@ X1 vdd 0 iin outp outn autia_rx
 * photocurrent sense: the source draws current out of iin, so zin = -v(iin)
 Iin iin 0 dc 20u ac 1
 
-Clp outp 0 200f
-Cln outn 0 200f
+Xload outp outn comparator_load
 
 .control
 save iin x1.xbias.nr vrep#branch

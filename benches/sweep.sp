@@ -1,0 +1,24 @@
+autia photocurrent sweep: differential output against a dc photocurrent
+.include ../cells/autia_rx.sp
+.include bias_probe.inc
+.include photodiode.inc
+VDD vdd 0 {vdd}
+X1 vdd 0 iin outp outn autia_rx
+
+Ipd pd 0 dc 20u
+Xpd pd iin 0 photodiode
+Xload outp outn comparator_load
+
+.control
+save outp outn x1.xbias.nr vrep#branch
+* the transient's steady state at 20 uA checks the sweep's own operating points
+tran 1n 1u
+let ibias = v(x1.xbias.nr) * (-i(vrep))
+let vdiff = v(outp) - v(outn)
+write steady.raw ibias vdiff
+dc Ipd 0 2m 2u
+let ibias = v(x1.xbias.nr) * (-i(vrep))
+let vdiff = v(outp) - v(outn)
+write sweep.raw ibias vdiff
+.endc
+.end
