@@ -250,3 +250,50 @@ A DC sweep of the model at 40 uA gave an output without its cubic term: 3.3 uV o
 previous point. Every deck that measures the model's levels or distortion sets a tight reltol
 (1e-7) and vntol. The model bench itself runs the model in ac and .noise only, which are linear.
 
+
+## Transimpedance short at ss_cold with bcs passives, a locked corner now (autia_post, autia_sf)
+The locked ss_cold corner now takes bcs passives, where the crossing above read 59.79 dBOhm. We
+split the chain's gain at 10 MHz into its stages with a scratch deck on the schematic (core
+extracted), at the locked corners and at ff_cold with 3.0 V. The core's transimpedance is alike at
+ss_cold and ff_cold (1096.6 and 1096.1 Ohm), so the device corner acts only after it. The
+post-amplifier gives 1.077 at ss_cold against 1.116 at ff_cold (3.6 %), because 1/gm is a fifth
+of its source resistance. The followers give 0.8265 against 0.8489 (2.7 %), and that share
+follows the output common mode through the body effect, not the process (0.8376 at ss_cold with
+3.6 V, 0.8386 at ff_cold with 3.0 V). Meeting 60.3 dBOhm at ss_cold while the offset at ff_hot
+and 3.6 V stays under 10 mV needs the ratio of the transimpedance at ff_hot, 3.6 V to that at
+ss_cold to fall from 4.70 dB to about 4.48 dB. Three attempts at a pair whose gain follows the
+device corner less (more gm per unit of degeneration):
+- pair units 60/0.45 um, degeneration 78 um, boost capacitor 21 um: 60.08 dBOhm at ss_cold,
+  60.49 at ff_cold, 64.54 at ff_hot and 3.6 V (ratio 4.46 dB), 0.78 dB of chain peaking at
+  ss_hot. The offset at ff_hot and 3.6 V reads 12.84 mV (sigma 2.45 mV on the 50 seeds): the
+  kit's per-instance length error weighs three times as much at 0.45 um.
+- pair units 80/0.8 um, degeneration 80 or 90 um: the post-amplifier's spread falls to 1.9 % and
+  the offset's sigma to 0.98 mV, but the bandwidth at ss_hot falls to 216 and 239 MHz, and 90 um
+  leaves 58.72 dBOhm at ss_cold.
+- pair units 60/0.6 um, degeneration 74 um, boost capacitor 22 um: 60.15 dBOhm at ss_cold, 277
+  MHz and 0.41 dB at ss_hot, but 10.01 mV of offset at ff_hot and 3.6 V; 50/0.6 um with 72 um
+  and 23 um gives 60.19 dBOhm and 10.26 mV.
+Every run was `signoff sim` of the ac and offset benches with the post-amplifier's sizes set
+from a scratch copy of the cells. None meets both rows, since the followers' 2.7 % stays and any
+more gain at ff_hot adds to the offset's mean there. The 40/0.8 um pair with its 979 Ohm is kept,
+and the row stands in signoff/pending at ss_cold with its best figure. A follower whose gain does
+not follow its output level (its body on its source, in an isolated p-well, not tried here)
+or a trimmed reference would remove the conflict.
+
+## Chain peaking over 1 dB at ss_hot (autia_post)
+The chain's transimpedance peaked by 1.20 dB at ss_hot (ac bench, new figure peaking_db) against
+the project row's 1 dB: the boost capacitor's zero (24.6 um square, 908 fF) lifted the top of the
+band more than the core's output pole took away where Rd is highest. Sweeping its side at ss_hot
+gave 0.84 dB at 23.5 um, 0.68 dB at 23 um and 0.54 dB at 22.5 um, with 284, 280 and 276 MHz. Fix:
+23 um (797 fF), which keeps 0.3 dB of margin for the drawn blocks' wiring.
+
+## Sinks 38 mV above saturation at ff_hot (autia_core)
+The new sink_margin_v figure (replicas of the common-gate and reference sinks on the receiver's
+ibc, in benches/sink_probe.inc) read 37.6 mV at ff_hot against the project row's 0.1 V, although
+the cell said saturated: iin sits lowest there and the PTAT drop on Rs is largest. Widening the
+mirror unit lowers its saturation voltage without touching the degeneration that holds the
+offset. At ff_hot on the schematic the margin read 74 mV at 9/2 um, 95 mV at 12/2 um, 105 mV at
+14/2 um and 113 mV at 16/2 um. Fix: every mirror unit 16/2 um (W/L 8), drawn by the same script.
+The offset at ff_hot and 3.6 V then read 9.65 mV against 9.56 mV before, and input resistance at
+ss_hot 56.5 Ohm (`signoff sim signoff/autia.toml offset|zin --corner ...` with the core
+extracted and the other blocks as schematics).
