@@ -102,7 +102,7 @@ POPULATION_RUN = signoff sim $(POPULATION) offset --seed 1000 --corner CORNER -j
 crossings: deps benches/prbs7.inc layout
 	rm -rf build/crossings
 	$(MAKE) $(CROSSING_CORNERS:%=build/crossings/%.log)
-	$(PYTHON) crossings/report.py $(CROSSINGS) build/crossings doc/crossings.md "$(CROSSING_RUN)"
+	$(PYTHON) -m autia.crossings $(CROSSINGS) build/crossings doc/crossings.md "$(CROSSING_RUN)"
 
 # a corner that misses a row still writes its table; the report reads every result
 build/crossings/%.log: FORCE
@@ -112,7 +112,7 @@ build/crossings/%.log: FORCE
 offset-population: deps layout
 	rm -rf build/population
 	$(MAKE) $(POPULATION_CORNERS:%=build/population/%.log)
-	$(PYTHON) crossings/population.py $(POPULATION) build/population doc/offset_population.md "$(POPULATION_RUN)"
+	$(PYTHON) -m autia.population $(POPULATION) build/population doc/offset_population.md "$(POPULATION_RUN)"
 
 build/population/%.log: FORCE
 	mkdir -p build/population

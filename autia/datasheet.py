@@ -1,5 +1,3 @@
-import csv
-import json
 import re
 import sys
 import tomllib
@@ -12,12 +10,13 @@ from autia import design, measure, post, prbs
 from autia.measure import MeasureError
 from autia.post import PostError
 from autia.rawfile import RawFileError
+from autia.runs import (CORE, RunError, cells_source, corner_text, read_json,
+                        read_lines, read_report, read_table, read_values, run_folders)
 
 CONFIG = Path("signoff/autia.toml")
 COMMAND = "signoff run signoff/autia.toml"
 TYPICAL = "tt"
 TOP = "autia_rx"
-CORE = "autia_core"
 PORTS = (
     ("vdd", "supply", "the MCU's 3.3 V I/O supply"),
     ("vss", "ground", ""),
@@ -27,40 +26,14 @@ PORTS = (
 )
 COMPARATOR_LOAD = 200e-15  # per output, F
 PNG_LIMIT = 100_000  # bytes
-VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
-TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 THD_HEADER = ["corner", "dc_ua", "amplitude_ua_pp", "thd_dbc"]
 FIT_KEYS = ("zt", "f0", "q", "a3", "vos", "rin", "in_psd", "vcm", "iref")
 MODEL_FIGURES = ("bw_mhz", "transistor_bw_mhz", "bw_err_pct", "zt_db", "transistor_zt_db",
                  "fit_error_db")
 
 
-class DatasheetError(Exception):
+class DatasheetError(RunError):
     pass
-
-
-class Value(NamedTuple):
-    corner: str
-    at: tuple  # ((name, value), ...) as the sign-off prints it
-    statistic: str  # '' for a plain figure
-    samples: int
-    value: float
-    unit: str
-
-    @property
-    def folder(self):
-        return self.corner + "".join(f"_{name}_{value}" for name, value in self.at)
-
-
-class TableRow(NamedTuple):
-    about: str
-    limit: str
-    worst: str
-    unit: str
-    where: str
-    least: str
-    greatest: str
-    status: str
 
 
 class Row(NamedTuple):
@@ -85,24 +58,6 @@ class Spread(NamedTuple):
     typical: tuple  # the typical corner's values, empty where the row does not hold there
     high: float
     high_corner: str
-
-
-# FILES
-
-def read_lines(path):
-    try:
-        return Path(path).read_text().splitlines()
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error.strerror or error}") from None
-
-
-def read_json(path):
-    try:
-        return json.loads(Path(path).read_text())
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error.strerror or error}") from None
-    except json.JSONDecodeError as error:
-        raise DatasheetError(f"{path}: {error}") from None
 
 
 # CONFIGURATION
@@ -136,78 +91,6 @@ def load_config(path):
 
 
 # SIGN-OFF TABLES
-
-WHERE = re.compile(r"^(?P<corner>\w+)(?P<at>(?: [\w.]+=\S+)*)"
-                   r"(?:, (?P<statistic>[\w/]+) of (?P<samples>\d+) samples)?$")
-
-
-def parse_where(text, corners):
-    """Corner, 'at' conditions, statistic and sample count of a values.csv 'where'."""
-    match = WHERE.match(text)
-    if not match or match.group("corner") not in corners:
-        raise DatasheetError(f"unread where {text!r}")
-    at = tuple(tuple(word.split("=", 1)) for word in match.group("at").split())
-    samples = int(match.group("samples") or 0)
-    return match.group("corner"), at, match.group("statistic") or "", samples
-
-
-def read_values(path, corners):
-    """{row: [Value, ...]} from the sign-off's spec/values.csv."""
-    path = Path(path)
-    try:
-        with open(path, newline="") as handle:
-            lines = list(csv.reader(handle))
-    except OSError as error:
-        raise DatasheetError(f"{path}: {error.strerror}") from None
-    if not lines or lines[0] != VALUES_COLUMNS:
-        raise DatasheetError(f"{path}: header is not {','.join(VALUES_COLUMNS)}")
-    values = {}
-    for number, line in enumerate(lines[1:], 2):
-        if len(line) != len(VALUES_COLUMNS):
-            raise DatasheetError(f"{path}:{number}: {len(line)} fields, not {len(VALUES_COLUMNS)}")
-        name, where, text, unit, _ = line
-        try:
-            value = float(text)
-        except ValueError:
-            raise DatasheetError(f"{path}:{number}: value {text!r} is not a number") from None
-        if not np.isfinite(value):
-            raise DatasheetError(f"{path}:{number}: value {text!r} is not finite")
-        try:
-            corner, at, statistic, samples = parse_where(where, corners)
-        except DatasheetError as error:
-            raise DatasheetError(f"{path}:{number}: {error}") from None
-        values.setdefault(name, []).append(Value(corner, at, statistic, samples, value, unit))
-    if not values:
-        raise DatasheetError(f"{path}: no values")
-    return values
-
-
-def read_table(path):
-    """[TableRow, ...] from the sign-off's spec/table.md, in its order."""
-    path = Path(path)
-    lines = read_lines(path)
-
-    def cells(line):
-        # a description may hold an escaped bar
-        if not (line.startswith("|") and line.endswith("|")):
-            return None
-        return [cell.strip().replace("\x00", "|")
-                for cell in line.replace("\\|", "\x00")[1:-1].split("|")]
-
-    if len(lines) < 3 or cells(lines[0]) != TABLE_HEADER or set(lines[1]) != set("|-"):
-        raise DatasheetError(f"{path}: not a sign-off table")
-    rows = []
-    for number, line in enumerate(lines[2:], 3):
-        if not line.strip():
-            continue
-        found = cells(line)
-        if found is None or len(found) != len(TABLE_HEADER):
-            raise DatasheetError(f"{path}:{number}: unread line {line[:60]!r}")
-        rows.append(TableRow(*found))
-    if not rows:
-        raise DatasheetError(f"{path}: no rows")
-    return rows
-
 
 def join_rows(config_rows, corners, table_rows, values):
     """The configuration's rows, each with its sign-off table line and its values.
@@ -298,46 +181,12 @@ def plain_values(row):
 
 # NETLISTS
 
-CELL_COMMENT = re.compile(r"^\* (\w+)(, extracted by Magic)?$")
-
-
-def cells_source(path):
-    """{cell: 'extracted' or 'schematic'} from the cells.spice that a bench's run simulated."""
-    path = Path(path)
-    lines = read_lines(path)
-    if not lines or not lines[0].startswith("* The cells of bench "):
-        raise DatasheetError(f"{path}: does not start with '* The cells of bench'")
-    kinds = {}
-    label = None
-    for line in lines[1:]:
-        if line.startswith("*"):
-            match = CELL_COMMENT.match(line)
-            label = (match.group(1), "extracted" if match.group(2) else "schematic") if match else None
-        elif line.lower().startswith(".subckt"):
-            cell = line.split()[1]
-            if label is None or label[0] != cell:
-                raise DatasheetError(f"{path}: .subckt {cell} has no line saying where it comes from")
-            kinds[cell] = label[1]
-            label = None
-    if CORE not in kinds:
-        raise DatasheetError(f"{path}: no {CORE}")
-    return kinds
-
-
 def source_label(kinds, model=False):
     core = "extracted core" if kinds[CORE] == "extracted" else "schematic"
     if model:
         return f"model, fitted on the {core}" if kinds[CORE] == "extracted" else \
             "model, fitted on the schematic"
     return core
-
-
-def run_folders(run, bench, value):
-    """The run folders behind one value: one, or one a mismatch sample."""
-    base = Path(run) / "spec" / bench
-    if value.samples:
-        return [base / f"{value.folder}_sample_{index}" for index in range(1, value.samples + 1)]
-    return [base / value.folder]
 
 
 def row_source(run, row, model_benches):
@@ -462,7 +311,7 @@ def limit_bounds(text):
 
 def _plot(folder, name, vectors, kind):
     try:
-        return post._plot(Path(folder), name, vectors, kind)
+        return post.read_plot(Path(folder), name, vectors, kind)
     except (RawFileError, PostError) as error:
         raise DatasheetError(str(error)) from None
 
@@ -480,8 +329,8 @@ def input_impedance(folder):
 
 def noise_density(noise_freq, onoise, ac_freq, zt):
     """Input noise current density, A/sqrt(Hz): output noise over |Zt| at the same frequency."""
-    noise_freq, onoise = measure._frequencies(noise_freq, onoise, "noise density")
-    ac_freq, zt = measure._frequencies(ac_freq, zt, "noise density")
+    noise_freq, onoise = measure.checked_frequencies(noise_freq, onoise, "noise density")
+    ac_freq, zt = measure.checked_frequencies(ac_freq, zt, "noise density")
     if noise_freq[0] < ac_freq[0] * (1 - 1e-9) or noise_freq[-1] > ac_freq[-1] * (1 + 1e-9):
         raise DatasheetError("noise density: the noise sweep reaches outside the ac sweep")
     gain = np.exp(np.interp(np.log(noise_freq), np.log(ac_freq), np.log(np.abs(zt))))
@@ -505,7 +354,7 @@ def fold_eye(time, v, start, period, delay, count):
     Returns (x, [trace, ...]) on a grid of 200 points a bit, x in seconds from the trace's start.
     A pair whose trace the record does not hold whole is an error.
     """
-    time, v = measure._times(time, v, "eye fold")
+    time, v = measure.checked_times(time, v, "eye fold")
     if not (period > 0 and delay >= 0 and count >= 2):
         raise DatasheetError("eye fold: period and count must be positive, delay not negative")
     x = np.arange(400) * (2 * period / 400)
@@ -554,16 +403,6 @@ def model_response(folder):
 
 # RUN
 
-def read_report(path):
-    """The verdict line of a sign-off run, from its report.json."""
-    path = Path(path)
-    report = read_json(path)
-    verdict = report.get("verdict") if isinstance(report, dict) else None
-    if verdict not in ("PASS", "OPEN", "FAIL", "PARTIAL", "ERROR"):
-        raise DatasheetError(f"{path}: no verdict")
-    return f"SIGNOFF {verdict}"
-
-
 def top_ports(path):
     path = Path(path)
     lines = read_lines(path)
@@ -572,11 +411,6 @@ def top_ports(path):
         if words[:2] == [".subckt", TOP]:
             return tuple(words[2:])
     raise DatasheetError(f"{path}: no .subckt {TOP}")
-
-
-def corner_text(corner):
-    passives = corner.get("res", "typical")
-    return f"{corner['process']}, {passives} passives, {corner['vdd']:g} V, {corner['temp']:g} C"
 
 
 def folder_source(folders, model=False):
@@ -643,7 +477,7 @@ def build(run, doc, config=CONFIG, command=COMMAND):
     def attempt(function, *args):
         try:
             return function(*args)
-        except DatasheetError as error:
+        except RunError as error:
             problems.append(str(error))
             return None
 

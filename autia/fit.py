@@ -54,7 +54,7 @@ def fit_response(freq, h, rin, f_ref=design.F_REF, span=design.FIT_SPAN):
     -3 dB point sits well inside the fitted range. A poor fit is returned with its error rather
     than refused: a circuit that performs badly must still give the model's figures.
     """
-    freq, h = measure._frequencies(freq, h, "response fit")
+    freq, h = measure.checked_frequencies(freq, h, "response fit")
     if not rin > 0:
         raise FitError(f"response fit: input resistance {rin:g} not positive")
     reference, f3db = measure.bandwidth(freq, h, f_ref)
@@ -63,11 +63,11 @@ def fit_response(freq, h, rin, f_ref=design.F_REF, span=design.FIT_SPAN):
         raise FitError(f"response fit: {np.count_nonzero(used)} points from {f_ref:g} Hz to "
                        f"{span * f3db:g} Hz, at least 8 needed")
     f_used = freq[used]
-    target = measure._decibels(h[used])
+    target = measure.decibels(h[used])
 
     def residual(p):
         model = response(f_used, np.exp(p[0]), np.exp(p[1]), np.exp(p[2]), rin)
-        return measure._decibels(model) - target
+        return measure.decibels(model) - target
 
     start = [np.log(10 ** (reference / 20)), np.log(f3db), np.log(0.7)]
     result = optimize.least_squares(residual, start, method="lm")
@@ -87,7 +87,7 @@ def noise_density(in_rms, zt, f0, q, rin, band=design.NOISE_BAND, f_ref=design.F
     if not (in_rms > 0 and np.isfinite(in_rms)):
         raise FitError(f"noise fit: integrated input noise {in_rms:g} not positive")
     freq = np.logspace(np.log10(band[0]), np.log10(band[1]), 2001)
-    shaped = measure._trapezoid(np.abs(zt * pole_pair(freq, f0, q)) ** 2, freq)
+    shaped = measure.trapezoid(np.abs(zt * pole_pair(freq, f0, q)) ** 2, freq)
     reference = np.abs(response(f_ref, zt, f0, q, rin))
     return float(in_rms ** 2 * reference ** 2 / shaped)
 

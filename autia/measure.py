@@ -28,7 +28,7 @@ HALF_POWER_DB = 10 * np.log10(2)  # "-3 dB" taken as half power
 
 # CHECKS
 
-def _vectors(x, y, what, complex_ok=False):
+def checked_pair(x, y, what, complex_ok=False):
     x = np.asarray(x)
     y = np.asarray(y)
     if x.ndim != 1 or y.ndim != 1 or x.size != y.size:
@@ -49,15 +49,15 @@ def _vectors(x, y, what, complex_ok=False):
     return x, y
 
 
-def _frequencies(freq, h, what):
-    freq, h = _vectors(freq, h, what, complex_ok=True)
+def checked_frequencies(freq, h, what):
+    freq, h = checked_pair(freq, h, what, complex_ok=True)
     if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
         raise MeasureError(f"{what}: frequencies not positive and increasing")
     return freq, h
 
 
-def _times(time, x, what):
-    time, x = _vectors(time, x, what)
+def checked_times(time, x, what):
+    time, x = checked_pair(time, x, what)
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{what}: time not increasing")
     if time[-1] <= time[0]:
@@ -73,11 +73,11 @@ def _inside(value, low, high, what, name):
     return min(max(value, low), high)
 
 
-def _trapezoid(y, x):
+def trapezoid(y, x):
     return float(np.sum((x[1:] - x[:-1]) * (y[1:] + y[:-1])) / 2)
 
 
-def _decibels(h):
+def decibels(h):
     with np.errstate(divide="ignore"):
         return 20 * np.log10(np.maximum(np.abs(h), 1e-300))
 
@@ -85,17 +85,17 @@ def _decibels(h):
 # FREQUENCY DOMAIN
 
 def gain_db(freq, h, f):
-    freq, h = _frequencies(freq, h, "gain")
+    freq, h = checked_frequencies(freq, h, "gain")
     f = _inside(f, freq[0], freq[-1], "gain", "frequency")
-    return float(np.interp(np.log10(f), np.log10(freq), _decibels(h)))
+    return float(np.interp(np.log10(f), np.log10(freq), decibels(h)))
 
 
 def bandwidth(freq, h, f_ref=design.F_REF):
-    freq, h = _frequencies(freq, h, "bandwidth")
+    freq, h = checked_frequencies(freq, h, "bandwidth")
     f_ref = _inside(f_ref, freq[0], freq[-1], "bandwidth", "frequency")
     reference = gain_db(freq, h, f_ref)
     target = reference - HALF_POWER_DB
-    level = _decibels(h)
+    level = decibels(h)
     below = np.nonzero((freq > f_ref) & (level <= target))[0]
     if below.size == 0:
         raise MeasureError(
@@ -112,13 +112,13 @@ def bandwidth(freq, h, f_ref=design.F_REF):
 
 
 def peaking(freq, h, f_ref=design.F_REF):
-    freq, h = _frequencies(freq, h, "peaking")
+    freq, h = checked_frequencies(freq, h, "peaking")
     f_ref = _inside(f_ref, freq[0], freq[-1], "peaking", "frequency")
     reference = gain_db(freq, h, f_ref)
     above = freq > f_ref
     if not np.any(above):
         raise MeasureError(f"peaking: no point above {f_ref:g} Hz")
-    return float(max(0.0, np.max(_decibels(h[above])) - reference))
+    return float(max(0.0, np.max(decibels(h[above])) - reference))
 
 
 def input_impedance(freq, z, f_ref=design.F_REF):
@@ -127,7 +127,7 @@ def input_impedance(freq, z, f_ref=design.F_REF):
     A phase not positive at the first frequency is returned as it is, so that a
     sweep starting outside the inductive region fails rather than passes.
     """
-    freq, z = _frequencies(freq, z, "input impedance")
+    freq, z = checked_frequencies(freq, z, "input impedance")
     f_ref = _inside(f_ref, freq[0], freq[-1], "input impedance", "frequency")
     resistance = float(np.interp(np.log10(f_ref), np.log10(freq), np.real(z)))
     phase = np.degrees(np.unwrap(np.angle(z)))
@@ -139,7 +139,7 @@ def input_impedance(freq, z, f_ref=design.F_REF):
 
 
 def noise_integral(freq, onoise, f1=design.NOISE_BAND[0], f2=design.NOISE_BAND[1]):
-    freq, onoise = _frequencies(freq, onoise, "noise integral")
+    freq, onoise = checked_frequencies(freq, onoise, "noise integral")
     if not f2 > f1:
         raise MeasureError(f"noise integral: empty band {f1:g} .. {f2:g} Hz")
     f1 = _inside(f1, freq[0], freq[-1], "noise integral", "band edge")
@@ -148,26 +148,26 @@ def noise_integral(freq, onoise, f1=design.NOISE_BAND[0], f2=design.NOISE_BAND[1
     between = (freq > f1) & (freq < f2)
     grid = np.concatenate(([f1], freq[between], [f2]))
     values = np.interp(grid, freq, density)
-    return float(np.sqrt(_trapezoid(values, grid)))
+    return float(np.sqrt(trapezoid(values, grid)))
 
 
 # TIME DOMAIN
 
 def steady(time, x, frac=0.1):
     """Time-weighted mean over the last frac of the record."""
-    time, x = _times(time, x, "steady")
+    time, x = checked_times(time, x, "steady")
     if not 0 < frac <= 1:
         raise MeasureError(f"steady: fraction {frac} outside (0, 1]")
     start = time[-1] - frac * (time[-1] - time[0])
     later = time > start
     grid = np.concatenate(([start], time[later]))
     values = np.concatenate(([np.interp(start, time, x)], x[later]))
-    return float(_trapezoid(values, grid) / (time[-1] - start))
+    return float(trapezoid(values, grid) / (time[-1] - start))
 
 
 def settle_time(time, x, t_from, tol=0.02):
     """Time from t_from until x stays within tol (relative) of its steady value."""
-    time, x = _times(time, x, "settle time")
+    time, x = checked_times(time, x, "settle time")
     final = steady(time, x)
     if final == 0:
         raise MeasureError("settle time: steady value is zero, relative band undefined")
@@ -187,7 +187,7 @@ def settle_time(time, x, t_from, tol=0.02):
 
 def reach_time(time, x, fraction):
     """First instant at which x reaches fraction of its steady value; time[0] if it starts there."""
-    time, x = _times(time, x, "reach time")
+    time, x = checked_times(time, x, "reach time")
     if not 0 < fraction <= 1:
         raise MeasureError(f"reach time: fraction {fraction} outside (0, 1]")
     final = steady(time, x)
@@ -209,7 +209,7 @@ def overshoot(time, i, t_step):
     The peak is searched from t_step up to the final window (last 10 %), so a
     response that only creeps up to its final value gives 0 or less.
     """
-    time, i = _times(time, i, "overshoot")
+    time, i = checked_times(time, i, "overshoot")
     before = np.nonzero(time < t_step)[0]
     if before.size == 0:
         raise MeasureError(f"overshoot: no point before the step at {t_step:g} s")
@@ -228,7 +228,7 @@ def overshoot(time, i, t_step):
 
 def thd(time, v, f0, n_harm=design.THD_HARMONICS, settle=0.0):
     """THD in dBc over the last whole periods after settle, harmonics 2 .. n_harm."""
-    time, v = _times(time, v, "thd")
+    time, v = checked_times(time, v, "thd")
     start = max(settle, time[0])
     periods = int(np.floor((time[-1] - start) * f0 * (1 + 1e-9)))
     if periods < 2:
@@ -251,7 +251,7 @@ def eye(time, v, bits, t0, period, latency_max=None, step=None):
     delay is the least signed sample; the earliest delay with the largest margin
     wins. Bits whose instant falls outside the record are skipped.
     """
-    time, v = _times(time, v, "eye")
+    time, v = checked_times(time, v, "eye")
     bits = np.asarray(bits).astype(bool)
     if bits.ndim != 1 or bits.size == 0:
         raise MeasureError("eye: no bits")

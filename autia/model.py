@@ -2,6 +2,7 @@ import json
 import os
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 from autia import design, fit, measure, post
@@ -74,16 +75,23 @@ def model_deck(params, osdi=None):
     ]) + "\n"
 
 
-def simulate(text, folder):
-    """Runs one deck in its own folder; ngspice's failure is an error."""
+def simulate(text, folder, init=None):
+    """Runs one deck in its own folder and returns its wall time in s; ngspice's failure is an
+    error. init, where given, is the folder whose .spiceinit ngspice loads."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.sp").write_text(text)
+    environment = None
+    if init is not None:
+        Path(init).mkdir(parents=True, exist_ok=True)
+        environment = dict(os.environ, SPICE_USERINIT_DIR=str(Path(init).resolve()))
+    start = time.monotonic()
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
+                                stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0:
         raise SimulationError(f"ngspice failed on {folder / 'run.sp'} "
                               f"(exit {result.returncode}, log {folder / 'run.log'})")
+    return time.monotonic() - start
 
 
 # TRANSISTORS
@@ -97,7 +105,7 @@ def transistors(folder, header, netlist, root=ROOT):
         return where, dict(post.BENCHES[bench](where))
 
     where, ac = run("ac")
-    response = post._plot(where, "ac.raw", ("frequency", "vdiff"), "ac")
+    response = post.read_plot(where, "ac.raw", ("frequency", "vdiff"), "ac")
     _, zin = run("zin")
     _, noise = run("noise")
     _, offset = run("offset")
@@ -134,9 +142,9 @@ def fit_parameters(blocks):
 
 def model_figures(folder, params, osdi=None):
     simulate(model_deck(params, osdi), folder)
-    ac = post._plot(folder, "model_ac.raw", ("frequency", "vdiff"), "ac")
+    ac = post.read_plot(folder, "model_ac.raw", ("frequency", "vdiff"), "ac")
     zt_db, f3db = measure.bandwidth(ac["frequency"], ac["vdiff"], design.F_REF)
-    noise = post._plot(folder, "model_noise.raw", ("frequency", "onoise_spectrum"), "noise")
+    noise = post.read_plot(folder, "model_noise.raw", ("frequency", "onoise_spectrum"), "noise")
     rms = measure.noise_integral(noise["frequency"], noise["onoise_spectrum"], *design.NOISE_BAND)
     return zt_db, f3db, rms / 10 ** (zt_db / 20)
 

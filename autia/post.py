@@ -15,7 +15,7 @@ class PostError(Exception):
 
 # FILES
 
-def _plots(folder, name, vectors, kind, count=1):
+def read_plots(folder, name, vectors, kind, count=1):
     """The plots of a raw file that hold all of vectors, checked for kind."""
     path = folder / name
     plots = [plot for plot in rawfile.read(path) if all(vector in plot for vector in vectors)]
@@ -35,12 +35,12 @@ def _plots(folder, name, vectors, kind, count=1):
     return plots
 
 
-def _plot(folder, name, vectors, kind):
-    return _plots(folder, name, vectors, kind)[0]
+def read_plot(folder, name, vectors, kind):
+    return read_plots(folder, name, vectors, kind)[0]
 
 
 def _bias(folder, extra=()):
-    plot = _plot(folder, "bias.raw", ("time", "ibias") + tuple(extra), "tran")
+    plot = read_plot(folder, "bias.raw", ("time", "ibias") + tuple(extra), "tran")
     try:
         measure.bias_check(measure.steady(plot["time"], plot["ibias"]))
     except MeasureError as error:
@@ -75,7 +75,7 @@ SINK_MARGINS = ("margin_cg", "margin_dummy", "margin_ref")
 def post_ac(folder):
     bias = _bias(folder, ("vcm",) + SINK_MARGINS)
     _operating_point(folder, bias)
-    ac = _plot(folder, "ac.raw", ("frequency", "vdiff"), "ac")
+    ac = read_plot(folder, "ac.raw", ("frequency", "vdiff"), "ac")
     zt_db, f3db = measure.bandwidth(ac["frequency"], ac["vdiff"], design.F_REF)
     margins = {name: measure.steady(bias["time"], bias[name]) for name in SINK_MARGINS}
     return [
@@ -89,7 +89,7 @@ def post_ac(folder):
 
 def post_zin(folder):
     _operating_point(folder, _bias(folder))
-    plot = _plot(folder, "zin.raw", ("frequency", "zin"), "ac")
+    plot = read_plot(folder, "zin.raw", ("frequency", "zin"), "ac")
     resistance, phase = measure.input_impedance(plot["frequency"], plot["zin"], design.F_REF)
     return [("rin_ohm", resistance), ("phase_max_deg", phase)]
 
@@ -102,8 +102,8 @@ def _loop_ac(folder):
     vectors = ("frequency", "iloop")
     if single:
         # signal half written first
-        return _plots(folder, "loop_ac.raw", vectors, "ac", count=2)
-    return [_plot(folder, f"loop_ac_{half}.raw", vectors, "ac") for half in ("sig", "dum")]
+        return read_plots(folder, "loop_ac.raw", vectors, "ac", count=2)
+    return [read_plot(folder, f"loop_ac_{half}.raw", vectors, "ac") for half in ("sig", "dum")]
 
 
 def post_loop(folder):
@@ -113,7 +113,7 @@ def post_loop(folder):
         peaks[half] = measure.peaking(plot["frequency"], plot["iloop"], design.F_REF)
     overshoots = {}
     for half in ("sig", "dum"):
-        plot = _plot(folder, f"loop_tr_{half}.raw", ("time", "iloop"), "tran")
+        plot = read_plot(folder, f"loop_tr_{half}.raw", ("time", "iloop"), "tran")
         overshoots[half] = measure.overshoot(plot["time"], plot["iloop"], design.LOOP_STEP_T)
     return [
         ("peaking_db", measure.worst(peaks, "max")[1]),
@@ -125,8 +125,8 @@ def post_loop(folder):
 
 def post_noise(folder):
     _operating_point(folder, _bias(folder))
-    noise = _plot(folder, "noise.raw", ("frequency", "onoise_spectrum"), "noise")
-    ac = _plot(folder, "ac.raw", ("frequency", "vdiff"), "ac")
+    noise = read_plot(folder, "noise.raw", ("frequency", "onoise_spectrum"), "noise")
+    ac = read_plot(folder, "ac.raw", ("frequency", "vdiff"), "ac")
     zt = 10 ** (measure.gain_db(ac["frequency"], ac["vdiff"], design.F_REF) / 20)
     rms = measure.noise_integral(noise["frequency"], noise["onoise_spectrum"], *design.NOISE_BAND)
     return [("in_rms_ua", rms / zt * 1e6)]
@@ -134,7 +134,7 @@ def post_noise(folder):
 
 def post_link(folder):
     _bias(folder)
-    plot = _plot(folder, "link.raw", ("time", "vdiff"), "tran")
+    plot = read_plot(folder, "link.raw", ("time", "vdiff"), "tran")
     time = plot["time"]
     if time[-1] < design.LINK_STOP * (1 - 1e-9):
         raise PostError(
@@ -152,7 +152,7 @@ def post_link(folder):
 
 def post_thd(folder):
     _bias(folder)
-    plot = _plot(folder, "thd.raw", ("time", "vdiff"), "tran")
+    plot = read_plot(folder, "thd.raw", ("time", "vdiff"), "tran")
     value = measure.thd(plot["time"], plot["vdiff"], design.THD_FREQ,
                         design.THD_HARMONICS, design.THD_SETTLE)
     return [("thd_dbc", value)]
@@ -160,14 +160,14 @@ def post_thd(folder):
 
 def post_offset(folder):
     _bias(folder)
-    plot = _plot(folder, "offset.raw", ("time", "vdiff"), "tran")
+    plot = read_plot(folder, "offset.raw", ("time", "vdiff"), "tran")
     return [("vos_mv", measure.steady(plot["time"], plot["vdiff"]) * 1e3)]
 
 
 def _start(folder, name, dead):
     """One start's figures; a start that fails gives the record's length as its time."""
     path = f"startup_{name}.raw"
-    plot = _plot(folder, path, ("time", "ibias", "istart", "isupply", "vdd"), "tran")
+    plot = read_plot(folder, path, ("time", "ibias", "istart", "isupply", "vdd"), "tran")
     time, ibias = plot["time"], plot["ibias"]
     try:
         reference = measure.reach_time(time, plot["vdd"], design.STARTUP_SUPPLY)

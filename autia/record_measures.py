@@ -47,16 +47,16 @@ def interpolation_share(freq, power, step):
     power is |H|^2 of the path from the noise current to the output, on freq. Interpolation
     weights the density by sinc^2(f step).
     """
-    freq, power = measure._frequencies(freq, power, "interpolation share")
+    freq, power = measure.checked_frequencies(freq, power, "interpolation share")
     if np.any(np.iscomplex(power)) or np.any(np.real(power) < 0):
         raise MeasureError("interpolation share: power response not real and positive")
     if not step > 0:
         raise MeasureError(f"interpolation share: step {step:g} s not positive")
     power = np.real(power)
-    whole = measure._trapezoid(power, freq)
+    whole = measure.trapezoid(power, freq)
     if not whole > 0:
         raise MeasureError("interpolation share: power response integrates to zero")
-    return measure._trapezoid(power * np.sinc(freq * step) ** 2, freq) / whole
+    return measure.trapezoid(power * np.sinc(freq * step) ** 2, freq) / whole
 
 
 def noise_step(freq, power, period, share=0.99, most=1000):
@@ -75,7 +75,7 @@ def input_noise(params, band=design.NOISE_BAND, f_ref=design.F_REF):
         raise MeasureError(f"input noise: density {params.in_psd:g} A^2/Hz not positive")
     freq = np.logspace(np.log10(band[0]), np.log10(band[1]), 4001)
     shaped = np.abs(params.zt * fit.pole_pair(freq, params.f0, params.q)) ** 2
-    output = np.sqrt(params.in_psd * measure._trapezoid(shaped, freq))
+    output = np.sqrt(params.in_psd * measure.trapezoid(shaped, freq))
     return float(output / np.abs(fit.response(f_ref, params.zt, params.f0, params.q, params.rin)))
 
 
@@ -108,7 +108,7 @@ def levels(time, v, bits, t0, period, delay):
 
     Every bit's instant must lie inside the record, and each level needs two samples.
     """
-    time, v = measure._times(time, v, "levels")
+    time, v = measure.checked_times(time, v, "levels")
     bits = np.asarray(bits).astype(bool)
     if bits.ndim != 1 or bits.size == 0:
         raise MeasureError("levels: no bits")
@@ -134,7 +134,7 @@ def long_eye(time, v, bits, t0, period, latency_max, step, delay=None):
 
     The record must reach the last bit's latest instant, so that no bit is skipped.
     """
-    time, v = measure._times(time, v, "long eye")
+    time, v = measure.checked_times(time, v, "long eye")
     last = t0 + (len(bits) - 1) * period + latency_max
     if time[0] > t0 or time[-1] < last * (1 - 1e-9):
         raise MeasureError(f"long eye: record {time[0]:g} .. {time[-1]:g} s does not hold "
@@ -151,7 +151,7 @@ def long_eye(time, v, bits, t0, period, latency_max, step, delay=None):
 def largest_photocurrent(current, vdiff, reference=20e-6, fraction=0.5):
     """First photocurrent above reference where d vdiff / d current falls to fraction of its
     value at reference, and that value."""
-    current, vdiff = measure._vectors(current, vdiff, "largest photocurrent")
+    current, vdiff = measure.checked_pair(current, vdiff, "largest photocurrent")
     if current.size < 3 or np.any(np.diff(current) <= 0):
         raise MeasureError("largest photocurrent: sweep not increasing or under 3 points")
     if not current[0] <= reference < current[-1]:
@@ -179,7 +179,7 @@ def largest_photocurrent(current, vdiff, reference=20e-6, fraction=0.5):
 
 def limit_amplitude(amplitudes, thd_dbc, limit=-30.0):
     """Amplitude where THD first rises to limit, interpolated in dB against log amplitude."""
-    amplitudes, thd_dbc = measure._vectors(amplitudes, thd_dbc, "limit amplitude")
+    amplitudes, thd_dbc = measure.checked_pair(amplitudes, thd_dbc, "limit amplitude")
     if amplitudes[0] <= 0 or np.any(np.diff(amplitudes) <= 0):
         raise MeasureError("limit amplitude: amplitudes not positive and increasing")
     reached = np.nonzero(thd_dbc >= limit)[0]
@@ -206,8 +206,8 @@ def dynamic_range_db(amplitude_pp, noise_rms):
 
 def noise_sigma(time, noisy, clean, instants):
     """Standard deviation of noisy - clean at instants, both on the same time scale."""
-    time, noisy = measure._times(time, noisy, "noise sigma")
-    _, clean = measure._times(time, clean, "noise sigma")
+    time, noisy = measure.checked_times(time, noisy, "noise sigma")
+    _, clean = measure.checked_times(time, clean, "noise sigma")
     instants = np.asarray(instants, dtype=float)
     if instants.size < 2:
         raise MeasureError("noise sigma: fewer than 2 instants")

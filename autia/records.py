@@ -1,7 +1,5 @@
 import json
 import math
-import os
-import subprocess
 import sys
 import time as clock
 from concurrent.futures import ThreadPoolExecutor
@@ -12,7 +10,7 @@ import numpy as np
 from autia import design, fit, measure, prbs, rawfile
 from autia import record_measures as measures
 from autia.measure import MeasureError
-from autia.model import SimulationError, block_deck
+from autia.model import SimulationError, block_deck, simulate
 from autia.post import PostError
 from autia.rawfile import RawFileError
 
@@ -94,22 +92,6 @@ def read_fit(path, corner):
 
 
 # SIMULATION
-
-def run_deck(text, folder, init):
-    """One ngspice run in its own folder. init is the folder whose .spiceinit loads."""
-    folder.mkdir(parents=True, exist_ok=True)
-    Path(init).mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text(text)
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(Path(init).resolve()))
-    start = clock.monotonic()
-    with open(folder / "run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, env=environment)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice failed on {folder / 'run.sp'} "
-                              f"(exit {result.returncode}, log {folder / 'run.log'})")
-    return clock.monotonic() - start
-
 
 def plot_of(path, vectors, scale):
     plots = [plot for plot in rawfile.read(path) if all(name in plot for name in vectors)]
@@ -202,14 +184,14 @@ def long_eye(params, name, bits, folder, init):
     share = measures.interpolation_share(freq, power, step)
     count = int(np.ceil(stop / step)) + 1
     noise = measures.noise_samples(params.in_psd, step, count, NOISE_SEEDS[name])
-    expected = math.sqrt(params.in_psd * measure._trapezoid(power * np.sinc(freq * step) ** 2,
+    expected = math.sqrt(params.in_psd * measure.trapezoid(power * np.sinc(freq * step) ** 2,
                                                             freq))
 
     folder.mkdir(parents=True, exist_ok=True)
     points = prbs.pwl_points(bits) + [(stop, design.I_ONE if bits[-1] else design.I_ZERO)]
     write_columns(folder / "photo.txt", *zip(*points))
     write_columns(folder / "noise.txt", np.arange(count) * step, noise)
-    seconds = run_deck(eye_deck(params, stop, step), folder, init)
+    seconds = simulate(eye_deck(params, stop, step), folder, init)
 
     plot = plot_of(folder / "eye.raw", ("time", "noisy", "clean"), "time")
     time = plot["time"]
@@ -252,7 +234,7 @@ def largest_photocurrent(files, folder):
     deck = SWEEP_DECK.read_text()
     stop, step = sweep_range(deck)
     text = block_deck(deck, files["header"], files["cells"])
-    seconds = run_deck(text, folder, files["spice"])
+    seconds = simulate(text, folder, files["spice"])
 
     steady = plot_of(folder / "steady.raw", ("time", "ibias", "vdiff"), "time")
     bias = measure.bias_check(measure.steady(steady["time"], steady["ibias"]))
@@ -313,7 +295,7 @@ def thd_deck(params, tones):
 
 
 def thd_sweep(params, tones, folder, init):
-    seconds = run_deck(thd_deck(params, tones), folder, init)
+    seconds = simulate(thd_deck(params, tones), folder, init)
     names = [f"vd{k}" for k in range(1, len(tones) + 1)]
     plot = plot_of(folder / "thd.raw", ["time"] + names, "time")
     if plot["time"][-1] < THD_STOP * (1 - 1e-9):

@@ -3,24 +3,16 @@ import re
 import sys
 from pathlib import Path
 
+from autia.runs import RunError, log_netlists
+
 LINE = re.compile(r"^(\w+) (tt[^:]*): (.+)$")
 NUMBER = r"-?[0-9.]+(?:[eE][-+]?[0-9]+)?"
 # one figure, or a mismatch run's range and sigma: vos_mv=-3.7854..5.1877(sigma 2.26)
 FIGURE = re.compile(rf"(\w+)=({NUMBER})(?:\.\.({NUMBER})\(sigma ({NUMBER})\))?(?=[,\s]|$)")
-NETLISTS = re.compile(r"^Not a sign-off\. (.+); runs in ")
 
 
 class TableError(Exception):
     pass
-
-
-def netlists(log):
-    """What the run simulated, as the sign-off's last line says it."""
-    for line in Path(log).read_text().splitlines():
-        match = NETLISTS.match(line)
-        if match:
-            return match.group(1)
-    raise TableError(f"{log}: no line saying what was simulated")
 
 
 def figures(log):
@@ -79,8 +71,8 @@ def main(argv=None):
         if not logs:
             raise TableError(f"{folder}: no logs")
         rows = [row for log in logs for row in figures(log)]
-        simulated = [(log.stem, netlists(log)) for log in logs]
-    except (OSError, TableError, ValueError) as error:
+        simulated = [(log.stem, log_netlists(log)) for log in logs]
+    except (OSError, TableError, RunError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     output.write_text(markdown(rows, simulated))

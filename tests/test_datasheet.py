@@ -4,8 +4,9 @@ import shutil
 import numpy as np
 import pytest
 
-from autia import datasheet, design, prbs
-from autia.datasheet import DatasheetError, Row, Value
+from autia import datasheet, design, prbs, runs
+from autia.datasheet import Row
+from autia.runs import RunError, Value
 from conftest import CASES, two_pole, write_raw
 
 TINY = CASES / "datasheet"
@@ -57,14 +58,14 @@ def test_spread_row_without_typical():
     [plain("tt", 1.0), plain("tt", 1.5), plain("ss_hot", 2.0)],  # two values at one corner
 ])
 def test_spread_wrong_corners_fail(values):
-    with pytest.raises(DatasheetError):
+    with pytest.raises(RunError):
         datasheet.spread(row(values))
 
 
 def test_spread_mismatch_needs_both_ends():
     values = [Value("tt", (), "3sigma", 50, 1.0, ""), Value("ss_hot", (), "3sigma", 50, 2.0, ""),
               Value("ss_hot", (), "3sigma", 50, 3.0, "")]
-    with pytest.raises(DatasheetError, match="1 values at tt"):
+    with pytest.raises(RunError, match="1 values at tt"):
         datasheet.spread(row(values, samples=50))
 
 
@@ -88,7 +89,7 @@ def test_pick_ties_go_to_the_earlier_corner():
 
 @pytest.mark.parametrize("values", [{}, {"tt": float("nan"), "ss_hot": 1.0}])
 def test_pick_without_figures_fails(values):
-    with pytest.raises(DatasheetError):
+    with pytest.raises(RunError):
         datasheet.pick_corner(values, "min")
 
 
@@ -97,7 +98,7 @@ def test_pick_without_figures_fails(values):
 def test_source_extracted(tmp_path):
     path = tmp_path / "cells.spice"
     shutil.copy(TINY / "cells_extracted.spice", path)
-    kinds = datasheet.cells_source(path)
+    kinds = runs.cells_source(path)
     assert kinds == {"autia_core": "extracted", "autia_bias": "schematic"}
     assert datasheet.source_label(kinds) == "extracted core"
     assert datasheet.source_label(kinds, model=True) == "model, fitted on the extracted core"
@@ -106,7 +107,7 @@ def test_source_extracted(tmp_path):
 def test_source_schematic(tmp_path):
     path = tmp_path / "cells.spice"
     shutil.copy(TINY / "cells_schematic.spice", path)
-    kinds = datasheet.cells_source(path)
+    kinds = runs.cells_source(path)
     assert kinds["autia_core"] == "schematic"
     assert datasheet.source_label(kinds) == "schematic"
     assert datasheet.source_label(kinds, model=True) == "model, fitted on the schematic"
@@ -121,19 +122,19 @@ def test_source_schematic(tmp_path):
 def test_source_garbled_fails(tmp_path, edit):
     path = tmp_path / "cells.spice"
     path.write_text(edit((TINY / "cells_extracted.spice").read_text()))
-    with pytest.raises(DatasheetError):
-        datasheet.cells_source(path)
+    with pytest.raises(RunError):
+        runs.cells_source(path)
 
 
 def test_source_missing_fails(tmp_path):
-    with pytest.raises(DatasheetError, match="cells.spice"):
-        datasheet.cells_source(tmp_path / "cells.spice")
+    with pytest.raises(RunError, match="cells.spice"):
+        runs.cells_source(tmp_path / "cells.spice")
 
 
 # SIGN-OFF TABLES
 
 def test_values():
-    values = datasheet.read_values(TINY / "run" / "spec" / "values.csv", CORNERS)
+    values = runs.read_values(TINY / "run" / "spec" / "values.csv", CORNERS)
     assert values["transimpedance"] == [Value("tt", (), "", 0, 63.5, "dBOhm"),
                                         Value("ss_hot", (), "", 0, 66.25, "dBOhm")]
     assert values["bandwidth_pad"][1] == Value("ss_hot", (("cpad", "0.75p"),), "", 0, 290.5, "MHz")
@@ -142,7 +143,7 @@ def test_values():
 
 
 def test_where_with_condition_and_samples():
-    where = datasheet.parse_where("ff_hot vdd=3.6, 3sigma of 50 samples", ["ff_hot"])
+    where = runs.parse_where("ff_hot vdd=3.6, 3sigma of 50 samples", ["ff_hot"])
     assert where == ("ff_hot", (("vdd", "3.6"),), "3sigma", 50)
 
 
@@ -158,12 +159,12 @@ def test_where_with_condition_and_samples():
 def test_values_garbled_fail(tmp_path, edit, message):
     path = tmp_path / "values.csv"
     path.write_text(edit((TINY / "run" / "spec" / "values.csv").read_text()))
-    with pytest.raises(DatasheetError, match=message):
-        datasheet.read_values(path, CORNERS)
+    with pytest.raises(RunError, match=message):
+        runs.read_values(path, CORNERS)
 
 
 def test_table():
-    rows = datasheet.read_table(TINY / "run" / "spec" / "table.md")
+    rows = runs.read_table(TINY / "run" / "spec" / "table.md")
     assert len(rows) == 9
     assert rows[0].limit == "at least 60" and rows[0].status == "met on the schematic"
     assert rows[3].about == "offset, |mean| + 3 sigma"
@@ -179,19 +180,19 @@ def test_table():
 def test_table_garbled_fails(tmp_path, edit):
     path = tmp_path / "table.md"
     path.write_text(edit((TINY / "run" / "spec" / "table.md").read_text()))
-    with pytest.raises(DatasheetError):
-        datasheet.read_table(path)
+    with pytest.raises(RunError):
+        runs.read_table(path)
 
 
 def test_table_missing_fails(tmp_path):
-    with pytest.raises(DatasheetError, match="table.md"):
-        datasheet.read_table(tmp_path / "table.md")
+    with pytest.raises(RunError, match="table.md"):
+        runs.read_table(tmp_path / "table.md")
 
 
 def joined(table_edit=lambda rows: rows, values_edit=lambda values: values):
     corners, config_rows, _ = datasheet.load_config(CONFIG)
-    table = table_edit(datasheet.read_table(TINY / "run" / "spec" / "table.md"))
-    values = values_edit(datasheet.read_values(TINY / "run" / "spec" / "values.csv", CORNERS))
+    table = table_edit(runs.read_table(TINY / "run" / "spec" / "table.md"))
+    values = values_edit(runs.read_values(TINY / "run" / "spec" / "values.csv", CORNERS))
     return datasheet.join_rows(config_rows, CORNERS, table, values)
 
 
@@ -207,22 +208,22 @@ def test_join():
 
 
 def test_join_swapped_descriptions_fail():
-    with pytest.raises(DatasheetError, match="description"):
+    with pytest.raises(RunError, match="description"):
         joined(table_edit=lambda rows: [rows[1], rows[0]] + rows[2:])
 
 
 def test_join_missing_table_row_fails():
-    with pytest.raises(DatasheetError, match="not of this configuration"):
+    with pytest.raises(RunError, match="not of this configuration"):
         joined(table_edit=lambda rows: rows[:-1])
 
 
 def test_join_row_without_values_fails():
-    with pytest.raises(DatasheetError, match="model_bandwidth: no values"):
+    with pytest.raises(RunError, match="model_bandwidth: no values"):
         joined(values_edit=lambda values: {k: v for k, v in values.items() if k != "model_bandwidth"})
 
 
 def test_join_unknown_row_fails():
-    with pytest.raises(DatasheetError, match="lacks"):
+    with pytest.raises(RunError, match="lacks"):
         joined(values_edit=lambda values: dict(values, extra=values["thd"]))
 
 
@@ -232,7 +233,7 @@ def test_figures(tmp_path):
     path = tmp_path / "post.log"
     path.write_text("margin_mv = 30.9142\nbit_errors = 0\ndelay_ns = 4.24\n")
     assert datasheet.figure(path, "delay_ns") == 4.24
-    with pytest.raises(DatasheetError, match="no vos_mv"):
+    with pytest.raises(RunError, match="no vos_mv"):
         datasheet.figure(path, "vos_mv")
 
 
@@ -240,7 +241,7 @@ def test_figures(tmp_path):
 def test_figures_garbled_fail(tmp_path, text):
     path = tmp_path / "post.log"
     path.write_text(text)
-    with pytest.raises(DatasheetError):
+    with pytest.raises(RunError):
         datasheet.figure(path, "delay_ns")
 
 
@@ -255,7 +256,7 @@ def test_limit_bounds(text, bounds):
 
 @pytest.mark.parametrize("text", ["", "below 10", "at most ten", "at least 1, or so"])
 def test_limit_bounds_garbled_fail(text):
-    with pytest.raises(DatasheetError):
+    with pytest.raises(RunError):
         datasheet.limit_bounds(text)
 
 
@@ -277,21 +278,21 @@ def test_thd_amplitude():
 def test_thd_amplitude_garbled_fails(tmp_path, edit):
     path = tmp_path / "thd_amplitude.csv"
     path.write_text("\n".join(edit((TINY / "thd_amplitude.csv").read_text().splitlines())) + "\n")
-    with pytest.raises(DatasheetError):
+    with pytest.raises(RunError):
         datasheet.read_thd_amplitude(path)
 
 
 def test_thd_amplitude_missing_fails(tmp_path):
-    with pytest.raises(DatasheetError, match="thd_amplitude.csv"):
+    with pytest.raises(RunError, match="thd_amplitude.csv"):
         datasheet.read_thd_amplitude(tmp_path / "thd_amplitude.csv")
 
 
 def test_report_verdict(tmp_path):
-    assert datasheet.read_report(TINY / "run" / "report.json") == "SIGNOFF OPEN"
+    assert runs.read_report(TINY / "run" / "report.json") == "SIGNOFF OPEN"
     path = tmp_path / "report.json"
     path.write_text(json.dumps({"name": "tiny"}))
-    with pytest.raises(DatasheetError, match="no verdict"):
-        datasheet.read_report(path)
+    with pytest.raises(RunError, match="no verdict"):
+        runs.read_report(path)
 
 
 # WAVEFORM MEASURES
@@ -307,7 +308,7 @@ def test_noise_density():
 
 
 def test_noise_density_outside_ac_fails():
-    with pytest.raises(DatasheetError):
+    with pytest.raises(RunError):
         datasheet.noise_density(np.logspace(5, 9, 5), np.ones(5), FREQ, np.ones(FREQ.size))
 
 
@@ -337,7 +338,7 @@ def test_eye_fold_places_both_samples():
 def test_eye_fold_record_too_short_fails():
     bits = [1, 0, 1, 0]
     time, v = nrz(bits)
-    with pytest.raises(DatasheetError, match="outside the record"):
+    with pytest.raises(RunError, match="outside the record"):
         datasheet.fold_eye(time, v, START, PERIOD, 2.7e-9, len(bits) + 4)
 
 

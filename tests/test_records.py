@@ -1,11 +1,7 @@
-import sys
-
 import pytest
 
-from conftest import ROOT
-
-sys.path.insert(0, str(ROOT / "crossings"))
-import report  # noqa: E402
+from autia import crossings as report
+from autia.runs import RunError
 
 HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
 CONFIG = """
@@ -56,7 +52,7 @@ def test_verdicts_read_escaped_bar(tmp_path):
 def test_verdicts_garbled_fail(tmp_path, text):
     table = tmp_path / "table.md"
     table.write_text(text)
-    with pytest.raises(report.ReportError):
+    with pytest.raises(RunError):
         report.verdicts(table)
 
 
@@ -68,13 +64,13 @@ def test_markdown_results_and_missing_run(tmp_path):
     text, failures = report.markdown(config, tmp_path, "signoff sim")
     # cold has no run, so its one row is a failure; hot misses its offset
     assert failures == 2
-    assert "| cold | ss, bcs passives, -40 C, 3.0 V | gain |  |  |  | no figure |" in text
-    assert "| hot | ff, typical passives, 105 C, 3.6 V | gain | 61.2 | at least 60 | dBOhm | met |" in text
+    assert "| cold | ss, bcs passives, 3 V, -40 C | gain |  |  |  | no figure |" in text
+    assert "| hot | ff, typical passives, 3.6 V, 105 C | gain | 61.2 | at least 60 | dBOhm | met |" in text
     assert "| offset | -10.2 |" in text and "missed" in text
 
 
 def test_markdown_refuses_shared_description(tmp_path):
     config = tmp_path / "c.toml"
     config.write_text(CONFIG.replace('about = "gain at 10 MHz"', 'about = "offset, |mean| + 3 sigma"'))
-    with pytest.raises(report.ReportError):
+    with pytest.raises(RunError):
         report.markdown(config, tmp_path, "signoff sim")
