@@ -1,21 +1,74 @@
 .subckt autia_post vdd vss inp inn ibp outp outn
 * Junction areas: as/ad left at 0 so the kit's subcircuit computes them from ng.
+* Every rsil is a chain of straight segments as drawn. Each segment's two contact heads add
+* 4.5e-6/w Ohm apiece, so the segments are shortened until a chain's total is the bent bar's.
 
 * BIAS
 * W/L 1, L as tails
 XDIODE ibp ibp diode_source vss sg13_hv_nmos w=8u l=8u ng=1
 * 20 kOhm, 0.4 V drop
-XDIODE_RESISTOR diode_source vss vss rsil w=0.5u l=113.508u b=12
+* (31 segments)
+XDIODE_RESISTOR1 diode_source diode_resistor1 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR2 diode_resistor1 diode_resistor2 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR3 diode_resistor2 diode_resistor3 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR4 diode_resistor3 diode_resistor4 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR5 diode_resistor4 diode_resistor5 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR6 diode_resistor5 diode_resistor6 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR7 diode_resistor6 diode_resistor7 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR8 diode_resistor7 diode_resistor8 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR9 diode_resistor8 diode_resistor9 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR10 diode_resistor9 diode_resistor10 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR11 diode_resistor10 diode_resistor11 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR12 diode_resistor11 diode_resistor12 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR13 diode_resistor12 diode_resistor13 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR14 diode_resistor13 diode_resistor14 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR15 diode_resistor14 diode_resistor15 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR16 diode_resistor15 diode_resistor16 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR17 diode_resistor16 diode_resistor17 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR18 diode_resistor17 diode_resistor18 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR19 diode_resistor18 diode_resistor19 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR20 diode_resistor19 diode_resistor20 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR21 diode_resistor20 diode_resistor21 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR22 diode_resistor21 diode_resistor22 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR23 diode_resistor22 diode_resistor23 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR24 diode_resistor23 diode_resistor24 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR25 diode_resistor24 diode_resistor25 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR26 diode_resistor25 diode_resistor26 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR27 diode_resistor26 diode_resistor27 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR28 diode_resistor27 diode_resistor28 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR29 diode_resistor28 diode_resistor29 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR30 diode_resistor29 diode_resistor30 vss rsil w=0.5u l=46.59u b=0
+XDIODE_RESISTOR31 diode_resistor30 vss vss rsil w=0.5u l=46.59u b=0
 
 * TAILS
 * 27.5 x diode, 550 uA
 * long L for current matching
-XTAIL_P source_p ibp tail_p vss sg13_hv_nmos w=220u l=8u ng=22
-XTAIL_N source_n ibp tail_n vss sg13_hv_nmos w=220u l=8u ng=22
+* (two halves a side, one a row, ABBA from the bottom)
+XTAIL_P1 source_p ibp tail_p vss sg13_hv_nmos w=110u l=8u ng=11
+XTAIL_P2 source_p ibp tail_p vss sg13_hv_nmos w=110u l=8u ng=11
+XTAIL_N1 source_n ibp tail_n vss sg13_hv_nmos w=110u l=8u ng=11
+XTAIL_N2 source_n ibp tail_n vss sg13_hv_nmos w=110u l=8u ng=11
 * 727 Ohm, 0.4 V drop
 * 4 um wide for matching
-XTAIL_RESISTOR_P tail_p vss vss rsil w=4u l=100.706u b=3
-XTAIL_RESISTOR_N tail_n vss vss rsil w=4u l=100.706u b=3
+* (9 segments a side, interleaved ABBA)
+XTAIL_RESISTOR_P1 tail_p tail_resistor_p1 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_P2 tail_resistor_p1 tail_resistor_p2 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_P3 tail_resistor_p2 tail_resistor_p3 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_P4 tail_resistor_p3 tail_resistor_p4 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_P5 tail_resistor_p4 tail_resistor_p5 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_P6 tail_resistor_p5 tail_resistor_p6 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_P7 tail_resistor_p6 tail_resistor_p7 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_P8 tail_resistor_p7 tail_resistor_p8 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_P9 tail_resistor_p8 vss vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_N1 tail_n tail_resistor_n1 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_N2 tail_resistor_n1 tail_resistor_n2 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_N3 tail_resistor_n2 tail_resistor_n3 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_N4 tail_resistor_n3 tail_resistor_n4 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_N5 tail_resistor_n4 tail_resistor_n5 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_N6 tail_resistor_n5 tail_resistor_n6 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_N7 tail_resistor_n6 tail_resistor_n7 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_N8 tail_resistor_n7 tail_resistor_n8 vss rsil w=4u l=45.11u b=0
+XTAIL_RESISTOR_N9 tail_resistor_n8 vss vss rsil w=4u l=45.11u b=0
 
 * PAIR
 * six 40/0.8 um units a side, 192 um2, gm/Id 9.6, interdigitated ABAB
@@ -38,30 +91,44 @@ XINPUT_N6 drain_p inn source_n vss sg13_hv_nmos w=40u l=0.8u ng=4
 * CASCODES
 * Gates on vdd: vos sits Rd x 0.2 mA (0.32 V) below vdd, which leaves the pair at least 0.15 V above saturation at every corner.
 * Miller off vos, drains off outputs
-XCASCODE_P outn vdd drain_n vss sg13_hv_nmos w=160u l=0.45u ng=16
-XCASCODE_N outp vdd drain_p vss sg13_hv_nmos w=160u l=0.45u ng=16
+* (two halves a side, ABBA)
+XCASCODE_P1 outn vdd drain_n vss sg13_hv_nmos w=80u l=0.45u ng=8
+XCASCODE_P2 outn vdd drain_n vss sg13_hv_nmos w=80u l=0.45u ng=8
+XCASCODE_N1 outp vdd drain_p vss sg13_hv_nmos w=80u l=0.45u ng=8
+XCASCODE_N2 outp vdd drain_p vss sg13_hv_nmos w=80u l=0.45u ng=8
 
 * DEGENERATION
 * 979 Ohm, gm*Rdeg/2 = 2.6
 * gain 1.14 with the loads, which leaves Zt 0.3 dB over its limit at ff_cold; more gain only adds offset
-XDEGENERATION source_p source_n vss rsil w=1u l=70u b=1
-* 908 fF, zero near 185 MHz
-* Its lift makes up for the vos pole (Rd x 360 fF); a larger square buys little bandwidth and peaks the chain past 1 dB at ss_hot.
-XBOOST source_p source_n cap_cmim w=24.6u l=24.6u
+* (4 segments, mirrored about the middle)
+XDEGENERATION1 source_p degeneration1 vss rsil w=1u l=34.33u b=0
+XDEGENERATION2 degeneration1 degeneration2 vss rsil w=1u l=34.33u b=0
+XDEGENERATION3 degeneration2 degeneration3 vss rsil w=1u l=34.33u b=0
+XDEGENERATION4 degeneration3 source_n vss rsil w=1u l=34.33u b=0
+* 797 fF, zero near 205 MHz
+* Its lift makes up for the vos pole (Rd x 360 fF); 24.6 um peaked the chain by 1.2 dB at ss_hot, 23 um leaves 0.7 dB for 12 MHz less.
+XBOOST source_p source_n cap_cmim w=23u l=23u
 
 * LOADS
 * 892 Ohm, 0.49 V drop
 * 3 um wide: 0.03 % mismatch; wider loads cost more bandwidth than they save (4.5 um: 0.1 mV for 19 MHz at ss_hot)
-XLOAD_P vdd outp vss rsil w=3u l=93.309u b=3
-XLOAD_N vdd outn vss rsil w=3u l=93.309u b=3
-
-* WIRE LOAD
-* estimated wire load
-XWIRE_OUTP outp vss cparasitic c=5f
-XWIRE_OUTN outn vss cparasitic c=5f
-XWIRE_SOURCE_P source_p vss cparasitic c=3f
-XWIRE_SOURCE_N source_n vss cparasitic c=3f
-XWIRE_DRAIN_P drain_p vss cparasitic c=3f
-XWIRE_DRAIN_N drain_n vss cparasitic c=3f
-XWIRE_IBP ibp vss cparasitic c=2f
+* (9 segments a side, interleaved ABBA)
+XLOAD_P1 vdd load_p1 vss rsil w=3u l=41.46u b=0
+XLOAD_P2 load_p1 load_p2 vss rsil w=3u l=41.46u b=0
+XLOAD_P3 load_p2 load_p3 vss rsil w=3u l=41.46u b=0
+XLOAD_P4 load_p3 load_p4 vss rsil w=3u l=41.46u b=0
+XLOAD_P5 load_p4 load_p5 vss rsil w=3u l=41.46u b=0
+XLOAD_P6 load_p5 load_p6 vss rsil w=3u l=41.46u b=0
+XLOAD_P7 load_p6 load_p7 vss rsil w=3u l=41.46u b=0
+XLOAD_P8 load_p7 load_p8 vss rsil w=3u l=41.46u b=0
+XLOAD_P9 load_p8 outp vss rsil w=3u l=41.46u b=0
+XLOAD_N1 vdd load_n1 vss rsil w=3u l=41.46u b=0
+XLOAD_N2 load_n1 load_n2 vss rsil w=3u l=41.46u b=0
+XLOAD_N3 load_n2 load_n3 vss rsil w=3u l=41.46u b=0
+XLOAD_N4 load_n3 load_n4 vss rsil w=3u l=41.46u b=0
+XLOAD_N5 load_n4 load_n5 vss rsil w=3u l=41.46u b=0
+XLOAD_N6 load_n5 load_n6 vss rsil w=3u l=41.46u b=0
+XLOAD_N7 load_n6 load_n7 vss rsil w=3u l=41.46u b=0
+XLOAD_N8 load_n7 load_n8 vss rsil w=3u l=41.46u b=0
+XLOAD_N9 load_n8 outn vss rsil w=3u l=41.46u b=0
 .ends autia_post
