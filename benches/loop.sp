@@ -14,8 +14,6 @@ Xbias vdd 0 ibc ibp ibf autia_bias
 Xcore vdd 0 iin dref ibc vos vor autia_core
 Xpost vdd 0 vor vos ibp pop pon autia_post
 Xsf vdd 0 pop pon ibf outp outn autia_sf
-XCw1 vos 0 cparasitic c=15f
-XCw2 vor 0 cparasitic c=15f
 Xload outp outn comparator_load
 
 * INJECTION
