@@ -72,19 +72,28 @@ def _operating_point(folder, bias):
 SINK_MARGINS = ("margin_cg", "margin_dummy", "margin_ref")
 
 
-def post_ac(folder):
-    bias = _bias(folder, ("vcm",) + SINK_MARGINS)
+def _response(folder, extra=()):
+    """The bias transient, checked with its operating point, and the chain's figures."""
+    bias = _bias(folder, ("vcm",) + tuple(extra))
     _operating_point(folder, bias)
     ac = read_plot(folder, "ac.raw", ("frequency", "vdiff"), "ac")
     zt_db, f3db = measure.bandwidth(ac["frequency"], ac["vdiff"], design.F_REF)
-    margins = {name: measure.steady(bias["time"], bias[name]) for name in SINK_MARGINS}
-    return [
+    return bias, [
         ("zt_db", zt_db),
         ("bw_mhz", f3db / 1e6),
         ("vcm_v", measure.steady(bias["time"], bias["vcm"])),
         ("peaking_db", measure.peaking(ac["frequency"], ac["vdiff"], design.F_REF)),
-        ("sink_margin_v", measure.worst(margins, "min")[1]),
     ]
+
+
+def post_ac(folder):
+    bias, figures = _response(folder, SINK_MARGINS)
+    margins = {name: measure.steady(bias["time"], bias[name]) for name in SINK_MARGINS}
+    return figures + [("sink_margin_v", measure.worst(margins, "min")[1])]
+
+
+def post_macro_ac(folder):
+    return _response(folder)[1]
 
 
 def post_zin(folder):
@@ -184,8 +193,14 @@ def _start(folder, name, dead):
         steady = measure.steady(time, ibias)
         try:
             measure.bias_check(steady)
+            biased = True
+        except BiasError:
+            biased = False
+        try:
+            if not biased:
+                raise NotSettledError("bias outside its window")
             t_start = measure.settle_time(time, ibias, reference, design.STARTUP_TOL)
-        except (BiasError, NotSettledError):
+        except NotSettledError:
             t_start = float(time[-1] - time[0])
         power = measure.steady(time, plot["vdd"] * plot["isupply"])
         if power <= 0:
@@ -193,7 +208,7 @@ def _start(folder, name, dead):
         istart = measure.steady(time, plot["istart"])
     except (MeasureError, PostError) as error:
         raise PostError(f"{path}: {error}") from None
-    return {"t_start": t_start, "ibias": steady, "istart": istart, "power": power}
+    return {"t_start": t_start, "ibias": steady, "istart": istart, "power": power, "biased": biased}
 
 
 def _bias_worst(currents):
@@ -207,16 +222,18 @@ def _bias_worst(currents):
 def post_startup(folder):
     runs = {name: _start(folder, name, name == "dead") for name in design.STARTS}
     figures = {key: {name: runs[name][key] for name in runs} for key in runs["dead"]}
+    # a core outside its bias window draws too little to judge power by: no figure, so the row fails
+    power = [("power_mw", runs["slow"]["power"] * 1e3)] if runs["slow"]["biased"] else []
     return [
         ("t_start_us", measure.worst(figures["t_start"], "max")[1] * 1e6),
         ("ibias_ua", _bias_worst(figures["ibias"]) * 1e6),
         ("istart_ua", measure.worst(figures["istart"], "max")[1] * 1e6),
-        ("power_mw", runs["slow"]["power"] * 1e3),
-    ] + [(f"t_start_{name}_us", runs[name]["t_start"] * 1e6) for name in design.STARTS]
+    ] + power + [(f"t_start_{name}_us", runs[name]["t_start"] * 1e6) for name in design.STARTS]
 
 
 BENCHES = {
     "ac": post_ac,
+    "macro_ac": post_macro_ac,
     "zin": post_zin,
     "loop": post_loop,
     "noise": post_noise,

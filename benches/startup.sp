@@ -1,26 +1,24 @@
 autia startup: supply ramps of 1 us and 100 us from zero, and a start from the dead state
 .include ../cells/autia_rx.sp
 .include bias_probe.inc
-XRrst rst 0 0 rsil w=0.5u l=50u b=0
+.include photodiode.inc
+XRrst rst rst_mid 0 rsil w=0.5u l=24.33u b=0
+XRrst2 rst_mid 0 0 rsil w=0.5u l=24.33u b=0
 Vrst rst 0 1
 
 * FAST RAMP
 Vfast vfast 0 pwl(0 0 1u {vdd})
 X1 vfast 0 iin1 outp1 outn1 autia_rx
 Ipd1 pd1 0 dc 20u
-Cpd1 pd1 0 1.5p
-Rpd1 pd1 iin1 50
-Clp1 outp1 0 200f
-Cln1 outn1 0 200f
+Xpd1 pd1 iin1 0 photodiode
+Xload1 outp1 outn1 comparator_load
 
 * SLOW RAMP
 Vslow vslow 0 pwl(0 0 100u {vdd})
 X2 vslow 0 iin2 outp2 outn2 autia_rx
 Ipd2 pd2 0 dc 20u
-Cpd2 pd2 0 1.5p
-Rpd2 pd2 iin2 50
-Clp2 outp2 0 200f
-Cln2 outn2 0 200f
+Xpd2 pd2 iin2 0 photodiode
+Xload2 outp2 outn2 comparator_load
 
 * DEAD START
 * The core's gates are held off by .ic during the operating point only (no uic), so the
@@ -28,10 +26,8 @@ Cln2 outn2 0 200f
 Vdead vdead 0 dc {vdd}
 X3 vdead 0 iin3 outp3 outn3 autia_rx
 Ipd3 pd3 0 dc 20u
-Cpd3 pd3 0 1.5p
-Rpd3 pd3 iin3 50
-Clp3 outp3 0 200f
-Cln3 outn3 0 200f
+Xpd3 pd3 iin3 0 photodiode
+Xload3 outp3 outn3 comparator_load
 .ic v(x3.xbias.ngate)=0 v(x3.xbias.pgate)={vdd}
 
 .control

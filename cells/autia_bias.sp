@@ -1,17 +1,45 @@
 .subckt autia_bias vdd vss ibc ibp ibf
 * Junction areas: as/ad stay 0 so the kit subcircuit computes them from w and ng.
+* Each rsil chain is a row of drawn segments. A segment's two contact heads add 4.5e-6/w Ohm
+* each, so the segment lengths are shortened to keep every chain's total as the single bar had it.
 
 * CORE
 * unit device, weak inversion; 400 um2, because its Vth mismatch against n VT ln 8 (about 70 mV)
 * is the reference current's error
 XUNIT ngate ngate vss vss sg13_hv_nmos w=200u l=2u ng=20
-* eight units, same 10u fingers
-XMULTIPLE right_bottom ngate nr vss sg13_hv_nmos w=1600u l=2u ng=160
+* eight copies of the unit, drawn around it
+XMULTIPLE1 right_bottom ngate nr vss sg13_hv_nmos w=200u l=2u ng=20
+XMULTIPLE2 right_bottom ngate nr vss sg13_hv_nmos w=200u l=2u ng=20
+XMULTIPLE3 right_bottom ngate nr vss sg13_hv_nmos w=200u l=2u ng=20
+XMULTIPLE4 right_bottom ngate nr vss sg13_hv_nmos w=200u l=2u ng=20
+XMULTIPLE5 right_bottom ngate nr vss sg13_hv_nmos w=200u l=2u ng=20
+XMULTIPLE6 right_bottom ngate nr vss sg13_hv_nmos w=200u l=2u ng=20
+XMULTIPLE7 right_bottom ngate nr vss sg13_hv_nmos w=200u l=2u ng=20
+XMULTIPLE8 right_bottom ngate nr vss sg13_hv_nmos w=200u l=2u ng=20
 * fixes drain against supply
 XMULTIPLE_CASCODE pgate ncascode right_bottom vss sg13_hv_nmos w=20u l=1u ng=2
-* about 6.2 kOhm, 876 squares
+* about 6.2 kOhm: 20 segments, 875 squares
 * Sets I = n VT ln(8) / R; the rsil tempco nearly cancels that of VT.
-XCORE_RESISTOR nr vss vss rsil w=1u l=43.8u b=19
+XCORE_RESISTOR1 nr nr_1 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR2 nr_1 nr_2 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR3 nr_2 nr_3 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR4 nr_3 nr_4 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR5 nr_4 nr_5 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR6 nr_5 nr_6 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR7 nr_6 nr_7 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR8 nr_7 nr_8 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR9 nr_8 nr_9 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR10 nr_9 nr_10 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR11 nr_10 nr_11 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR12 nr_11 nr_12 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR13 nr_12 nr_13 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR14 nr_13 nr_14 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR15 nr_14 nr_15 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR16 nr_15 nr_16 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR17 nr_16 nr_17 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR18 nr_17 nr_18 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR19 nr_18 nr_19 vss rsil w=1u l=43.76u b=0
+XCORE_RESISTOR20 nr_19 vss vss rsil w=1u l=43.76u b=0
 * L of 6 um for a low gm/Id: their Vth mismatch was the reference current's largest error
 XLEFT_TOP left_top pgate vdd vdd sg13_hv_pmos w=20u l=6u ng=2
 XLEFT_CASCODE ngate pcascode left_top vdd sg13_hv_pmos w=20u l=1u ng=2
@@ -29,13 +57,20 @@ XPCASCODE_SINK pcascode ncascode vss vss sg13_hv_nmos w=1u l=3u
 XPCASCODE_DIODE pcascode pcascode vdd vdd sg13_hv_pmos w=1.5u l=2u
 
 * OUTPUTS
-* twice the core PMOS; ibc 2.4 % more, so the offset is alike at ff, wcs, 105 C and at ff_hot, 3.6 V
-XIBC_TOP ibc_top pgate vdd vdd sg13_hv_pmos w=40.96u l=6u ng=4
-XIBC_CASCODE ibc pcascode ibc_top vdd sg13_hv_pmos w=40.96u l=1u ng=4
-XIBP_TOP ibp_top pgate vdd vdd sg13_hv_pmos w=40u l=6u ng=4
-XIBP_CASCODE ibp pcascode ibp_top vdd sg13_hv_pmos w=40u l=1u ng=4
-XIBF_TOP ibf_top pgate vdd vdd sg13_hv_pmos w=40u l=6u ng=4
-XIBF_CASCODE ibf pcascode ibf_top vdd sg13_hv_pmos w=40u l=1u ng=4
+* twice the core PMOS, as two of its units; ibc 2.4 % more, so the offset is alike at ff, wcs,
+* 105 C and at ff_hot, 3.6 V
+XIBC_TOP1 ibc_top pgate vdd vdd sg13_hv_pmos w=20.48u l=6u ng=2
+XIBC_TOP2 ibc_top pgate vdd vdd sg13_hv_pmos w=20.48u l=6u ng=2
+XIBC_CASCODE1 ibc pcascode ibc_top vdd sg13_hv_pmos w=20.48u l=1u ng=2
+XIBC_CASCODE2 ibc pcascode ibc_top vdd sg13_hv_pmos w=20.48u l=1u ng=2
+XIBP_TOP1 ibp_top pgate vdd vdd sg13_hv_pmos w=20u l=6u ng=2
+XIBP_TOP2 ibp_top pgate vdd vdd sg13_hv_pmos w=20u l=6u ng=2
+XIBP_CASCODE1 ibp pcascode ibp_top vdd sg13_hv_pmos w=20u l=1u ng=2
+XIBP_CASCODE2 ibp pcascode ibp_top vdd sg13_hv_pmos w=20u l=1u ng=2
+XIBF_TOP1 ibf_top pgate vdd vdd sg13_hv_pmos w=20u l=6u ng=2
+XIBF_TOP2 ibf_top pgate vdd vdd sg13_hv_pmos w=20u l=6u ng=2
+XIBF_CASCODE1 ibf pcascode ibf_top vdd sg13_hv_pmos w=20u l=1u ng=2
+XIBF_CASCODE2 ibf pcascode ibf_top vdd sg13_hv_pmos w=20u l=1u ng=2
 
 * START-UP
 * always on, about 1 uA
@@ -45,20 +80,9 @@ XSENSE_PULLUP sense vss vdd vdd sg13_hv_pmos w=0.3u l=40u
 XSENSE_DETECTOR sense ngate vss vss sg13_hv_nmos w=40u l=2u ng=4
 * pulls pgate down
 XKICK pgate sense st_a vss sg13_hv_nmos w=2u l=0.5u
-* sense resistor, about 700 Ohm
-XKICK_RESISTOR st_a st_b vss rsil w=0.5u l=50u b=0
+* sense resistor, about 700 Ohm in two segments
+XKICK_RESISTOR1 st_a st_mid vss rsil w=0.5u l=24.33u b=0
+XKICK_RESISTOR2 st_mid st_b vss rsil w=0.5u l=24.33u b=0
 * A second switch in series cuts the off-state leakage at 105 C.
 XKICK_SWITCH st_b sense vss vss sg13_hv_nmos w=2u l=0.5u
-
-* WIRE LOADS
-* estimated wire load
-XWIRE_PGATE pgate vss cparasitic c=10f
-* estimated wire load
-XWIRE_PCASCODE pcascode vss cparasitic c=10f
-* estimated wire load
-XWIRE_NGATE ngate vss cparasitic c=5f
-* estimated wire load
-XWIRE_NCASCODE ncascode vss cparasitic c=3f
-* estimated wire load
-XWIRE_NR nr vss cparasitic c=5f
 .ends autia_bias

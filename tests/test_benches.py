@@ -24,7 +24,22 @@ def geometry(path, instance):
     ("benches/startup.sp", "XRrst", "XKICK_RESISTOR"),
 ])
 def test_replica_matches_bias_resistor(bench, replica, cell_resistor):
-    assert geometry(bench, replica) == geometry("cells/autia_bias.sp", cell_resistor)
+    assert chain(bench, replica) == chain("cells/autia_bias.sp", cell_resistor)
+
+
+def chain(path, prefix):
+    """w, l and b of the segments PREFIX (or PREFIX1), PREFIX2, ... in order."""
+    pattern = re.compile(re.escape(prefix) + r"(\d*)")
+    numbers = []
+    for line in (ROOT / path).read_text().splitlines():
+        match = pattern.fullmatch(line.split()[0]) if line.split() else None
+        if match:
+            numbers.append((int(match[1] or 1), match[0]))
+    numbers.sort()
+    assert numbers, f"{path}: no instance {prefix}"
+    assert [k for k, _ in numbers] == list(range(1, len(numbers) + 1)), \
+        f"{path}: {prefix} segments {[name for _, name in numbers]}"
+    return [geometry(path, name) for _, name in numbers]
 
 
 # TOP-LEVEL NETS
@@ -108,7 +123,7 @@ def test_bench_nets_connected(deck):
 
 def test_bench_includes_read():
     nets = connections(BENCHES / "link.sp")
-    assert nets["pd"] == {"ipd", "cpd", "rpd"}
+    assert nets["pd"] == {"ipd", "xpd"}
     assert nets["rep"] == {"xrrep", "vrep"}
     assert not any(name.startswith("xbias") for elements in nets.values() for name in elements)
 

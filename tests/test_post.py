@@ -296,7 +296,11 @@ def test_startup_never_starts(tmp_path, monkeypatch, capsys, dead):
     assert figures["t_start_us"] == pytest.approx(RAMPS[dead] * 1e6 + 50)
     assert figures["ibias_ua"] == pytest.approx(2e-5, rel=1e-3)
     assert figures["istart_ua"] == pytest.approx(1.0)
-    assert figures["power_mw"] == pytest.approx(9.9)
+    # power is taken from the slow ramp's start, and only from a core inside its bias window
+    if dead == "slow":
+        assert "power_mw" not in figures
+    else:
+        assert figures["power_mw"] == pytest.approx(9.9)
 
 
 def test_startup_never_settles(tmp_path, monkeypatch, capsys):
