@@ -2,6 +2,7 @@ import re
 import sys
 import tomllib
 from pathlib import Path
+from string import Template
 from typing import NamedTuple
 
 import numpy as np
@@ -10,13 +11,16 @@ from autia import design, measure, post, prbs
 from autia.measure import MeasureError
 from autia.post import PostError
 from autia.rawfile import RawFileError
-from autia.runs import (CORE, RunError, cells_source, corner_text, read_json,
+from autia.runs import (RunError, cells_source, corner_text, read_json,
                         read_lines, read_report, read_table, read_values, run_folders)
 
+ROOT = Path(__file__).resolve().parent.parent
 CONFIG = Path("signoff/autia.toml")
 COMMAND = "signoff run signoff/autia.toml"
+TEMPLATE = ROOT / "doc" / "templates" / "datasheet.md"
 TYPICAL = "tt"
 TOP = "autia_rx"
+BLOCKS = ("autia_bias", "autia_core", "autia_post", "autia_sf")  # the receiver's cells
 PORTS = (
     ("vdd", "supply", "the MCU's 3.3 V I/O supply"),
     ("vss", "ground", ""),
@@ -182,11 +186,15 @@ def plain_values(row):
 # NETLISTS
 
 def source_label(kinds, model=False):
-    core = "extracted core" if kinds[CORE] == "extracted" else "schematic"
-    if model:
-        return f"model, fitted on the {core}" if kinds[CORE] == "extracted" else \
-            "model, fitted on the schematic"
-    return core
+    """'extracted receiver' when every block is extracted, else the extracted and the schematic
+    cells by name, as 'extracted autia_core, autia_post; schematic autia_bias, autia_sf'."""
+    extracted = sorted(cell for cell, kind in kinds.items() if kind == "extracted")
+    schematic = sorted(cell for cell, kind in kinds.items() if kind != "extracted")
+    if set(BLOCKS) <= set(extracted) and not schematic:
+        return "model, fitted on the extracted receiver" if model else "extracted receiver"
+    label = "; ".join(f"{kind} {', '.join(cells)}" for kind, cells
+                      in (("extracted", extracted), ("schematic", schematic)) if cells)
+    return f"model, fitted on {label}" if model else label
 
 
 def row_source(run, row, model_benches):
@@ -198,6 +206,67 @@ def row_source(run, row, model_benches):
         raise DatasheetError(f"row {row.name}: its runs simulated different netlists: "
                              f"{', '.join(sorted(labels))}")
     return labels.pop()
+
+
+# README AND TEMPLATES
+
+def readme_opening(path):
+    """(description, block diagram) of a README: the first paragraph after its title and its first
+    fenced block with the fences, both before its first section."""
+    path = Path(path)
+    lines = read_lines(path)
+    opening = []
+    for line in lines:
+        if line.startswith("## "):
+            break
+        opening.append(line)
+    titles = [index for index, line in enumerate(opening) if line.startswith("# ")]
+    if not titles:
+        raise DatasheetError(f"{path}: no '# ' title")
+    paragraph = []
+    for line in opening[titles[0] + 1:]:
+        if not line.strip():
+            if paragraph:
+                break
+            continue
+        if line.startswith(("```", "#")):
+            break
+        paragraph.append(line)
+    if not paragraph:
+        raise DatasheetError(f"{path}: no description paragraph after the title")
+    fences = [index for index, line in enumerate(opening) if line.startswith("```")]
+    if len(fences) < 2:
+        raise DatasheetError(f"{path}: no fenced block diagram before the first section")
+    return "\n".join(paragraph), "\n".join(opening[fences[0]:fences[1] + 1])
+
+
+def fill_template(path, values, error=DatasheetError):
+    """The template at path with its placeholders filled from values.
+
+    A placeholder without a value and a value without a placeholder are both errors, so that no
+    figure goes missing from the text unnoticed.
+    """
+    path = Path(path)
+    try:
+        template = Template(path.read_text())
+    except OSError as problem:
+        raise error(f"{path}: {problem.strerror or problem}") from None
+    if not template.is_valid():
+        raise error(f"{path}: a '$' that starts no placeholder (write $$ for a dollar sign)")
+    names = set(template.get_identifiers())
+    unfilled = sorted(names - set(values))
+    if unfilled:
+        raise error(f"{path}: no value for {', '.join('$' + name for name in unfilled)}")
+    unused = sorted(set(values) - names)
+    if unused:
+        raise error(f"{path}: no placeholder for {', '.join(unused)}")
+    return template.substitute({name: str(value) for name, value in values.items()})
+
+
+def shown(path):
+    """A path inside the project relative to its root, any other as it is."""
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
 # LOGS AND RECORDS
@@ -457,20 +526,9 @@ def electrical_table(rows, sources, corner_names):
     return lines
 
 
-BLOCK_DIAGRAM = """\
-```
-               autia_rx
-  iin --+--> autia_core (drawn): signal RGC ----------------- vos --> inn  autia_post     autia_sf
- (pin)  |      CG + booster, Rd, Rb                                         degenerated -> source    -> outp
-        |    dummy RGC, 50 Ohm + 1.5 pF copy, 20 uA sink ----- vor --> inp  NMOS pair,    followers -> outn
-        |    NMOS mirror (common centroid)                                  rsil loads    (200 fF each)
-        |          ^ ibc
-        |  autia_bias: constant-gm core, start-up --- ibp -> post, ibf -> followers
-```"""
-
-
 def build(run, doc, config=CONFIG, command=COMMAND):
-    """Reads every input first, then draws the plots and writes doc/datasheet.md."""
+    """Reads every input first, then fills the template, draws the plots and writes
+    doc/datasheet.md."""
     run, doc = Path(run), Path(doc)
     problems = []
 
@@ -497,10 +555,12 @@ def build(run, doc, config=CONFIG, command=COMMAND):
     sources = {}
     for row in rows or []:
         sources[row.name] = attempt(row_source, run, row, model_benches)
-    ports = attempt(top_ports, Path(config).resolve().parent.parent / "cells" / f"{TOP}.sp")
+    root = Path(config).resolve().parent.parent
+    ports = attempt(top_ports, root / "cells" / f"{TOP}.sp")
     if ports is not None and ports != tuple(port for port, _, _ in PORTS):
         problems.append(f"{TOP} has ports {' '.join(ports)}, the datasheet "
                         f"{' '.join(port for port, _, _ in PORTS)}")
+    description, block_diagram = attempt(readme_opening, root / "README.md") or (None, None)
 
     # WAVEFORMS
     spec = run / "spec"
@@ -567,6 +627,98 @@ def build(run, doc, config=CONFIG, command=COMMAND):
     if problems:
         raise DatasheetError("\n".join(dict.fromkeys(problems)))
 
+    # TEXT
+    typical = corners[corner_names.index(TYPICAL)]
+    vdd = [corner["vdd"] for corner in corners]
+    temp = [corner["temp"] for corner in corners]
+
+    def raw(bench, name):
+        return f"{run}/spec/{bench}/CORNER/{name}"
+
+    def picked(corners_shown):
+        """The corner picked beside tt, or 'tt also' where tt is the pick itself."""
+        return corners_shown[-1] if len(corners_shown) > 1 else f"{TYPICAL} also"
+
+    ports_table = [f"| port of {TOP} | kind | notes |", "|---|---|---|",
+                   *[f"| {port} | {kind} | {notes} |" for port, kind, notes in PORTS]]
+    conditions_table = [
+        "| condition | min | typ | max | unit |",
+        "|---|---|---|---|---|",
+        f"| supply vdd | {min(vdd):g} | {typical['vdd']:g} | {max(vdd):g} | V |",
+        f"| temperature | {min(temp):g} | {typical['temp']:g} | {max(temp):g} | C |",
+        f"| photodiode capacitance | | {design.C_PD * 1e12:g} | | pF |",
+        f"| photodiode series resistance | | {design.R_PD:g} | | Ohm |",
+        f"| photocurrent, 0 and 1 | {design.I_ZERO * 1e6:g} | | {design.I_ONE * 1e6:g} | uA |",
+        f"| bit rate, PRBS7 | | {1e-6 / design.BIT_PERIOD:g} | | Mb/s |",
+        f"| photocurrent edges | | {design.EDGE * 1e12:g} | | ps |",
+        f"| comparator load, each output | | {COMPARATOR_LOAD * 1e15:g} | | fF |",
+    ]
+    corners_table = ["| corner | conditions |", "|---|---|",
+                     *[f"| {corner['name']} | {corner_text(corner)} |" for corner in corners]]
+
+    parameters_table = ["| parameter | unit | " + " | ".join(corner_names) + " |",
+                        "|---|---|" + "---|" * len(corner_names)]
+    scales = (("zt", "Ohm", 1), ("f0", "MHz", 1e-6), ("q", "", 1), ("a3", "1/V^2", 1),
+              ("vos", "mV", 1e3), ("rin", "Ohm", 1), ("in_psd", "pA/sqrt(Hz)", None),
+              ("vcm", "V", 1), ("iref", "uA", 1e6))
+    for key, unit, scale in scales:
+        cells = [number(np.sqrt(fits[c][0][key]) * 1e12 if scale is None else fits[c][0][key] * scale)
+                 for c in corner_names]
+        name = "input noise density" if key == "in_psd" else key
+        parameters_table.append(f"| {name} | {unit} | " + " | ".join(cells) + " |")
+    bandwidth_table = [
+        "| corner | transistors (MHz) | model (MHz) | error (%) | transistors (dBOhm) "
+        "| model (dBOhm) | worst fit error (dB) |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for c in corner_names:
+        f = fits[c][1]
+        bandwidth_table.append(f"| {c} | {number(f['transistor_bw_mhz'])} | {number(f['bw_mhz'])} "
+                               f"| {number(f['bw_err_pct'])} | {number(f['transistor_zt_db'])} "
+                               f"| {number(f['zt_db'])} | {number(f['fit_error_db'])} |")
+
+    text = fill_template(TEMPLATE, {
+        "invocation": f"python3 -m autia.datasheet {run} {doc} {config}",
+        "template": shown(TEMPLATE),
+        "run": run,
+        "description": description,
+        "block_diagram": block_diagram,
+        "ports_table": "\n".join(ports_table),
+        "conditions_table": "\n".join(conditions_table),
+        "command": command,
+        "verdict": verdict,
+        "corners_table": "\n".join(corners_table),
+        "blocks": ", ".join(BLOCKS[:-1]) + " and " + BLOCKS[-1],
+        "specification_table": "\n".join(
+            electrical_table([row for row in rows if not row.project], sources, corner_names)),
+        "project_table": "\n".join(
+            electrical_table([row for row in rows if row.project], sources, corner_names)),
+        "ac_raw": raw("ac", "ac.raw"),
+        "ac_source": sources_ac,
+        "zin_raw": raw("zin", "zin.raw"),
+        "zin_source": sources_zin,
+        "noise_raw": raw("noise", "noise.raw"),
+        "noise_source": sources_noise,
+        "eye_corners": " and ".join(eye_corners),
+        "narrowest_eye": picked(eye_corners),
+        "link_raw": raw("link", "link.raw"),
+        "eye_source": sources_eye,
+        "offset_source": sources_offset,
+        "starts": ", ".join(design.STARTS),
+        "startup_corners": " and ".join(startup_corners),
+        "slowest_start": picked(startup_corners),
+        "startup_raw": raw("startup", "startup_*.raw"),
+        "startup_source": sources_start,
+        "fit_source": sources_fit,
+        "parameters_table": "\n".join(parameters_table),
+        "bandwidth_table": "\n".join(bandwidth_table),
+        "model_corners": " and ".join(model_corners),
+        "largest_error": picked(model_corners),
+        "model_source": sources_model,
+        "thd_corners": " and ".join(thd),
+        "thd_origin": thd_origin.lstrip("# "),
+    })
+
     # PLOTS
     from autia import plots
 
@@ -593,207 +745,6 @@ def build(run, doc, config=CONFIG, command=COMMAND):
         if path.stat().st_size >= PNG_LIMIT:
             raise DatasheetError(f"{path}: {path.stat().st_size} bytes, at most {PNG_LIMIT}")
 
-    # TEXT
-    typical = corners[corner_names.index(TYPICAL)]
-    vdd = [corner["vdd"] for corner in corners]
-    temp = [corner["temp"] for corner in corners]
-
-    def raw(bench, name):
-        return f"{run}/spec/{bench}/CORNER/{name}"
-
-    lines = [
-        f"<!-- generated by `make datasheet` (python3 -m autia.datasheet {run} {doc} {config}) from the "
-        f"sign-off run in {run}; do not edit -->",
-        "",
-        "# autia datasheet",
-        "",
-        "autia is a photocurrent receiver IP on IHP SG13G2 for a general-purpose microcontroller.",
-        "A photodiode of 1.5 pF sits on an MCU pin, and autia turns its 250 Mb/s NRZ photocurrent",
-        "(plastic optical fibre or a fast optical encoder) into a differential voltage for the",
-        "MCU's comparator. The input stage is a regulated cascode. Its common-source booster drives",
-        "the gate of the common-gate device, so the input resistance falls by the booster's gain and",
-        "the booster's roll-off makes the input inductive, resonating with the photodiode instead of",
-        "being limited by it. A matched dummy regulated cascode, loaded by a copy of the photodiode,",
-        "sinks a 20 uA reference current and places the decision level mid-eye. A resistively loaded",
-        "differential pair and source followers drive the comparator. Every device is sg13_hv on",
-        "the 3.3 V I/O supply.",
-        "",
-        BLOCK_DIAGRAM,
-        "",
-        "outp - outn = +Zt (Ipd - 20 uA), positive for a one.",
-        "",
-        "The core (both regulated-cascode halves, the photodiode copy and the reference mirror) is",
-        "drawn in Magic by layout/autia_core.tcl. The bias, post-amplifier and followers stay",
-        "schematic.",
-        "",
-        "![autia_core layout](autia_core_layout.png)",
-        "",
-        "## Ports",
-        "",
-        f"| port of {TOP} | kind | notes |",
-        "|---|---|---|",
-        *[f"| {port} | {kind} | {notes} |" for port, kind, notes in PORTS],
-        "",
-        "## Operating conditions",
-        "",
-        "The sign-off covers these ranges and no others. No absolute maximum ratings are",
-        "characterised beyond them.",
-        "",
-        "| condition | min | typ | max | unit |",
-        "|---|---|---|---|---|",
-        f"| supply vdd | {min(vdd):g} | {typical['vdd']:g} | {max(vdd):g} | V |",
-        f"| temperature | {min(temp):g} | {typical['temp']:g} | {max(temp):g} | C |",
-        f"| photodiode capacitance | | {design.C_PD * 1e12:g} | | pF |",
-        f"| photodiode series resistance | | {design.R_PD:g} | | Ohm |",
-        f"| photocurrent, 0 and 1 | {design.I_ZERO * 1e6:g} | | {design.I_ONE * 1e6:g} | uA |",
-        f"| bit rate, PRBS7 | | {1e-6 / design.BIT_PERIOD:g} | | Mb/s |",
-        f"| photocurrent edges | | {design.EDGE * 1e12:g} | | ps |",
-        f"| comparator load, each output | | {COMPARATOR_LOAD * 1e15:g} | | fF |",
-        "",
-        "## Electrical characteristics",
-        "",
-        f"Every figure below comes from one sign-off run, `{command}`, whose folder is {run} and",
-        f"whose verdict line reads `{verdict}`. Min and max are taken over the corners that a row",
-        "holds at, with the corner in parentheses, and typ is the tt corner. Limits and status are",
-        "the sign-off's own, read from its spec/table.md, and the values from its spec/values.csv.",
-        "",
-        "| corner | conditions |",
-        "|---|---|",
-        *[f"| {corner['name']} | {corner_text(corner)} |" for corner in corners],
-        "",
-        "The source column is read from the cells.spice of every run behind a row. There, a core",
-        f"written as '{CORE}, extracted by Magic' is the extracted core (capacitance only), and the",
-        "other cells are schematics with junction areas and estimated wire loads. Note that the",
-        "sign-off's status says 'on the schematic' for every row of a configuration of kind",
-        "models, also where the core is extracted. A model row's figure comes from the Verilog-A",
-        "model that the model bench fits at each corner on those netlists.",
-        "",
-        "Rows with 'at cpad=0.75p' put 0.75 pF of the 1.5 pF (the pin's pad and ESD) directly on",
-        "iin. Mismatch rows give the ends of the band mean -/+ 3 sigma over their fixed-seed",
-        "samples at each corner, so min and max are the outer ends and typ is the tt band.",
-        "",
-        "### Rows of the specification",
-        "",
-        *electrical_table([row for row in rows if not row.project], sources, corner_names),
-        "",
-        "### Project rows",
-        "",
-        *electrical_table([row for row in rows if row.project], sources, corner_names),
-        "",
-        "## Curves",
-        "",
-        "Each plot is drawn by autia/plots.py, called by autia/datasheet.py. Every plot but the",
-        "THD record comes from the sign-off run of the table above.",
-        "",
-        "### Transimpedance",
-        "",
-        "![transimpedance](datasheet_transimpedance.png)",
-        "",
-        f"Differential transimpedance at the five corners, from {raw('ac', 'ac.raw')} (vdiff over",
-        f"the 1 A ac source), {sources_ac}.",
-        "",
-        "### Input impedance",
-        "",
-        "![input impedance](datasheet_input_impedance.png)",
-        "",
-        f"Magnitude and phase of the input impedance at the five corners, from",
-        f"{raw('zin', 'zin.raw')} (zin), {sources_zin}. The phase is positive below the resonance",
-        "with the photodiode, where the input is inductive.",
-        "",
-        "### Input noise",
-        "",
-        "![input noise](datasheet_input_noise.png)",
-        "",
-        "Input noise current density at the five corners: onoise_spectrum of",
-        f"{raw('noise', 'noise.raw')} over |vdiff| of the same run's ac.raw, {sources_noise}. The",
-        "dotted lines mark the 1 to 400 MHz band of the input noise row.",
-        "",
-        "### Eye",
-        "",
-        "![eye](datasheet_eye.png)",
-        "",
-        f"PRBS7 at 250 Mb/s, 0 to 40 uA, folded over two bit periods, at "
-        f"{' and '.join(eye_corners)}"
-        + (f" ({eye_corners[-1]} has the narrowest eye margin)" if len(eye_corners) > 1 else
-           " (tt also has the narrowest eye margin)")
-        + f". From {raw('link', 'link.raw')} (vdiff), sampled at the delay_ns of that run's",
-        f"post.log, {sources_eye}. The red lines are the eye margin. ngspice's devices are silent",
-        "in transient, so the eye holds no random noise. The input noise is the separate .noise",
-        "figure above.",
-        "",
-        "### Offset",
-        "",
-        "![offset](datasheet_offset.png)",
-        "",
-        "Untrimmed differential output offset of every fixed-seed mismatch sample, from the",
-        f"vos_mv of each {run}/spec/offset/CORNER_sample_N/post.log, {sources_offset}. The black",
-        "bars are the sign-off's band, mean -/+ 3 sigma, and the dashed lines the limit.",
-        "",
-        "### Start-up",
-        "",
-        "![start-up](datasheet_startup.png)",
-        "",
-        f"Bias core current for the three starts ({', '.join(design.STARTS)}: 1 us and 100 us",
-        "supply ramps, and release from the dead state) at "
-        f"{' and '.join(startup_corners)}"
-        + (f" ({startup_corners[-1]} starts slowest)" if len(startup_corners) > 1 else
-           " (tt also starts slowest)")
-        + f", from {raw('startup', 'startup_*.raw')} (ibias), {sources_start}. Time runs from",
-        "the supply's reaching 90 % of its value, or from the release.",
-        "",
-        "## Model",
-        "",
-        "The Verilog-A model (model/autia.va) holds a transimpedance, a complex pole pair,",
-        "cubic compression, an output offset and an input noise current. The model bench fits its",
-        f"parameters at each corner from block simulations ({sources_fit}),",
-        f"and writes them to {run}/spec/model/CORNER/fit.json.",
-        "",
-        "| parameter | unit | " + " | ".join(corner_names) + " |",
-        "|---|---|" + "---|" * len(corner_names),
-    ]
-    scales = (("zt", "Ohm", 1), ("f0", "MHz", 1e-6), ("q", "", 1), ("a3", "1/V^2", 1),
-              ("vos", "mV", 1e3), ("rin", "Ohm", 1), ("in_psd", "pA/sqrt(Hz)", None),
-              ("vcm", "V", 1), ("iref", "uA", 1e6))
-    for key, unit, scale in scales:
-        cells = [number(np.sqrt(fits[c][0][key]) * 1e12 if scale is None else fits[c][0][key] * scale)
-                 for c in corner_names]
-        name = "input noise density" if key == "in_psd" else key
-        lines.append(f"| {name} | {unit} | " + " | ".join(cells) + " |")
-    lines += [
-        "",
-        "The model's own bandwidth against the transistors', both behind the photodiode model, as",
-        f"printed in {run}/spec/model/CORNER/command.log:",
-        "",
-        "| corner | transistors (MHz) | model (MHz) | error (%) | transistors (dBOhm) | model (dBOhm) "
-        "| worst fit error (dB) |",
-        "|---|---|---|---|---|---|---|",
-    ]
-    for c in corner_names:
-        f = fits[c][1]
-        lines.append(f"| {c} | {number(f['transistor_bw_mhz'])} | {number(f['bw_mhz'])} "
-                     f"| {number(f['bw_err_pct'])} | {number(f['transistor_zt_db'])} "
-                     f"| {number(f['zt_db'])} | {number(f['fit_error_db'])} |")
-    lines += [
-        "",
-        "![model against transistors](datasheet_model.png)",
-        "",
-        f"Transimpedance of the transistors (solid) and of the fitted model (dashed) at "
-        f"{' and '.join(model_corners)}"
-        + (f" ({model_corners[-1]} has the largest bandwidth error)" if len(model_corners) > 1
-           else " (tt also has the largest bandwidth error)")
-        + f", from {run}/spec/model/CORNER/ac/ac.raw and model/model_ac.raw, {sources_model}.",
-        "",
-        "### Model records",
-        "",
-        "![THD against amplitude](datasheet_thd_amplitude.png)",
-        "",
-        "THD against input amplitude of the fitted model alone at " + " and ".join(thd) + ", from",
-        f"[thd_amplitude.csv](thd_amplitude.csv), written by `make model-records`. Its first line",
-        f"reads `{thd_origin.lstrip('# ')}`. The dashed line is the THD limit.",
-        "The long PRBS eyes and the records' other figures are in [model_records.md](model_records.md).",
-        "",
-    ]
-    text = "\n".join(lines)
     for stale in doc.glob("datasheet_*.png"):
         if stale not in drawn.values():
             stale.unlink()

@@ -100,8 +100,9 @@ def test_source_extracted(tmp_path):
     shutil.copy(TINY / "cells_extracted.spice", path)
     kinds = runs.cells_source(path)
     assert kinds == {"autia_core": "extracted", "autia_bias": "schematic"}
-    assert datasheet.source_label(kinds) == "extracted core"
-    assert datasheet.source_label(kinds, model=True) == "model, fitted on the extracted core"
+    assert datasheet.source_label(kinds) == "extracted autia_core; schematic autia_bias"
+    assert datasheet.source_label(kinds, model=True) == \
+        "model, fitted on extracted autia_core; schematic autia_bias"
 
 
 def test_source_schematic(tmp_path):
@@ -109,8 +110,36 @@ def test_source_schematic(tmp_path):
     shutil.copy(TINY / "cells_schematic.spice", path)
     kinds = runs.cells_source(path)
     assert kinds["autia_core"] == "schematic"
-    assert datasheet.source_label(kinds) == "schematic"
-    assert datasheet.source_label(kinds, model=True) == "model, fitted on the schematic"
+    assert datasheet.source_label(kinds) == "schematic autia_bias, autia_core"
+    assert datasheet.source_label(kinds, model=True) == \
+        "model, fitted on schematic autia_bias, autia_core"
+
+
+def kinds_of(extracted):
+    return {cell: "extracted" if cell in extracted else "schematic" for cell in datasheet.BLOCKS}
+
+
+@pytest.mark.parametrize("extracted, label", [
+    (("autia_bias", "autia_core", "autia_post", "autia_sf"), "extracted receiver"),
+    (("autia_core", "autia_post", "autia_sf"),
+     "extracted autia_core, autia_post, autia_sf; schematic autia_bias"),
+    (("autia_core",), "extracted autia_core; schematic autia_bias, autia_post, autia_sf"),
+    (("autia_bias", "autia_post", "autia_sf"),
+     "extracted autia_bias, autia_post, autia_sf; schematic autia_core"),
+    ((), "schematic autia_bias, autia_core, autia_post, autia_sf"),
+])
+def test_source_label(extracted, label):
+    assert datasheet.source_label(kinds_of(extracted)) == label
+    model = datasheet.source_label(kinds_of(extracted), model=True)
+    assert model == ("model, fitted on the extracted receiver" if label == "extracted receiver"
+                     else f"model, fitted on {label}")
+
+
+def test_source_label_receiver_needs_every_block():
+    kinds = {cell: "extracted" for cell in datasheet.BLOCKS if cell != "autia_bias"}
+    assert datasheet.source_label(kinds) == "extracted autia_core, autia_post, autia_sf"
+    assert datasheet.source_label(dict(kinds_of(datasheet.BLOCKS), autia_extra="schematic")) == \
+        "extracted autia_bias, autia_core, autia_post, autia_sf; schematic autia_extra"
 
 
 @pytest.mark.parametrize("edit", [
@@ -129,6 +158,77 @@ def test_source_garbled_fails(tmp_path, edit):
 def test_source_missing_fails(tmp_path):
     with pytest.raises(RunError, match="cells.spice"):
         runs.cells_source(tmp_path / "cells.spice")
+
+
+# README AND TEMPLATES
+
+def test_readme_opening():
+    description, diagram = datasheet.readme_opening(datasheet.ROOT / "README.md")
+    assert description.startswith("autia is a photocurrent receiver IP")
+    assert "\n\n" not in description and "```" not in description
+    lines = diagram.splitlines()
+    assert lines[0] == lines[-1] == "```" and len(lines) > 3
+    assert "autia_core" in diagram and "autia_bias" in diagram
+
+
+def test_readme_opening_of_the_case():
+    description, diagram = datasheet.readme_opening(TINY / "README.md")
+    assert description == ("tiny is a receiver of two cells for the datasheet's tests. It takes a "
+                           "photocurrent on iin\nand gives outp and outn.")
+    assert diagram == "```\n  iin --> autia_core --> autia_post --> outp, outn\n```"
+
+
+@pytest.mark.parametrize("text, message", [
+    ("tiny\n\n```\nx\n```\n", "title"),
+    ("# tiny\n\n```\nx\n```\n", "no description"),
+    ("# tiny\n\n## Results\n\ntiny is small.\n\n```\nx\n```\n", "no description"),
+    ("# tiny\n\ntiny is small.\n", "no fenced block"),
+    ("# tiny\n\ntiny is small.\n\n```\nx\n", "no fenced block"),
+    ("# tiny\n\ntiny is small.\n\n## Results\n\n```\nx\n```\n", "no fenced block"),
+])
+def test_readme_opening_garbled_fails(tmp_path, text, message):
+    path = tmp_path / "README.md"
+    path.write_text(text)
+    with pytest.raises(RunError, match=message):
+        datasheet.readme_opening(path)
+
+
+def test_readme_missing_fails(tmp_path):
+    with pytest.raises(RunError, match="README.md"):
+        datasheet.readme_opening(tmp_path / "README.md")
+
+
+def test_template_filled(tmp_path):
+    path = tmp_path / "template.md"
+    path.write_text("# $name\n\n${value}x at $$2\n")
+    assert datasheet.fill_template(path, {"name": "tiny", "value": 2.5}) == "# tiny\n\n2.5x at $2\n"
+
+
+def test_template_unfilled_placeholder_fails(tmp_path):
+    path = tmp_path / "template.md"
+    path.write_text("$name gives ${value} dB\n")
+    with pytest.raises(RunError, match=r"no value for \$value"):
+        datasheet.fill_template(path, {"name": "tiny"})
+
+
+def test_template_value_without_placeholder_fails(tmp_path):
+    path = tmp_path / "template.md"
+    path.write_text("$name\n")
+    with pytest.raises(RunError, match="no placeholder for value"):
+        datasheet.fill_template(path, {"name": "tiny", "value": 1})
+
+
+@pytest.mark.parametrize("text", ["costs $ 5\n", "ends in $"])
+def test_template_stray_dollar_fails(tmp_path, text):
+    path = tmp_path / "template.md"
+    path.write_text(text)
+    with pytest.raises(RunError, match="no placeholder"):
+        datasheet.fill_template(path, {})
+
+
+def test_template_missing_fails(tmp_path):
+    with pytest.raises(RunError, match="template.md"):
+        datasheet.fill_template(tmp_path / "template.md", {})
 
 
 # SIGN-OFF TABLES
@@ -401,15 +501,23 @@ def test_generator(tmp_path):
     run, doc = tiny_run(tmp_path)
     assert datasheet.main([str(run), str(doc), str(CONFIG)]) == 0
     text = (doc / "datasheet.md").read_text()
-    assert text.startswith("<!-- generated by `make datasheet`")
+    first = text.splitlines()[0]
+    assert first.startswith("<!-- generated by `make datasheet`")
+    assert "from doc/templates/datasheet.md and the sign-off run in" in first
+    description, diagram = datasheet.readme_opening(TINY / "README.md")
+    assert f"# autia datasheet\n\n{description}\n\n{diagram}\n" in text
+    assert "not the block diagram" not in text
     assert "`SIGNOFF OPEN`" in text
     assert ("| transimpedance | transimpedance at 10 MHz |  | 63.5 (tt) | 63.5 | 66.25 (ss_hot) "
-            "| at least 60 | dBOhm | extracted core | met on the schematic |") in text
+            "| at least 60 | dBOhm | extracted autia_core; schematic autia_bias "
+            "| met on the schematic |") in text
     assert "| offset | offset, \\|mean\\| + 3 sigma |" in text
     assert "| -3.5 (tt) | -3.5 to 3.25 | 8.75 (ss_hot) |" in text
-    assert "model, fitted on the extracted core" in text
-    assert "at tt and ss_hot (ss_hot has the narrowest eye margin)" in text
-    assert "at tt and ss_hot (ss_hot starts slowest)" in text
+    assert "model, fitted on extracted autia_core; schematic autia_bias" in text
+    prose = " ".join(text.split())
+    assert "at tt and ss_hot (ss_hot has the narrowest eye margin)" in prose
+    assert "at tt and ss_hot (ss_hot starts slowest)" in prose
+    assert "at tt (tt also has the largest bandwidth error)" in prose
     for name in ("transimpedance", "input_impedance", "input_noise", "eye", "thd_amplitude",
                  "offset", "startup", "model"):
         path = doc / f"datasheet_{name}.png"
@@ -427,6 +535,28 @@ def test_generator_missing_input_fails(tmp_path, capsys, missing):
     (tmp_path / missing).unlink()
     assert datasheet.main([str(run), str(doc), str(CONFIG)]) == 1
     assert missing.split("/")[-1] in capsys.readouterr().err
+    assert not (doc / "datasheet.md").exists()
+    assert not list(doc.glob("datasheet_*.png"))
+
+
+def test_generator_without_readme_fails(tmp_path, capsys):
+    run, doc = tiny_run(tmp_path)
+    project = tmp_path / "project"
+    for name in ("signoff", "cells"):
+        shutil.copytree(TINY / name, project / name)
+    assert datasheet.main([str(run), str(doc), str(project / "signoff" / "tiny.toml")]) == 1
+    assert "README.md" in capsys.readouterr().err
+    assert not (doc / "datasheet.md").exists()
+    assert not list(doc.glob("datasheet_*.png"))
+
+
+def test_generator_template_unfilled_fails(tmp_path, capsys, monkeypatch):
+    run, doc = tiny_run(tmp_path)
+    path = tmp_path / "datasheet.md"
+    path.write_text(datasheet.TEMPLATE.read_text() + "\n$power\n")
+    monkeypatch.setattr(datasheet, "TEMPLATE", path)
+    assert datasheet.main([str(run), str(doc), str(CONFIG)]) == 1
+    assert "no value for $power" in capsys.readouterr().err
     assert not (doc / "datasheet.md").exists()
     assert not list(doc.glob("datasheet_*.png"))
 
