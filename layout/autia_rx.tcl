@@ -1,8 +1,11 @@
 # BLOCKS
 # Left to right: the core (iin at the macro's left edge), the post-amplifier, the followers
 # (outp and outn at the right edge) and the bias. Each block's port spines rise on metal4 to
-# the channel above the row, where every net has one metal5 track.
+# the channel above the row, where every net has one metal5 track. Every block has its spines on
+# its left, so the core is mirrored: its vos and vor spines then stand beside the
+# post-amplifier's inputs, which keeps the core's 1.6 kOhm outputs short.
 set blocks {autia_core autia_post autia_sf autia_bias}
+set mirrored {autia_core}
 set block_gap 12
 
 # block port -> macro net
@@ -14,10 +17,12 @@ set port_nets {
 }
 
 # CHANNEL AND RING
-# Tracks from the bottom; iin lowest, since it is the node that capacitance hurts most.
-set tracks {iin vos vor pop pon outp outn ibc ibp ibf vss vdd}
-set track_pitch 2.5
-set track_width 1.2
+# Tracks from the bottom; iin lowest, since it is the node that capacitance hurts most. A quiet
+# bias track stands between the two halves of each differential pair, whose coupling the
+# difference would double.
+set tracks {iin vos ibc vor pop ibp pon outp ibf outn vss vdd}
+set track_gap 2.0
+set track_width 0.8
 set supply_width 3.0
 set ring_width 5.0
 set ring_gap 3.0
@@ -56,11 +61,18 @@ proc block_view {cell ports} {
     return $view
 }
 
+# tracks stacked from channel_y, each track_gap clear of the one below
 proc track_y {net} {
-    global tracks track_pitch channel_y
-    set k [lsearch -exact $tracks $net]
-    if {$k < 0} {error "no track for $net"}
-    return [expr {$channel_y + $k * $track_pitch}]
+    global tracks track_gap channel_y
+    if {$net ni $tracks} {error "no track for $net"}
+    set y $channel_y
+    set below 0
+    foreach other $tracks {
+        set w [track_width $other]
+        set y [expr {$y + $below / 2.0 + ($below > 0 ? $track_gap : 0) + $w / 2.0}]
+        if {$other eq $net} {return $y}
+        set below $w
+    }
 }
 
 proc track_width {net} {
@@ -70,7 +82,7 @@ proc track_width {net} {
 
 # DRAWING
 proc build {} {
-    global blocks block_gap port_nets tracks track_pitch channel_y ring_width ring_gap ring_clearance
+    global blocks mirrored block_gap port_nets tracks channel_y ring_width ring_gap ring_clearance
     foreach cell $blocks {
         gds read build/layout/$cell.gds
     }
@@ -82,19 +94,30 @@ proc build {} {
     select top cell
     delete
 
-    # row, bottoms aligned at 0
-    set x 0
+    # row, tops aligned under the channel so that every spine rises only a few um to it
     set top 0
     foreach cell $blocks {
         lassign [dict get $views($cell) bbox] left bottom right high
+        set top [expr {max($top, $high - $bottom)}]
+    }
+    set x 0
+    foreach cell $blocks {
+        lassign [dict get $views($cell) bbox] left bottom right high
         set dx [expr {$x - $left}]
-        set dy [expr {-$bottom}]
+        set dy [expr {$top - $high}]
         box $dx $dy $dx $dy
         getcell $cell child 0 0 parent $dx $dy
         identify [string map {autia_ x} $cell]
+        # a mirrored block keeps its box: x becomes left + right - x
+        set flip($cell) ""
+        if {$cell in $mirrored} {
+            select cell [string map {autia_ x} $cell]
+            sideways
+            set flip($cell) $x
+        }
         set offset($cell) [list $dx $dy]
+        set right_of($cell) [expr {$x + $right - $left}]
         set x [expr {$x + $right - $left + $block_gap}]
-        set top [expr {max($top, $high - $bottom)}]
     }
     set row_right [expr {$x - $block_gap}]
     set channel_y [expr {$top + 4.0}]
@@ -106,6 +129,9 @@ proc build {} {
         dict for {port net} [dict get $port_nets $cell] {
             lassign [dict get $views($cell) $port] x1 y1 x2 y2
             set xs [expr {($x1 + $x2) / 2.0 + $dx}]
+            if {$flip($cell) ne ""} {
+                set xs [expr {$flip($cell) + $right_of($cell) - $xs}]
+            }
             set ty [track_y $net]
             rect metal4 [expr {$xs - 0.3}] [expr {$y2 + $dy - 0.3}] [expr {$xs + 0.3}] [expr {$ty + 0.5}]
             cbox via4 $xs $ty 0.4 0.4
@@ -156,7 +182,7 @@ proc build {} {
     }
 
     # inner nets span their spines; iin runs to the left edge, outp and outn to the right
-    foreach net [lrange $tracks 0 end-2] {
+    foreach net [lsearch -all -inline -not -regexp $tracks {^(vdd|vss)$}] {
         lassign [dict get $reach $net] low high
         set ty [track_y $net]
         set w [track_width $net]
