@@ -105,9 +105,10 @@ XDEGENERATION1 source_p degeneration1 vss rsil w=1u l=34.33u b=0
 XDEGENERATION2 degeneration1 degeneration2 vss rsil w=1u l=34.33u b=0
 XDEGENERATION3 degeneration2 degeneration3 vss rsil w=1u l=34.33u b=0
 XDEGENERATION4 degeneration3 source_n vss rsil w=1u l=34.33u b=0
-* 797 fF, zero near 205 MHz
-* Its lift makes up for the vos pole (Rd x 360 fF); 24.6 um peaked the chain by 1.2 dB at ss_hot, 23 um leaves 0.7 dB for 12 MHz less.
-XBOOST source_p source_n cap_cmim w=23u l=23u
+* 818 fF, zero near 200 MHz
+* Its lift makes up for the vos pole (Rd x 360 fF); 24.6 um peaked the chain by 1.2 dB at ss_hot. 23.3 um
+* holds 0.81 dB there, drawn, and lifts the macro's wired chain to 252 MHz (23 um: 0.72 dB, 249.6 MHz).
+XBOOST source_p source_n cap_cmim w=23.3u l=23.3u
 
 * LOADS
 * 892 Ohm, 0.49 V drop

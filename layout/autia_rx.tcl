@@ -1,12 +1,17 @@
 # BLOCKS
-# Left to right: the core (iin at the macro's left edge), the post-amplifier, the followers
-# (outp and outn at the right edge) and the bias. Each block's port spines rise on metal4 to
-# the channel above the row, where every net has one metal5 track. Every block has its spines on
-# its left, so the core is mirrored: its vos and vor spines then stand beside the
-# post-amplifier's inputs, which keeps the core's 1.6 kOhm outputs short.
-set blocks {autia_core autia_post autia_sf autia_bias}
+# The core (mirrored, iin at the macro's left edge), the post-amplifier and the bias stand in a
+# row under a channel where every net has one metal5 track; the followers stand upside down
+# above the channel. Every block has its port spines on metal4 on its left, reaching the channel
+# from its own side. Mirroring the core puts its vos and vor spines beside the post-amplifier's
+# inputs, and the followers' spines come down into the gap between the two, beside the
+# post-amplifier's outputs, so the 1.6 kOhm and 0.9 kOhm nodes between blocks stay short.
+set row {autia_core autia_post autia_bias}
 set mirrored {autia_core}
-set block_gap 12
+set turned {autia_sf}
+set blocks [concat $row $turned]
+set row_gaps {autia_core 30 autia_post 12}
+set turned_left {autia_sf 4}                   ;# over the gap, past the core's right edge
+set channel_clearance 4.0
 
 # block port -> macro net
 set port_nets {
@@ -80,9 +85,42 @@ proc track_width {net} {
     return [expr {$net in {vdd vss} ? $supply_width : $track_width}]
 }
 
+# a block placed with its origin at (dx, dy), named x<block>
+proc place_block {cell dx dy} {
+    global placed
+    box $dx $dy $dx $dy
+    getcell $cell child 0 0 parent $dx $dy
+    identify [string map {autia_ x} $cell]
+    dict set placed $cell [list $dx $dy ""]
+}
+
+# mirror (sideways) or turn over (upsidedown) a placed block within its own box
+proc turn {cell how} {
+    global placed
+    select cell [string map {autia_ x} $cell]
+    $how
+    dict set placed $cell [lreplace [dict get $placed $cell] 2 2 $how]
+}
+
+# the end of a port's spine in the macro: its label's centre in x, and its far edge in y
+proc port_end {cell label} {
+    global placed views
+    lassign [dict get $placed $cell] dx dy how
+    lassign [dict get $views($cell) bbox] left bottom right high
+    lassign $label x1 y1 x2 y2
+    set xs [expr {($x1 + $x2) / 2.0}]
+    if {$how eq "sideways"} {set xs [expr {$left + $right - $xs}]}
+    if {$how eq "upsidedown"} {
+        return [list [expr {$xs + $dx}] [expr {$bottom + $high - $y2 + $dy + 0.3}]]
+    }
+    return [list [expr {$xs + $dx}] [expr {$y2 + $dy - 0.3}]]
+}
+
 # DRAWING
 proc build {} {
-    global blocks mirrored block_gap port_nets tracks channel_y ring_width ring_gap ring_clearance
+    global blocks row mirrored turned row_gaps turned_left channel_clearance port_nets tracks
+    global channel_y ring_width ring_gap ring_clearance placed views
+    set placed [dict create]
     foreach cell $blocks {
         gds read build/layout/$cell.gds
     }
@@ -96,44 +134,45 @@ proc build {} {
 
     # row, tops aligned under the channel so that every spine rises only a few um to it
     set top 0
-    foreach cell $blocks {
+    foreach cell $row {
         lassign [dict get $views($cell) bbox] left bottom right high
         set top [expr {max($top, $high - $bottom)}]
     }
     set x 0
-    foreach cell $blocks {
+    foreach cell $row {
         lassign [dict get $views($cell) bbox] left bottom right high
-        set dx [expr {$x - $left}]
-        set dy [expr {$top - $high}]
-        box $dx $dy $dx $dy
-        getcell $cell child 0 0 parent $dx $dy
-        identify [string map {autia_ x} $cell]
-        # a mirrored block keeps its box: x becomes left + right - x
-        set flip($cell) ""
+        place_block $cell [expr {$x - $left}] [expr {$top - $high}]
         if {$cell in $mirrored} {
-            select cell [string map {autia_ x} $cell]
-            sideways
-            set flip($cell) $x
+            turn $cell sideways
         }
-        set offset($cell) [list $dx $dy]
         set right_of($cell) [expr {$x + $right - $left}]
-        set x [expr {$x + $right - $left + $block_gap}]
+        if {[dict exists $row_gaps $cell]} {
+            set x [expr {$right_of($cell) + [dict get $row_gaps $cell]}]
+        }
     }
-    set row_right [expr {$x - $block_gap}]
-    set channel_y [expr {$top + 4.0}]
+    set row_right [expr {max($x, $right_of([lindex $row end]))}]
+    set channel_y [expr {$top + $channel_clearance}]
+    set channel_top [expr {[track_y vdd] + [track_width vdd] / 2.0}]
 
-    # spines up to their tracks, with a via to metal5 there
+    # turned blocks above the channel, their spines' ends facing it
+    set macro_top $top
+    foreach cell $turned {
+        lassign [dict get $views($cell) bbox] left bottom right high
+        set x [expr {$right_of(autia_core) + [dict get $turned_left $cell]}]
+        set base [expr {$channel_top + $channel_clearance}]
+        place_block $cell [expr {$x - $left}] [expr {$base - $bottom}]
+        turn $cell upsidedown
+        set macro_top [expr {max($macro_top, $base + $high - $bottom)}]
+        set row_right [expr {max($row_right, $x + $right - $left)}]
+    }
+
+    # spines to their tracks, with a via to metal5 there
     set reach [dict create]
     foreach cell $blocks {
-        lassign $offset($cell) dx dy
         dict for {port net} [dict get $port_nets $cell] {
-            lassign [dict get $views($cell) $port] x1 y1 x2 y2
-            set xs [expr {($x1 + $x2) / 2.0 + $dx}]
-            if {$flip($cell) ne ""} {
-                set xs [expr {$flip($cell) + $right_of($cell) - $xs}]
-            }
+            lassign [port_end $cell [dict get $views($cell) $port]] xs ys
             set ty [track_y $net]
-            rect metal4 [expr {$xs - 0.3}] [expr {$y2 + $dy - 0.3}] [expr {$xs + 0.3}] [expr {$ty + 0.5}]
+            rect metal4 [expr {$xs - 0.3}] $ys [expr {$xs + 0.3}] [expr {$ty + ($ty > $ys ? 0.5 : -0.5)}]
             cbox via4 $xs $ty 0.4 0.4
             if {[dict exists $reach $net]} {
                 lassign [dict get $reach $net] low high
@@ -145,9 +184,8 @@ proc build {} {
     }
 
     # ring: vss inside, vdd outside; vertical legs on metal4, horizontal legs on metal5
-    set channel_top [expr {[track_y vdd] + 2.0}]
     set inner [list [expr {-$ring_clearance}] [expr {-$ring_clearance}] \
-        [expr {$row_right + $ring_clearance}] [expr {$channel_top + $ring_clearance}]]
+        [expr {$row_right + $ring_clearance}] [expr {$macro_top + $ring_clearance}]]
     set legs [dict create]
     foreach net {vss vdd} k {0 1} {
         lassign $inner x1 y1 x2 y2
