@@ -80,9 +80,11 @@ build/layout/%.gds: FORCE
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
 
-# KLayout's Python (PYTHON_EXE) draws the picture with the kit's layer colours
+# KLayout's Python (PYTHON_EXE) draws the pictures with the kit's layer colours
 layout-png: layout
-	$${PYTHON_EXE:-python3} layout/autia_core_png.py build/layout/autia_core.gds doc/autia_core_layout.png
+	set -e; for cell in autia_core autia_rx; do \
+	  $${PYTHON_EXE:-python3} layout/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png; \
+	done
 
 # RECORDS OUTSIDE CI
 # Both write their figures into doc/, failures too, with one sign-off run a corner so that each

@@ -1,4 +1,4 @@
-# Generates doc/autia_core_layout.png from build/layout/autia_core.gds (make layout-png).
+# Draws a PNG of a GDS with the kit's layer colours (make layout-png).
 import os
 import sys
 
@@ -15,4 +15,4 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(png, 1400, 1000)
+view.save_image(png, 1000, 700)
