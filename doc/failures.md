@@ -297,3 +297,65 @@ offset. At ff_hot on the schematic the margin read 74 mV at 9/2 um, 95 mV at 12/
 The offset at ff_hot and 3.6 V then read 9.65 mV against 9.56 mV before, and input resistance at
 ss_hot 56.5 Ohm (`signoff sim signoff/autia.toml offset|zin --corner ...` with the core
 extracted and the other blocks as schematics).
+
+## Follower sinks drawn 9 um wide (layout/autia_sf.tcl)
+LVS reported the follower sinks as W = 72 um against 76 um. The netlist's sizes reach Tcl as
+integer strings, so 19 / 2 gave 9 um fingers. Fix: finger widths are computed in floating point.
+
+## Substrate rings over the end dummies (layout/autia_sf.tcl, layout/autia_post.tcl)
+DRC found pSD, contact and metal1 faults at the ends of the sink and tail rows: the row procedure
+copied from the core put its ring 2 um from each end device's centre, which cuts into a dummy 4 or
+8 um long. Fix: each ring clears its end devices by their own length plus 1 to 1.5 um, and the
+post-amplifier's rows share one left ring edge.
+
+## Resistor arrays spaced without their dummy bars (layout/autia_post.tcl)
+Rsil.b, pSD.m and Rsil.d faults: the bottom row's arrays were spaced from their first active
+bars, and the load ring measured from the last active bar's centre. Fix: arrays are spaced from
+dummy bar to dummy bar, and the ring clears the outer bar's edge by 2.5 um.
+
+## Segmented post-amplifier loads moved the bandwidth (autia_post)
+Cutting the bent load bars into nine straight segments raised the chain's bandwidth by 8.7 MHz at
+tt and 7.3 MHz at ss_hot (`signoff sim signoff/autia.toml ac`, before and after on copies of the
+cells). The kit's rsil model puts half of a bar's body capacitance on each terminal, and nine
+segments spread it along the chain, so outp sees less of it; about 1.9 MHz is the wire loads that
+went. The chain is what is drawn, so it was kept; transimpedance and common mode did not move.
+
+## Bias buses short of the last column, and the n-well enclosure (layout/autia_bias.tcl)
+LVS left one drain column of the start-up detector floating, with a lone via (M3.d): the core's
+row procedure ends its buses 1.5 um inside the row, which assumes dummies at both ends. Fix: buses
+and rails run to 0.8 um inside the ring. NW.e1: the n-well enclosed the ntap ring by 0.6 um
+against 0.62 um; it now encloses it by 1 um. M1.d: the 0.3 um pull-up's contact stripes were
+under metal1's minimum area, and growing them upwards broke M1.b to the kick's gate strip; they
+grow downwards only.
+
+## pgate shorted to vss after compacting the bias (layout/autia_bias.tcl)
+After the ring ties were moved to metal3, the resistor ring's vss tie at 0.4 um overlapped the
+first channel track (pgate at 0.5 um). LVS found the short. Fix: the channel starts at 1.6 um.
+
+## Power printed by a bias that never started (autia/post.py)
+With the start-up fault planted, the startup bench printed 4.38 mW from a dead core, and the
+power row counted it as met, although the row says that no figure is given unless the bias lies
+within its window. Fix: power_mw is printed only when the slow ramp's steady bias lies within 0.75
+to 1.35 times its design value; tests/test_post.py::test_startup_never_starts holds both cases.
+
+## Macro's supply tracks overlapping (layout/autia_rx.tcl)
+The first macro failed LVS with vdd shorted to vss: its channel tracks were placed at a fixed
+pitch, and the 3 um supply tracks overlapped. Fix: each track is placed a fixed gap clear of the
+one below, whatever its width.
+
+## Macro's wired chain under 250 MHz at ss_hot (layout/autia_rx.tcl, autia_post)
+The macro extracted flat read 232 MHz at ss_hot against the project row's 250 MHz, where the
+drawn leaves alone read 268 MHz: the nets between the blocks added 20 to 35 fF to the core's
+outputs (vos, vor) and to the post-amplifier's (pop, pon). Four arrangements, each run with
+`signoff run signoff/autia_rx.toml`:
+- blocks in a row with their bottoms aligned, 1.2 um tracks at 2.5 um pitch: 232 MHz;
+- the core mirrored, so its output spines stand beside the post-amplifier's inputs, 0.8 um
+  tracks 2 um apart: 241 MHz;
+- tops aligned under the channel and a quiet bias track between the halves of each pair:
+  248 MHz (vss between iin and vos instead: 247 MHz);
+- the followers turned over above the channel, their spines beside the post-amplifier's
+  outputs: 249.6 MHz.
+Most of the rest is inside the blocks (the post-amplifier's inputs carry 53 fF, the followers'
+75 fF). Fix: the last arrangement, and the boost capacitor from 23 to 23.3 um, which gives 252 MHz
+and 0.81 dB of chain peaking at ss_hot against the 1 dB row (23.6 um: 253 MHz but 0.90 dB). Both
+margins are thin; a post-amplifier whose inputs and source tracks are shorter would widen them.
