@@ -4,13 +4,17 @@ Design review
 The receiver's plan was reviewed before any design work (R1 to R10). A second reading of the plan
 and the specification added the cases S1 and S2, and a review of the first landing, which put the
 whole receiver on the schematic, found L1 to L7. A reading of the plan for the drawn core and the
-model found D1 to D4. Every finding was shown with a failing case.
+model found D1 to D4. A review of the drawn core and the model found V1 to V5, and a reading of
+the plan beyond the specification (the whole receiver drawn, then power-down and an adaptive
+decision level) found M1 to M5. Every finding was shown with a failing case.
 
 Rows are rows of signoff/autia.toml and of the limits it includes, which `signoff run
 signoff/autia.toml` runs at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot). Tests are
 pytest functions under tests/, run by `make test`. The figures quoted come from runs on the
 schematic of every block for R1 to R10, S1, S2 and L1, L2, L4, L5. Those of L3, L6, L7 and D1 to D4
 were run with the drawn core extracted (capacitance only) and the other blocks as schematics.
+Those of V1 to V5 were run with every block extracted. M1 to M5 concern the modes, which are not
+built yet: their fixes stand in the plan, and the rows named are the ones that will cover them.
 Parts not built yet are listed in signoff/pending.
 
 .. list-table::
@@ -249,3 +253,83 @@ Parts not built yet are listed in signoff/pending.
      - The Makefile puts build/venv/bin first on PATH for every recipe, so the post scripts that
        `signoff run` starts use the same environment (see L1).
      - Make targets tt, test and signoff.
+   * - V1
+     - A row fails inside the ranges while the sign-off passes: at ss devices, bcs passives,
+       -40 C and 3.0 V the transimpedance read 59.79 dBOhm, and no locked corner paired slow
+       devices with the lowest rsil.
+     - High
+     - The locked ss_cold corner takes bcs passives. Three attempts to take the device corner
+       out of the post-amplifier's gain missed (doc/failures.md): each either kept the ss_cold
+       figure under 60.3 dBOhm or took the offset at ff_hot and 3.6 V over 10 mV. The row
+       stands unmet in signoff/pending with its best figure.
+     - Row transimpedance at ss_cold (unmet, pending).
+   * - V2
+     - The Rd and Rs arrays had no dummy bars, and both end bars were the signal half's.
+     - Medium
+     - Every resistor array of the core, the post-amplifier and the followers has a dummy bar at
+       both ends, shorted and tied to vss, so that every active bar has a neighbour on either
+       side. The bias cell's lone chains have none. The core's arrays keep the ABBA order inside the dummies, so
+       their end bars are still both the signal half's; the post-amplifier's and followers'
+       arrays have one end bar of each half.
+     - LVS in `signoff run signoff/autia_core.toml` (dummies dropped as shorted); rows offset and
+       offset_fast_hot_high_supply on the extracted receiver.
+   * - V3
+     - The model fault's patch claimed that only the model's row catches it.
+     - Low
+     - tests/faults/follower_length_slip.patch says that the chain falls well below 250 MHz,
+       which the bandwidth row would also catch, and that model_bw_mhz catches a slip that
+       bw_err_pct misses, since the fit follows the circuit. Its layout follows, since the
+       followers' script reads the sizes from the netlist.
+     - Fault follower_length_slip in signoff/autia.toml (row model_bw_mhz).
+   * - V4
+     - The chain peaked by 1.2 dB at ss_hot, about 13 mV of ISI, the first bit after a
+       transition 27 % over its level.
+     - Medium
+     - The ac bench prints peaking_db, the chain's transimpedance above its 10 MHz value, and the
+       project row chain_peaking holds it to 1 dB at every corner. The boost capacitor went from
+       24.6 to 23.3 um; the drawn receiver peaks by 0.81 dB at ss_hot.
+     - Row chain_peaking.
+   * - V5
+     - The sinks stood 41 mV above saturation at ff_hot, although the cell said saturated.
+     - Medium
+     - The ac bench prints sink_margin_v, the least margin of replicas of the common-gate and
+       reference sinks biased from the receiver's ibc (benches/sink_probe.inc), and the project
+       row sink_saturation_margin holds it to 0.1 V. The mirror units went from 6/2 to 16/2 um:
+       113 mV at ff_hot. The datasheet does not yet state the decision threshold's range and the
+       input pin's DC level.
+     - Row sink_saturation_margin; tests/test_probes.py keeps the replicas equal to the core's
+       units and resistor chains.
+   * - M1
+     - The level shifters have no defined state without vddl: with vdd at 3.3 V and vddl at 0 V
+       the latch keeps a random or old state, and a share of parts comes up on.
+     - High
+     - A vddl-present detector in the vdd domain forces off and fixed (plan). Not built.
+     - Rows on vddl absent from either latch state, vddl rising after vdd and vddl dropped while
+       on (not built).
+   * - M2
+     - Parking outp at vss turns a follower hard on in power-down, and pulling the
+       post-amplifier's outputs low draws 3.7 mA through its loads.
+     - High
+     - The followers' drains are opened by a PMOS header first, then outp is parked low and outn
+       high with no static path (plan). Not built.
+     - Power-down supply current rows (not built).
+   * - M3
+     - In power-down the photodiode pin leaves the rails or draws supply current under light.
+     - High
+     - iin and din shorted to vss, Rb and Rd cut at their vdd ends, the common-gate gates pulled
+       low (plan). Not built.
+     - Power-down current and pin voltage rows at 0, 40 and 400 uA of light (not built).
+   * - M4
+     - The adaptive loop's time constant was ten times too long, and its rows would not fit CI.
+     - Medium
+     - tau computed at ff_cold at the least mean current; gm_sense of tens of uS with a few pF;
+       the integrator preset to the 20 uA point on wake-up; CI runs the adaptive rows from the
+       preset with short windows (plan). Not built.
+     - Wake-up rows (not built).
+   * - M5
+     - Neither adding to nor replacing the 20 uA reference works as written: 0 to 24 uA cannot
+       be reached by an added sink, and an unclamped replacement winds up in darkness.
+     - High
+     - In adaptive mode the 20 uA sink is off and the loop's sink is clamped between about 6 to
+       8 uA and about 230 uA, the integrator clamped to match (plan). Not built.
+     - Rows for a dark fibre and for light back after 100 us of darkness (not built).
