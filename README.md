@@ -8,7 +8,7 @@ being limited by it. A matched dummy half sinks a 20 uA reference current and se
 mid-eye. All devices are sg13_hv on the 3.3 V I/O supply (3.0 to 3.6 V), -40 to 105 C.
 
 ```
-                    autia_rx                       (autia_core drawn: layout/autia_core.tcl)
+                    autia_rx                 (every block drawn; the macro is layout/autia_rx.tcl)
    iin  --+--> autia_core: signal RGC (CG + booster, Rd, Rb) ----- vos --> inn  autia_post       autia_sf
   (pin)   |               dummy RGC + 50 Ohm / 1.5 pF copy ------ vor --> inp  degenerated  --> source    --> outp
           |               NMOS mirror: CG sinks, 20 uA ref sink               cascoded NMOS     followers --> outn
@@ -94,20 +94,36 @@ model/autia.va is a Verilog-A model of the whole receiver for OpenVAF: the photo
 input resistance to a transimpedance, cubic compression, a complex pole pair on internal nodes, the
 output offset and common mode, and a white input noise current. The model bench (`python3 -m
 autia.model`, bench model) runs the ac, zin, noise, offset and THD benches on the transistors at the
-sign-off's corner, with the core extracted, fits the parameters with autia/fit.py and simulates the
+sign-off's corner, with every block extracted, fits the parameters with autia/fit.py and simulates the
 fitted model in ngspice behind the same photodiode model. It prints the model's own bw_mhz and
 zt_db and bw_err_pct against the transistors. Row model_bw_mhz (at least 250 MHz) holds the model's
 own bandwidth, so a slip in the circuit that the refitted model follows is still caught.
 
 ## Layout
 
-The core (both regulated-cascode halves, the photodiode copy and the reference mirror) is drawn by
-layout/autia_core.tcl, a Magic script that places the kit's device generators and wires them. It is
-243.5 by 158.1 um. Rd, Rb, Rs and R0/R4 are chains of rsil segments interleaved ABBA with their
-matched twins. The common-gate and booster rows run dummy, A, B, B, A, dummy. The mirror is two rows
-of 22 units, the second mirrored, so every group is common-centroid. Each row has its own substrate
-ring, and every port and probed net is labelled on metal4. The GDS and the extraction are built by
-`make layout` and by the sign-off, never committed.
+Each block is drawn by a short Magic script that places the kit's device generators and wires them
+with straight segments, and every device size is read from the block's netlist
+(layout/netlist.tcl), so a size is written once. Each block has its own kind-analog configuration
+with DRC, LVS and one row on that block alone, at tt, ss_hot and ff_cold.
+
+| block | script | size um | matching | own row |
+|---|---|---|---|---|
+| autia_core | layout/autia_core.tcl | 256.3 x 178.1 | halves ABBA with end dummies, 44 mirror units common-centroid, rsil arrays ABBA with a dummy bar at both ends | input resistance |
+| autia_bias | layout/autia_bias.tcl | 197.9 x 126.1 | the core unit in the middle of its eight multiples (3 x 3), PMOS tops and output copies in one row | start-up from the dead state |
+| autia_post | layout/autia_post.tcl | 237.5 x 191.2 | pair units ABAB, tails and cascodes ABBA, loads and tail resistors interleaved with end dummies | gain at 10 MHz |
+| autia_sf | layout/autia_sf.tcl | 138.5 x 100.5 | follower and sink units ABBA, sink resistors interleaved with end dummies | bandwidth into 200 fF |
+
+The macro, layout/autia_rx.tcl, places the four drawn blocks and wires their nets with straight
+metal4 spines and one metal5 track a net in a channel, inside a vdd and vss ring. The core is
+mirrored so that its outputs stand beside the post-amplifier's inputs, and the followers are turned
+over above the channel beside the post-amplifier's outputs. It is 772.3 by 373.7 um. iin is a pin on
+metal5 at the left edge, outp and outn at the right edge, vdd and vss on the ring's metal4 legs.
+`make layout` writes build/layout/autia_rx.gds with its LEF abstract autia_rx.lef beside it;
+signoff/autia_rx.toml checks DRC, LVS and the LEF, and holds the bandwidth of the flat extraction,
+the wiring between the blocks included, to 250 MHz. The GDS, the LEF and the extractions are built
+by make and by the sign-off, never committed.
+
+![autia_rx macro](doc/autia_rx_layout.png)
 
 ![autia_core layout](doc/autia_core_layout.png)
 
@@ -124,7 +140,8 @@ The tests and the sign-off, which is what CI runs (`.ci/run`):
 `make` creates a Python environment under build/venv from requirements.txt (numpy, scipy,
 matplotlib, pytest) and puts it first on PATH for every step, the sign-off's post scripts and the
 model bench included. `make check` runs pytest on the measures, the fit and the model, compiles the
-model with OpenVAF, draws the core, and runs `signoff run` on every configuration in signoff/. The
+model with OpenVAF, draws the four blocks and the macro, and runs `signoff run` on every
+configuration in signoff/. The
 project needs ngspice (45), OpenVAF, Magic, KLayout, the IHP SG13G2 kit under `PDK_ROOT`
 (`$PDK_ROOT/ihp-sg13g2`), the `signoff` command and Python 3. The last line that `signoff run`
 prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
@@ -136,20 +153,35 @@ Records outside CI:
 |---|---|
 | `make crossings` | doc/crossings.md, every crossing's figures against their limits |
 | `make offset-population` | doc/offset_population.md, the offset on 200 other seeds |
-| `make layout-png` | doc/autia_core_layout.png |
+| `make layout-png` | doc/autia_core_layout.png and doc/autia_rx_layout.png |
 | `make model-records` | doc/model_records.md and doc/thd_amplitude.csv, long eyes and THD against amplitude on the model |
 | `make datasheet` | doc/datasheet.md and its plots, from the last `make signoff` and the model records |
+
+## Changing the design
+
+- A device size lives once, in its cell (cells/NAME.sp), with the reason for it beside the device.
+  The block's script reads it, so `make layout` redraws the block; a change in the number of
+  units or segments also needs the script's row patterns. LVS in signoff/NAME.toml compares the
+  two.
+- A bench is a plain ngspice deck in benches/, named in signoff/autia.toml with its post script
+  (`python3 -m autia.post BENCH`). The photodiode and the comparator load are
+  benches/photodiode.inc, which the Python decks and the fit read too.
+- The corners and the specification's rows are in signoff/autia.limits.toml, copied from the lock
+  and never edited here. The project's own rows and the faults are in signoff/autia.toml, the
+  blocks' corners in their own configurations, and the crossings in crossings/autia_crossings.toml.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block: autia_bias, autia_core, autia_post, autia_sf, and the top autia_rx |
-| layout/ | the core's Magic script and the script that draws its picture |
-| benches/ | ngspice decks: ac, zin, loop, noise, link, thd, offset, startup, core_zin; prbs7.inc is generated by `python -m autia.prbs` |
-| autia/ | raw-file reader, measures, the benches' post script, the model's fit and bench, the records and the datasheet |
+| layout/ | one Magic script a block and the macro's, the netlist size reader, the script that draws the pictures |
+| benches/ | ngspice decks: ac, zin, loop, noise, link, thd, offset, startup, sweep, and each block's own bench; the photodiode and sink probe includes; prbs7.inc is generated by `python -m autia.prbs` |
+| autia/ | raw-file reader, measures, the benches' post script, the sign-off run reader, the model's fit and bench, the records, the crossing reports and the datasheet |
 | model/ | the Verilog-A model, compiled by `make model` into build/model |
 | tests/ | pytest tests of the measures and the decks; tests/cases holds their inputs, tests/faults the planted faults |
-| signoff/ | the locked limits, the project's configurations (autia, autia_core) and the pending list |
-| crossings/ | the configurations and report scripts of the crossings and the offset population |
-| doc/ | design review, design failures, crossings, offset population, results, layout picture |
+| signoff/ | the locked limits, the project's configurations (autia, and one for each block and the macro) and the pending list |
+| crossings/ | the configurations of the crossings and the offset population |
+| doc/ | design review, design failures, crossings, offset population, results, datasheet and its templates, layout pictures |
+
+The project is released under the MIT licence (LICENSE).
