@@ -1,4 +1,5 @@
 source layout/netlist.tcl
+source layout/draw.tcl
 netlist_read cells/autia_bias.sp
 
 # PLACEMENT
@@ -24,17 +25,6 @@ set top_row {x IBP_TOP1 IBC_TOP1 IBF_TOP1 LEFT_TOP NCASCODE_SOURCE RIGHT_TOP IBF
 set cascode_row {x IBP_CASCODE1 IBC_CASCODE1 IBF_CASCODE1 LEFT_CASCODE RIGHT_CASCODE IBF_CASCODE2
     IBC_CASCODE2 IBP_CASCODE2 x}
 
-# SIZES
-# Every size comes from the netlist; a device without ng has one finger.
-proc fingers {name} {
-    global netlist
-    return [expr {[dict exists $netlist $name ng] ? [size $name ng] : 1}]
-}
-
-proc finger_w {name} {
-    return [expr {[size $name w] / [fingers $name]}]
-}
-
 # half the height of a row's ring, from the row's centre line
 proc ring_half {names} {
     set w 0
@@ -46,32 +36,6 @@ proc ring_half {names} {
 
 proc half_width {name} {
     return [expr {[fingers $name] * ([size $name l] + 0.38) / 2.0 + 0.15}]
-}
-
-# PRIMITIVES
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc cbox {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# vias from metal$from up to metal$to, 0.4 um square so that every landing meets the minimum area
-proc stack {x y from to} {
-    for {set m $from} {$m < $to} {incr m} {
-        cbox via$m $x $y 0.4 0.4
-    }
-}
-
-proc place {cell x y} {
-    box $x $y $x $y
-    getcell $cell child 0 0 parent $x $y
-}
-
-proc device {name args} {
-    return [magic::gencell_makecell sg13g2::$name {*}$args]
 }
 
 # one generated cell for each device type and size
@@ -90,23 +54,6 @@ proc transistor {type name {bottom_contact 1}} {
 # SPINES
 # Each spine is drawn at the end, from its lowest to its highest connection.
 set spine_span [dict create]
-
-proc spine {net} {
-    global spine_right spine_pitch spine_nets
-    set k [lsearch -exact $spine_nets $net]
-    if {$k < 0} {error "no spine for $net"}
-    return [expr {$spine_right - ([llength $spine_nets] - 1 - $k) * $spine_pitch}]
-}
-
-proc reach {net y} {
-    global spine_span
-    if {[dict exists $spine_span $net]} {
-        lassign [dict get $spine_span $net] low high
-        dict set spine_span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    } else {
-        dict set spine_span $net [list $y $y]
-    }
-}
 
 # a metal3 track from x left to the net's spine, with its via to metal4
 proc track {net x y {w 0.4}} {
@@ -131,13 +78,6 @@ proc ring {type x1 y1 x2 y2} {
     frame $diffusion $x1 $y1 $x2 $y2 0.8
     frame $type [expr {$x1 + 0.22}] [expr {$y1 + 0.22}] [expr {$x2 - 0.22}] [expr {$y2 - 0.22}] 0.36
     tie [expr {$type eq "hvnsc" ? "vdd" : "vss"}] [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
-}
-
-proc frame {layer x1 y1 x2 y2 w} {
-    rect $layer $x1 $y1 $x2 [expr {$y1 + $w}]
-    rect $layer $x1 [expr {$y2 - $w}] $x2 $y2
-    rect $layer $x1 $y1 [expr {$x1 + $w}] $y2
-    rect $layer [expr {$x2 - $w}] $y1 $x2 $y2
 }
 
 # {x name} for each device of a row, x from x0; a dummy (x) is one finger of the dummy's size
@@ -345,14 +285,6 @@ proc channel {name y nets {ring_net ""} {ring_y ""}} {
     if {$ring_net ne ""} {dict set tracks $ring_net $ring_y}
     set channel_tracks($name) $tracks
     return [expr {$y + ([llength $nets] - 1) * $track_pitch}]
-}
-
-# each track runs from its spine to the farthest stub on it
-proc channel_draw {name} {
-    global channel_tracks channel_reach
-    dict for {net far} $channel_reach($name) {
-        track $net [expr {$far + 0.2}] [dict get $channel_tracks($name) $net]
-    }
 }
 
 # DRAWING

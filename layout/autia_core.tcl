@@ -1,6 +1,7 @@
 # SIZES
 # Every size comes from cells/autia_core.sp; the generators take the width of one finger.
 source layout/netlist.tcl
+source layout/draw.tcl
 netlist_read cells/autia_core.sp
 set cg_l [size M1s1 l];    set cg_nf [size M1s1 ng];    set cg_w [expr {[size M1s1 w] / $cg_nf}]
 set bst_l [size M2s1 l];   set bst_nf [size M2s1 ng];   set bst_w [expr {[size M2s1 w] / $bst_nf}]
@@ -30,52 +31,9 @@ set spine_pitch 2.0
 set spine_nets {vss dref ibc n0 n4 ns nd vdd din iin gd gs vor vos}
 set spine_right -4
 
-# PRIMITIVES
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc cbox {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
-# vias from metal$from up to metal$to, 0.4 um square so that every landing meets the minimum area
-proc stack {x y from to} {
-    for {set m $from} {$m < $to} {incr m} {
-        cbox via$m $x $y 0.4 0.4
-    }
-}
-
-proc place {cell x y} {
-    box $x $y $x $y
-    getcell $cell child 0 0 parent $x $y
-}
-
-proc device {name args} {
-    return [magic::gencell_makecell sg13g2::$name {*}$args]
-}
-
 # SPINES
 # Each spine is drawn at the end, from its lowest to its highest connection.
 set spine_span [dict create]
-
-proc spine {net} {
-    global spine_right spine_pitch spine_nets
-    set k [lsearch -exact $spine_nets $net]
-    if {$k < 0} {error "no spine for $net"}
-    return [expr {$spine_right - ([llength $spine_nets] - 1 - $k) * $spine_pitch}]
-}
-
-proc reach {net y} {
-    global spine_span
-    if {[dict exists $spine_span $net]} {
-        lassign [dict get $spine_span $net] low high
-        dict set spine_span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    } else {
-        dict set spine_span $net [list $y $y]
-    }
-}
 
 # a metal3 track from x left to the net's spine, with its via to metal4
 proc track {net x y {w 0.4}} {
@@ -100,13 +58,6 @@ proc ring {type x1 y1 x2 y2} {
     frame $diffusion $x1 $y1 $x2 $y2 0.8
     frame $type [expr {$x1 + 0.22}] [expr {$y1 + 0.22}] [expr {$x2 - 0.22}] [expr {$y2 - 0.22}] 0.36
     tie [expr {$x1 + 0.8}] [expr {$y1 + 0.4}]
-}
-
-proc frame {layer x1 y1 x2 y2 w} {
-    rect $layer $x1 $y1 $x2 [expr {$y1 + $w}]
-    rect $layer $x1 [expr {$y2 - $w}] $x2 $y2
-    rect $layer $x1 $y1 [expr {$x1 + $w}] $y2
-    rect $layer [expr {$x2 - $w}] $y1 $x2 $y2
 }
 
 # TRANSISTOR ROWS
@@ -271,14 +222,6 @@ proc channel {name y nets {vss ""}} {
     set channel_tracks($name) $tracks
 }
 
-# each track runs from its spine to the farthest stub on it
-proc channel_draw {name} {
-    global channel_tracks channel_reach
-    dict for {net far} $channel_reach($name) {
-        track $net [expr {$far + 0.2}] [dict get $channel_tracks($name) $net]
-    }
-}
-
 # DRAWING
 proc build {} {
     global cg_w cg_l cg_nf bst_w bst_l bst_nf unit_w unit_l rd_w rd_l rd_n rs_w rs_l rs_n
@@ -412,15 +355,6 @@ proc build {} {
             port make
         }
     }
-}
-
-# from a TopMetal1 plate down to a Metal5 strip and along it to the net's spine
-proc top_plate_down {net x y} {
-    cbox metal5 $x $y 1.2 1.2
-    cbox via5 $x $y 0.62 0.62
-    rect metal5 $x [expr {$y - 0.3}] [expr {[spine $net] + 0.3}] [expr {$y + 0.3}]
-    cbox via4 [spine $net] $y 0.4 0.4
-    reach $net $y
 }
 
 if {[catch build error]} {

@@ -21,6 +21,8 @@ set port_nets {
     autia_bias {vdd vdd vss vss ibc ibc ibp ibp ibf ibf}
 }
 
+source layout/draw.tcl
+
 # CHANNEL AND RING
 # Tracks from the bottom; iin lowest, since it is the node that capacitance hurts most. A quiet
 # bias track stands between the two halves of each differential pair, whose coupling the
@@ -32,16 +34,6 @@ set supply_width 3.0
 set ring_width 5.0
 set ring_gap 3.0
 set ring_clearance 6.0
-
-# PRIMITIVES
-proc rect {layer x1 y1 x2 y2} {
-    box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
-    paint $layer
-}
-
-proc cbox {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
 
 proc pin {net layer x1 y1 x2 y2 side} {
     box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
