@@ -32,6 +32,7 @@ COMPARATOR_LOAD = 200e-15  # per output, F
 PNG_LIMIT = 100_000  # bytes
 THD_HEADER = ["corner", "dc_ua", "amplitude_ua_pp", "thd_dbc"]
 FIT_KEYS = ("zt", "f0", "q", "a3", "vos", "rin", "in_psd", "vcm", "iref")
+LEVEL_FIGURES = ("threshold_ua", "iin_v")
 MODEL_FIGURES = ("bw_mhz", "transistor_bw_mhz", "bw_err_pct", "zt_db", "transistor_zt_db",
                  "fit_error_db")
 
@@ -507,6 +508,18 @@ def conditions(row):
     return ", ".join(notes)
 
 
+def levels_table(levels, corner_names):
+    """The decision threshold and the input pin's DC level at each corner, from the ac runs."""
+    lines = ["| corner | decision threshold (uA) | iin DC level (V) |", "|---|---|---|"]
+    for corner in corner_names:
+        figures = levels[corner]
+        missing = [name for name in LEVEL_FIGURES if name not in figures]
+        if missing:
+            raise DatasheetError(f"ac at {corner}: no {', '.join(missing)} in its post.log")
+        lines.append(f"| {corner} | {number(figures['threshold_ua'])} | {number(figures['iin_v'])} |")
+    return lines
+
+
 def electrical_table(rows, sources, corner_names):
     lines = ["| row | description | conditions | min | typ (tt) | max | limit | unit | source | status |",
              "|---|---|---|---|---|---|---|---|---|---|"]
@@ -565,6 +578,9 @@ def build(run, doc, config=CONFIG, command=COMMAND):
     # WAVEFORMS
     spec = run / "spec"
     ac = {c: attempt(transimpedance, spec / "ac" / c) for c in corner_names}
+    levels = {c: attempt(read_figures, spec / "ac" / c / "post.log") for c in corner_names}
+    levels_lines = attempt(levels_table, levels, corner_names) \
+        if all(found is not None for found in levels.values()) else None
     zin = {c: attempt(input_impedance, spec / "zin" / c) for c in corner_names}
     noise = {c: attempt(input_noise, spec / "noise" / c) for c in corner_names}
     sources_ac = attempt(folder_source, [spec / "ac" / c for c in corner_names])
@@ -615,7 +631,7 @@ def build(run, doc, config=CONFIG, command=COMMAND):
     responses = {c: attempt(model_response, spec / "model" / c) for c in model_corners}
     thd = attempt(read_thd_amplitude, doc / "thd_amplitude.csv")
     thd_origin = attempt(first_line, doc / "thd_amplitude.csv")
-    for name in ("model_records.md", "autia_core_layout.png"):
+    for name in ("model_records.md", "autia_core_layout.png", "autia_rx_layout.png"):
         if not (doc / name).is_file():
             problems.append(f"{doc / name}: no such file")
 
@@ -693,6 +709,7 @@ def build(run, doc, config=CONFIG, command=COMMAND):
             electrical_table([row for row in rows if not row.project], sources, corner_names)),
         "project_table": "\n".join(
             electrical_table([row for row in rows if row.project], sources, corner_names)),
+        "levels_table": "\n".join(levels_lines),
         "ac_raw": raw("ac", "ac.raw"),
         "ac_source": sources_ac,
         "zin_raw": raw("zin", "zin.raw"),

@@ -87,9 +87,16 @@ def _response(folder, extra=()):
 
 
 def post_ac(folder):
-    bias, figures = _response(folder, SINK_MARGINS)
+    bias, figures = _response(folder, SINK_MARGINS + ("vin", "vout"))
     margins = {name: measure.steady(bias["time"], bias[name]) for name in SINK_MARGINS}
-    return figures + [("sink_margin_v", measure.worst(margins, "min")[1])]
+    # the photocurrent at which outp - outn crosses zero, from the output at 20 uA
+    zt = 10 ** (dict(figures)["zt_db"] / 20)
+    threshold = design.I_REF - measure.steady(bias["time"], bias["vout"]) / zt
+    return figures + [
+        ("sink_margin_v", measure.worst(margins, "min")[1]),
+        ("threshold_ua", threshold * 1e6),
+        ("iin_v", measure.steady(bias["time"], bias["vin"])),
+    ]
 
 
 def post_macro_ac(folder):

@@ -23,7 +23,9 @@ let vcm = (v(outp) + v(outn)) / 2
 let margin_cg = v(iin) - v(ncg) - @n.xmcg.nsg13_hv_nmos[vdss]
 let margin_dummy = v(x1.xcore.din) - v(ncg) - @n.xmcg.nsg13_hv_nmos[vdss]
 let margin_ref = v(x1.xcore.din) - v(nref) - @n.xmref.nsg13_hv_nmos[vdss]
-write bias.raw ibias vcm margin_cg margin_dummy margin_ref
+let vin = v(iin)
+let vout = v(outp) - v(outn)
+write bias.raw ibias vcm margin_cg margin_dummy margin_ref vin vout
 op
 let ibias = v(x1.xbias.nr) * (-i(vrep))
 write op.raw ibias

@@ -295,8 +295,9 @@ Parts not built yet are listed in signoff/pending.
      - The ac bench prints sink_margin_v, the least margin of replicas of the common-gate and
        reference sinks biased from the receiver's ibc (benches/sink_probe.inc), and the project
        row sink_saturation_margin holds it to 0.1 V. The mirror units went from 6/2 to 16/2 um:
-       113 mV at ff_hot. The datasheet does not yet state the decision threshold's range and the
-       input pin's DC level.
+       113 mV at ff_hot. The ac bench also prints threshold_ua, the photocurrent where outp -
+       outn crosses zero, and iin_v, the pin's DC level, which the datasheet tables at every
+       corner.
      - Row sink_saturation_margin; tests/test_probes.py keeps the replicas equal to the core's
        units and resistor chains.
    * - M1

@@ -459,7 +459,10 @@ def tiny_run(tmp_path):
 
     for corner, f0 in (("tt", 400e6), ("ss_hot", 300e6)):
         response = two_pole(FREQ, f0, 0.7, 1500)
-        write_raw(folder("ac", corner) / "ac.raw", ("AC Analysis", {"frequency": FREQ, "vdiff": response}))
+        ac = folder("ac", corner)
+        write_raw(ac / "ac.raw", ("AC Analysis", {"frequency": FREQ, "vdiff": response}))
+        (ac / "post.log").write_text(f"zt_db = 63.5\nthreshold_ua = {20.4 if corner == 'tt' else 19.2}\n"
+                                     "iin_v = 0.81\n")
         folder("ac", f"{corner}_cpad_0.75p")
         write_raw(folder("zin", corner) / "zin.raw",
                   ("AC Analysis", {"frequency": FREQ, "zin": 40 + 1j * FREQ * 1e-8}))
@@ -494,6 +497,7 @@ def tiny_run(tmp_path):
     shutil.copy(TINY / "thd_amplitude.csv", doc)
     shutil.copy(TINY / "model_records.md", doc)
     (doc / "autia_core_layout.png").write_bytes(b"\x89PNG\r\n")
+    (doc / "autia_rx_layout.png").write_bytes(b"\x89PNG\r\n")
     return run, doc
 
 
@@ -514,6 +518,7 @@ def test_generator(tmp_path):
     assert "| offset | offset, \\|mean\\| + 3 sigma |" in text
     assert "| -3.5 (tt) | -3.5 to 3.25 | 8.75 (ss_hot) |" in text
     assert "model, fitted on extracted autia_core; schematic autia_bias" in text
+    assert "| tt | 20.4 | 0.81 |\n| ss_hot | 19.2 | 0.81 |" in text
     prose = " ".join(text.split())
     assert "at tt and ss_hot (ss_hot has the narrowest eye margin)" in prose
     assert "at tt and ss_hot (ss_hot starts slowest)" in prose
@@ -529,6 +534,7 @@ def test_generator(tmp_path):
     "run/spec/link/ss_hot/link.raw", "run/spec/startup/tt/startup_dead.raw",
     "run/spec/offset/ss_hot_sample_2/post.log", "run/spec/model/tt/fit.json",
     "run/spec/ac/tt_cpad_0.75p/cells.spice", "doc/thd_amplitude.csv", "run/report.json",
+    "run/spec/ac/ss_hot/post.log",
 ])
 def test_generator_missing_input_fails(tmp_path, capsys, missing):
     run, doc = tiny_run(tmp_path)

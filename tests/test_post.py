@@ -42,7 +42,8 @@ def operating_point(folder, current):
 
 
 # the ac bench's transient vectors: output common mode and the sinks' margins above saturation
-AC_BIAS = {"vcm": 1.5, "margin_cg": 0.3, "margin_dummy": 0.25, "margin_ref": 0.2}
+AC_BIAS = {"vcm": 1.5, "margin_cg": 0.3, "margin_dummy": 0.25, "margin_ref": 0.2, "vin": 0.9,
+           "vout": 3.0e-3}
 
 
 def ac_file(folder, gain=1580.0, f0=500e6, q=0.8):
@@ -63,7 +64,8 @@ def test_ac(tmp_path, monkeypatch, capsys):
     ac_file(tmp_path)
     code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
     assert code == 0, err
-    assert list(figures) == ["zt_db", "bw_mhz", "vcm_v", "peaking_db", "sink_margin_v"]
+    assert list(figures) == ["zt_db", "bw_mhz", "vcm_v", "peaking_db", "sink_margin_v",
+                             "threshold_ua", "iin_v"]
     loss = two_pole_loss_db(500e6, 0.8, design.F_REF)
     assert figures["zt_db"] == pytest.approx(20 * np.log10(1580) - loss, abs=1e-3)
     assert figures["bw_mhz"] == pytest.approx(
@@ -73,11 +75,25 @@ def test_ac(tmp_path, monkeypatch, capsys):
     peak = 20 * np.log10(0.8 / np.sqrt(1 - 1 / (4 * 0.8**2)))
     assert figures["peaking_db"] == pytest.approx(peak + loss, abs=0.02)
     assert figures["sink_margin_v"] == pytest.approx(0.2, rel=1e-5)
+    # +3 mV at 20 uA: the output crosses zero 3 mV / Zt below 20 uA
+    zt = 10 ** (figures["zt_db"] / 20)
+    assert figures["threshold_ua"] == pytest.approx(20 - 3e-3 / zt * 1e6, rel=1e-4)
+    assert figures["iin_v"] == pytest.approx(0.9, rel=1e-6)
+
+
+@pytest.mark.parametrize("vout, side", [(-4e-3, 1), (4e-3, -1)])
+def test_ac_threshold_side(tmp_path, monkeypatch, capsys, vout, side):
+    # an output below zero at 20 uA puts the threshold above 20 uA, and the reverse
+    bias(tmp_path, **dict(AC_BIAS, vout=vout))
+    ac_file(tmp_path)
+    code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
+    assert code == 0, err
+    assert side * (figures["threshold_ua"] - 20) == pytest.approx(4e-3 / 1580 * 1e6, rel=0.01)
 
 
 @pytest.mark.parametrize("margins", [(0.12, 0.3, 0.25), (0.3, 0.25, 0.12), (0.25, 0.12, 0.3)])
 def test_ac_sink_margin_least(tmp_path, monkeypatch, capsys, margins):
-    bias(tmp_path, vcm=1.5, **dict(zip(("margin_cg", "margin_dummy", "margin_ref"), margins)))
+    bias(tmp_path, **dict(AC_BIAS, **dict(zip(("margin_cg", "margin_dummy", "margin_ref"), margins))))
     ac_file(tmp_path)
     code, figures, err = run(tmp_path, "ac", monkeypatch, capsys)
     assert code == 0, err
@@ -392,6 +408,9 @@ def test_ngspice_bench_files(cases, monkeypatch, capsys):
     # 10 uA through the 1 kOhm of outp only
     assert figures["vcm_v"] == pytest.approx(1.505, rel=1e-6)
     assert figures["sink_margin_v"] == pytest.approx(0.2, rel=1e-6)
+    assert figures["threshold_ua"] == pytest.approx(20 - 10e-3 / 10 ** (figures["zt_db"] / 20) * 1e6,
+                                                    rel=1e-4)
+    assert figures["iin_v"] == pytest.approx(0.9, rel=1e-6)
     code, figures, err = run(cases / "bench", "noise", monkeypatch, capsys)
     assert code == 0, err
     low, high = design.NOISE_BAND
@@ -486,7 +505,7 @@ def test_command(tmp_path):
     result = command(tmp_path, "ac")
     assert result.returncode == 0, result.stderr
     assert [FIGURE.match(line).group(1) for line in result.stdout.splitlines()] == [
-        "zt_db", "bw_mhz", "vcm_v", "peaking_db", "sink_margin_v"]
+        "zt_db", "bw_mhz", "vcm_v", "peaking_db", "sink_margin_v", "threshold_ua", "iin_v"]
 
 
 def test_command_failure(tmp_path):

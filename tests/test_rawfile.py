@@ -187,7 +187,8 @@ def test_wrapped_names(cases):
     assert np.array_equal(tran["out"], tran["v(out)"])
     assert np.array_equal(tran["V1"], tran["i(v1)"])
     bias = rawfile.read(cases / "bench" / "bias.raw")[0]
-    assert bias.names == ["time", "i(ibias)", "vcm", "margin_cg", "margin_dummy", "margin_ref"]
+    assert bias.names == ["time", "i(ibias)", "vcm", "margin_cg", "margin_dummy", "margin_ref", "vin",
+                          "vout"]
     assert "ibias" in bias and np.allclose(bias["ibias"], 10e-6, rtol=1e-9)
 
 

@@ -18,7 +18,9 @@ let vcm = (v(outp) + v(outn)) / 2
 let margin_cg = v(vb) - 0.7
 let margin_dummy = v(vb) - 0.8
 let margin_ref = v(vb) - 0.75
-write bias.raw ibias vcm margin_cg margin_dummy margin_ref
+let vin = v(vb) - 0.1
+let vout = v(outp) - v(outn)
+write bias.raw ibias vcm margin_cg margin_dummy margin_ref vin vout
 op
 let ibias = i(vsense)
 write op.raw ibias

@@ -12,6 +12,8 @@ Every drawn block has its Magic script in layout/. The core (both regulated-casc
 the photodiode copy and the reference mirror) is drawn by layout/autia_core.tcl, shown below.
 The source column of the tables says which blocks a figure's runs simulated as extracted.
 
+![autia_rx macro](autia_rx_layout.png)
+
 ![autia_core layout](autia_core_layout.png)
 
 ## Ports
@@ -54,6 +56,15 @@ $specification_table
 ### Project rows
 
 $project_table
+
+### Decision threshold and input level
+
+The decision threshold is the photocurrent at which outp - outn crosses zero, found from the
+output at 20 uA and the transimpedance, with nominal devices; mismatch moves it by the offset
+over the transimpedance (see the offset rows). The input pin's DC level is that of iin at 20 uA.
+Both are read from the post.log of each corner's ac run, $ac_source.
+
+$levels_table
 
 ## Curves
 
