@@ -22,45 +22,52 @@ outp - outn = +Zt (Ipd - 20 uA), positive for a one.
 ## Results
 
 Every figure below comes from one run of `signoff run signoff/autia.toml` at the five corners of the
-specification, with autia_core extracted from its layout (capacitance only) and autia_bias,
-autia_post and autia_sf simulated as schematics with junction areas and estimated wire loads. The
-sign-off's own table labels these rows "on the schematic", because part of the receiver still is.
-The model rows come from the Verilog-A model fitted at each corner on those netlists. The run ends
-in SIGNOFF PASS, and so does `signoff run signoff/autia_core.toml`. The typical column is also what
-`make` writes to doc/results.md. The datasheet, doc/datasheet.md, gives minimum, typical and
-maximum of every row from the same run, with its curves.
+specification, with all four blocks (autia_bias, autia_core, autia_post, autia_sf) extracted from
+their layouts (capacitance only), run by `.ci/run` on a clean clone of commit RUNCOMMIT. The
+sign-off's own table labels every row of this kind-models configuration "on the schematic"; the
+netlists it simulated are the extracted ones, as each run's cells.spice says. The model rows come
+from the Verilog-A model fitted at each corner on those netlists. The wiring between the blocks
+is simulated only in the macro's own configuration (below). The datasheet, doc/datasheet.md,
+gives minimum, typical and maximum of every row from the same run, with its curves.
 
 | figure | limit | tt | worst corner |
 |---|---|---|---|
-| transimpedance at 10 MHz | >= 60 dBOhm | 63.67 dBOhm | 60.33 dBOhm (ff_cold) |
-| -3 dB bandwidth | >= 250 MHz (stretch 350) | 369 MHz | 292 MHz (ss_hot) |
-| booster peaking, worse half | <= 3 dB | 0.35 dB | 0.71 dB (ss_hot) |
-| input resistance at 10 MHz | <= 60 Ohm | 38.2 Ohm | 56.7 Ohm (ss_hot) |
-| largest input phase below resonance | >= 1 deg | 41 deg | 39 deg (ff_hot) |
-| input noise, 1 to 400 MHz | <= 0.5 uA rms | 0.20 uA | 0.21 uA (ff_hot) |
-| eye margin, PRBS7 250 Mb/s | >= 10 mV | 30.0 mV | 15.5 mV (ff_cold) |
+| transimpedance at 10 MHz | >= 60 dBOhm | 63.67 dBOhm | **59.79 dBOhm (ss_cold), unmet** |
+| -3 dB bandwidth | >= 250 MHz (stretch 350) | 342 MHz | 270 MHz (ss_hot) |
+| booster peaking, worse half | <= 3 dB | 0.29 dB | 0.59 dB (ss_hot) |
+| input resistance at 10 MHz | <= 60 Ohm | 38.1 Ohm | 56.5 Ohm (ss_hot) |
+| largest input phase below resonance | >= 1 deg | 38 deg | 35 deg (ss_cold) |
+| input noise, 1 to 400 MHz | <= 0.5 uA rms | 0.21 uA | 0.22 uA (ff_hot) |
+| eye margin, PRBS7 250 Mb/s | >= 10 mV | 29.9 mV | 14.4 mV (ss_cold) |
 | bit errors, 381 bits | 0 | 0 | 0 |
-| THD, 100 uA pp on 60 uA, 10 MHz | <= -30 dBc (stretch -40) | -64.9 dBc | -60.9 dBc (ss_hot) |
-| offset, \|mean\| + 3 sigma, 50 samples | <= 10 mV | 3.8 mV | 9.56 mV (ff_hot, 3.6 V) |
+| THD, 100 uA pp on 60 uA, 10 MHz | <= -30 dBc (stretch -40) | -65.2 dBc | -59.5 dBc (ss_cold) |
+| offset, \|mean\| + 3 sigma, 50 samples | <= 10 mV | 3.7 mV | 9.36 mV (ff_hot, 3.6 V) |
 | power at 3.3 V, 27 C | <= 18 mW | 11.55 mW | |
-| bias start-up, worst of three starts | <= 10 us | 0.53 us | 0.67 us (ss_hot) |
+| bias start-up, worst of three starts | <= 10 us | 0.54 us | 0.68 us (ss_hot) |
 | output common mode | 1.0 to 2.0 V | 1.59 V | 1.24 V (ss_hot), 1.93 V (ff_cold) |
-| model bandwidth against the transistors' | <= 10 % | 0.84 % | 0.85 % (ff_hot) |
-| model's own bandwidth | >= 250 MHz | 372 MHz | 293 MHz (ss_hot) |
+| chain peaking above 10 MHz | <= 1 dB | 0.41 dB | 0.81 dB (ss_hot) |
+| sinks above saturation | >= 0.1 V | 0.33 V | 0.113 V (ff_hot) |
+| model bandwidth against the transistors' | <= 10 % | 0.76 % | 0.76 % (tt) |
+| model's own bandwidth | >= 250 MHz | 344 MHz | 272 MHz (ss_hot) |
+| macro extracted flat, bandwidth | >= 250 MHz | 318 MHz | 252 MHz (ss_hot) |
 
 With 0.75 pF of the 1.5 pF on the pin itself (the MCU's pad and ESD), undamped by the photodiode's
-50 Ohm, the booster peaks by at most 1.75 dB, the bandwidth stays at or above 300 MHz and every bit
-is right at every corner. The core alone, fed by the bias cell and loaded by the post-amplifier,
-passes DRC, LVS and its input resistance row in `signoff run signoff/autia_core.toml`.
+50 Ohm, the booster peaks by at most 1.46 dB, the bandwidth stays at or above 276 MHz and every bit
+is right at every corner. Each block's own configuration (signoff/autia_core.toml,
+autia_bias.toml, autia_post.toml, autia_sf.toml) passes DRC, LVS and its row on that block alone,
+and signoff/autia_rx.toml passes DRC, LVS and the LEF check of the macro and holds its flat
+extraction's bandwidth, the wiring between the blocks included.
 
 The bias starts from the dead state (supply present, the core's gates held off and then released)
-as well as from 1 us and 100 us supply ramps. The dead start is the slowest of the three at every
-corner. Every bench refuses to print a figure unless the bias core current lies within 0.75 to
-1.35 times its 10 uA design value. ngspice's devices are silent in transient, so the eye margin
-holds no random noise; the input noise is a separate .noise figure.
+as well as from 1 us and 100 us supply ramps. Every bench refuses to print a figure unless the
+bias core current lies within 0.75 to 1.35 times its 10 uA design value. ngspice's devices are
+silent in transient, so the eye margin holds no random noise; the input noise is a separate
+.noise figure.
 
 The model carries what is too long for the sign-off (`make model-records`, doc/model_records.md,
-with the model fitted at tt and at ff_cold, the corner of the narrowest eye). With its input noise
+with the model fitted at tt and at ff_cold). These records were made before the bias,
+post-amplifier and followers were drawn, with only the core extracted, and have not been run
+again since; their figures below are of that receiver. With its input noise
 added as a seeded current, 12700 bits of PRBS7 and 32767 of PRBS15 are all decided right, with
 margins of 29.2 mV at tt and 14.8 mV at ff_cold. THD at 10 MHz stays below -30 dBc up to the
 largest photocurrent that the receiver takes (587 uA at tt, where its incremental transimpedance
@@ -70,23 +77,24 @@ model's THD near the top of that range is optimistic.
 
 ### Margins and open points
 
-- Offset. We design for at most 9 mV on the fixed seeds and below 10 mV on other seeds. The second
-  part holds: 200 other seeds (`make offset-population`, doc/offset_population.md) give 9.03 mV at
-  ss_hot and 9.64 mV at ff_hot, 3.6 V. The first does not: three recorded attempts (doc/failures.md)
-  leave 9.56 mV at ff_hot, 3.6 V and 9.18 mV at ff_hot. About 6 mV of it is the mean, the 20 uA
-  reference current's error times the transimpedance. Both follow rsil, whose spread and
-  temperature coefficient set that floor.
-- Corner crossings (`make crossings`, doc/crossings.md). Each block's shortest bench was run at 14
-  crossings of process, passives, supply and temperature. The transimpedance at ss devices with bcs
-  passives, -40 C and 3.0 V reads 59.79 dBOhm, short of 60. More gain meets it but takes the offset
-  row over its limit at ff_hot, 3.6 V, so the case stays unmet in signoff/pending, where it waits for
-  a locked corner. The start-up branch that stayed on cold at 3.6 V was mended.
-- The stretch bandwidth is missed at ss_hot (292 MHz against 350). Two design targets tighter than
-  the limits are missed as well: 369 MHz at tt against 400, and an eye margin of 15.5 mV at ff_cold
-  against 17.
-- Two mended crossings have no locked corner to hold them in CI: the start-up branch at ff devices
-  with wcs passives, -40 C and 3.6 V, and the offset at ff devices with wcs passives, 105 C and
-  3.6 V (9.66 mV). `make crossings` runs them again.
+- Transimpedance at ss_cold. The locked ss_cold corner takes bcs passives, where the chain reads
+  59.79 dBOhm against 60. The core's transimpedance is the same there as at ff_cold; the
+  post-amplifier's gain follows the device corner by 3.6 % and the followers' gain follows the
+  output level by 2.7 %. Three recorded attempts at a pair whose gain follows the corner less
+  (doc/failures.md) either stayed short of the 60.3 dBOhm aim or took the offset at ff_hot and
+  3.6 V over 10 mV, so the row stays unmet in signoff/pending with its best figure.
+- Offset. We design for at most 9 mV on the fixed seeds and below 10 mV on other seeds. The fixed
+  seeds give 9.36 mV at ff_hot, 3.6 V, so the first aim is missed (three earlier attempts in
+  doc/failures.md). About 6 mV of it is the mean, the 20 uA reference current's error times the
+  transimpedance. Both follow rsil, whose spread and temperature coefficient set that floor.
+- Thin margins. The macro's wired chain reads 252 MHz at ss_hot and the chain peaks by 0.81 dB
+  there, both chosen with the post-amplifier's boost capacitor; the sinks stand 0.113 V above
+  saturation at ff_hot against 0.1 V.
+- The stretch bandwidth is missed at ss_hot (270 MHz against 350) and at tt (342 MHz): the drawn
+  post-amplifier and followers load their nodes with the devices' own extracted capacitance.
+- Corner crossings (`make crossings`, doc/crossings.md) and the offset on 200 other seeds (`make
+  offset-population`, doc/offset_population.md) are records outside CI; each names the run that
+  made it.
 
 ## Model
 
