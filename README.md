@@ -23,12 +23,14 @@ outp - outn = +Zt (Ipd - 20 uA), positive for a one.
 
 Every figure below comes from one run of `signoff run signoff/autia.toml` at the five corners of the
 specification, with all four blocks (autia_bias, autia_core, autia_post, autia_sf) extracted from
-their layouts (capacitance only), run by `.ci/run` on a clean clone of commit RUNCOMMIT. The
+their layouts (capacitance only), run by `.ci/run` on a clean clone of commit c84e1a4. The
 sign-off's own table labels every row of this kind-models configuration "on the schematic"; the
 netlists it simulated are the extracted ones, as each run's cells.spice says. The model rows come
 from the Verilog-A model fitted at each corner on those netlists. The wiring between the blocks
 is simulated only in the macro's own configuration (below). The datasheet, doc/datasheet.md,
-gives minimum, typical and maximum of every row from the same run, with its curves.
+gives minimum, typical and maximum of every row from the same run (its run folder copied to
+build/signoff/autia, then `make datasheet`), with its curves, the decision threshold and the
+input pin's DC level at every corner.
 
 | figure | limit | tt | worst corner |
 |---|---|---|---|
