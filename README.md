@@ -87,16 +87,19 @@ model's THD near the top of that range is optimistic.
   3.6 V over 10 mV, so the row stays unmet in signoff/pending with its best figure.
 - Offset. We design for at most 9 mV on the fixed seeds and below 10 mV on other seeds. The fixed
   seeds give 9.36 mV at ff_hot, 3.6 V, so the first aim is missed (three earlier attempts in
-  doc/failures.md). About 6 mV of it is the mean, the 20 uA reference current's error times the
+  doc/failures.md); 200 other seeds (doc/offset_population.md) give 8.76 mV there and 8.05 mV at
+  ss_hot. About 6 mV of it is the mean, the 20 uA reference current's error times the
   transimpedance. Both follow rsil, whose spread and temperature coefficient set that floor.
 - Thin margins. The macro's wired chain reads 252 MHz at ss_hot and the chain peaks by 0.81 dB
   there, both chosen with the post-amplifier's boost capacitor; the sinks stand 0.113 V above
   saturation at ff_hot against 0.1 V.
 - The stretch bandwidth is missed at ss_hot (270 MHz against 350) and at tt (342 MHz): the drawn
   post-amplifier and followers load their nodes with the devices' own extracted capacitance.
-- Corner crossings (`make crossings`, doc/crossings.md) and the offset on 200 other seeds (`make
-  offset-population`, doc/offset_population.md) are records outside CI; each names the run that
-  made it.
+- Corner crossings (`make crossings`, doc/crossings.md), with every block extracted: every
+  figure is met at the 14 crossings except the transimpedance at ss devices with bcs passives,
+  -40 C, 3.0 V (59.79 dBOhm, the locked ss_cold corner's case). The least margins there are
+  0.88 dB of chain peaking (ss, wcs, 105 C, 3.6 V), 0.113 V above saturation and 266 MHz (ff,
+  wcs, 105 C, 3.0 V).
 
 ## Model
 
