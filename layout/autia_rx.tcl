@@ -1,39 +1,39 @@
 # BLOCKS
-# The core (mirrored, iin at the macro's left edge), the post-amplifier and the bias stand in a
-# row under a channel where every net has one metal5 track; the followers stand upside down
-# above the channel. Every block has its port spines on metal4 on its left, reaching the channel
-# from its own side. Mirroring the core puts its vos and vor spines beside the post-amplifier's
-# inputs, and the followers' spines come down into the gap between the two, beside the
-# post-amplifier's outputs, so the 1.6 kOhm and 0.9 kOhm nodes between blocks stay short.
-set row {autia_core autia_post autia_bias}
-set mirrored {autia_core}
-set turned {autia_sf}
-set blocks [concat $row $turned]
-set row_gaps {autia_core 30 autia_post 12}
-set turned_left {autia_sf 4}                   ;# over the gap, past the core's right edge
-set channel_clearance 4.0
+# Each block has its port spines on metal4 left of its devices, and only its capacitors further
+# left. The core is mirrored so that its spines face the post-amplifier's, and the two capacitor
+# strips between them overlap: at a common origin height the post-amplifier's capacitor falls
+# between the core's two. vos runs under that capacitor and vor over it, each to the input on
+# its own side. The followers stand upside down on the post-amplifier, their inputs' column over
+# its outputs', and the bias stands turned round on the core, beside iin's column.
+set ports {
+    autia_core {vdd vss iin ibc vos vor}
+    autia_post {vdd vss inp inn ibp outp outn}
+    autia_sf   {vdd vss inp inn ibf outp outn}
+    autia_bias {vdd vss ibc ibp ibf}
+}
+set turns {autia_core sideways autia_post {} autia_sf upsidedown autia_bias {sideways upsidedown}}
 
-# block port -> macro net
-set port_nets {
-    autia_core {vdd vdd vss vss iin iin ibc ibc vos vos vor vor}
-    autia_post {vdd vdd vss vss inp vor inn vos ibp ibp outp pop outn pon}
-    autia_sf   {vdd vdd vss vss inp pop inn pon ibf ibf outp outp outn outn}
-    autia_bias {vdd vdd vss vss ibc ibc ibp ibp ibf ibf}
+# the ring leg that each supply spine runs to
+set supplies {
+    autia_core {vdd down vss down}
+    autia_post {vdd up vss down}
+    autia_sf   {vdd up vss up}
+    autia_bias {vdd up vss up}
 }
 
 source layout/draw.tcl
 
-# CHANNEL AND RING
-# Tracks from the bottom; iin lowest, since it is the node that capacitance hurts most. A quiet
-# bias track stands between the two halves of each differential pair, whose coupling the
-# difference would double.
-set tracks {iin vos ibc vor pop ibp pon outp ibf outn vss vdd}
-set track_gap 2.0
-set track_width 0.8
-set supply_width 3.0
+set block_gap 4.0
+set strip_clearance 1.0                        ;# one block's capacitors to the other's spines
+set cap_clearance 2.0                          ;# above TopMetal1's 1.64 um spacing
+set wire_space 1.0
+set iin_clearance 3.0                          ;# iin's column to the bias
+set track_pitch 1.4
+set track_width 0.4
+set supply_width 1.2                           ;# 0.8 um clear of the spines beside it
 set ring_width 5.0
 set ring_gap 3.0
-set ring_clearance 6.0
+set ring_clearance 4.0
 
 proc pin {net layer x1 y1 x2 y2 side} {
     box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
@@ -41,11 +41,13 @@ proc pin {net layer x1 y1 x2 y2 side} {
     port make
 }
 
-# the bounding box of a block and the top of each labelled port spine, in its own coordinates
+# BLOCK GEOMETRY
+# bounding box, labelled ports and the left edge of the spines, in the block's own coordinates
 proc block_view {cell ports} {
     load $cell
     select top cell
     set view [dict create bbox [box values]]
+    set spines 1e6
     foreach port $ports {
         box -1e6 -1e6 -1e6 -1e6
         findlabel $port
@@ -54,138 +56,164 @@ proc block_view {cell ports} {
             error "$cell has no label $port"
         }
         dict set view $port $found
+        set spines [expr {min($spines, [lindex $found 0])}]
     }
+    dict set view spines $spines
     return $view
 }
 
-# tracks stacked from channel_y, each track_gap clear of the one below
-proc track_y {net} {
-    global tracks track_gap channel_y
-    if {$net ni $tracks} {error "no track for $net"}
-    set y $channel_y
-    set below 0
-    foreach other $tracks {
-        set w [track_width $other]
-        set y [expr {$y + $below / 2.0 + ($below > 0 ? $track_gap : 0) + $w / 2.0}]
-        if {$other eq $net} {return $y}
-        set below $w
-    }
+# bounding box of whatever a block holds left of its spines between y1 and y2, empty if nothing
+proc strip_content {cell y1 y2} {
+    global views
+    load $cell
+    box [lindex [dict get $views($cell) bbox] 0] $y1 [expr {[dict get $views($cell) spines] - 0.05}] $y2
+    select clear
+    select area
+    set found [expr {[join [what -list] ""] eq "" ? "" : [select bbox]}]
+    select clear
+    return $found
 }
 
-proc track_width {net} {
-    global track_width supply_width
-    return [expr {$net in {vdd vss} ? $supply_width : $track_width}]
+proc strip_width {cell} {
+    global views
+    return [expr {[dict get $views($cell) spines] - [lindex [dict get $views($cell) bbox] 0]}]
 }
 
-# a block placed with its origin at (dx, dy), named x<block>
-proc place_block {cell dx dy} {
-    global placed
+# PLACEMENT
+# a block with the lower left corner of its box at (x, y), turned within that box
+proc put {cell x y} {
+    global views turns placed
+    lassign [dict get $views($cell) bbox] left bottom
+    set dx [expr {$x - $left}]
+    set dy [expr {$y - $bottom}]
     box $dx $dy $dx $dy
     getcell $cell child 0 0 parent $dx $dy
-    identify [string map {autia_ x} $cell]
-    dict set placed $cell [list $dx $dy ""]
-}
-
-# mirror (sideways) or turn over (upsidedown) a placed block within its own box
-proc turn {cell how} {
-    global placed
-    select cell [string map {autia_ x} $cell]
-    $how
-    dict set placed $cell [lreplace [dict get $placed $cell] 2 2 $how]
-}
-
-# the end of a port's spine in the macro: its label's centre in x, and its far edge in y
-proc port_end {cell label} {
-    global placed views
-    lassign [dict get $placed $cell] dx dy how
-    lassign [dict get $views($cell) bbox] left bottom right high
-    lassign $label x1 y1 x2 y2
-    set xs [expr {($x1 + $x2) / 2.0}]
-    if {$how eq "sideways"} {set xs [expr {$left + $right - $xs}]}
-    if {$how eq "upsidedown"} {
-        return [list [expr {$xs + $dx}] [expr {$bottom + $high - $y2 + $dy + 0.3}]]
+    set name [string map {autia_ x} $cell]
+    identify $name
+    foreach how [dict get $turns $cell] {
+        select cell $name
+        $how
     }
-    return [list [expr {$xs + $dx}] [expr {$y2 + $dy - 0.3}]]
+    dict set placed $cell [list $dx $dy]
+}
+
+# a point of a placed block in the macro
+proc at {cell x y} {
+    global views turns placed
+    lassign [dict get $views($cell) bbox] left bottom right top
+    lassign [dict get $placed $cell] dx dy
+    if {"sideways" in [dict get $turns $cell]} {set x [expr {$left + $right - $x}]}
+    if {"upsidedown" in [dict get $turns $cell]} {set y [expr {$bottom + $top - $y}]}
+    return [list [expr {$x + $dx}] [expr {$y + $dy}]]
+}
+
+proc outline {cell} {
+    global views
+    lassign [dict get $views($cell) bbox] left bottom right top
+    lassign [at $cell $left $bottom] x1 y1
+    lassign [at $cell $right $top] x2 y2
+    return [list [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+}
+
+proc port_at {cell name} {
+    global views
+    lassign [dict get $views($cell) $name] x1 y1 x2 y2
+    return [at $cell [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# WIRING
+# a port's spine carried on metal4 to height y
+proc drop {cell name y {width 0.6}} {
+    lassign [port_at $cell $name] x from
+    set w [expr {$width / 2.0}]
+    rect metal4 [expr {$x - $w}] $from [expr {$x + $w}] [expr {$y + ($y > $from ? 0.5 : -0.5)}]
+    return $x
+}
+
+# two ports joined on metal5 at height y; ports in one column need only their metal4
+proc link {from to y} {
+    global track_width
+    set x1 [drop {*}$from $y]
+    set x2 [drop {*}$to $y]
+    if {abs($x1 - $x2) < 0.01} return
+    set w [expr {$track_width / 2.0}]
+    rect metal5 [expr {min($x1, $x2) - $w}] [expr {$y - $w}] [expr {max($x1, $x2) + $w}] [expr {$y + $w}]
+    cbox via4 $x1 $y 0.4 0.4
+    cbox via4 $x2 $y 0.4 0.4
 }
 
 # DRAWING
 proc build {} {
-    global blocks row mirrored turned row_gaps turned_left channel_clearance port_nets tracks
-    global channel_y ring_width ring_gap ring_clearance placed views
+    global ports supplies views placed block_gap strip_clearance cap_clearance wire_space
+    global iin_clearance track_pitch supply_width ring_width ring_gap ring_clearance
     set placed [dict create]
-    foreach cell $blocks {
+    dict for {cell names} $ports {
         gds read build/layout/$cell.gds
     }
-    foreach cell $blocks {
-        set views($cell) [block_view $cell [dict keys [dict get $port_nets $cell]]]
+    dict for {cell names} $ports {
+        set views($cell) [block_view $cell $names]
+    }
+
+    # vos and vor heights, in the coordinates that the core and the post-amplifier share
+    lassign [strip_content autia_post -1e6 1e6] - cap_bottom - cap_top
+    set vos_y [expr {$cap_bottom - $wire_space}]
+    set vor_y [expr {$cap_top + $wire_space}]
+    set clash [strip_content autia_core [expr {$vos_y - $cap_clearance}] [expr {$vor_y + $cap_clearance}]]
+    if {$clash ne ""} {
+        error "the core's strip holds $clash, where the post-amplifier's capacitor, vos and vor pass"
     }
 
     load autia_rx
     select top cell
     delete
 
-    # row, tops aligned under the channel so that every spine rises only a few um to it
-    set top 0
-    foreach cell $row {
-        lassign [dict get $views($cell) bbox] left bottom right high
-        set top [expr {max($top, $high - $bottom)}]
-    }
-    set x 0
-    foreach cell $row {
-        lassign [dict get $views($cell) bbox] left bottom right high
-        place_block $cell [expr {$x - $left}] [expr {$top - $high}]
-        if {$cell in $mirrored} {
-            turn $cell sideways
-        }
-        set right_of($cell) [expr {$x + $right - $left}]
-        if {[dict exists $row_gaps $cell]} {
-            set x [expr {$right_of($cell) + [dict get $row_gaps $cell]}]
-        }
-    }
-    set row_right [expr {max($x, $right_of([lindex $row end]))}]
-    set channel_y [expr {$top + $channel_clearance}]
-    set channel_top [expr {[track_y vdd] + [track_width vdd] / 2.0}]
+    # core and post-amplifier, their spines one strip apart
+    set post_bottom [lindex [dict get $views(autia_post) bbox] 1]
+    put autia_core 0 [expr {[lindex [dict get $views(autia_core) bbox] 1] - $post_bottom}]
+    set spines [expr {[lindex [outline autia_core] 2] - [strip_width autia_core]}]
+    set strip [expr {max([strip_width autia_core], [strip_width autia_post]) + $strip_clearance}]
+    put autia_post [expr {$spines + $strip - [strip_width autia_post]}] 0
+    set vos_y [expr {$vos_y - $post_bottom}]
+    set vor_y [expr {$vor_y - $post_bottom}]
 
-    # turned blocks above the channel, their spines' ends facing it
-    set macro_top $top
-    foreach cell $turned {
-        lassign [dict get $views($cell) bbox] left bottom right high
-        set x [expr {$right_of(autia_core) + [dict get $turned_left $cell]}]
-        set base [expr {$channel_top + $channel_clearance}]
-        place_block $cell [expr {$x - $left}] [expr {$base - $bottom}]
-        turn $cell upsidedown
-        set macro_top [expr {max($macro_top, $base + $high - $bottom)}]
-        set row_right [expr {max($row_right, $x + $right - $left)}]
-    }
+    # followers and bias
+    lassign [outline autia_post] - - - post_top
+    lassign [outline autia_core] - - - core_top
+    lassign [port_at autia_post outp] outp_x
+    lassign [dict get $views(autia_sf) inp] x1 - x2
+    set sf_left [expr {$outp_x - ($x1 + $x2) / 2.0 + [lindex [dict get $views(autia_sf) bbox] 0]}]
+    put autia_sf $sf_left [expr {$post_top + $block_gap}]
+    lassign [port_at autia_core iin] iin_x
+    lassign [dict get $views(autia_bias) bbox] left - right
+    put autia_bias [expr {$iin_x - $iin_clearance - ($right - $left)}] [expr {$core_top + $block_gap}]
 
-    # spines to their tracks, with a via to metal5 there
-    set reach [dict create]
-    foreach cell $blocks {
-        dict for {port net} [dict get $port_nets $cell] {
-            lassign [port_end $cell [dict get $views($cell) $port]] xs ys
-            set ty [track_y $net]
-            rect metal4 [expr {$xs - 0.3}] $ys [expr {$xs + 0.3}] [expr {$ty + ($ty > $ys ? 0.5 : -0.5)}]
-            cbox via4 $xs $ty 0.4 0.4
-            if {[dict exists $reach $net]} {
-                lassign [dict get $reach $net] low high
-                dict set reach $net [list [expr {min($low, $xs)}] [expr {max($high, $xs)}]]
-            } else {
-                dict set reach $net [list $xs $xs]
-            }
-        }
+    # nets between the blocks
+    link {autia_core vos} {autia_post inn} $vos_y
+    link {autia_core vor} {autia_post inp} $vor_y
+    set gap_y [expr {$post_top + $block_gap / 2.0}]
+    link {autia_post outp} {autia_sf inp} $gap_y
+    link {autia_post outn} {autia_sf inn} $gap_y
+    set track_y [expr {$core_top + $block_gap / 2.0 - $track_pitch}]
+    foreach net {ibc ibp ibf} cell {autia_core autia_post autia_sf} {
+        link [list autia_bias $net] [list $cell $net] $track_y
+        set track_y [expr {$track_y + $track_pitch}]
     }
 
     # ring: vss inside, vdd outside; vertical legs on metal4, horizontal legs on metal5
-    set inner [list [expr {-$ring_clearance}] [expr {-$ring_clearance}] \
-        [expr {$row_right + $ring_clearance}] [expr {$macro_top + $ring_clearance}]]
+    set inner [outline autia_core]
+    foreach cell {autia_post autia_sf autia_bias} {
+        lassign $inner x1 y1 x2 y2
+        lassign [outline $cell] u1 v1 u2 v2
+        set inner [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}] [expr {max($x2, $u2)}] [expr {max($y2, $v2)}]]
+    }
     set legs [dict create]
     foreach net {vss vdd} k {0 1} {
         lassign $inner x1 y1 x2 y2
-        set grow [expr {$k * ($ring_width + $ring_gap)}]
-        set x1 [expr {$x1 - $grow - $ring_width}]
-        set y1 [expr {$y1 - $grow - $ring_width}]
-        set x2 [expr {$x2 + $grow + $ring_width}]
-        set y2 [expr {$y2 + $grow + $ring_width}]
+        set grow [expr {$ring_clearance + $k * ($ring_width + $ring_gap) + $ring_width}]
+        set x1 [expr {$x1 - $grow}]
+        set y1 [expr {$y1 - $grow}]
+        set x2 [expr {$x2 + $grow}]
+        set y2 [expr {$y2 + $grow}]
         rect metal4 $x1 $y1 [expr {$x1 + $ring_width}] $y2
         rect metal4 [expr {$x2 - $ring_width}] $y1 $x2 $y2
         rect metal5 $x1 $y1 $x2 [expr {$y1 + $ring_width}]
@@ -195,35 +223,25 @@ proc build {} {
                 cbox via4 $cx $cy [expr {$ring_width - 1.0}] [expr {$ring_width - 1.0}]
             }
         }
-        dict set legs $net [list $x1 $y1 $x2 $y2]
-    }
-    lassign [dict get $legs vdd] edge_left edge_bottom edge_right edge_top
-
-    # supply tracks end on their own ring's vertical legs
-    foreach net {vss vdd} {
-        lassign [dict get $legs $net] x1 y1 x2 y2
-        set ty [track_y $net]
-        set w [track_width $net]
-        rect metal5 $x1 [expr {$ty - $w / 2.0}] $x2 [expr {$ty + $w / 2.0}]
-        foreach cx [list [expr {$x1 + $ring_width / 2.0}] [expr {$x2 - $ring_width / 2.0}]] {
-            cbox via4 $cx $ty [expr {$ring_width - 1.0}] [expr {$w - 0.6}]
-        }
         pin $net metal4 $x1 $y1 [expr {$x1 + $ring_width}] $y2 west
+        dict set legs $net [list $y1 $y2]
     }
 
-    # inner nets span their spines; iin runs to the left edge, outp and outn to the right
-    foreach net [lsearch -all -inline -not -regexp $tracks {^(vdd|vss)$}] {
-        lassign [dict get $reach $net] low high
-        set ty [track_y $net]
-        set w [track_width $net]
-        if {$net eq "iin"} {set low $edge_left}
-        if {$net in {outp outn}} {set high $edge_right}
-        rect metal5 [expr {$low - 0.3}] [expr {$ty - $w / 2.0}] [expr {$high + 0.3}] [expr {$ty + $w / 2.0}]
-        if {$net eq "iin"} {
-            pin iin metal5 $edge_left [expr {$ty - $w / 2.0}] [expr {$edge_left + 1.0}] [expr {$ty + $w / 2.0}] west
-        } elseif {$net in {outp outn}} {
-            pin $net metal5 [expr {$edge_right - 1.0}] [expr {$ty - $w / 2.0}] $edge_right [expr {$ty + $w / 2.0}] east
+    # supply spines straight to their own ring's horizontal legs
+    dict for {cell ends} $supplies {
+        dict for {net way} $ends {
+            lassign [dict get $legs $net] low high
+            set y [expr {$way eq "up" ? $high - $ring_width / 2.0 : $low + $ring_width / 2.0}]
+            set x [drop $cell $net $y $supply_width]
+            cbox via4 $x $y [expr {$supply_width - 0.2}] [expr {$ring_width - 1.0}]
         }
+    }
+
+    # iin, outp and outn out through the top edge
+    set edge_top [lindex [dict get $legs vdd] 1]
+    foreach {cell net} {autia_core iin autia_sf outp autia_sf outn} {
+        set x [drop $cell $net [expr {$edge_top - 0.5}]]
+        pin $net metal4 [expr {$x - 0.3}] [expr {$edge_top - 1.0}] [expr {$x + 0.3}] $edge_top north
     }
 }
 

@@ -126,15 +126,21 @@ with DRC, LVS and one row on that block alone, at tt, ss_hot and ff_cold.
 | autia_post | layout/autia_post.tcl | 237.5 x 191.2 | pair units ABAB, tails and cascodes ABBA, loads and tail resistors interleaved with end dummies | gain at 10 MHz |
 | autia_sf | layout/autia_sf.tcl | 138.5 x 100.5 | follower and sink units ABBA, sink resistors interleaved with end dummies | bandwidth into 200 fF |
 
-The macro, layout/autia_rx.tcl, places the four drawn blocks and wires their nets with straight
-metal4 spines and one metal5 track a net in a channel, inside a vdd and vss ring. The core is
-mirrored so that its outputs stand beside the post-amplifier's inputs, and the followers are turned
-over above the channel beside the post-amplifier's outputs. It is 772.3 by 373.7 um. iin is a pin on
-metal5 at the left edge, outp and outn at the right edge, vdd and vss on the ring's metal4 legs.
-`make layout` writes build/layout/autia_rx.gds with its LEF abstract autia_rx.lef beside it;
-signoff/autia_rx.toml checks DRC, LVS and the LEF, and holds the bandwidth of the flat extraction,
-the wiring between the blocks included, to 250 MHz. The GDS, the LEF and the extractions are built
-by make and by the sign-off, never committed.
+The macro, layout/autia_rx.tcl, places the four drawn blocks inside a vdd and vss ring and joins
+their ports with straight metal4 runs in the blocks' own spine columns and at most one metal5
+segment a net. The core is mirrored so that its spines face the post-amplifier's across their
+capacitor strips, which overlap, with the post-amplifier's capacitor between the core's two. vos
+passes under that capacitor and vor over it, each to the input on its own side. The followers
+stand upside down on the post-amplifier with their inputs straight above its outputs, and the bias
+stands turned round on the core. The script reads every block's size, port labels and capacitor
+strip from its GDS, and stops if the core's capacitors would meet the post-amplifier's or the two
+wires. The macro is 501.7 by 349.0 um (0.175 mm2). iin, outp and outn are pins on metal4 at the top
+edge, vdd and vss on the ring's metal4 legs. `make layout` writes build/layout/autia_rx.gds with
+its LEF abstract autia_rx.lef beside it; signoff/autia_rx.toml checks DRC, LVS and the LEF, and
+holds the bandwidth of the flat extraction, the wiring between the blocks included, to 250 MHz.
+On this arrangement `signoff run signoff/autia_rx.toml` reads 334, 264 and 419 MHz at tt, ss_hot
+and ff_cold. The GDS, the LEF and the extractions are built by make and by the sign-off, never
+committed.
 
 ![autia_rx macro](doc/autia_rx_layout.png)
 
