@@ -98,17 +98,18 @@ XCASCODE_N1 outp vdd drain_p vss sg13_hv_nmos w=80u l=0.45u ng=8
 XCASCODE_N2 outp vdd drain_p vss sg13_hv_nmos w=80u l=0.45u ng=8
 
 * DEGENERATION
-* 979 Ohm, gm*Rdeg/2 = 2.6
-* gain 1.14 with the loads, which leaves Zt 0.3 dB over its limit at ff_cold; more gain only adds offset
+* 923 Ohm, gm*Rdeg/2 = 2.45
+* gain about 1.19 with the loads: Zt 0.15 dB over its limit at ss_cold, where the pair is slowest and
+* rsil lowest; each 0.1 dB more adds about 0.09 mV to the offset at ff_hot, 3.6 V (9.67 mV here)
 * (4 segments, mirrored about the middle)
-XDEGENERATION1 source_p degeneration1 vss rsil w=1u l=34.33u b=0
-XDEGENERATION2 degeneration1 degeneration2 vss rsil w=1u l=34.33u b=0
-XDEGENERATION3 degeneration2 degeneration3 vss rsil w=1u l=34.33u b=0
-XDEGENERATION4 degeneration3 source_n vss rsil w=1u l=34.33u b=0
-* 818 fF, zero near 200 MHz
-* Its lift makes up for the vos pole (Rd x 360 fF); 24.6 um peaked the chain by 1.2 dB at ss_hot. 23.3 um
-* holds 0.81 dB there, drawn, and lifts the macro's wired chain to 252 MHz (23 um: 0.72 dB, 249.6 MHz).
-XBOOST source_p source_n cap_cmim w=23.3u l=23.3u
+XDEGENERATION1 source_p degeneration1 vss rsil w=1u l=32.3u b=0
+XDEGENERATION2 degeneration1 degeneration2 vss rsil w=1u l=32.3u b=0
+XDEGENERATION3 degeneration2 degeneration3 vss rsil w=1u l=32.3u b=0
+XDEGENERATION4 degeneration3 source_n vss rsil w=1u l=32.3u b=0
+* 882 fF, zero near 200 MHz
+* Its lift makes up for the vos pole (Rd x 360 fF). Sized with the degeneration for 0.80 dB of chain
+* peaking at ss_hot, against the 1 dB row (24.6 um with 979 Ohm peaked by 1.2 dB).
+XBOOST source_p source_n cap_cmim w=24.2u l=24.2u
 
 * LOADS
 * 892 Ohm, 0.49 V drop
