@@ -280,6 +280,16 @@ and the row stands in signoff/pending at ss_cold with its best figure. A followe
 not follow its output level (its body on its source, in an isolated p-well, not tried here)
 or a trimmed reference would remove the conflict.
 
+Fix, once the macro was compacted (below): the degeneration segments from 34.33 to 32.3 um
+(979 to about 923 Ohm) and the boost capacitor from 23.3 to 24.2 um, which restores the lift
+that the lower degeneration moves up in frequency. Runs with every block extracted, `signoff sim
+signoff/autia.toml ac|offset`: 60.15 dBOhm at ss_cold, 265.8 MHz and 0.80 dB of chain peaking at
+ss_hot; offset 9.36 mV at ff_hot and 9.67 mV at ff_hot, 3.6 V; `signoff run
+signoff/autia_rx.toml`: the flat macro 260.1 MHz at ss_hot. A sweep at ss_cold and ss_hot with
+the boost capacitor unchanged gave 59.94, 60.03, 60.12 and 60.21 dBOhm at 33.5, 33, 32.5 and 32 um,
+with 266, 263, 260 and 258 MHz at ss_hot. Each 0.1 dB of gain adds about 0.09 mV to the offset at
+ff_hot, 3.6 V, so 32.3 um leaves 0.15 dB on the transimpedance row and 0.33 mV on the offset row.
+
 ## Chain peaking over 1 dB at ss_hot (autia_post)
 The chain's transimpedance peaked by 1.20 dB at ss_hot (ac bench, new figure peaking_db) against
 the project row's 1 dB: the boost capacitor's zero (24.6 um square, 908 fF) lifted the top of the
@@ -359,3 +369,9 @@ Most of the rest is inside the blocks (the post-amplifier's inputs carry 53 fF, 
 75 fF). Fix: the last arrangement, and the boost capacitor from 23 to 23.3 um, which gives 252 MHz
 and 0.81 dB of chain peaking at ss_hot against the 1 dB row (23.6 um: 253 MHz but 0.90 dB). Both
 margins are thin; a post-amplifier whose inputs and source tracks are shorter would widen them.
+The compacted floorplan (501.7 x 349.0 um, 0.175 mm2) faces the core's port spines across the
+post-amplifier's capacitor strip, runs vos under that capacitor and vor over it, stands the
+followers on the post-amplifier with pop and pon straight up, and puts the bias on the core. With
+the 979 Ohm degeneration it read 264.5 MHz at ss_hot (`signoff run signoff/autia_rx.toml`); vos
+and vor carry about 9.5 and 7.3 fF of wiring, from about 23 fF each (the flat extraction's capacitors less the blocks' own). Running both wires over the
+capacitor gave 262.5 to 263.6 MHz, and the capacitor strips side by side 262.3 MHz in 0.186 mm2.
