@@ -1,32 +1,22 @@
 """doc/offset_population.md from `signoff sim` runs of the offset bench on a population of seeds."""
-import csv
 import sys
 import tomllib
 from pathlib import Path
 
 from autia.crossings import main
-from autia.runs import RunError, corner_text, netlists, verdicts
-
-STATISTIC = ", 3sigma of "
+from autia.runs import RunError, corner_text, netlists, read_values, verdicts
 
 
-def spread(path):
+def spread(path, corners):
     """(mean, three_sigma, samples) from the two sides that a 3sigma row records."""
-    found = []
-    samples = None
-    with open(path, newline="") as stream:
-        for record in csv.DictReader(stream):
-            if STATISTIC not in record["where"]:
-                raise RunError(f"{path}: '{record['where']}' is not a mismatch figure")
-            samples = int(record["where"].split(STATISTIC)[1].split()[0])
-            try:
-                found.append(float(record["value"]))
-            except ValueError:
-                raise RunError(f"{path}: '{record['value']}' is no number") from None
+    found = [value for values in read_values(path, corners).values() for value in values]
+    for value in found:
+        if value.statistic != "3sigma":
+            raise RunError(f"{path}: a {value.corner} figure is not a 3sigma mismatch figure")
     if len(found) != 2:
         raise RunError(f"{path}: {len(found)} sides, expected 2")
-    low, high = sorted(found)
-    return (low + high) / 2, (high - low) / 2, samples
+    low, high = sorted(value.value for value in found)
+    return (low + high) / 2, (high - low) / 2, found[0].samples
 
 
 def markdown(config_path, run_root, command):
@@ -47,9 +37,10 @@ def markdown(config_path, run_root, command):
         "|---|---|---|---|---|---|---|---|---|",
     ]
     failures = 0
+    names = [corner["name"] for corner in config["corner"]]
     for corner in config["corner"]:
         folder = Path(run_root) / corner["name"]
-        mean, three_sigma, samples = spread(folder / "spec" / "values.csv")
+        mean, three_sigma, samples = spread(folder / "spec" / "values.csv", names)
         limit, worst, _, status = verdicts(folder / "spec" / "table.md")[row["about"]]
         failures += not status.startswith("met")
         lines.append(f"| {corner['name']} | {corner_text(corner)} | {samples} | {mean:+.2f} "

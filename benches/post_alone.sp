@@ -1,6 +1,7 @@
 autia post_alone: the post-amplifier alone, fed like the core's outputs, into the followers
 .include ../cells/autia_bias.sp
 .include ../cells/autia_sf.sp
+.include photodiode.inc
 VDD vdd 0 {vdd}
 Xbias vdd 0 ibc ibp ibf autia_bias
 Xpost vdd 0 inp inn ibp pop pon autia_post
@@ -18,8 +19,7 @@ XRp srcp inp 0 rsil w=2u l=460.4u b=0
 XRn srcn inn 0 rsil w=2u l=460.4u b=0
 
 * COMPARATOR INPUTS
-Clp outp 0 200f
-Cln outn 0 200f
+Xload outp outn comparator_load
 
 .control
 set num_threads=1

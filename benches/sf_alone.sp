@@ -1,5 +1,6 @@
 autia sf_alone: the followers alone, fed like the post-amplifier's outputs, into the comparator inputs
 .include ../cells/autia_bias.sp
+.include photodiode.inc
 VDD vdd 0 {vdd}
 Xbias vdd 0 ibc ibp ibf autia_bias
 Xsf vdd 0 inp inn ibf outp outn autia_sf
@@ -17,8 +18,7 @@ XRp srcp inp 0 rsil w=3u l=93.309u b=3
 XRn srcn inn 0 rsil w=3u l=93.309u b=3
 
 * COMPARATOR INPUTS
-Clp outp 0 200f
-Cln outn 0 200f
+Xload outp outn comparator_load
 
 .control
 save outp outn vdd#branch

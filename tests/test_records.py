@@ -1,6 +1,7 @@
 import pytest
 
 from autia import crossings as report
+from autia import population
 from autia.runs import RunError
 
 HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
@@ -74,3 +75,28 @@ def test_markdown_refuses_shared_description(tmp_path):
     config.write_text(CONFIG.replace('about = "gain at 10 MHz"', 'about = "offset, |mean| + 3 sigma"'))
     with pytest.raises(RunError):
         report.markdown(config, tmp_path, "signoff sim")
+
+
+# OFFSET POPULATION
+
+VALUES = "row,where,value,unit,netlist\n"
+
+
+def test_population_spread_from_values(tmp_path):
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES + 'offset,"hot vdd=3.6, 3sigma of 200 samples",-2.5,mV,extracted\n'
+                      'offset,"hot vdd=3.6, 3sigma of 200 samples",8.5,mV,extracted\n')
+    assert population.spread(values, ["hot"]) == (3.0, 5.5, 200)
+
+
+@pytest.mark.parametrize("lines", [
+    'offset,"hot, 3sigma of 200 samples",8.5,mV,extracted\n',
+    'offset,hot,-2.5,mV,extracted\noffset,hot,8.5,mV,extracted\n',
+    'offset,"cold, 3sigma of 200 samples",-2.5,mV,extracted\n'
+    'offset,"cold, 3sigma of 200 samples",8.5,mV,extracted\n',
+])
+def test_population_spread_refuses(tmp_path, lines):
+    values = tmp_path / "values.csv"
+    values.write_text(VALUES + lines)
+    with pytest.raises(RunError):
+        population.spread(values, ["hot"])
