@@ -3,6 +3,12 @@ autia bias_alone: the bias cell alone, started from the dead state, its outputs 
 VDD vdd 0 {vdd}
 Xbias vdd 0 ibc ibp ibf autia_bias
 
+* START-UP BRANCH PROBE
+* the branch current is the voltage over the kick resistor times the conductance of its replica
+XRrst rst rst_mid 0 rsil w=0.5u l=24.33u b=0
+XRrst2 rst_mid 0 0 rsil w=0.5u l=24.33u b=0
+Vrst rst 0 1
+
 * LOADS
 * the blocks' own bias diodes: the core's reference pair over R0, the post-amplifier's and the
 * followers' diodes over their source resistors
@@ -23,9 +29,10 @@ RLF sf 0 15k
 
 .control
 set num_threads=1
-save xbias.nr vrep#branch vibc#branch vibp#branch vibf#branch
+save xbias.nr xbias.st_a xbias.st_b vrep#branch vrst#branch vibc#branch vibp#branch vibf#branch
 tran 10n 40u
 let ibias = v(xbias.nr) * (-i(vrep))
+let istart = (v(xbias.st_a) - v(xbias.st_b)) * (-i(vrst))
 
 * STEADY STATE
 let final = -1
@@ -38,6 +45,9 @@ let ibp = -1
 meas tran ibp avg i(vibp) from=35u to=40u
 let ibf = -1
 meas tran ibf avg i(vibf) from=35u to=40u
+* a failed measure leaves 1 A, which holds every figure back
+let istart_end = 1
+meas tran istart_end avg istart from=35u to=40u
 
 * START-UP TIME
 * The current is settled once it stays within 2 % of its steady value. A core that never
@@ -53,13 +63,14 @@ if final > 7.5u & final < 13.5u & start < 0.1u & start > -0.1u
   end
 end
 
-if final > 0 & ibc > 0 & ibp > 0 & ibf > 0
+if final > 0 & ibc > 0 & ibp > 0 & ibf > 0 & istart_end < 1
   let ibias_ua = final * 1e6
+  let istart_ua = istart_end * 1e6
   let t_start_us = t_start * 1e6
   let ibc_ua = ibc * 1e6
   let ibp_ua = ibp * 1e6
   let ibf_ua = ibf * 1e6
-  print ibias_ua t_start_us ibc_ua ibp_ua ibf_ua
+  print ibias_ua t_start_us ibc_ua ibp_ua ibf_ua istart_ua
 end
 .endc
 .end

@@ -22,6 +22,7 @@ def geometry(path, instance):
 @pytest.mark.parametrize("bench, replica, cell_resistor", [
     ("benches/bias_probe.inc", "XRrep", "XCORE_RESISTOR"),
     ("benches/startup.sp", "XRrst", "XKICK_RESISTOR"),
+    ("benches/bias_alone.sp", "XRrst", "XKICK_RESISTOR"),
 ])
 def test_replica_matches_bias_resistor(bench, replica, cell_resistor):
     assert chain(bench, replica) == chain("cells/autia_bias.sp", cell_resistor)

@@ -218,8 +218,8 @@ against at most 0.1 uA. The detector (20/1 um) could not hold its sense node low
 always-on pull-up, which is strongest at 3.6 V, while the bias unit's gate sits lowest there; sense
 stayed at 0.74 V and the kick device conducted. Fix: the detector drawn as 40/2 um, the unit's W/L
 at its length: the branch then carries 6 pA and 0.18 nA at those crossings, and the dead start
-still settles within 0.7 us at every corner. Row startup_branch_off_cold_high_supply (ss_cold at
-3.6 V) keeps the case in CI.
+still settles within 0.7 us at every corner. Row startup_branch_off_cold_high_supply keeps both
+crossings in CI, as corners ss_wcs_cold_high and ff_wcs_cold_high of signoff/autia_bias.toml.
 
 ## Transimpedance short at slow devices with fast passives (whole receiver)
 At ss devices with bcs passives, -40 C and 3.0 V the crossings gave 59.79 dBOhm against at least
