@@ -17,7 +17,7 @@ Xload outp outn comparator_load
 .control
 save outp outn x1.xbias.nr vrep#branch iin x1.xcore.din ncg nref
 save @n.xmcg.nsg13_hv_nmos[vdss] @n.xmref.nsg13_hv_nmos[vdss]
-tran 1n 1u
+tran 10n 1u
 let ibias = v(x1.xbias.nr) * (-i(vrep))
 let vcm = (v(outp) + v(outn)) / 2
 let margin_cg = v(iin) - v(ncg) - @n.xmcg.nsg13_hv_nmos[vdss]

@@ -13,7 +13,9 @@ Xload outp outn comparator_load
 
 .control
 save outp outn x1.xbias.nr vrep#branch
-tran 20p 1.56u 0 20p
+* Breakpoints at the PWL corners hold the edges and the solver sets the step, up to tstep
+* (100 ps). A fixed 20 ps step took four times as long for the same margin.
+tran 100p 1.56u
 let ibias = v(x1.xbias.nr) * (-i(vrep))
 write bias.raw ibias
 let vdiff = v(outp) - v(outn)

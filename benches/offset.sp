@@ -11,7 +11,7 @@ Xload outp outn comparator_load
 
 .control
 save outp outn x1.xbias.nr vrep#branch
-tran 1n 1u
+tran 10n 1u
 let ibias = v(x1.xbias.nr) * (-i(vrep))
 write bias.raw ibias
 let vdiff = v(outp) - v(outn)

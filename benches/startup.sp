@@ -34,7 +34,9 @@ Xload3 outp3 outn3 comparator_load
 save vfast vslow vdead vrep#branch vrst#branch vfast#branch vslow#branch vdead#branch
 save x1.xbias.nr x1.xbias.st_a x1.xbias.st_b x2.xbias.nr x2.xbias.st_a x2.xbias.st_b
 save x3.xbias.nr x3.xbias.st_a x3.xbias.st_b
-tran 10n 130u
+* The solver sets the step, up to 0.5 us: it takes about 25 ns through each start and long
+* steps once settled. A fixed 10 ns step over the 130 us took nine times as long.
+tran 10n 130u 0 0.5u
 let ibias = v(x1.xbias.nr) * (-i(vrep))
 let istart = (v(x1.xbias.st_a) - v(x1.xbias.st_b)) * (-i(vrst))
 let isupply = -i(vfast)
