@@ -1,5 +1,5 @@
 CONFIG   := signoff/autia.toml
-BENCHES  := ac zin loop noise link thd offset startup model
+BENCHES  := link offset model startup thd ac loop zin noise
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 # PYTHON ENVIRONMENT
@@ -23,13 +23,24 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # TYPICAL CORNER TABLE
+# The benches run side by side, two cores each so that a bench's variants and samples share
+# them; the longest benches are listed first so that they start first.
+CORES    ?= $(shell nproc)
+TT_SLOTS := $(shell n=$$(( $(CORES) / 2 )); echo $$(( n > 0 ? n : 1 )))
+
 tt: deps benches/prbs7.inc layout model
-	mkdir -p build/tt
-	set -e; for b in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$b --corner tt > build/tt/$$b.log 2>&1 || { cat build/tt/$$b.log; exit 1; }; \
-	  cat build/tt/$$b.log; \
-	done
+	rm -rf build/tt
+	$(MAKE) --no-print-directory -j$(TT_SLOTS) $(BENCHES:%=build/tt/%.log)
 	$(PYTHON) -m autia.table build/tt doc/results.md
+
+# each bench writes its own run folder, so that none empties another's
+build/tt/%.log: FORCE
+	@mkdir -p build/tt
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) $* --corner tt -j 2 --out build/tt/$* > $@.part 2>&1 \
+	  || { cat $@.part; echo "tt: $* failed"; exit 1; }; \
+	mv $@.part $@; \
+	{ cat $@; echo "tt: $* finished in $$(( $$(date +%s) - start )) s"; }
 
 benches/prbs7.inc: autia/prbs.py autia/design.py | deps
 	$(PYTHON) -m autia.prbs > $@
@@ -46,11 +57,17 @@ $(MODEL): model/autia.va
 # TESTS AND SIGN-OFF
 check: test signoff
 
+# Each step prints its wall time, so that the CI log shows where the time goes.
 test: deps $(MODEL)
-	$(PYTHON) -m pytest -q tests
+	start=$$(date +%s); status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
+	echo "pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
 signoff: deps benches/prbs7.inc layout model
-	set -e; for c in $(CONFIGS); do signoff run $$c; done
+	set -e; for c in $(CONFIGS); do \
+	  start=$$(date +%s); status=0; signoff run $$c || status=$$?; \
+	  echo "signoff run $$c: $$(( $$(date +%s) - start )) s"; \
+	  [ $$status -eq 0 ] || exit $$status; \
+	done
 
 clean:
 	rm -rf build

@@ -117,12 +117,14 @@ own bandwidth, so a slip in the circuit that the refitted model follows is still
 Each block is drawn by a short Magic script that places the kit's device generators and wires them
 with straight segments, and every device size is read from the block's netlist
 (layout/netlist.tcl), so a size is written once. Each block has its own kind-analog configuration
-with DRC, LVS and one row on that block alone, at tt, ss_hot and ff_cold.
+with DRC, LVS and its row on that block alone, at tt, ss_hot and ff_cold. The bias cell's
+configuration adds two corners (ss and ff devices, wcs passives, -40 C, 3.6 V) for the start-up
+branch's current after start, and holds the planted start-up fault.
 
 | block | script | size um | matching | own row |
 |---|---|---|---|---|
 | autia_core | layout/autia_core.tcl | 256.3 x 178.1 | halves ABBA with end dummies, 44 mirror units common-centroid, rsil arrays ABBA with a dummy bar at both ends | input resistance |
-| autia_bias | layout/autia_bias.tcl | 197.9 x 126.1 | the core unit in the middle of its eight multiples (3 x 3), PMOS tops and output copies in one row | start-up from the dead state |
+| autia_bias | layout/autia_bias.tcl | 197.9 x 126.1 | the core unit in the middle of its eight multiples (3 x 3), PMOS tops and output copies in one row | start-up from the dead state; start-up branch off after start |
 | autia_post | layout/autia_post.tcl | 237.5 x 191.2 | pair units ABAB, tails and cascodes ABBA, loads and tail resistors interleaved with end dummies | gain at 10 MHz |
 | autia_sf | layout/autia_sf.tcl | 138.5 x 100.5 | follower and sink units ABBA, sink resistors interleaved with end dummies | bandwidth into 200 fF |
 
@@ -154,7 +156,9 @@ The tests and the sign-off, which is what CI runs (`.ci/run`):
 matplotlib, pytest) and puts it first on PATH for every step, the sign-off's post scripts and the
 model bench included. `make check` runs pytest on the measures, the fit and the model, compiles the
 model with OpenVAF, draws the four blocks and the macro, and runs `signoff run` on every
-configuration in signoff/. The
+configuration in signoff/, printing the wall time of pytest and of each configuration. `make`
+runs the nine benches at tt side by side, two cores each (`make CORES=4` on a smaller machine),
+and prints each bench's figures as it ends. The
 project needs ngspice (45), OpenVAF, Magic, KLayout, the IHP SG13G2 kit under `PDK_ROOT`
 (`$PDK_ROOT/ihp-sg13g2`), the `signoff` command and Python 3. The last line that `signoff run`
 prints is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
