@@ -20,10 +20,10 @@ Typical corner, from `signoff sim signoff/autia.toml BENCH --corner tt`. Configu
 | ac | iin_v | 0.8143 | tt cpad=0.75p |
 | link | margin_mv | 29.91 | tt |
 | link | bit_errors | 0 | tt |
-| link | delay_ns | 4.24 | tt |
+| link | delay_ns | 4.2 | tt |
 | link | margin_mv | 29.91 | tt cpad=0.75p |
 | link | bit_errors | 0 | tt cpad=0.75p |
-| link | delay_ns | 4.24 | tt cpad=0.75p |
+| link | delay_ns | 4.2 | tt cpad=0.75p |
 | loop | peaking_db | 0.2864 | tt |
 | loop | overshoot_pct | 10.01 | tt |
 | loop | peaking_sig_db | 0.2864 | tt |
@@ -47,20 +47,13 @@ Typical corner, from `signoff sim signoff/autia.toml BENCH --corner tt`. Configu
 | noise | in_rms_ua | 0.209 | tt |
 | offset | vos_mv | -2.991 to 0.8707, sigma 0.999 | tt mismatch |
 | offset | vos_mv | -3.053 to 0.8629, sigma 1.01 | tt vdd=3.6 mismatch |
-| startup | t_start_us | 0.5449 | tt |
+| startup | t_start_us | 0.5436 | tt |
 | startup | ibias_ua | 10.01 | tt |
-| startup | istart_ua | 1.61e-07 | tt |
+| startup | istart_ua | 1.616e-07 | tt |
 | startup | power_mw | 11.55 | tt |
-| startup | t_start_fast_us | 0.4031 | tt |
+| startup | t_start_fast_us | 0.4014 | tt |
 | startup | t_start_slow_us | 0 | tt |
-| startup | t_start_dead_us | 0.5449 | tt |
-| startup | t_start_us | 0.5367 | tt vdd=3.6 |
-| startup | ibias_ua | 10.01 | tt vdd=3.6 |
-| startup | istart_ua | 1.863e-07 | tt vdd=3.6 |
-| startup | power_mw | 13.32 | tt vdd=3.6 |
-| startup | t_start_fast_us | 0.3575 | tt vdd=3.6 |
-| startup | t_start_slow_us | 0 | tt vdd=3.6 |
-| startup | t_start_dead_us | 0.5367 | tt vdd=3.6 |
+| startup | t_start_dead_us | 0.5436 | tt |
 | thd | thd_dbc | -65.17 | tt |
 | zin | rin_ohm | 38.12 | tt |
 | zin | phase_max_deg | 38.22 | tt |
