@@ -63,14 +63,65 @@ XIBC_TOP1 ibc_top pgate vdd vdd sg13_hv_pmos w=20.48u l=6u ng=2
 XIBC_TOP2 ibc_top pgate vdd vdd sg13_hv_pmos w=20.48u l=6u ng=2
 XIBC_CASCODE1 ibc pcascode ibc_top vdd sg13_hv_pmos w=20.48u l=1u ng=2
 XIBC_CASCODE2 ibc pcascode ibc_top vdd sg13_hv_pmos w=20.48u l=1u ng=2
-XIBP_TOP1 ibp_top pgate vdd vdd sg13_hv_pmos w=20u l=6u ng=2
-XIBP_TOP2 ibp_top pgate vdd vdd sg13_hv_pmos w=20u l=6u ng=2
+* ibp from the threshold branch, two of its units
+XIBP_TOP1 ibp_top threshold_mirror vdd vdd sg13_hv_pmos w=20u l=6u ng=2
+XIBP_TOP2 ibp_top threshold_mirror vdd vdd sg13_hv_pmos w=20u l=6u ng=2
 XIBP_CASCODE1 ibp pcascode ibp_top vdd sg13_hv_pmos w=20u l=1u ng=2
 XIBP_CASCODE2 ibp pcascode ibp_top vdd sg13_hv_pmos w=20u l=1u ng=2
 XIBF_TOP1 ibf_top pgate vdd vdd sg13_hv_pmos w=20u l=6u ng=2
 XIBF_TOP2 ibf_top pgate vdd vdd sg13_hv_pmos w=20u l=6u ng=2
 XIBF_CASCODE1 ibf pcascode ibf_top vdd sg13_hv_pmos w=20u l=1u ng=2
 XIBF_CASCODE2 ibf pcascode ibf_top vdd sg13_hv_pmos w=20u l=1u ng=2
+
+* THRESHOLD BRANCH
+* ibp is the Vgs of XTHRESHOLD over an rsil, so it falls with temperature and the post-amplifier's
+* gm falls faster than rsil rises: the chain's gain then drifts less than Rd. The branch has no
+* start-up of its own, because it runs from the core's mirror and stops with it.
+XTHRESHOLD_SOURCE_TOP threshold_top pgate vdd vdd sg13_hv_pmos w=20u l=6u ng=2
+XTHRESHOLD_SOURCE_CASCODE threshold_drain pcascode threshold_top vdd sg13_hv_pmos w=20u l=1u ng=2
+* weak inversion at 10 uA, 0.62 V at tt, falling about 1 mV/K
+XTHRESHOLD threshold_drain threshold_gate vss vss sg13_hv_nmos w=80u l=2u ng=8
+XTHRESHOLD_FOLLOWER threshold_mirror threshold_drain threshold_gate vss sg13_hv_nmos w=20u l=1u ng=2
+* about 25 kOhm, 26 uA at tt
+* (33 segments)
+XTHRESHOLD_RESISTOR1 threshold_gate threshold_resistor1 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR2 threshold_resistor1 threshold_resistor2 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR3 threshold_resistor2 threshold_resistor3 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR4 threshold_resistor3 threshold_resistor4 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR5 threshold_resistor4 threshold_resistor5 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR6 threshold_resistor5 threshold_resistor6 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR7 threshold_resistor6 threshold_resistor7 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR8 threshold_resistor7 threshold_resistor8 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR9 threshold_resistor8 threshold_resistor9 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR10 threshold_resistor9 threshold_resistor10 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR11 threshold_resistor10 threshold_resistor11 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR12 threshold_resistor11 threshold_resistor12 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR13 threshold_resistor12 threshold_resistor13 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR14 threshold_resistor13 threshold_resistor14 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR15 threshold_resistor14 threshold_resistor15 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR16 threshold_resistor15 threshold_resistor16 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR17 threshold_resistor16 threshold_resistor17 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR18 threshold_resistor17 threshold_resistor18 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR19 threshold_resistor18 threshold_resistor19 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR20 threshold_resistor19 threshold_resistor20 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR21 threshold_resistor20 threshold_resistor21 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR22 threshold_resistor21 threshold_resistor22 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR23 threshold_resistor22 threshold_resistor23 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR24 threshold_resistor23 threshold_resistor24 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR25 threshold_resistor24 threshold_resistor25 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR26 threshold_resistor25 threshold_resistor26 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR27 threshold_resistor26 threshold_resistor27 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR28 threshold_resistor27 threshold_resistor28 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR29 threshold_resistor28 threshold_resistor29 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR30 threshold_resistor29 threshold_resistor30 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR31 threshold_resistor30 threshold_resistor31 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR32 threshold_resistor31 threshold_resistor32 vss rsil w=0.5u l=53.01u b=0
+XTHRESHOLD_RESISTOR33 threshold_resistor32 vss vss rsil w=0.5u l=53.01u b=0
+* two units as the core's, wide-swing diode
+XTHRESHOLD_MIRROR_TOP1 threshold_mirror_top threshold_mirror vdd vdd sg13_hv_pmos w=20u l=6u ng=2
+XTHRESHOLD_MIRROR_TOP2 threshold_mirror_top threshold_mirror vdd vdd sg13_hv_pmos w=20u l=6u ng=2
+XTHRESHOLD_MIRROR_CASCODE1 threshold_mirror pcascode threshold_mirror_top vdd sg13_hv_pmos w=20u l=1u ng=2
+XTHRESHOLD_MIRROR_CASCODE2 threshold_mirror pcascode threshold_mirror_top vdd sg13_hv_pmos w=20u l=1u ng=2
 
 * START-UP
 * always on, about 1 uA

@@ -6,7 +6,7 @@
 * BIAS
 * W/L 1, L as tails
 XDIODE ibp ibp diode_source vss sg13_hv_nmos w=8u l=8u ng=1
-* 20 kOhm, 0.4 V drop
+* 20 kOhm, 0.51 V drop at tt
 * (31 segments)
 XDIODE_RESISTOR1 diode_source diode_resistor1 vss rsil w=0.5u l=46.59u b=0
 XDIODE_RESISTOR2 diode_resistor1 diode_resistor2 vss rsil w=0.5u l=46.59u b=0
@@ -41,14 +41,14 @@ XDIODE_RESISTOR30 diode_resistor29 diode_resistor30 vss rsil w=0.5u l=46.59u b=0
 XDIODE_RESISTOR31 diode_resistor30 vss vss rsil w=0.5u l=46.59u b=0
 
 * TAILS
-* 27.5 x diode, 550 uA
+* 27.5 x diode, 705 uA at tt, 1.2 mA at ss_cold and 465 uA at ss_hot
 * long L for current matching
 * (two halves a side, one a row, ABBA from the bottom)
 XTAIL_P1 source_p ibp tail_p vss sg13_hv_nmos w=110u l=8u ng=11
 XTAIL_P2 source_p ibp tail_p vss sg13_hv_nmos w=110u l=8u ng=11
 XTAIL_N1 source_n ibp tail_n vss sg13_hv_nmos w=110u l=8u ng=11
 XTAIL_N2 source_n ibp tail_n vss sg13_hv_nmos w=110u l=8u ng=11
-* 727 Ohm, 0.4 V drop
+* 727 Ohm, 0.51 V drop at tt
 * 4 um wide for matching
 * (9 segments a side, interleaved ABBA)
 XTAIL_RESISTOR_P1 tail_p tail_resistor_p1 vss rsil w=4u l=45.11u b=0
@@ -98,21 +98,20 @@ XCASCODE_N1 outp vdd drain_p vss sg13_hv_nmos w=80u l=0.45u ng=8
 XCASCODE_N2 outp vdd drain_p vss sg13_hv_nmos w=80u l=0.45u ng=8
 
 * DEGENERATION
-* 923 Ohm, gm*Rdeg/2 = 2.45
-* gain about 1.19 with the loads: Zt 0.15 dB over its limit at ss_cold, where the pair is slowest and
-* rsil lowest; each 0.1 dB more adds about 0.09 mV to the offset at ff_hot, 3.6 V (9.67 mV here)
+* 959 Ohm, gm*Rdeg/2 about 2.9 at tt
+* gain 1.19 with the loads at tt, which leaves Zt 0.4 dB over its limit at ss_cold; more gain only adds offset at ff_hot
 * (4 segments, mirrored about the middle)
-XDEGENERATION1 source_p degeneration1 vss rsil w=1u l=32.3u b=0
-XDEGENERATION2 degeneration1 degeneration2 vss rsil w=1u l=32.3u b=0
-XDEGENERATION3 degeneration2 degeneration3 vss rsil w=1u l=32.3u b=0
-XDEGENERATION4 degeneration3 source_n vss rsil w=1u l=32.3u b=0
-* 882 fF, zero near 200 MHz
-* Its lift makes up for the vos pole (Rd x 360 fF). Sized with the degeneration for 0.80 dB of chain
-* peaking at ss_hot, against the 1 dB row (24.6 um with 979 Ohm peaked by 1.2 dB).
-XBOOST source_p source_n cap_cmim w=24.2u l=24.2u
+XDEGENERATION1 source_p degeneration1 vss rsil w=1u l=33.6u b=0
+XDEGENERATION2 degeneration1 degeneration2 vss rsil w=1u l=33.6u b=0
+XDEGENERATION3 degeneration2 degeneration3 vss rsil w=1u l=33.6u b=0
+XDEGENERATION4 degeneration3 source_n vss rsil w=1u l=33.6u b=0
+* 818 fF, zero near 200 MHz
+* Its lift makes up for the vos pole (Rd x 360 fF); 24.6 um peaked the chain by 1.2 dB at ss_hot. 23.3 um
+* holds 0.81 dB there, drawn, and lifts the macro's wired chain to 252 MHz (23 um: 0.72 dB, 249.6 MHz).
+XBOOST source_p source_n cap_cmim w=23.3u l=23.3u
 
 * LOADS
-* 892 Ohm, 0.49 V drop
+* 892 Ohm, 0.63 V drop at tt
 * 3 um wide: 0.03 % mismatch; wider loads cost more bandwidth than they save (4.5 um: 0.1 mV for 19 MHz at ss_hot)
 * (9 segments a side, interleaved ABBA)
 XLOAD_P1 vdd load_p1 vss rsil w=3u l=41.46u b=0
