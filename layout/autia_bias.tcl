@@ -3,27 +3,42 @@ source layout/draw.tcl
 netlist_read cells/autia_bias.sp
 
 # PLACEMENT
-# From the bottom: the rsil chains, with the small devices and the cascode and detector row right
-# of them; the core's three rows; the PMOS cascodes and tops in one n-well. Every net rises on its
-# own metal4 spine left of the rows.
+# From the bottom: the rsil chains, with the small devices, the cascode and detector row and the
+# threshold row right of them; the core's three rows; the PMOS cascodes and tops in one n-well.
+# Every net rises on its own metal4 spine left of the rows.
 set fet_gap 1.4            ;# between the diffusions of neighbouring devices
+set array_gap 2.5          ;# between the threshold array's dummy bars and its neighbours
 set track_pitch 1.0
 set spine_pitch 2.0
 set spine_nets {vss vdd ibc ibp ibf ibc_top ibp_top ibf_top left_top right_top pcascode ncascode
-    pgate ngate right_bottom nr sense st_a st_b}
+    pgate ngate right_bottom nr sense st_a st_b threshold_top threshold_drain threshold_gate
+    threshold_mirror threshold_mirror_top}
 set spine_right -4
 
 # The core's 3 x 3 units, the unit in the middle. Tops and cascodes read left to right, mirrored
-# about the core's pair; x is a shorted dummy.
+# about the core's pair; x is a shorted dummy. The ibp tops mirror the threshold branch, so they
+# sit with its diode's tops in the cascode row, each pair about the same centre.
 set core_rows {
     {x MULTIPLE1 MULTIPLE2 MULTIPLE3 x}
     {x MULTIPLE4 UNIT MULTIPLE5 x}
     {x MULTIPLE6 MULTIPLE7 MULTIPLE8 x}
 }
-set top_row {x IBP_TOP1 IBC_TOP1 IBF_TOP1 LEFT_TOP NCASCODE_SOURCE RIGHT_TOP IBF_TOP2 IBC_TOP2
-    IBP_TOP2 x}
-set cascode_row {x IBP_CASCODE1 IBC_CASCODE1 IBF_CASCODE1 LEFT_CASCODE RIGHT_CASCODE IBF_CASCODE2
-    IBC_CASCODE2 IBP_CASCODE2 x}
+set top_row {x THRESHOLD_SOURCE_TOP IBC_TOP1 IBF_TOP1 LEFT_TOP NCASCODE_SOURCE RIGHT_TOP IBF_TOP2
+    IBC_TOP2 x}
+set cascode_row {x THRESHOLD_MIRROR_TOP1 IBP_TOP1 THRESHOLD_MIRROR_CASCODE1 IBP_CASCODE1
+    IBC_CASCODE1 IBF_CASCODE1 LEFT_CASCODE THRESHOLD_SOURCE_CASCODE RIGHT_CASCODE IBF_CASCODE2
+    IBC_CASCODE2 IBP_CASCODE2 THRESHOLD_MIRROR_CASCODE2 IBP_TOP2 THRESHOLD_MIRROR_TOP2 x}
+
+# drain and source of each PMOS in the n-well
+set well_nets {
+    THRESHOLD_SOURCE_TOP {threshold_top vdd} THRESHOLD_SOURCE_CASCODE {threshold_drain threshold_top}
+    THRESHOLD_MIRROR_TOP {threshold_mirror_top vdd}
+    THRESHOLD_MIRROR_CASCODE {threshold_mirror threshold_mirror_top}
+    IBP_TOP {ibp_top vdd} IBP_CASCODE {ibp ibp_top} IBC_TOP {ibc_top vdd} IBC_CASCODE {ibc ibc_top}
+    IBF_TOP {ibf_top vdd} IBF_CASCODE {ibf ibf_top} LEFT_TOP {left_top vdd}
+    LEFT_CASCODE {ngate left_top} RIGHT_TOP {right_top vdd} RIGHT_CASCODE {pgate right_top}
+    NCASCODE_SOURCE {ncascode vdd}
+}
 
 # half the height of a row's ring, from the row's centre line
 proc ring_half {names} {
@@ -254,6 +269,18 @@ proc bar_chain {cell l pitch n x0 y first_side first last below above} {
     }
 }
 
+# dummy bars one pitch beyond both ends, shorted along their length and tied to the ring below,
+# so that the end bars see the same neighbours as the inner ones
+proc bar_dummies {cell l pitch n x0 y below} {
+    set head [expr {$l / 2.0 + 0.2}]
+    foreach i [list -1 $n] {
+        set x [expr {$x0 + $i * $pitch}]
+        place $cell $x $y
+        rect metal2 [expr {$x - 0.18}] [expr {$y - $head - 0.345}] [expr {$x + 0.18}] [expr {$y + $head + 0.345}]
+        bar_end vss $x [expr {$y - $head}] $below
+    }
+}
+
 # a metal2 stub from y to the net's track in a channel, or to the channel's ring with a via to metal1
 proc bar_end {net x y channel {w 0.36}} {
     global channel_tracks channel_reach channel_ring
@@ -289,39 +316,38 @@ proc channel {name y nets {ring_net ""} {ring_y ""}} {
 
 # DRAWING
 proc build {} {
-    global core_rows top_row cascode_row spine_nets spine_span track_pitch
+    global core_rows top_row cascode_row well_nets spine_nets spine_span track_pitch array_gap
 
     load autia_bias
     select top cell
     delete
 
-    # rsil chains: the core's resistor, then the kick's sense resistor
+    # rsil chains: the core's resistor, the kick's sense resistor, then the threshold branch's
+    # between its dummy bars
     set core_bars [instances CORE_RESISTOR*]
     set kick_bars [instances KICK_RESISTOR*]
+    set threshold_bars [instances THRESHOLD_RESISTOR*]
     set core_l [size [lindex $core_bars 0] l]
     set core_w [size [lindex $core_bars 0] w]
     set kick_l [size [lindex $kick_bars 0] l]
     set kick_w [size [lindex $kick_bars 0] w]
+    set threshold_l [size [lindex $threshold_bars 0] l]
+    set threshold_w [size [lindex $threshold_bars 0] w]
     set core_pitch [expr {$core_w + 1.2}]
     set kick_pitch [expr {$kick_w + 1.1}]
+    set threshold_pitch [expr {$threshold_w + 1.1}]
+    set longest [expr {max($core_l, $kick_l, $threshold_l)}]
     set ring_low 0
-    set y_bars [expr {$ring_low + $core_l / 2.0 + 2.0}]
-    set ring_high [expr {$y_bars + $core_l / 2.0 + 2.0}]
+    set y_bars [expr {$ring_low + $longest / 2.0 + 2.0}]
+    set ring_high [expr {$y_bars + $longest / 2.0 + 2.0}]
     set x_core 2.5
     set x_kick [expr {$x_core + [llength $core_bars] * $core_pitch + 1.5}]
-    set bars_right [expr {$x_kick + ([llength $kick_bars] - 1) * $kick_pitch + 2.5}]
-
-    set low_top [channel low [expr {$ring_high + 1.8}] {nr st_a st_b} vss [expr {$ring_high - 0.4}]]
-    channel ring_below 0 {} vss [expr {$ring_low + 0.4}]
-    set core_cell [device rsil w $core_w l $core_l guard 0 bar 0]
-    bar_chain $core_cell $core_l $core_pitch [llength $core_bars] $x_core $y_bars -1 nr vss ring_below low
-    set kick_cell [device rsil w $kick_w l $kick_l guard 0 bar 0]
-    bar_chain $kick_cell $kick_l $kick_pitch [llength $kick_bars] $x_kick $y_bars -1 st_a st_b ring_below low
-    ring psc -1 $ring_low $bars_right $ring_high
-    channel_draw low
+    set x_threshold [expr {$x_kick + ([llength $kick_bars] - 1) * $kick_pitch + $array_gap + $threshold_pitch}]
+    set bars_right [expr {$x_threshold + [llength $threshold_bars] * $threshold_pitch + 2.5}]
 
     # Right of the chains, from the bottom: the small NMOS, the small PMOS in their own n-well,
-    # the cascode and detector row. Their tracks cross the chains, which have no metal3.
+    # the cascode and detector row, the threshold row. Their tracks cross the chains, which have
+    # no metal3 below the chains' own channel.
     set x_right [expr {$bars_right + 3}]
     set small_nmos {
         {NCASCODE_DIODE ncascode ncascode vss} {PCASCODE_SINK pcascode ncascode vss}
@@ -353,9 +379,32 @@ proc build {} {
         {MULTIPLE_CASCODE {1 ncascode} SENSE_DETECTOR {-1 ngate}} \
         {pgate 0.75 right_bottom 0.25 sense -0.25 vss -0.75} {}]
 
+    set threshold_row {THRESHOLD THRESHOLD_FOLLOWER}
+    set y_threshold [expr {[lindex $box 3] + 1.0 + [ring_half $threshold_row]}]
+    set box [fet_row nmos [expr {$x_right + 2.5 + [half_width THRESHOLD]}] $y_threshold $threshold_row \
+        {THRESHOLD {threshold_drain vss} THRESHOLD_FOLLOWER {threshold_mirror threshold_gate}} \
+        {THRESHOLD {1 threshold_gate} THRESHOLD_FOLLOWER {-1 threshold_drain}} \
+        {threshold_drain 0.75 vss 0.25 threshold_mirror -0.25 threshold_gate -0.75} {}]
+    set stack_top [lindex $box 3]
+
+    # The chains' channel clears the rows' rails, which cross its height.
+    set low_y [expr {max($ring_high + 1.8, $stack_top + 1.0)}]
+    set low_top [channel low $low_y {nr st_a st_b threshold_gate} vss [expr {$ring_high - 0.4}]]
+    channel ring_below 0 {} vss [expr {$ring_low + 0.4}]
+    set core_cell [device rsil w $core_w l $core_l guard 0 bar 0]
+    bar_chain $core_cell $core_l $core_pitch [llength $core_bars] $x_core $y_bars -1 nr vss ring_below low
+    set kick_cell [device rsil w $kick_w l $kick_l guard 0 bar 0]
+    bar_chain $kick_cell $kick_l $kick_pitch [llength $kick_bars] $x_kick $y_bars -1 st_a st_b ring_below low
+    set threshold_cell [device rsil w $threshold_w l $threshold_l guard 0 bar 0]
+    bar_dummies $threshold_cell $threshold_l $threshold_pitch [llength $threshold_bars] $x_threshold $y_bars ring_below
+    bar_chain $threshold_cell $threshold_l $threshold_pitch [llength $threshold_bars] $x_threshold $y_bars -1 \
+        threshold_gate vss ring_below low
+    ring psc -1 $ring_low $bars_right $ring_high
+    channel_draw low
+
     # core: unit and multiple, common-centroid
     set core_half [ring_half [concat {*}$core_rows]]
-    set y [expr {max($low_top, [lindex $box 3]) + 2.0 + $core_half}]
+    set y [expr {max($low_top, $stack_top) + 2.0 + $core_half}]
     set core_nets {UNIT {ngate vss}}
     set core_rails {UNIT {1 ngate}}
     foreach name [instances MULTIPLE?] {
@@ -369,36 +418,39 @@ proc build {} {
     }
     set core_top [lindex $box 3]
 
-    # n-well: cascodes, tops
+    # n-well: cascodes with the threshold mirror's and ibp's tops, then the tops on pgate
     set well_low [expr {$core_top + 2.0}]
     set y [expr {$well_low + 1.0 + [ring_half $cascode_row]}]
     set cascode_nets {}
     set cascode_rails {}
     foreach name $cascode_row {
         if {$name eq "x"} continue
-        set net [dict get {IBP ibp IBC ibc IBF ibf LEFT ngate RIGHT pgate} [lindex [split $name _] 0]]
-        set top [dict get {IBP ibp_top IBC ibc_top IBF ibf_top LEFT left_top RIGHT right_top} [lindex [split $name _] 0]]
-        dict set cascode_nets $name [list $net $top]
-        dict set cascode_rails $name {1 pcascode}
+        dict set cascode_nets $name [dict get $well_nets [string trimright $name 12]]
+        dict set cascode_rails $name [expr {[string match *_TOP? $name] ? {-1 threshold_mirror} : {1 pcascode}}]
     }
-    set box [fet_row pmos 2 $y $cascode_row $cascode_nets $cascode_rails \
-        {ibp 0.9 ibc 0.7 ibf 0.5 ngate 0.3 pgate 0.1 right_top -0.1 left_top -0.3 ibf_top -0.5 ibc_top -0.7 ibp_top -0.9} \
-        [list [finger_w LEFT_CASCODE] [size LEFT_CASCODE l]]]
+    set bus_nets {ibp ibc ibf ngate pgate threshold_drain threshold_mirror right_top left_top threshold_top
+        ibf_top ibc_top ibp_top threshold_mirror_top vdd}
+    set cascode_buses {}
+    set k 0
+    foreach net $bus_nets {
+        dict set cascode_buses $net [expr {0.91 - $k * 1.82 / ([llength $bus_nets] - 1)}]
+        incr k
+    }
+    set box [fet_row pmos 2 $y $cascode_row $cascode_nets $cascode_rails $cascode_buses \
+        [list [finger_w THRESHOLD_MIRROR_TOP1] [size THRESHOLD_MIRROR_TOP1 l]]]
     set well_left [lindex $box 0]
     set well_right [lindex $box 2]
 
     set y [expr {$y + [ring_half $cascode_row] + [ring_half $top_row]}]
-    set top_nets {NCASCODE_SOURCE {ncascode vdd}}
+    set top_nets {}
     set top_rails {}
     foreach name $top_row {
         if {$name eq "x"} continue
         dict set top_rails $name {1 pgate}
-        if {$name eq "NCASCODE_SOURCE"} continue
-        set drain [dict get {IBP ibp_top IBC ibc_top IBF ibf_top LEFT left_top RIGHT right_top} [lindex [split $name _] 0]]
-        dict set top_nets $name [list $drain vdd]
+        dict set top_nets $name [dict get $well_nets [string trimright $name 12]]
     }
     set box [fet_row pmos 2 $y $top_row $top_nets $top_rails \
-        {ibp_top 0.75 ibc_top 0.5 ibf_top 0.25 left_top 0 right_top -0.25 ncascode -0.5 vdd -0.75} \
+        {threshold_top 0.75 ibc_top 0.5 ibf_top 0.25 left_top 0 right_top -0.25 ncascode -0.5 vdd -0.75} \
         [list [finger_w LEFT_TOP] [size LEFT_TOP l]]]
     set well_left [expr {min($well_left, [lindex $box 0]) - 1.0}]
     set well_right [expr {max($well_right, [lindex $box 2]) + 1.0}]
