@@ -347,7 +347,7 @@ proc build {} {
 
     # Right of the chains, from the bottom: the small NMOS, the small PMOS in their own n-well,
     # the cascode and detector row, the threshold row. Their tracks cross the chains, which have
-    # no metal3 below the chains' own channel.
+    # no metal3 but their own channel.
     set x_right [expr {$bars_right + 3}]
     set small_nmos {
         {NCASCODE_DIODE ncascode ncascode vss} {PCASCODE_SINK pcascode ncascode vss}
@@ -369,6 +369,7 @@ proc build {} {
     small_row pmos $x_right $shift $small_pmos plow phigh
     lassign $box x1 y1 x2 y2
     rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+    set pmos_free [list [expr {$y1 + 1.1}] [expr {$phigh_top - 1.0 - 0.7}]]
     channel_draw plow
     channel_draw phigh
 
@@ -387,9 +388,11 @@ proc build {} {
         {threshold_drain 0.75 vss 0.25 threshold_mirror -0.25 threshold_gate -0.75} {}]
     set stack_top [lindex $box 3]
 
-    # The chains' channel clears the rows' rails, which cross its height.
-    set low_y [expr {max($ring_high + 1.8, $stack_top + 1.0)}]
+    # The chains' ends drop over their own bars to a channel at the small PMOS row's height, the
+    # one band that no row's tracks cross, so that the core need not clear a channel above them.
+    lassign $pmos_free low_y free_top
     set low_top [channel low $low_y {nr st_a st_b threshold_gate} vss [expr {$ring_high - 0.4}]]
+    if {$low_top > $free_top} {error "the chains' channel does not fit beside the small PMOS row"}
     channel ring_below 0 {} vss [expr {$ring_low + 0.4}]
     set core_cell [device rsil w $core_w l $core_l guard 0 bar 0]
     bar_chain $core_cell $core_l $core_pitch [llength $core_bars] $x_core $y_bars -1 nr vss ring_below low
@@ -404,7 +407,7 @@ proc build {} {
 
     # core: unit and multiple, common-centroid
     set core_half [ring_half [concat {*}$core_rows]]
-    set y [expr {max($low_top, $stack_top) + 2.0 + $core_half}]
+    set y [expr {max($ring_high, $stack_top) + 2.0 + $core_half}]
     set core_nets {UNIT {ngate vss}}
     set core_rails {UNIT {1 ngate}}
     foreach name [instances MULTIPLE?] {

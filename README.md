@@ -122,7 +122,7 @@ with DRC, LVS and one row on that block alone, at tt, ss_hot and ff_cold.
 | block | script | size um | matching | own row |
 |---|---|---|---|---|
 | autia_core | layout/autia_core.tcl | 256.3 x 178.1 | halves ABBA with end dummies, 44 mirror units common-centroid, rsil arrays ABBA with a dummy bar at both ends | input resistance |
-| autia_bias | layout/autia_bias.tcl | 213.7 x 140.4 | the core unit in the middle of its eight multiples (3 x 3), the tops on pgate in one row, the ibp tops between the threshold mirror's in the cascode row, the threshold rsil array with a dummy bar at both ends | start-up from the dead state |
+| autia_bias | layout/autia_bias.tcl | 213.7 x 136.4 | the core unit in the middle of its eight multiples (3 x 3), the tops on pgate in one row, the ibp tops between the threshold mirror's in the cascode row, the threshold rsil array with a dummy bar at both ends | start-up from the dead state |
 | autia_post | layout/autia_post.tcl | 237.5 x 191.2 | pair units ABAB, tails and cascodes ABBA, loads and tail resistors interleaved with end dummies | gain at 10 MHz |
 | autia_sf | layout/autia_sf.tcl | 138.5 x 100.5 | follower and sink units ABBA, sink resistors interleaved with end dummies | bandwidth into 200 fF |
 
@@ -134,7 +134,7 @@ passes under that capacitor and vor over it, each to the input on its own side. 
 stand upside down on the post-amplifier with their inputs straight above its outputs, and the bias
 stands turned round on the core. The script reads every block's size, port labels and capacitor
 strip from its GDS, and stops if the core's capacitors would meet the post-amplifier's or the two
-wires. The macro is 517.6 by 363.2 um (0.188 mm2). iin, outp and outn are pins on metal4 at the top
+wires. The macro is 517.6 by 359.2 um (0.186 mm2). iin, outp and outn are pins on metal4 at the top
 edge, vdd and vss on the ring's metal4 legs. `make layout` writes build/layout/autia_rx.gds with
 its LEF abstract autia_rx.lef beside it; signoff/autia_rx.toml checks DRC, LVS and the LEF, and
 holds the bandwidth of the flat extraction, the wiring between the blocks included, to 250 MHz.
