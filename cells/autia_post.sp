@@ -106,8 +106,8 @@ XDEGENERATION2 degeneration1 degeneration2 vss rsil w=1u l=33.6u b=0
 XDEGENERATION3 degeneration2 degeneration3 vss rsil w=1u l=33.6u b=0
 XDEGENERATION4 degeneration3 source_n vss rsil w=1u l=33.6u b=0
 * 818 fF, zero near 200 MHz
-* Its lift makes up for the vos pole (Rd x 360 fF); 24.6 um peaked the chain by 1.2 dB at ss_hot. 23.3 um
-* holds 0.81 dB there, drawn, and lifts the macro's wired chain to 252 MHz (23 um: 0.72 dB, 249.6 MHz).
+* Its lift makes up for the vos pole (Rd x 360 fF); 24.6 um peaked the chain by 1.2 dB at ss_hot. With
+* the 959 Ohm degeneration 23.3 um peaks it by 0.71 dB there and holds the macro at 260 MHz.
 XBOOST source_p source_n cap_cmim w=23.3u l=23.3u
 
 * LOADS

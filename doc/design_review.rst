@@ -6,14 +6,16 @@ and the specification added the cases S1 and S2, and a review of the first landi
 whole receiver on the schematic, found L1 to L7. A reading of the plan for the drawn core and the
 model found D1 to D4. A review of the drawn core and the model found V1 to V5, and a reading of
 the plan beyond the specification (the whole receiver drawn, then power-down and an adaptive
-decision level) found M1 to M5. Every finding was shown with a failing case.
+decision level) found M1 to M5. A review of the whole receiver drawn found W1 to W6, and a check
+of the work that they asked for found G1 to G5. Every finding was shown with a failing case.
 
 Rows are rows of signoff/autia.toml and of the limits it includes, which `signoff run
 signoff/autia.toml` runs at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot). Tests are
 pytest functions under tests/, run by `make test`. The figures quoted come from runs on the
 schematic of every block for R1 to R10, S1, S2 and L1, L2, L4, L5. Those of L3, L6, L7 and D1 to D4
 were run with the drawn core extracted (capacitance only) and the other blocks as schematics.
-Those of V1 to V5 were run with every block extracted. M1 to M5 concern the modes, which are not
+Those of V1 to V5 and W1 to W6, G1 to G5 were run with every block extracted, unless an entry says
+otherwise. M1 to M5 concern the modes, which are not
 built yet: their fixes stand in the plan, and the rows named are the ones that will cover them.
 Parts not built yet are listed in signoff/pending.
 
@@ -300,6 +302,93 @@ Parts not built yet are listed in signoff/pending.
        corner.
      - Row sink_saturation_margin; tests/test_probes.py keeps the replicas equal to the core's
        units and resistor chains.
+   * - W1
+     - A locked row was unmet, and the attempts worked on the smaller part of its spread. The
+       transimpedance read 59.79 dBOhm at ss_cold against 60. Zt spanned 59.79 to 66.56 dBOhm
+       over the corners, most of it rsil's +3100 ppm/K in Rd, and every recorded attempt had
+       changed the pair's gm.
+     - High
+     - WONE_FIX
+     - WONE_COVER
+   * - W2
+     - CI took 43.7 minutes against 30. The autia configuration's rows took 1808 s and its faults
+       689 s, with the link bench at about 545 s a run, three whole receivers simulated for
+       130 us in the start-up bench, and the start-up fault rerun at five corners.
+     - Medium
+     - The start-up fault stands only in signoff/autia_bias.toml, on the bias cell alone. The
+       start-up bench lets the solver choose its step (at most 0.5 us), the link bench takes at
+       most 100 ps, and the bias transients of the offset and ac benches at most 10 ns. The three
+       starts, every row, corner and fault remain. The eye margin moved by less than 0.001 mV at
+       tt and ss_cold, and the start-up time by 4.4 ns at ss_hot. `make` runs the typical benches
+       side by side. .ci/run prints the time of pytest and of each configuration.
+     - WTWO_COVER
+   * - W3
+     - The macro was 45 % blocks (772.3 x 373.7 um) and had 2 MHz of bandwidth margin: 252 MHz at
+       ss_hot against 250, 18 MHz below the blocks' own.
+     - Medium
+     - The core's and the post-amplifier's port spines face across the post-amplifier's
+       capacitor strip, vos runs under it and vor over it, the followers stand on the
+       post-amplifier with pop and pon straight up, and the bias stands on the core. The macro
+       is 501.7 x 349.0 um (0.175 mm2); with the 979 Ohm degeneration it read 264.5 MHz at ss_hot.
+     - WTHREE_COVER
+   * - W4
+     - Row startup_branch_off_cold_high_supply ran at ss_cold, whose bcs passives give the bias
+       core a third more current, so it no longer tested the case it was made for (wcs passives,
+       -40 C, 3.6 V). The block configurations' corner comments said "the highest input
+       resistance" for the bias and the post-amplifier.
+     - Medium
+     - The row stands in signoff/autia_bias.toml at two corners of its own, ss and ff devices
+       with wcs passives at -40 C and 3.6 V, on the bias cell's own bench, which now prints
+       istart_ua with the same replica probe (about 0.1 nA at both). Each block configuration's
+       corner comments say what the corner holds for that block.
+     - Row startup_branch_off_cold_high_supply in `signoff run signoff/autia_bias.toml`.
+   * - W5
+     - The model's records described a receiver that no longer existed: they were made with only
+       the core extracted.
+     - Low
+     - `make model-records` reran on the receiver with every block extracted. The README and the
+       datasheet name that run.
+     - doc/model_records.md, from `make model-records`.
+   * - W6
+     - Two small copies were left by the restructuring: autia/population.py parsed values.csv
+       itself, and benches/post_alone.sp wrote the 200 fF loads itself.
+     - Low
+     - autia/population.py reads through autia.runs. The post-amplifier's and the followers'
+       benches load their outputs with the comparator_load subcircuit.
+     - tests/test_records.py (population through the run reader).
+   * - G1
+     - The gain step alone would break the macro's row: about 3 MHz at ss_hot for each 0.1 dB of
+       gain, from 252 MHz.
+     - High
+     - The macro was compacted first (W3), then the gain was set with the macro's row and the
+       chain's peaking in the acceptance.
+     - Rows macro_bandwidth (`signoff run signoff/autia_rx.toml`) and chain_peaking.
+   * - G2
+     - "A gm that falls with temperature" was the wrong condition, and no size was given. A share
+       gm x R_rsil falls only where gm falls faster than rsil rises (3100 ppm/K).
+     - Medium
+     - GTWO_FIX
+     - GTWO_COVER
+   * - G3
+     - The reference is not flat in temperature: the bias core carries about 9 % more current at
+       -40 C than at 105 C once the passives are divided out, and ff_cold's offset is 8.29 mV
+       with Zt at its least.
+     - Medium
+     - Every attempt in doc/failures.md records the offset at ff_cold and ss_cold beside the hot
+       corners.
+     - Row offset at ss_cold and ff_cold.
+   * - G4
+     - Current cannot buy back a larger pair's bandwidth, since the pair's gates load vos and vor,
+       whose pole is Rd x C.
+     - Low
+     - No attempt enlarged the pair. The power left under the 18 mW row is recorded with each
+       attempt.
+     - Row power.
+   * - G5
+     - Rewording W4's reason would ease a row: at bcs passives the detector wins easily.
+     - Medium
+     - The row is held at its own case (W4), not reworded.
+     - Row startup_branch_off_cold_high_supply at ss_wcs_cold_high and ff_wcs_cold_high.
    * - M1
      - The level shifters have no defined state without vddl: with vdd at 3.3 V and vddl at 0 V
        the latch keeps a random or old state, and a share of parts comes up on.

@@ -13,11 +13,21 @@ mid-eye. All devices are sg13_hv on the 3.3 V I/O supply (3.0 to 3.6 V), -40 to 
   (pin)   |               dummy RGC + 50 Ohm / 1.5 pF copy ------ vor --> inp  degenerated  --> source    --> outp
           |               NMOS mirror: CG sinks, 20 uA ref sink               cascoded NMOS     followers --> outn
           |                     ^ ibc                                          pair, rsil loads   (200 fF each)
-          |  autia_bias: constant-gm core (weak inversion, rsil), start-up, cascoded PMOS outputs
+          |  autia_bias: constant-gm core (weak inversion, rsil), start-up, cascoded PMOS outputs,
+          |              threshold branch (Vgs / rsil) for the post-amplifier's tails
           |                     ibc -> core    ibp -> post    ibf -> followers
 ```
 
 outp - outn = +Zt (Ipd - 20 uA), positive for a one.
+
+The transimpedance follows the core's rsil load Rd, which rises by 3100 ppm/K, while the offset's
+mean is the reference current's error times that transimpedance. The post-amplifier's tail
+current is therefore set by a branch of its own, the gate-source voltage of a weak-inversion
+NMOS across an rsil, which falls with temperature. Its gm then falls faster than its rsil
+degeneration rises, so the chain's gain drifts less over temperature than Rd alone, and the
+transimpedance at the cold corners and the offset at the hot ones are no longer held against each
+other by the whole of rsil's temperature coefficient. The branch runs from the core's mirror, so
+it needs no start-up of its own and stops with the core.
 
 ## Results
 

@@ -280,7 +280,8 @@ and the row stands in signoff/pending at ss_cold with its best figure. A followe
 not follow its output level (its body on its source, in an isolated p-well, not tried here)
 or a trimmed reference would remove the conflict.
 
-Fix, once the macro was compacted (below): the degeneration segments from 34.33 to 32.3 um
+A first fix, once the macro was compacted (below), since replaced by the threshold branch
+("Chain gain falling with temperature", the last section): the degeneration segments from 34.33 to 32.3 um
 (979 to about 923 Ohm) and the boost capacitor from 23.3 to 24.2 um, which restores the lift
 that the lower degeneration moves up in frequency. Runs with every block extracted, `signoff sim
 signoff/autia.toml ac|offset`: 60.15 dBOhm at ss_cold, 265.8 MHz and 0.80 dB of chain peaking at
@@ -375,3 +376,54 @@ followers on the post-amplifier with pop and pon straight up, and puts the bias 
 the 979 Ohm degeneration it read 264.5 MHz at ss_hot (`signoff run signoff/autia_rx.toml`); vos
 and vor carry about 9.5 and 7.3 fF of wiring, from about 23 fF each (the flat extraction's capacitors less the blocks' own). Running both wires over the
 capacitor gave 262.5 to 263.6 MHz, and the capacitor strips side by side 262.3 MHz in 0.186 mm2.
+
+## Chain gain falling with temperature (autia_bias, autia_post)
+The transimpedance at ss_cold and the offset at the hot corners were held apart by the chain's own
+drift: Zt follows Rd (rsil, +3100 ppm/K), and the post-amplifier's gain rose a further 5 % from
+cold to hot because its strong-inversion gm on a VT/R bias falls more slowly than rsil rises. The
+post-amplifier's tail current is now set by a branch of its own in the bias, the Vgs of a
+weak-inversion NMOS across an rsil, which falls with temperature and is largest at ss devices.
+Every figure below is from `signoff sim` on a scratch copy of signoff/autia.toml with autia_bias
+and autia_post as schematics and the core and followers extracted: the ac bench at the five
+corners and at ff_hot with 3.6 V, the offset bench on its 50 fixed seeds. The baseline is the
+unchanged design run in the same way, so it differs from the extracted receiver (59.79 dBOhm at
+ss_cold in both, but 9.82 against 9.36 mV of offset at ff_hot, 3.6 V). The flat macro's
+bandwidth was not run for these attempts.
+
+| figure | baseline | attempt 1 | attempt 2 |
+|---|---|---|---|
+| Zt at tt (dBOhm) | 63.67 | 63.89 | 64.05 |
+| Zt at ss_hot | 66.56 | 66.28 | 66.68 |
+| Zt at ss_cold | 59.79 | 60.45 | 60.42 |
+| Zt at ff_cold | 60.33 | 60.88 | 60.94 |
+| Zt at ff_hot | 64.27 | 63.50 | 64.22 |
+| Zt at ff_hot, 3.6 V | 64.49 | 63.69 | 64.43 |
+| Zt ratio, ff_hot 3.6 V over ss_cold (dB) | 4.70 | 3.24 | 4.01 |
+| offset at ss_hot (mV) | 8.96 | 7.56 | 8.81 |
+| offset at ss_cold | 8.41 | 8.42 | 8.83 |
+| offset at ff_cold | 8.76 | 8.56 | 9.04 |
+| offset at ff_hot | 9.46 | 7.90 | 8.84 |
+| offset at ff_hot, 3.6 V | 9.82 | 8.15 | 9.16 |
+| bandwidth at ss_hot (MHz) | 283.2 | 255.4 | 278.6 |
+| chain peaking at ss_hot (dB) | 0.87 | 0.50 | 0.76 |
+| output common mode at ss_cold (V) | 1.32 | 1.13 | 1.05 |
+
+- Attempt 1. ibp from the new branch less one core current (20 uA at tt, 38 uA at ss_cold, 11 uA
+  at both hot corners), the degeneration cut from 979 to about 940 Ohm. Every aim was met except
+  the bandwidth at ss_hot, 255 MHz against 275. At high frequency the boost capacitor leaves the
+  post-amplifier a gain of gm Rl, so the lower gm at the hot corners took the lift away. A larger
+  boost capacitor buys it back only with too much peaking at ss_hot (25.5 um: 268 MHz and 1.10 dB,
+  27 um: 275 MHz and 1.54 dB).
+- Attempt 2, kept. ibp is Vgs / R alone, 26 uA at tt, so that ss_hot keeps its 17 uA and its
+  bandwidth. The degeneration is 959 Ohm (segments 33.6 um). The ratio falls to 4.01 dB and every
+  aim is met. The start-up bench at ss_cold and ss_hot (`signoff sim ... startup --corner
+  ss_cold,ss_hot`) starts within 0.58 us, and the supply current, which carries the new branch
+  and the tails, settles within 2 % of the same value after every one of the three starts (within
+  1.43 us of the end of the ramp at ss_hot). Power at tt is 12.71 mW against 11.55 mW before
+  (`signoff sim ... startup --corner tt`), 5.3 mW under the 18 mW row.
+
+The hot and cold tail currents are bounded from both sides. Below about 17 uA of ibp at ss_hot
+the bandwidth is lost, and above about 45 uA at ss_cold the loads' drop takes the output common
+mode under 1 V there (1.05 V in attempt 2). Between them the ss_cold to ss_hot ratio of ibp is
+2.6, which is what attempt 2 uses. Because the hot corners now draw less tail current, their
+output common mode rises: 1.87 V at ff_hot, 3.6 V, against 1.79 V before.
