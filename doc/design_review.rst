@@ -308,8 +308,13 @@ Parts not built yet are listed in signoff/pending.
        over the corners, most of it rsil's +3100 ppm/K in Rd, and every recorded attempt had
        changed the pair's gm.
      - High
-     - WONE_FIX
-     - WONE_COVER
+     - The macro was compacted first (W3). A first gain step, 923 Ohm of degeneration, met the row
+       at 60.15 dBOhm with 9.67 mV of offset at ff_hot, 3.6 V. It was replaced by a chain gain
+       that falls with temperature (G2): the post-amplifier's tails take their current from a
+       threshold branch in the bias, the Vgs of a weak-inversion NMOS across an rsil, with
+       959 Ohm of degeneration. Zt now reads 60.42 dBOhm at ss_cold, and the offset at most
+       8.97 mV (ff_hot, 3.6 V). Both attempts are in doc/failures.md.
+     - Rows transimpedance, offset and offset_fast_hot_high_supply; `make crossings` (doc/crossings.md).
    * - W2
      - CI took 43.7 minutes against 30. The autia configuration's rows took 1808 s and its faults
        689 s, with the link bench at about 545 s a run, three whole receivers simulated for
@@ -321,7 +326,7 @@ Parts not built yet are listed in signoff/pending.
        starts, every row, corner and fault remain. The eye margin moved by less than 0.001 mV at
        tt and ss_cold, and the start-up time by 4.4 ns at ss_hot. `make` runs the typical benches
        side by side. .ci/run prints the time of pytest and of each configuration.
-     - WTWO_COVER
+     - The CI log's times; rows bias_startup, eye_margin and bias_alone_startup.
    * - W3
      - The macro was 45 % blocks (772.3 x 373.7 um) and had 2 MHz of bandwidth margin: 252 MHz at
        ss_hot against 250, 18 MHz below the blocks' own.
@@ -330,7 +335,7 @@ Parts not built yet are listed in signoff/pending.
        capacitor strip, vos runs under it and vor over it, the followers stand on the
        post-amplifier with pop and pon straight up, and the bias stands on the core. The macro
        is 501.7 x 349.0 um (0.175 mm2); with the 979 Ohm degeneration it read 264.5 MHz at ss_hot.
-     - WTHREE_COVER
+     - Row macro_bandwidth, DRC, LVS and LEF in `signoff run signoff/autia_rx.toml`.
    * - W4
      - Row startup_branch_off_cold_high_supply ran at ss_cold, whose bcs passives give the bias
        core a third more current, so it no longer tested the case it was made for (wcs passives,
@@ -367,8 +372,12 @@ Parts not built yet are listed in signoff/pending.
      - "A gm that falls with temperature" was the wrong condition, and no size was given. A share
        gm x R_rsil falls only where gm falls faster than rsil rises (3100 ppm/K).
      - Medium
-     - GTWO_FIX
-     - GTWO_COVER
+     - The condition and its size are taken as given. Attempt 1 (the threshold current less one
+       core current) met the ratio with 3.24 dB but lost the bandwidth at ss_hot (255 MHz).
+       Attempt 2 (the threshold current alone, 26 uA at tt) gives 4.01 dB. Its start-up is that
+       of the bias core, since the branch runs from the core's mirror, and it is shown at every
+       corner by the start-up bench. A later power-down stops it with the core.
+     - Rows transimpedance, offset, bias_startup and chain_peaking; doc/failures.md.
    * - G3
      - The reference is not flat in temperature: the bias core carries about 9 % more current at
        -40 C than at 105 C once the passives are divided out, and ff_cold's offset is 8.29 mV

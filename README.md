@@ -33,8 +33,8 @@ it needs no start-up of its own and stops with the core.
 
 Every figure below comes from one run of `signoff run signoff/autia.toml` at the five corners of the
 specification, with all four blocks (autia_bias, autia_core, autia_post, autia_sf) extracted from
-their layouts (capacitance only), run by `.ci/run` on a clean clone of commit c84e1a4. The
-sign-off's own table labels every row of this kind-models configuration "on the schematic"; the
+their layouts (capacitance only), run by `.ci/run` on a clean clone of commit RUNCOMMIT. The
+sign-off's own table labels every row of this kind-models configuration "configured"; the
 netlists it simulated are the extracted ones, as each run's cells.spice says. The model rows come
 from the Verilog-A model fitted at each corner on those netlists. The wiring between the blocks
 is simulated only in the macro's own configuration (below). The datasheet, doc/datasheet.md,
@@ -44,31 +44,32 @@ input pin's DC level at every corner.
 
 | figure | limit | tt | worst corner |
 |---|---|---|---|
-| transimpedance at 10 MHz | >= 60 dBOhm | 63.67 dBOhm | **59.79 dBOhm (ss_cold), unmet** |
-| -3 dB bandwidth | >= 250 MHz (stretch 350) | 342 MHz | 270 MHz (ss_hot) |
+| transimpedance at 10 MHz | >= 60 dBOhm | 64.05 dBOhm | 60.42 dBOhm (ss_cold) |
+| -3 dB bandwidth | >= 250 MHz (stretch 350) | 349 MHz | 266 MHz (ss_hot) |
 | booster peaking, worse half | <= 3 dB | 0.29 dB | 0.59 dB (ss_hot) |
 | input resistance at 10 MHz | <= 60 Ohm | 38.1 Ohm | 56.5 Ohm (ss_hot) |
 | largest input phase below resonance | >= 1 deg | 38 deg | 35 deg (ss_cold) |
-| input noise, 1 to 400 MHz | <= 0.5 uA rms | 0.21 uA | 0.22 uA (ff_hot) |
-| eye margin, PRBS7 250 Mb/s | >= 10 mV | 29.9 mV | 14.4 mV (ss_cold) |
+| input noise, 1 to 400 MHz | <= 0.5 uA rms | 0.21 uA | 0.22 uA (ss_cold) |
+| eye margin, PRBS7 250 Mb/s | >= 10 mV | 31.3 mV | 15.5 mV (ss_cold) |
 | bit errors, 381 bits | 0 | 0 | 0 |
-| THD, 100 uA pp on 60 uA, 10 MHz | <= -30 dBc (stretch -40) | -65.2 dBc | -59.5 dBc (ss_cold) |
-| offset, \|mean\| + 3 sigma, 50 samples | <= 10 mV | 3.7 mV | 9.36 mV (ff_hot, 3.6 V) |
-| power at 3.3 V, 27 C | <= 18 mW | 11.55 mW | |
-| bias start-up, worst of three starts | <= 10 us | 0.54 us | 0.68 us (ss_hot) |
-| output common mode | 1.0 to 2.0 V | 1.59 V | 1.24 V (ss_hot), 1.93 V (ff_cold) |
-| chain peaking above 10 MHz | <= 1 dB | 0.41 dB | 0.81 dB (ss_hot) |
+| THD, 100 uA pp on 60 uA, 10 MHz | <= -30 dBc (stretch -40) | -60.5 dBc | -50.6 dBc (ss_cold) |
+| offset, \|mean\| + 3 sigma, 50 samples | <= 10 mV | 3.6 mV | 8.97 mV (ff_hot, 3.6 V) |
+| power at 3.3 V, 27 C | <= 18 mW | 12.71 mW | |
+| bias start-up, worst of three starts | <= 10 us | 0.49 us | 0.61 us (ss_hot) |
+| output common mode | 1.0 to 2.0 V | 1.48 V | 1.05 V (ss_cold), 1.73 V (ff_cold) |
+| chain peaking above 10 MHz | <= 1 dB | 0.38 dB | 0.71 dB (ss_hot) |
 | sinks above saturation | >= 0.1 V | 0.33 V | 0.113 V (ff_hot) |
-| model bandwidth against the transistors' | <= 10 % | 0.76 % | 0.76 % (tt) |
-| model's own bandwidth | >= 250 MHz | 344 MHz | 272 MHz (ss_hot) |
-| macro extracted flat, bandwidth | >= 250 MHz | 318 MHz | 252 MHz (ss_hot) |
+| model bandwidth against the transistors' | <= 10 % | 0.68 % | 0.81 % (ss_cold) |
+| model's own bandwidth | >= 250 MHz | 351 MHz | 267 MHz (ss_hot) |
+| macro extracted flat, bandwidth | >= 250 MHz | 341 MHz | 260 MHz (ss_hot) |
 
-With 0.75 pF of the 1.5 pF on the pin itself (the MCU's pad and ESD), undamped by the photodiode's
-50 Ohm, the booster peaks by at most 1.46 dB, the bandwidth stays at or above 276 MHz and every bit
-is right at every corner. Each block's own configuration (signoff/autia_core.toml,
-autia_bias.toml, autia_post.toml, autia_sf.toml) passes DRC, LVS and its row on that block alone,
-and signoff/autia_rx.toml passes DRC, LVS and the LEF check of the macro and holds its flat
-extraction's bandwidth, the wiring between the blocks included.
+The offset is 8.41 mV at ss_hot, 8.48 mV at ss_cold, 8.61 mV at ff_cold and 8.70 mV at ff_hot on
+the fixed seeds. With 0.75 pF of the 1.5 pF on the pin itself (the MCU's pad and ESD), undamped by
+the photodiode's 50 Ohm, the booster peaks by at most 1.46 dB, the bandwidth stays at or above
+272 MHz and every bit is right at every corner. Each block's own configuration
+(signoff/autia_core.toml, autia_bias.toml, autia_post.toml, autia_sf.toml) passes DRC, LVS and
+its row on that block alone, and signoff/autia_rx.toml passes DRC, LVS and the LEF check of the
+macro and holds its flat extraction's bandwidth, the wiring between the blocks included.
 
 The bias starts from the dead state (supply present, the core's gates held off and then released)
 as well as from 1 us and 100 us supply ramps. Every bench refuses to print a figure unless the
@@ -77,39 +78,35 @@ silent in transient, so the eye margin holds no random noise; the input noise is
 .noise figure.
 
 The model carries what is too long for the sign-off (`make model-records`, doc/model_records.md,
-with the model fitted at tt and at ff_cold). These records were made before the bias,
-post-amplifier and followers were drawn, with only the core extracted, and have not been run
-again since; their figures below are of that receiver. With its input noise
-added as a seeded current, 12700 bits of PRBS7 and 32767 of PRBS15 are all decided right, with
-margins of 29.2 mV at tt and 14.8 mV at ff_cold. THD at 10 MHz stays below -30 dBc up to the
-largest photocurrent that the receiver takes (587 uA at tt, where its incremental transimpedance
-has halved), which gives a dynamic range of at least 60 dB over the input noise. The cubic is
-fitted at 100 and 200 uA peak to peak and is off by 2 dB at tt and 5 dB at ff_cold there, so the
-model's THD near the top of that range is optimistic.
+with the model fitted at tt and at ff_cold on the final cells, every block extracted). With its
+input noise added as a seeded current, 12700 bits of PRBS7 and 32767 of PRBS15 are all decided
+right, with margins of 30.3 mV at tt and 15.9 mV at ff_cold. THD at 10 MHz stays below -30 dBc
+up to 698 uA peak to peak at tt, the top of the sweep below the largest photocurrent that the
+input stage takes (708 uA, where its incremental transimpedance has halved), and reaches it at
+664 uA at ff_cold. That gives a dynamic range of at least 61.4 dB at tt and 61.1 dB at ff_cold
+over the input noise. The transistors' THD at 100 and 200 uA peak to peak is nearly flat (-60.6
+and -61.2 dBc at tt), which a cubic cannot follow, so the fitted model is 7 dB off at both
+points and its THD near the top of the range is only an estimate.
 
 ### Margins and open points
 
-- Transimpedance at ss_cold. The locked ss_cold corner takes bcs passives, where the chain reads
-  59.79 dBOhm against 60. The core's transimpedance is the same there as at ff_cold; the
-  post-amplifier's gain follows the device corner by 3.6 % and the followers' gain follows the
-  output level by 2.7 %. Three recorded attempts at a pair whose gain follows the corner less
-  (doc/failures.md) either stayed short of the 60.3 dBOhm aim or took the offset at ff_hot and
-  3.6 V over 10 mV, so the row stays unmet in signoff/pending with its best figure.
-- Offset. We design for at most 9 mV on the fixed seeds and below 10 mV on other seeds. The fixed
-  seeds give 9.36 mV at ff_hot, 3.6 V, so the first aim is missed (three earlier attempts in
-  doc/failures.md); 200 other seeds (doc/offset_population.md) give 8.76 mV there and 8.05 mV at
-  ss_hot. About 6 mV of it is the mean, the 20 uA reference current's error times the
-  transimpedance. Both follow rsil, whose spread and temperature coefficient set that floor.
-- Thin margins. The macro's wired chain reads 252 MHz at ss_hot and the chain peaks by 0.81 dB
-  there, both chosen with the post-amplifier's boost capacitor; the sinks stand 0.113 V above
-  saturation at ff_hot against 0.1 V.
-- The stretch bandwidth is missed at ss_hot (270 MHz against 350) and at tt (342 MHz): the drawn
-  post-amplifier and followers load their nodes with the devices' own extracted capacitance.
-- Corner crossings (`make crossings`, doc/crossings.md), with every block extracted: every
-  figure is met at the 14 crossings except the transimpedance at ss devices with bcs passives,
-  -40 C, 3.0 V (59.79 dBOhm, the locked ss_cold corner's case). The least margins there are
-  0.88 dB of chain peaking (ss, wcs, 105 C, 3.6 V), 0.113 V above saturation and 266 MHz (ff,
-  wcs, 105 C, 3.0 V).
+- Transimpedance and offset. The threshold branch moves the ratio of the transimpedance at
+  ff_hot, 3.6 V to that at ss_cold from 4.70 to 4.01 dB (64.43 against 60.42 dBOhm), so both rows
+  now have margin: 0.42 dB at ss_cold and at least 1.03 mV of offset at every corner.
+  POPULATIONLINE
+- Thin margins. The output common mode is 1.05 V at ss_cold against 1.0 V, where the threshold
+  branch gives the tails the most current (about 1.2 mA a side) and the loads drop the most. The
+  sinks stand 0.113 V above saturation at ff_hot against 0.1 V. THD at ss_cold is -50.6 dBc,
+  down from -59.5 dBc with the VT/R tails, for the same reason as the common mode.
+- The stretch bandwidth is missed at ss_hot (266 MHz against 350), at ff_hot and just at tt
+  (349 MHz): the drawn post-amplifier and followers load their nodes with the devices' own
+  extracted capacitance.
+- Corner crossings (`make crossings`, doc/crossings.md, on the final cells), with every block
+  extracted: every figure is met at the 14 crossings. The least margins there are 255 MHz of
+  bandwidth (ff devices, wcs passives, 105 C, 3.0 V, where the threshold branch gives the tails
+  the least current), 1.93 V of output common mode (the same at 3.6 V), 0.78 dB of chain peaking
+  (ss, wcs, 105 C, 3.6 V), 0.113 V above saturation and 9.13 mV of offset (ss devices, bcs
+  passives, 105 C, 3.6 V). The transimpedance is least at the locked ss_cold corner's case.
 
 ## Model
 

@@ -427,3 +427,13 @@ the bandwidth is lost, and above about 45 uA at ss_cold the loads' drop takes th
 mode under 1 V there (1.05 V in attempt 2). Between them the ss_cold to ss_hot ratio of ibp is
 2.6, which is what attempt 2 uses. Because the hot corners now draw less tail current, their
 output common mode rises: 1.87 V at ff_hot, 3.6 V, against 1.79 V before.
+
+Attempt 2 was then drawn (layout/autia_bias.tcl: the threshold NMOS and its follower in a row of
+their own, the 33-segment rsil array with a dummy bar at both ends, the ibp tops between the
+threshold mirror's in the cascode row). With every block extracted, `signoff run
+signoff/autia.toml` gives 60.42 dBOhm at ss_cold, 66.68 at ss_hot and 64.43 at ff_hot, 3.6 V (the
+ratio 4.01 dB), an offset of 8.41, 8.48, 8.61, 8.70 and 8.97 mV at ss_hot, ss_cold, ff_cold,
+ff_hot and ff_hot with 3.6 V, 266 MHz and 0.71 dB of chain peaking at ss_hot, and 12.71 mW at
+tt. The flat macro reads 260 MHz at ss_hot (`signoff run signoff/autia_rx.toml`). Its cost is
+the output common mode at ss_cold (1.05 V against 1.0 V) and THD there (-50.6 dBc against
+-59.5 dBc before), both from the tails' largest current.

@@ -12,7 +12,7 @@ The model bench ran once a corner, as
 
     signoff sim signoff/autia.toml model --corner CORNER -j 1 --out build/records/CORNER
 
-with CORNER in tt, ff_cold, and the records were then made by `python3 -m autia.records build/records doc "signoff sim signoff/autia.toml model --corner CORNER -j 1 --out build/records/CORNER" tt ff_cold` in 68 s of wall
+with CORNER in tt, ff_cold, and the records were then made by `python3 -m autia.records build/records doc "signoff sim signoff/autia.toml model --corner CORNER -j 1 --out build/records/CORNER" tt ff_cold` in 78 s of wall
 time.
 
 ## Fitted models
@@ -22,8 +22,8 @@ blocks extracted and the others as schematics.
 
 | corner | zt Ohm | f0 MHz | q | a3 1/V^2 | vos mV | rin Ohm | in_psd A^2/Hz | vcm V | transistors' bandwidth MHz | input noise uA rms |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1614.2 | 322.0 | 0.776 | 0.05891 | -0.642 | 38.1 | 1.247e-22 | 1.591 | 336.3 | 0.205 |
-| ff_cold | 1088.5 | 433.3 | 0.725 | 0.0855 | -5.427 | 27.1 | 1.155e-22 | 1.932 | 421.5 | 0.205 |
+| tt | 1612.5 | 334.1 | 0.778 | 0.05338 | -0.642 | 38.1 | 1.267e-22 | 1.476 | 349 | 0.209 |
+| ff_cold | 1119.1 | 459.9 | 0.728 | 0.1441 | -5.580 | 27.1 | 1.164e-22 | 1.734 | 446.5 | 0.208 |
 
 The input noise is the model's output noise from 1 to 400 MHz over its transimpedance at 10 MHz,
 computed from in_psd as the noise bench computes it on the transistors.
@@ -47,14 +47,14 @@ takes both levels as Gaussian, which ISI is not, so the margin is the firmer fig
 
 | corner | pattern | bits | noise | delay ns | bit errors | margin mV | level 1 mean / sigma mV | level 0 mean / sigma mV | Q | BER from Q |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | prbs7 | 12700 | on | 2.00 | 0 | 30.41 | 33.54 / 1.920 | -34.86 / 1.927 | 17.8 | 4.9e-71 |
-| tt | prbs7 | 12700 | off | 2.00 | 0 | 31.64 | 33.54 / 1.894 | -34.86 / 1.894 | 18.1 | 3.6e-73 |
-| tt | prbs15 | 32767 | on | 2.00 | 0 | 30.41 | 33.54 / 1.927 | -34.82 / 1.928 | 17.7 | 1.2e-70 |
-| tt | prbs15 | 32767 | off | 2.00 | 0 | 31.64 | 33.54 / 1.895 | -34.83 / 1.894 | 18 | 4.3e-73 |
-| ff_cold | prbs7 | 12700 | on | 1.40 | 0 | 15.27 | 16.48 / 0.285 | -27.34 / 0.286 | 76.8 | below 1e-99 |
-| ff_cold | prbs7 | 12700 | off | 1.40 | 0 | 16.34 | 16.48 / 0.139 | -27.34 / 0.139 | 158 | below 1e-99 |
-| ff_cold | prbs15 | 32767 | on | 1.40 | 0 | 15.43 | 16.48 / 0.285 | -27.33 / 0.287 | 76.6 | below 1e-99 |
-| ff_cold | prbs15 | 32767 | off | 1.40 | 0 | 16.34 | 16.48 / 0.139 | -27.34 / 0.139 | 158 | below 1e-99 |
+| tt | prbs7 | 12700 | on | 1.64 | 0 | 30.29 | 31.79 / 0.398 | -33.09 / 0.401 | 81.2 | below 1e-99 |
+| tt | prbs7 | 12700 | off | 1.64 | 0 | 31.61 | 31.79 / 0.184 | -33.08 / 0.185 | 176 | below 1e-99 |
+| tt | prbs15 | 32767 | on | 1.64 | 0 | 30.34 | 31.79 / 0.400 | -33.08 / 0.402 | 80.8 | below 1e-99 |
+| tt | prbs15 | 32767 | off | 1.64 | 0 | 31.61 | 31.80 / 0.185 | -33.08 / 0.185 | 176 | below 1e-99 |
+| ff_cold | prbs7 | 12700 | on | 1.76 | 0 | 15.85 | 17.87 / 1.106 | -29.06 / 1.111 | 21.2 | below 1e-99 |
+| ff_cold | prbs7 | 12700 | off | 1.76 | 0 | 16.80 | 17.88 / 1.077 | -29.05 / 1.076 | 21.8 | below 1e-99 |
+| ff_cold | prbs15 | 32767 | on | 1.76 | 0 | 15.85 | 17.88 / 1.110 | -29.03 / 1.110 | 21.1 | 1.9e-99 |
+| ff_cold | prbs15 | 32767 | off | 1.76 | 0 | 16.80 | 17.88 / 1.077 | -29.04 / 1.077 | 21.8 | below 1e-99 |
 
 The noise current is checked at the output. The expected sigma follows from in_psd through the
 photodiode model and the model's response, weighted by the interpolation between samples, and
@@ -63,10 +63,10 @@ instants.
 
 | corner | pattern | step ps | share kept | seed | sample sigma uA | output sigma expected mV | output sigma measured mV | ngspice s |
 |---|---|---|---|---|---|---|---|---|
-| tt | prbs7 | 100 | 0.9975 | 7 | 0.790 | 0.3477 | 0.3461 | 10 |
-| tt | prbs15 | 100 | 0.9975 | 15 | 0.790 | 0.3477 | 0.3464 | 26 |
-| ff_cold | prbs7 | 100 | 0.9957 | 7 | 0.760 | 0.2508 | 0.2494 | 13 |
-| ff_cold | prbs15 | 100 | 0.9957 | 15 | 0.760 | 0.2508 | 0.2488 | 33 |
+| tt | prbs7 | 100 | 0.9973 | 7 | 0.796 | 0.3562 | 0.3546 | 11 |
+| tt | prbs15 | 100 | 0.9973 | 15 | 0.796 | 0.3562 | 0.3542 | 28 |
+| ff_cold | prbs7 | 100 | 0.9953 | 7 | 0.763 | 0.2662 | 0.2640 | 14 |
+| ff_cold | prbs15 | 100 | 0.9953 | 15 | 0.763 | 0.2662 | 0.2645 | 36 |
 
 ## Largest photocurrent
 
@@ -80,8 +80,8 @@ in bias current and output.
 
 | corner | incremental transimpedance at 20 uA Ohm | largest photocurrent uA | bias core uA |
 |---|---|---|---|
-| tt | 1593.2 | 562.9 | 10.01 |
-| ff_cold | 1083.2 | 710.9 | 12.26 |
+| tt | 1593.0 | 708.2 | 10.01 |
+| ff_cold | 1113.6 | 1062.7 | 12.26 |
 
 ## THD against amplitude
 
@@ -97,10 +97,10 @@ peak the THD reads -100 dBc or lower, where ngspice's own accuracy sets it.
 
 | corner | dc uA | amplitude uA pp | transistors dBc | model in ngspice dBc | model, closed form dBc | model - transistors dB |
 |---|---|---|---|---|---|---|
-| tt | 60 | 100 | -65.58 | -66.54 | -66.54 | -0.96 |
-| tt | 110 | 200 | -54.44 | -53.48 | -53.48 | +0.96 |
-| ff_cold | 60 | 100 | -65.95 | -70.15 | -70.15 | -4.20 |
-| ff_cold | 110 | 200 | -61.30 | -57.10 | -57.10 | +4.19 |
+| tt | 60 | 100 | -60.55 | -67.41 | -67.41 | -6.86 |
+| tt | 110 | 200 | -61.20 | -54.36 | -54.36 | +6.84 |
+| ff_cold | 60 | 100 | -58.70 | -65.13 | -65.13 | -6.43 |
+| ff_cold | 110 | 200 | -58.47 | -52.07 | -52.07 | +6.41 |
 
 ## Dynamic range
 
@@ -111,8 +111,8 @@ sweep stands in and the range is a lower bound.
 
 | corner | amplitude at -30 dBc uA pp | THD there dBc | input noise uA rms | dynamic range dB |
 |---|---|---|---|---|
-| tt | 552.9 (top of the sweep) | -34.9 | 0.205 | at least 59.6 |
-| ff_cold | 700.9 (top of the sweep) | -34.3 | 0.205 | at least 61.6 |
+| tt | 698.2 (top of the sweep) | -31.5 | 0.209 | at least 61.4 |
+| ff_cold | 663.9 | -30 | 0.208 | 61.1 |
 
 ## Failures
 
