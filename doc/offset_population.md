@@ -5,12 +5,12 @@
 The offset row is judged on 50 fixed seeds. To see whether its margin holds beyond those
 draws, the offset bench (a transient to steady state at 20 uA, with mismatch in every
 block) was run on another draw of seeds at the corners where the offset is largest, one
-run a corner: `signoff sim crossings/autia_population.toml offset --seed 1000 --corner CORNER -j 3 --out build/population/CORNER`. The mean and 3 sigma are read from the two sides that the
+run a corner: `signoff sim crossings/autia_population.toml offset --seed 1000 --corner CORNER -j 1 --out build/population/CORNER`. The mean and 3 sigma are read from the two sides that the
 sign-off records, and the limit and result are its own, from the run's spec/table.md.
 
 | corner | conditions | samples | mean mV | 3 sigma mV | worse side mV | limit | result | netlists |
 |---|---|---|---|---|---|---|---|---|
-| ss_hot | ss, wcs passives, 3 V, 105 C | 200 | +5.38 | 2.67 | 8.0543 | at least -10, at most 10 | met | autia_bias, autia_core, autia_post, autia_sf extracted |
-| ff_hot_high | ff, bcs passives, 3.6 V, 105 C | 200 | -5.96 | 2.81 | -8.7632 | at least -10, at most 10 | met | autia_bias, autia_core, autia_post, autia_sf extracted |
+| ss_hot | ss, wcs passives, 3 V, 105 C | 200 | +5.34 | 2.99 | 8.3296 | at least -10, at most 10 | met | autia_bias, autia_core, autia_post, autia_sf extracted |
+| ff_hot_high | ff, bcs passives, 3.6 V, 105 C | 200 | -6.03 | 3.06 | -9.0957 | at least -10, at most 10 | met | autia_bias, autia_core, autia_post, autia_sf extracted |
 
 Every corner above is met.
