@@ -4,56 +4,56 @@ Typical corner, from `signoff sim signoff/autia.toml BENCH --corner tt`. Configu
 
 | bench | figure | value | where |
 |---|---|---|---|
-| ac | zt_db | 63.67 | tt |
-| ac | bw_mhz | 341.8 | tt |
-| ac | vcm_v | 1.591 | tt |
-| ac | peaking_db | 0.4098 | tt |
+| ac | zt_db | 64.05 | tt |
+| ac | bw_mhz | 349 | tt |
+| ac | vcm_v | 1.476 | tt |
+| ac | peaking_db | 0.3844 | tt |
 | ac | sink_margin_v | 0.3303 | tt |
 | ac | threshold_ua | 20.4 | tt |
 | ac | iin_v | 0.8143 | tt |
-| ac | zt_db | 63.67 | tt cpad=0.75p |
-| ac | bw_mhz | 351.5 | tt cpad=0.75p |
-| ac | vcm_v | 1.591 | tt cpad=0.75p |
-| ac | peaking_db | 0.4449 | tt cpad=0.75p |
+| ac | zt_db | 64.05 | tt cpad=0.75p |
+| ac | bw_mhz | 359.6 | tt cpad=0.75p |
+| ac | vcm_v | 1.476 | tt cpad=0.75p |
+| ac | peaking_db | 0.4208 | tt cpad=0.75p |
 | ac | sink_margin_v | 0.3303 | tt cpad=0.75p |
 | ac | threshold_ua | 20.4 | tt cpad=0.75p |
 | ac | iin_v | 0.8143 | tt cpad=0.75p |
-| link | margin_mv | 29.91 | tt |
+| link | margin_mv | 31.26 | tt |
 | link | bit_errors | 0 | tt |
-| link | delay_ns | 4.2 | tt |
-| link | margin_mv | 29.91 | tt cpad=0.75p |
+| link | delay_ns | 4.16 | tt |
+| link | margin_mv | 31.26 | tt cpad=0.75p |
 | link | bit_errors | 0 | tt cpad=0.75p |
-| link | delay_ns | 4.2 | tt cpad=0.75p |
-| loop | peaking_db | 0.2864 | tt |
-| loop | overshoot_pct | 10.01 | tt |
-| loop | peaking_sig_db | 0.2864 | tt |
-| loop | peaking_dum_db | 0.2441 | tt |
-| loop | peaking_db | 1.364 | tt cpad=0.75p |
+| link | delay_ns | 4.16 | tt cpad=0.75p |
+| loop | peaking_db | 0.2868 | tt |
+| loop | overshoot_pct | 10.04 | tt |
+| loop | peaking_sig_db | 0.2868 | tt |
+| loop | peaking_dum_db | 0.2446 | tt |
+| loop | peaking_db | 1.362 | tt cpad=0.75p |
 | loop | overshoot_pct | 18.07 | tt cpad=0.75p |
-| loop | peaking_sig_db | 1.364 | tt cpad=0.75p |
-| loop | peaking_dum_db | 0.2441 | tt cpad=0.75p |
-| model | bw_mhz | 344.4 | tt |
-| model | zt_db | 63.78 | tt |
-| model | bw_err_pct | 0.7603 | tt |
-| model | in_rms_ua | 0.209 | tt |
-| model | transistor_bw_mhz | 341.8 | tt |
-| model | transistor_zt_db | 63.67 | tt |
-| model | f0_mhz | 326.2 | tt |
-| model | q | 0.7796 | tt |
-| model | a3_per_v2 | 0.06083 | tt |
-| model | vos_mv | -0.6145 | tt |
+| loop | peaking_sig_db | 1.362 | tt cpad=0.75p |
+| loop | peaking_dum_db | 0.2446 | tt cpad=0.75p |
+| model | bw_mhz | 351.4 | tt |
+| model | zt_db | 64.15 | tt |
+| model | bw_err_pct | 0.6843 | tt |
+| model | in_rms_ua | 0.2092 | tt |
+| model | transistor_bw_mhz | 349 | tt |
+| model | transistor_zt_db | 64.05 | tt |
+| model | f0_mhz | 334.1 | tt |
+| model | q | 0.7775 | tt |
+| model | a3_per_v2 | 0.05338 | tt |
+| model | vos_mv | -0.6418 | tt |
 | model | rin_ohm | 38.12 | tt |
-| model | fit_error_db | 0.3168 | tt |
-| noise | in_rms_ua | 0.209 | tt |
-| offset | vos_mv | -2.991 to 0.8707, sigma 0.999 | tt mismatch |
-| offset | vos_mv | -3.053 to 0.8629, sigma 1.01 | tt vdd=3.6 mismatch |
-| startup | t_start_us | 0.5436 | tt |
+| model | fit_error_db | 0.3114 | tt |
+| noise | in_rms_ua | 0.2092 | tt |
+| offset | vos_mv | -2.82 to 2.476, sigma 1.02 | tt mismatch |
+| offset | vos_mv | -2.841 to 2.515, sigma 1.03 | tt vdd=3.6 mismatch |
+| startup | t_start_us | 0.4912 | tt |
 | startup | ibias_ua | 10.01 | tt |
-| startup | istart_ua | 1.616e-07 | tt |
-| startup | power_mw | 11.55 | tt |
-| startup | t_start_fast_us | 0.4014 | tt |
+| startup | istart_ua | 2.209e-07 | tt |
+| startup | power_mw | 12.71 | tt |
+| startup | t_start_fast_us | 0.3536 | tt |
 | startup | t_start_slow_us | 0 | tt |
-| startup | t_start_dead_us | 0.5436 | tt |
-| thd | thd_dbc | -65.17 | tt |
+| startup | t_start_dead_us | 0.4912 | tt |
+| thd | thd_dbc | -60.55 | tt |
 | zin | rin_ohm | 38.12 | tt |
-| zin | phase_max_deg | 38.22 | tt |
+| zin | phase_max_deg | 38.18 | tt |
