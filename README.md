@@ -33,7 +33,7 @@ it needs no start-up of its own and stops with the core.
 
 Every figure below comes from one run of `signoff run signoff/autia.toml` at the five corners of the
 specification, with all four blocks (autia_bias, autia_core, autia_post, autia_sf) extracted from
-their layouts (capacitance only), run by `.ci/run` on a clean clone of commit RUNCOMMIT. The
+their layouts (capacitance only), run by `.ci/run` on a clean clone of commit 381859c (exit 0 in 16 min 4 s on 8 cores, every configuration SIGNOFF PASS). The
 sign-off's own table labels every row of this kind-models configuration "configured"; the
 netlists it simulated are the extracted ones, as each run's cells.spice says. The model rows come
 from the Verilog-A model fitted at each corner on those netlists. The wiring between the blocks
@@ -143,7 +143,7 @@ passes under that capacitor and vor over it, each to the input on its own side. 
 stand upside down on the post-amplifier with their inputs straight above its outputs, and the bias
 stands turned round on the core. The script reads every block's size, port labels and capacitor
 strip from its GDS, and stops if the core's capacitors would meet the post-amplifier's or the two
-wires. The macro is 517.6 by 359.2 um (0.186 mm2). iin, outp and outn are pins on metal4 at the top
+wires. The macro is 517.6 by 359.2 um (0.186 mm2), over our 0.18 mm2 aim since the bias grew by its threshold branch (0.175 mm2 before it). iin, outp and outn are pins on metal4 at the top
 edge, vdd and vss on the ring's metal4 legs. `make layout` writes build/layout/autia_rx.gds with
 its LEF abstract autia_rx.lef beside it; signoff/autia_rx.toml checks DRC, LVS and the LEF, and
 holds the bandwidth of the flat extraction, the wiring between the blocks included, to 250 MHz.

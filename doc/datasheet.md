@@ -15,7 +15,8 @@ mid-eye. All devices are sg13_hv on the 3.3 V I/O supply (3.0 to 3.6 V), -40 to 
   (pin)   |               dummy RGC + 50 Ohm / 1.5 pF copy ------ vor --> inp  degenerated  --> source    --> outp
           |               NMOS mirror: CG sinks, 20 uA ref sink               cascoded NMOS     followers --> outn
           |                     ^ ibc                                          pair, rsil loads   (200 fF each)
-          |  autia_bias: constant-gm core (weak inversion, rsil), start-up, cascoded PMOS outputs
+          |  autia_bias: constant-gm core (weak inversion, rsil), start-up, cascoded PMOS outputs,
+          |              threshold branch (Vgs / rsil) for the post-amplifier's tails
           |                     ibc -> core    ibp -> post    ibf -> followers
 ```
 
@@ -58,7 +59,7 @@ characterised beyond them.
 ## Electrical characteristics
 
 Every figure below comes from one sign-off run, `signoff run signoff/autia.toml`, whose folder is build/signoff/autia and
-whose verdict line reads `SIGNOFF OPEN`. Min and max are taken over the corners that a row
+whose verdict line reads `SIGNOFF PASS`. Min and max are taken over the corners that a row
 holds at, with the corner in parentheses, and typ is the tt corner. Limits and status are
 the sign-off's own, read from its spec/table.md, and the values from its spec/values.csv.
 
@@ -87,42 +88,41 @@ samples at each corner, so min and max are the outer ends and typ is the tt band
 
 | row | description | conditions | min | typ (tt) | max | limit | unit | source | status |
 |---|---|---|---|---|---|---|---|---|---|
-| transimpedance | differential transimpedance at 10 MHz, photodiode model to outp-outn, extracted core |  | 59.79 (ss_cold) | 63.67 | 66.56 (ss_hot) | at least 60 | dBOhm | extracted receiver | missed |
-| bandwidth | -3 dB bandwidth against the 10 MHz transimpedance, extracted core |  | 270.4 (ss_hot) | 341.8 | 427.8 (ff_cold) | at least 250 | MHz | extracted receiver | met |
-| bandwidth_stretch | stretch goal for the -3 dB bandwidth | stretch, gates nothing | 270.4 (ss_hot) | 341.8 | 427.8 (ff_cold) | at least 350 | MHz | extracted receiver | missed (stretch) |
-| booster_peaking | booster loop stability, worse of the signal and dummy halves: current into the regulated-cascode input through its 50 Ohm over the injected photocurrent, largest above its 10 MHz value, extracted core |  | 0.2864 (tt) | 0.2864 | 0.5879 (ss_hot) | at most 3 | dB | extracted receiver | met |
+| transimpedance | differential transimpedance at 10 MHz, photodiode model to outp-outn, extracted core |  | 60.42 (ss_cold) | 64.05 | 66.68 (ss_hot) | at least 60 | dBOhm | extracted receiver | met |
+| bandwidth | -3 dB bandwidth against the 10 MHz transimpedance, extracted core |  | 265.9 (ss_hot) | 349 | 449.5 (ss_cold) | at least 250 | MHz | extracted receiver | met |
+| bandwidth_stretch | stretch goal for the -3 dB bandwidth | stretch, gates nothing | 265.9 (ss_hot) | 349 | 449.5 (ss_cold) | at least 350 | MHz | extracted receiver | missed (stretch) |
+| booster_peaking | booster loop stability, worse of the signal and dummy halves: current into the regulated-cascode input through its 50 Ohm over the injected photocurrent, largest above its 10 MHz value, extracted core |  | 0.2868 (tt) | 0.2868 | 0.5885 (ss_hot) | at most 3 | dB | extracted receiver | met |
 | input_resistance | real part of the input impedance at 10 MHz, extracted core |  | 27.14 (ff_cold) | 38.12 | 56.51 (ss_hot) | at most 60 | Ohm | extracted receiver | met |
-| input_inductive | largest input impedance phase below the first resonance; positive, read as at least 1 degree so that numerical noise cannot pass, extracted core |  | 34.55 (ss_cold) | 38.22 | 38.22 (tt) | at least 1 | deg | extracted receiver | met |
-| input_noise | output noise integrated from 1 to 400 MHz over the 10 MHz transimpedance, .noise on the extracted core |  | 0.2081 (ss_hot) | 0.209 | 0.2199 (ff_hot) | at most 0.5 | uA rms | extracted receiver | met |
-| eye_margin | PRBS7 at 250 Mb/s, 0 to 40 uA, 100 ps edges: least distance of either level from zero differential at the sampling instant, nominal devices, extracted core |  | 14.42 (ss_cold) | 29.91 | 37.11 (ss_hot) | at least 10 | mV | extracted receiver | met |
+| input_inductive | largest input impedance phase below the first resonance; positive, read as at least 1 degree so that numerical noise cannot pass, extracted core |  | 34.59 (ss_cold) | 38.18 | 38.18 (tt) | at least 1 | deg | extracted receiver | met |
+| input_noise | output noise integrated from 1 to 400 MHz over the 10 MHz transimpedance, .noise on the extracted core |  | 0.2048 (ss_hot) | 0.2092 | 0.2162 (ss_cold) | at most 0.5 | uA rms | extracted receiver | met |
+| eye_margin | PRBS7 at 250 Mb/s, 0 to 40 uA, 100 ps edges: least distance of either level from zero differential at the sampling instant, nominal devices, extracted core |  | 15.53 (ss_cold) | 31.26 | 37.65 (ss_hot) | at least 10 | mV | extracted receiver | met |
 | function_typical | bits of the PRBS7 pattern decided wrongly by the sign of outp-outn at the sampling instant | tt only | 0 (tt) | 0 | 0 (tt) | at most 0 |  | extracted receiver | met |
 | function | bits of the PRBS7 pattern decided wrongly by the sign of outp-outn at the sampling instant, at every corner |  | 0 (tt) | 0 | 0 (tt) | at most 0 |  | extracted receiver | met |
-| thd | 100 uA peak-to-peak on 60 uA DC at 10 MHz, on transistors |  | -65.62 (ff_cold) | -65.17 | -59.52 (ss_cold) | at most -30 | dBc | extracted receiver | met |
-| thd_stretch | stretch goal for THD at the same input | stretch, gates nothing | -65.62 (ff_cold) | -65.17 | -59.52 (ss_cold) | at most -40 | dBc | extracted receiver | met (stretch) |
-| offset | untrimmed differential output offset at 20 uA input, reference current error included, \|mean\| + 3 sigma over fixed-seed mismatch | mismatch, mean -/+ 3 sigma of 50 samples | -9.047 (ff_hot) | -3.718 to 2.275 | 8.226 (ss_hot) | at least -10, at most 10 | mV | extracted receiver | met |
-| power | supply power in steady state after start-up, from a transient, 20 uA input; no figure unless the bias current lies within its window | tt only | 11.55 (tt) | 11.55 | 11.55 (tt) | at most 18 | mW | extracted receiver | met |
-| bias_startup | from zero current, worse of 1 us and 100 us supply ramps: from the end of the ramp until the bias current stays within 2 % of its steady value; no figure unless that steady value lies within 0.75 to 1.35 times the design current |  | 0.4587 (ff_cold) | 0.5449 | 0.68 (ss_hot) | at most 10 | us | extracted receiver | met |
-| model_bandwidth | Verilog-A model's -3 dB bandwidth against the transistors', parameters fitted from block simulations at the same corner |  | 0.4604 (ss_hot) | 0.7603 | 0.7603 (tt) | at most 10 | % | model, fitted on the extracted receiver | met |
+| thd | 100 uA peak-to-peak on 60 uA DC at 10 MHz, on transistors |  | -66.47 (ff_hot) | -60.55 | -50.62 (ss_cold) | at most -30 | dBc | extracted receiver | met |
+| thd_stretch | stretch goal for THD at the same input | stretch, gates nothing | -66.47 (ff_hot) | -60.55 | -50.62 (ss_cold) | at most -40 | dBc | extracted receiver | met (stretch) |
+| offset | untrimmed differential output offset at 20 uA input, reference current error included, \|mean\| + 3 sigma over fixed-seed mismatch | mismatch, mean -/+ 3 sigma of 50 samples | -8.705 (ff_hot) | -3.637 to 2.479 | 8.411 (ss_hot) | at least -10, at most 10 | mV | extracted receiver | met |
+| power | supply power in steady state after start-up, from a transient, 20 uA input; no figure unless the bias current lies within its window | tt only | 12.71 (tt) | 12.71 | 12.71 (tt) | at most 18 | mW | extracted receiver | met |
+| bias_startup | from zero current, worse of 1 us and 100 us supply ramps: from the end of the ramp until the bias current stays within 2 % of its steady value; no figure unless that steady value lies within 0.75 to 1.35 times the design current |  | 0.4131 (ff_cold) | 0.4912 | 0.6106 (ss_hot) | at most 10 | us | extracted receiver | met |
+| model_bandwidth | Verilog-A model's -3 dB bandwidth against the transistors', parameters fitted from block simulations at the same corner |  | 0.587 (ss_hot) | 0.6843 | 0.8108 (ss_cold) | at most 10 | % | model, fitted on the extracted receiver | met |
 
 ### Project rows
 
 | row | description | conditions | min | typ (tt) | max | limit | unit | source | status |
 |---|---|---|---|---|---|---|---|---|---|
-| output_common_mode_low | output common mode at 20 uA input, above the comparator's lowest input level |  | 1.242 (ss_hot) | 1.591 | 1.932 (ff_cold) | at least 1 | V | extracted receiver | met |
-| output_common_mode_high | output common mode at 20 uA input, below the comparator's highest input level |  | 1.242 (ss_hot) | 1.591 | 1.932 (ff_cold) | at most 2 | V | extracted receiver | met |
-| loop_overshoot | overshoot of either half's input current for a 2 uA step, through its 50 Ohm |  | 10.01 (tt) | 10.01 | 12.53 (ss_hot) | at most 25 | % | extracted receiver | met |
+| output_common_mode_low | output common mode at 20 uA input, above the comparator's lowest input level |  | 1.049 (ss_cold) | 1.476 | 1.734 (ff_cold) | at least 1 | V | extracted receiver | met |
+| output_common_mode_high | output common mode at 20 uA input, below the comparator's highest input level |  | 1.049 (ss_cold) | 1.476 | 1.734 (ff_cold) | at most 2 | V | extracted receiver | met |
+| loop_overshoot | overshoot of either half's input current for a 2 uA step, through its 50 Ohm |  | 10.04 (tt) | 10.04 | 12.54 (ss_hot) | at most 25 | % | extracted receiver | met |
 | bias_current_low | bias core current after start-up, at least 0.75 x its 10 uA design value |  | 8.59 (ss_hot) | 10.01 | 12.39 (ss_cold) | at least 7.5 | uA | extracted receiver | met |
 | bias_current_high | bias core current after start-up, at most 1.35 x its 10 uA design value |  | 8.59 (ss_hot) | 10.01 | 12.39 (ss_cold) | at most 13.5 | uA | extracted receiver | met |
-| startup_branch_off | start-up branch current after start, at most 1 % of the bias core current |  | 1.028e-07 (ss_cold) | 1.61e-07 | 1.386e-05 (ff_hot) | at most 0.1 | uA | extracted receiver | met |
-| booster_peaking_pad | booster peaking with 0.75 pF of the 1.5 pF (the pin's pad and ESD) directly on iin | at cpad=0.75p | 0.9288 (ss_cold) | 1.364 | 1.463 (ss_hot) | at most 3 | dB | extracted receiver | met |
-| bandwidth_pad | bandwidth with 0.75 pF of the 1.5 pF directly on iin | at cpad=0.75p | 276.8 (ss_hot) | 351.5 | 444.5 (ss_cold) | at least 250 | MHz | extracted receiver | met |
-| eye_margin_pad | PRBS7 eye margin with 0.75 pF of the 1.5 pF directly on iin | at cpad=0.75p | 14.42 (ss_cold) | 29.91 | 37.11 (ss_hot) | at least 10 | mV | extracted receiver | met |
+| startup_branch_off | start-up branch current after start, at most 1 % of the bias core current |  | 1.585e-07 (ss_cold) | 2.209e-07 | 1.471e-05 (ff_hot) | at most 0.1 | uA | extracted receiver | met |
+| booster_peaking_pad | booster peaking with 0.75 pF of the 1.5 pF (the pin's pad and ESD) directly on iin | at cpad=0.75p | 0.9282 (ss_cold) | 1.362 | 1.463 (ss_hot) | at most 3 | dB | extracted receiver | met |
+| bandwidth_pad | bandwidth with 0.75 pF of the 1.5 pF directly on iin | at cpad=0.75p | 272.1 (ss_hot) | 359.6 | 473.9 (ss_cold) | at least 250 | MHz | extracted receiver | met |
+| eye_margin_pad | PRBS7 eye margin with 0.75 pF of the 1.5 pF directly on iin | at cpad=0.75p | 15.53 (ss_cold) | 31.26 | 37.65 (ss_hot) | at least 10 | mV | extracted receiver | met |
 | function_pad | PRBS7 bits decided wrongly with 0.75 pF of the 1.5 pF directly on iin | at cpad=0.75p | 0 (tt) | 0 | 0 (tt) | at most 0 |  | extracted receiver | met |
-| offset_fast_hot_high_supply | untrimmed differential output offset at ff, bcs, 105 C and 3.6 V | at vdd=3.6, mismatch, mean -/+ 3 sigma of 50 samples, ff_hot only | -9.356 (ff_hot) |  | -2.942 (ff_hot) | at least -10, at most 10 | mV | extracted receiver | met |
-| loop_overshoot_pad | input current overshoot for a 2 uA step with 0.75 pF of the 1.5 pF directly on iin | at cpad=0.75p | 15.59 (ss_cold) | 18.07 | 18.58 (ss_hot) | at most 25 | % | extracted receiver | met |
-| startup_branch_off_cold_high_supply | start-up branch current after start at ss, wcs, -40 C and 3.6 V, at most 1 % of the bias core current | at vdd=3.6, ss_cold only | 1.458e-07 (ss_cold) |  | 1.458e-07 (ss_cold) | at most 0.1 | uA | extracted receiver | met |
-| model_bw_mhz | the fitted Verilog-A model's own -3 dB bandwidth, photodiode model in front |  | 271.6 (ss_hot) | 344.4 | 430.4 (ff_cold) | at least 250 | MHz | model, fitted on the extracted receiver | met |
-| chain_peaking | peaking of the whole chain's transimpedance above its 10 MHz value, photodiode model in front; more rings the eye's first bit after a transition |  | 0.06445 (ss_cold) | 0.4098 | 0.8082 (ss_hot) | at most 1 | dB | extracted receiver | met |
+| offset_fast_hot_high_supply | untrimmed differential output offset at ff, bcs, 105 C and 3.6 V | at vdd=3.6, mismatch, mean -/+ 3 sigma of 50 samples, ff_hot only | -8.966 (ff_hot) |  | -2.914 (ff_hot) | at least -10, at most 10 | mV | extracted receiver | met |
+| loop_overshoot_pad | input current overshoot for a 2 uA step with 0.75 pF of the 1.5 pF directly on iin | at cpad=0.75p | 15.64 (ss_cold) | 18.07 | 18.58 (ss_hot) | at most 25 | % | extracted receiver | met |
+| model_bw_mhz | the fitted Verilog-A model's own -3 dB bandwidth, photodiode model in front |  | 267.5 (ss_hot) | 351.4 | 453.2 (ss_cold) | at least 250 | MHz | model, fitted on the extracted receiver | met |
+| chain_peaking | peaking of the whole chain's transimpedance above its 10 MHz value, photodiode model in front; more rings the eye's first bit after a transition |  | 0.06975 (ff_hot) | 0.3844 | 0.7063 (ss_hot) | at most 1 | dB | extracted receiver | met |
 | sink_saturation_margin | least drain-source voltage above saturation of the common-gate and reference sinks, from replicas on the receiver's ibc at the transient's steady state |  | 0.113 (ff_hot) | 0.3303 | 0.4672 (ss_cold) | at least 0.1 | V | extracted receiver | met |
 
 ### Decision threshold and input level
@@ -204,14 +204,14 @@ and writes them to build/signoff/autia/spec/model/CORNER/fit.json.
 
 | parameter | unit | tt | ss_hot | ss_cold | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| zt | Ohm | 1545 | 2180 | 981 | 1044 | 1646 |
-| f0 | MHz | 326.2 | 246.3 | 443.4 | 438.5 | 307.9 |
-| q |  | 0.7796 | 0.8196 | 0.7222 | 0.7278 | 0.7254 |
-| a3 | 1/V^2 | 0.06083 | 0.04948 | 0.1467 | 0.08739 | 0.05588 |
-| vos | mV | -0.6144 | 5.288 | -5.133 | -5.205 | -5.839 |
-| rin | Ohm | 38.12 | 56.51 | 37.17 | 27.14 | 44.66 |
-| input noise density | pA/sqrt(Hz) | 11.31 | 12.11 | 11.18 | 10.89 | 12.54 |
-| vcm | V | 1.591 | 1.242 | 1.315 | 1.932 | 1.292 |
+| zt | Ohm | 1612 | 2207 | 1058 | 1119 | 1636 |
+| f0 | MHz | 334.1 | 246 | 458.4 | 459.9 | 304.4 |
+| q |  | 0.7775 | 0.8041 | 0.7464 | 0.7278 | 0.7064 |
+| a3 | 1/V^2 | 0.05338 | 0.04921 | 0.4884 | 0.1441 | 0.05855 |
+| vos | mV | -0.6418 | 5.365 | -5.521 | -5.58 | -5.811 |
+| rin | Ohm | 38.12 | 56.51 | 37.16 | 27.14 | 44.66 |
+| input noise density | pA/sqrt(Hz) | 11.26 | 12.03 | 11.11 | 10.79 | 12.49 |
+| vcm | V | 1.476 | 1.249 | 1.049 | 1.734 | 1.371 |
 | iref | uA | 20 | 20 | 20 | 20 | 20 |
 
 The model's own bandwidth against the transistors', both behind the photodiode model, as
@@ -219,16 +219,16 @@ printed in build/signoff/autia/spec/model/CORNER/command.log:
 
 | corner | transistors (MHz) | model (MHz) | error (%) | transistors (dBOhm) | model (dBOhm) | worst fit error (dB) |
 |---|---|---|---|---|---|---|
-| tt | 341.8 | 344.4 | 0.7603 | 63.67 | 63.78 | 0.3168 |
-| ss_hot | 270.4 | 271.6 | 0.4604 | 66.56 | 66.77 | 0.4937 |
-| ss_cold | 423.7 | 426.5 | 0.6493 | 59.79 | 59.83 | 0.1457 |
-| ff_cold | 427.8 | 430.4 | 0.6149 | 60.33 | 60.37 | 0.1481 |
-| ff_hot | 302.7 | 304.7 | 0.642 | 64.27 | 64.33 | 0.2096 |
+| tt | 349 | 351.4 | 0.6843 | 64.05 | 64.15 | 0.3114 |
+| ss_hot | 265.9 | 267.5 | 0.587 | 66.68 | 66.88 | 0.4551 |
+| ss_cold | 449.5 | 453.2 | 0.8108 | 60.42 | 60.49 | 0.2294 |
+| ff_cold | 446.5 | 449.4 | 0.6578 | 60.94 | 60.98 | 0.1572 |
+| ff_hot | 291.7 | 293.6 | 0.6454 | 64.22 | 64.28 | 0.1704 |
 
 ![model against transistors](datasheet_model.png)
 
 Transimpedance of the transistors (solid) and of the fitted model (dashed) at
-tt (tt also has the largest bandwidth error), from
+tt and ss_cold (ss_cold has the largest bandwidth error), from
 build/signoff/autia/spec/model/CORNER/ac/ac.raw and model/model_ac.raw, model, fitted on the extracted receiver.
 
 ### Model records

@@ -290,6 +290,11 @@ signoff/autia_rx.toml`: the flat macro 260.1 MHz at ss_hot. A sweep at ss_cold a
 the boost capacitor unchanged gave 59.94, 60.03, 60.12 and 60.21 dBOhm at 33.5, 33, 32.5 and 32 um,
 with 266, 263, 260 and 258 MHz at ss_hot. Each 0.1 dB of gain adds about 0.09 mV to the offset at
 ff_hot, 3.6 V, so 32.3 um leaves 0.15 dB on the transimpedance row and 0.33 mV on the offset row.
+At the five corners that step read 64.05, 66.95, 60.15, 60.70 and 64.65 dBOhm (tt, ss_hot,
+ss_cold, ff_cold, ff_hot), so the ratio of ff_hot to ss_cold stayed at about 4.5 dB at 3.0 V (the
+ac bench was not run at ff_hot, 3.6 V), and the offset 8.73, 8.30, 8.56, 9.36 and 9.67 mV at
+ss_hot, ss_cold, ff_cold, ff_hot and ff_hot with 3.6 V. It met the locked rows but missed the
+60.3 dBOhm and 9.5 mV aims.
 
 ## Chain peaking over 1 dB at ss_hot (autia_post)
 The chain's transimpedance peaked by 1.20 dB at ss_hot (ac bench, new figure peaking_db) against
@@ -376,6 +381,9 @@ followers on the post-amplifier with pop and pon straight up, and puts the bias 
 the 979 Ohm degeneration it read 264.5 MHz at ss_hot (`signoff run signoff/autia_rx.toml`); vos
 and vor carry about 9.5 and 7.3 fF of wiring, from about 23 fF each (the flat extraction's capacitors less the blocks' own). Running both wires over the
 capacitor gave 262.5 to 263.6 MHz, and the capacitor strips side by side 262.3 MHz in 0.186 mm2.
+The bias cell's threshold branch (the last section) then took the macro to 517.6 x 359.2 um
+(0.186 mm2), over the 0.18 mm2 aim, since the bias is the tallest block on its side; the
+placement was not changed for it.
 
 ## Chain gain falling with temperature (autia_bias, autia_post)
 The transimpedance at ss_cold and the offset at the hot corners were held apart by the chain's own
