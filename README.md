@@ -91,9 +91,12 @@ points and its THD near the top of the range is only an estimate.
 ### Margins and open points
 
 - Transimpedance and offset. The threshold branch moves the ratio of the transimpedance at
-  ff_hot, 3.6 V to that at ss_cold from 4.70 to 4.01 dB (64.43 against 60.42 dBOhm), so both rows
+  ff_hot, 3.6 V to that at ss_cold from 4.70 to 4.01 dB (64.43 dBOhm from `signoff sim signoff/autia.toml ac --corner ff_hot
+  --at vdd=3.6`, against 60.42), so both rows
   now have margin: 0.42 dB at ss_cold and at least 1.03 mV of offset at every corner.
-  POPULATIONLINE
+  On 200 other seeds (`make offset-population`, doc/offset_population.md) the offset reads
+  8.33 mV at ss_hot and 9.10 mV at ff_hot, 3.6 V, below 10 mV; about 6 mV of it is the mean, the
+  20 uA reference current's error times the transimpedance.
 - Thin margins. The output common mode is 1.05 V at ss_cold against 1.0 V, where the threshold
   branch gives the tails the most current (about 1.2 mA a side) and the loads drop the most. The
   sinks stand 0.113 V above saturation at ff_hot against 0.1 V. THD at ss_cold is -50.6 dBc,
