@@ -269,18 +269,6 @@ proc bar_chain {cell l pitch n x0 y first_side first last below above} {
     }
 }
 
-# dummy bars one pitch beyond both ends, shorted along their length and tied to the ring below,
-# so that the end bars see the same neighbours as the inner ones
-proc bar_dummies {cell l pitch n x0 y below} {
-    set head [expr {$l / 2.0 + 0.2}]
-    foreach i [list -1 $n] {
-        set x [expr {$x0 + $i * $pitch}]
-        place $cell $x $y
-        rect metal2 [expr {$x - 0.18}] [expr {$y - $head - 0.345}] [expr {$x + 0.18}] [expr {$y + $head + 0.345}]
-        bar_end vss $x [expr {$y - $head}] $below
-    }
-}
-
 # a metal2 stub from y to the net's track in a channel, or to the channel's ring with a via to metal1
 proc bar_end {net x y channel {w 0.36}} {
     global channel_tracks channel_reach channel_ring
@@ -399,7 +387,8 @@ proc build {} {
     set kick_cell [device rsil w $kick_w l $kick_l guard 0 bar 0]
     bar_chain $kick_cell $kick_l $kick_pitch [llength $kick_bars] $x_kick $y_bars -1 st_a st_b ring_below low
     set threshold_cell [device rsil w $threshold_w l $threshold_l guard 0 bar 0]
-    bar_dummies $threshold_cell $threshold_l $threshold_pitch [llength $threshold_bars] $x_threshold $y_bars ring_below
+    bar_dummies $threshold_cell $x_threshold [llength $threshold_bars] $threshold_pitch $y_bars \
+        [expr {$threshold_l / 2.0 + 0.2}] ring_below
     bar_chain $threshold_cell $threshold_l $threshold_pitch [llength $threshold_bars] $x_threshold $y_bars -1 \
         threshold_gate vss ring_below low
     ring psc -1 $ring_low $bars_right $ring_high

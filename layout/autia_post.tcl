@@ -230,17 +230,6 @@ proc bar_place {cell x y head} {
     }
 }
 
-# dummy bars one pitch beyond both ends, shorted along their length and tied to vss below the
-# row, so that the end bars see the same neighbours as the inner ones
-proc bar_dummies {cell x0 count pitch y head below} {
-    foreach i [list -1 $count] {
-        set x [expr {$x0 + $i * $pitch}]
-        place $cell $x $y
-        rect metal2 [expr {$x - 0.18}] [expr {$y - $head - 0.345}] [expr {$x + 0.18}] [expr {$y + $head + 0.345}]
-        bar_end vss $x [expr {$y - $head}] $below
-    }
-}
-
 proc bar_links {p x0 pitch y head first_side nets below above} {
     set n [llength $p]
     for {set k 1} {$k < $n} {incr k} {

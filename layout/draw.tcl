@@ -75,3 +75,15 @@ proc fingers {name} {
 proc finger_w {name} {
     return [expr {[size $name w] / [fingers $name]}]
 }
+
+# dummy bars one pitch beyond both ends of an array, shorted along their length and tied to vss
+# in the channel below it, so that the end bars see the same neighbours as the inner ones; head is
+# the distance from a bar's centre to its contact head, and bar_end is the block's own
+proc bar_dummies {cell x0 count pitch y head below} {
+    foreach i [list -1 $count] {
+        set x [expr {$x0 + $i * $pitch}]
+        place $cell $x $y
+        rect metal2 [expr {$x - 0.18}] [expr {$y - $head - 0.345}] [expr {$x + 0.18}] [expr {$y + $head + 0.345}]
+        bar_end vss $x [expr {$y - $head}] $below
+    }
+}
