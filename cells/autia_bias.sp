@@ -77,10 +77,12 @@ XIBF_CASCODE2 ibf pcascode ibf_top vdd sg13_hv_pmos w=20u l=1u ng=2
 * ibp is the Vgs of XTHRESHOLD over an rsil, so it falls with temperature and the post-amplifier's
 * gm falls faster than rsil rises: the chain's gain then drifts less than Rd. The branch has no
 * start-up of its own, because it runs from the core's mirror and stops with it.
+* one output unit on pgate, about 10 uA into the threshold device
 XTHRESHOLD_SOURCE_TOP threshold_top pgate vdd vdd sg13_hv_pmos w=20u l=6u ng=2
 XTHRESHOLD_SOURCE_CASCODE threshold_drain pcascode threshold_top vdd sg13_hv_pmos w=20u l=1u ng=2
 * weak inversion at 10 uA, 0.62 V at tt, falling about 1 mV/K
 XTHRESHOLD threshold_drain threshold_gate vss vss sg13_hv_nmos w=80u l=2u ng=8
+* carries the rsil current, so that the threshold device keeps the mirror's 10 uA alone
 XTHRESHOLD_FOLLOWER threshold_mirror threshold_drain threshold_gate vss sg13_hv_nmos w=20u l=1u ng=2
 * about 25 kOhm, 26 uA at tt
 * (33 segments)
