@@ -111,6 +111,119 @@ points and its THD near the top of the range is only an estimate.
   (ss, wcs, 105 C, 3.6 V), 0.113 V above saturation and 9.13 mV of offset (ss devices, bcs
   passives, 105 C, 3.6 V). The transimpedance is least at the locked ss_cold corner's case.
 
+## Modes
+
+The receiver has two modes besides the one of the specification. An enable from the MCU's 1.2 V
+core domain powers it down, and an adaptive decision level follows the mean photocurrent of
+DC-balanced data, so that links from 0 to 24 uA up to 0 to 400 uA are decided right and the 20 uA
+reference's error leaves the offset. Fixed mode (en high, auto low) is the receiver above, and
+every row of the specification is judged in it.
+
+| port | domain | meaning |
+|---|---|---|
+| vddl | 1.08 to 1.32 V | the MCU's core supply, used by the control inputs only |
+| en | vddl | high: receiver on; low: power-down |
+| auto | vddl | high: adaptive decision level; low: the fixed 20 uA reference |
+
+| en | auto | mode | outp - outn |
+|---|---|---|---|
+| low | any | power-down, every vdd path open | outp at vss, outn at vdd: a steady zero |
+| high | low | fixed: 20 uA reference sink on the dummy | +Zt (Ipd - 20 uA) |
+| high | high | adaptive: the loop's sink on the dummy | +Zt (Ipd - mean Ipd) |
+| vddl absent or below about 0.7 V | any | forced power-down and fixed, whatever the latches hold | as power-down |
+
+### Control (autia_ctrl)
+
+Ports vdd vss vddl en auto on onb adapt fixed, every output in the vdd domain. en and auto each
+pass an sg13_lv inverter on vddl and drive the two sg13_hv NMOS pull-downs of a cross-coupled
+sg13_hv PMOS latch. The pull-downs see only 1.08 V of gate drive at ss_cold, so the latch PMOS
+are long and the flip is shown at that corner. With vddl absent both inverters give 0 V, neither
+pull-down conducts and a latch keeps whatever state it powered up in. A vddl-present detector in
+the vdd domain (an sg13_hv NMOS gated by vddl against a long PMOS pull-up of about 0.1 uA, with
+hysteresis) therefore gates both latch outputs: on = en latched AND vddl present, adapt = auto
+latched AND on, onb and fixed their complements. The gates are static CMOS, so the control draws
+no current but the detector's 0.1 uA while vddl is up.
+
+### Power-down
+
+With on low:
+
+- autia_bias: pgate is pulled to vdd and ngate to vss, and the start-up's kick path is opened by a
+  third NMOS in series with its two. Clamping the start-up's sense node low instead would spend
+  the whole budget in its always-on 1 uA pull-up. The threshold branch and every output (ibc,
+  ibp, ibf, ibd) stop with the core.
+- autia_core: iin and din are shorted to vss through NMOS switches of about 100 Ohm, so the
+  photodiode sits at zero bias and its current, dark or lit, returns through vss and never reaches
+  a supply (400 uA gives 40 mV on the pin). Rd and Rb are cut at their vdd ends by PMOS headers,
+  where a switch's resistance adds to kilohms, never in the booster's source. The common-gate
+  gates are pulled to vss. The sinks are off with ibc.
+- autia_sf: the post-amplifier's tails are off, so its loads pull the followers' gates to vdd. A
+  PMOS header opens the followers' drains, then outp is parked at vss by an NMOS and outn at vdd
+  by a PMOS, with no static path left.
+- autia_dl: off with ibd, its sink cut from dref.
+
+The switches that stay in the signal path in fixed mode are sized so that no row of the
+specification loses its margin: the iin and din switches are matched, so their leakage and
+capacitance appear on both halves, and each header adds at most a few per cent to its resistor.
+Wake-up is the bias's own start-up (0.5 us at tt) followed by the chain's settling, against 5 us.
+
+### Adaptive decision level (autia_dl)
+
+Ports vdd vss outp outn adapt on ibd dref. ibd is a 20 uA output of the bias (two units of its
+PMOS mirror). In adaptive mode the 20 uA reference sink is cut from din by an NMOS in its drain,
+gated by fixed, and the loop's own sink on dref (the dummy's photodiode copy, 50 Ohm from din)
+takes its place:
+
+- A PMOS pair of large devices senses outp - outn through series resistors, which keep the pair's
+  capacitance off the outputs in fixed mode too and filter the data. It has an NMOS mirror load and
+  charges an integrating cap_cmim Cint to vss.
+- The integrator's voltage Vint sets the sink, which is clamped between a floor of about 7 uA and
+  a ceiling of about 230 uA (at least 210 uA at every corner, above the 200 uA mean of 0 to 400 uA).
+  Vint itself is clamped to the same range, so it cannot wind up in darkness or overload.
+- While adapt is low, Vint is held at the 20 uA point, the gate voltage of a scaled replica of the
+  sink that carries a copy of ibd, so that the loop starts near its answer on wake-up.
+
+outp - outn = Zt (Ipd - Isink) + Vos, and the loop nulls its mean, so the 20 uA reference's error
+and the offsets of the post-amplifier and followers are inside it. The sense pair's own offset is
+not, which is why its devices are large. With gm_s the sense pair's transconductance and gm_k
+the sink's (dIsink/dVint), the loop is first order:
+
+    tau = Cint / (gm_s gm_k Zt)
+
+It is slowest at ff_cold (Zt 1.11 kOhm) at the smallest mean current, where gm_k is least. With
+Cint = 4 pF, gm_s = 12 uS and gm_k = 100 uS at 12 uA, tau = 3.0 us there. At ss_hot (Zt 2.15 kOhm)
+and a 200 uA mean the loop would be ten times faster, but the sense pair is then driven far past
+its linear range by the 400 uA swing, so Vint slews at I_s / Cint (0.25 V/us for 1 uA) and moves
+by at most 7 mV over PRBS7's 7-bit run. On PRBS15's 15-bit run (60 ns) at 0 to 24 uA the level
+moves by 60 ns / 3 us of the 12 uA half swing, 2 %.
+
+- A dark fibre leaves the sink at its floor: outp - outn = -7 uA x Zt, -8 mV at ff_cold to -15 mV at
+  ss_hot, a steady zero, beyond the sense pair's offset.
+- When light returns after darkness, Vint starts at the floor's clamp. The level is then between
+  the zeros and the ones of any swing of the range, so the bits are right at once, and the loop
+  reaches the mean in a few tau.
+- The decision level stays where the chain's output common mode is, 1.0 to 2.0 V, since the loop
+  moves only the dummy's current.
+- The extra power is the sense pair, the replica and ibd, about 30 uA or 0.1 mW at tt, against 0.5
+  mW. A link of 0 to 400 uA draws its 200 uA mean through the dummy too.
+
+Adaptive mode needs DC-balanced data (PRBS, 8b10b, Manchester). An optical encoder's unbalanced
+pattern uses fixed mode.
+
+### Budgets of the modes (project rows, every corner unless named)
+
+| figure | target |
+|---|---|
+| supply current in power-down, vdd and vddl, dark and with 40 and 400 uA of light | <= 1 uA at tt, <= 5 uA |
+| photodiode pin in power-down, with light | within 0.1 V of vss |
+| vddl absent with vdd up, from either latch state; vddl rising after vdd; vddl dropped while on | power-down, same current |
+| wake-up, en high to PRBS7 decided right with margin >= 10 mV | <= 5 us fixed, <= 20 us adaptive |
+| en toggled off and on during data | the receiver starts again every time |
+| adaptive mode, PRBS7 at 0 to 24 uA and 0 to 400 uA | 0 errors, margin >= 10 mV |
+| adaptive offset, mean + 3 sigma, 50 seeds, DC input | <= 3 mV |
+| dark fibre; light back after 100 us of darkness | steady zero; bits right within 10 us |
+| power in adaptive mode above fixed mode | <= 0.5 mW at tt |
+
 ## Model
 
 model/autia.va is a Verilog-A model of the whole receiver for OpenVAF: the photocurrent through the
