@@ -141,8 +141,12 @@ are long and the flip is shown at that corner. With vddl absent both inverters g
 pull-down conducts and a latch keeps whatever state it powered up in. A vddl-present detector in
 the vdd domain (an sg13_hv NMOS gated by vddl against a long PMOS pull-up of about 0.1 uA, with
 hysteresis) therefore gates both latch outputs: on = en latched AND vddl present, adapt = auto
-latched AND on, onb and fixed their complements. The gates are static CMOS, so the control draws
-no current but the detector's 0.1 uA while vddl is up.
+latched AND on, onb and fixed their complements. The detector does more than gate the outputs:
+while vddl is below its trip point it resets both latches to off and fixed, and that trip point
+is ratioed against replicas of a latch pull-down and PMOS so that it lies above the voltage at
+which the latch can be written, at every corner. A slow vddl ramp or a brown-out therefore never
+leaves a latch in its power-up state. The gates are static CMOS, so the control draws no current
+but the detector's 0.1 uA while vddl is up.
 
 ### Power-down
 
@@ -150,38 +154,49 @@ With on low:
 
 - autia_bias: pgate is pulled to vdd and ngate to vss, and the start-up's kick path is opened by a
   third NMOS in series with its two. Clamping the start-up's sense node low instead would spend
-  the whole budget in its always-on 1 uA pull-up. The threshold branch and every output (ibc,
-  ibp, ibf, ibd) stop with the core.
+  the whole budget in its always-on 1 uA pull-up. The threshold branch stops with the core, and
+  every output line (ibc, ibp, ibf, ibd) is pulled to vss by a small NMOS, because the large
+  mirror gates would otherwise discharge through their diodes in weak inversion for tens of us.
 - autia_core: iin and din are shorted to vss through NMOS switches of about 100 Ohm, so the
   photodiode sits at zero bias and its current, dark or lit, returns through vss and never reaches
-  a supply (400 uA gives 40 mV on the pin). Rd and Rb are cut at their vdd ends by PMOS headers,
-  where a switch's resistance adds to kilohms, never in the booster's source. The common-gate
-  gates are pulled to vss. The sinks are off with ibc.
-- autia_sf: the post-amplifier's tails are off, so its loads pull the followers' gates to vdd. A
-  PMOS header opens the followers' drains, then outp is parked at vss by an NMOS and outn at vdd
-  by a PMOS, with no static path left.
-- autia_dl: off with ibd, its sink cut from dref.
+  a supply (400 uA gives 40 mV on the pin). The common-gate gates are pulled to vss, and Rb is
+  cut at its vdd end by a PMOS header, where a switch's resistance adds to kilohms, never in the
+  booster's source. Rd needs no header: with its common-gate device off it carries only that
+  device's leakage (nA), and a header would add its resistance to Rd, lowering the vos pole at
+  ss_hot where the bandwidth has least margin. The sinks are off with ibc.
+- autia_sf: the post-amplifier's tails are off, so its loads pull the followers' gates to vdd.
+  Each follower's drains are opened by a PMOS header of its own, then outp is parked at vss by an
+  NMOS and outn at vdd by a PMOS. One header shared by both followers would leave a path from the
+  outn park through follower N backwards and follower P to the outp park (0.3 to 0.6 mA).
+- autia_dl: off with ibd, its sink's gate at vss.
 
-The switches that stay in the signal path in fixed mode are sized so that no row of the
+The switches that stay on signal nodes in fixed mode are sized so that no row of the
 specification loses its margin: the iin and din switches are matched, so their leakage and
-capacitance appear on both halves, and each header adds at most a few per cent to its resistor.
+capacitance appear on both halves, and the Rb headers add a few per cent to Rb.
 Wake-up is the bias's own start-up (0.5 us at tt) followed by the chain's settling, against 5 us.
 
 ### Adaptive decision level (autia_dl)
 
-Ports vdd vss outp outn adapt on ibd dref. ibd is a 20 uA output of the bias (two units of its
-PMOS mirror). In adaptive mode the 20 uA reference sink is cut from din by an NMOS in its drain,
-gated by fixed, and the loop's own sink on dref (the dummy's photodiode copy, 50 Ohm from din)
+Ports vdd vss adapt outp outn ibd dref. ibd is a 10 uA output of the bias (one unit of its
+PMOS mirror), which autia_dl draws only in adaptive mode, so that fixed mode spends nothing on
+the loop. In adaptive mode the 20 uA reference sink's gate is pulled to vss (in fixed mode a pass
+switch gives it ibc), so no switch stands in its drain on din, where it has only 0.113 V above
+saturation at ff_hot. The loop's own sink on dref (the dummy's photodiode copy, 50 Ohm from din)
 takes its place:
 
-- A PMOS pair of large devices senses outp - outn through series resistors, which keep the pair's
-  capacitance off the outputs in fixed mode too and filter the data. It has an NMOS mirror load and
-  charges an integrating cap_cmim Cint to vss.
-- The integrator's voltage Vint sets the sink, which is clamped between a floor of about 7 uA and
-  a ceiling of about 230 uA (at least 210 uA at every corner, above the 200 uA mean of 0 to 400 uA).
-  Vint itself is clamped to the same range, so it cannot wind up in darkness or overload.
-- While adapt is low, Vint is held at the 20 uA point, the gate voltage of a scaled replica of the
-  sink that carries a copy of ibd, so that the loop starts near its answer on wake-up.
+- A PMOS pair of large devices senses outp - outn through series rsil resistors, which keep the
+  pair's capacitance off the outputs in fixed mode too and filter the data. Its NMOS mirror load
+  runs in strong inversion, so that the load's threshold mismatch counts little at the input, and
+  it charges an integrating cap_cmim Cint to vss.
+- The sink is a fixed floor of about 8 uA plus a wide sink driven by the integrator's voltage Vint,
+  so that Vint spans only a few hundred mV from the floor to the ceiling of about 230 uA (at least
+  210 uA at every corner, above the 200 uA mean of 0 to 400 uA) and the sense pair's finite gain
+  adds little offset. Vint is clamped 150 to 200 mV outside that span, so that it cannot wind up
+  in darkness or overload and the clamps leak nothing at an operating point.
+- While adapt is low the sink's gate is at vss, so that no loop current reaches dref in fixed
+  mode. When adapt rises, Vint is held for about 1 us at the 20 uA point, the gate voltage of a
+  scaled replica of the sink that carries a copy of ibd, so that the loop starts near its answer;
+  the window starts only once ibd flows, which on wake-up is after the bias has started.
 
 outp - outn = Zt (Ipd - Isink) + Vos, and the loop nulls its mean, so the 20 uA reference's error
 and the offsets of the post-amplifier and followers are inside it. The sense pair's own offset is
@@ -190,22 +205,29 @@ the sink's (dIsink/dVint), the loop is first order:
 
     tau = Cint / (gm_s gm_k Zt)
 
-It is slowest at ff_cold (Zt 1.11 kOhm) at the smallest mean current, where gm_k is least. With
-Cint = 4 pF, gm_s = 12 uS and gm_k = 100 uS at 12 uA, tau = 3.0 us there. At ss_hot (Zt 2.15 kOhm)
+It is slowest where Zt is least (1.05 kOhm at ss_cold, 1.11 kOhm at ff_cold) at the smallest mean
+current, where gm_k is least. With Cint = 4 pF, gm_s = 12 uS and gm_k = 100 uS at 12 uA, tau = 3.2
+us at ss_cold. At ss_hot (Zt 2.15 kOhm)
 and a 200 uA mean the loop would be ten times faster, but the sense pair is then driven far past
 its linear range by the 400 uA swing, so Vint slews at I_s / Cint (0.25 V/us for 1 uA) and moves
 by at most 7 mV over PRBS7's 7-bit run. On PRBS15's 15-bit run (60 ns) at 0 to 24 uA the level
 moves by 60 ns / 3 us of the 12 uA half swing, 2 %.
 
-- A dark fibre leaves the sink at its floor: outp - outn = -7 uA x Zt, -8 mV at ff_cold to -15 mV at
-  ss_hot, a steady zero, beyond the sense pair's offset.
+- A dark fibre leaves the sink at its floor, where the loop is clamped and no longer nulls the
+  chain's own offset: outp - outn = -8 uA x Zt plus the chain's mismatch offset, -8.4 mV at
+  ss_cold to -17 mV at ss_hot before mismatch. The 20 uA reference's error, most of the fixed
+  mode's offset, is not in it, and the chain's mismatch part is about 2.5 mV (3 sigma), so the zero
+  stays some 6 mV clear of the output noise (0.23 mV rms at ss_cold).
 - When light returns after darkness, Vint starts at the floor's clamp. The level is then between
   the zeros and the ones of any swing of the range, so the bits are right at once, and the loop
   reaches the mean in a few tau.
 - The decision level stays where the chain's output common mode is, 1.0 to 2.0 V, since the loop
   moves only the dummy's current.
-- The extra power is the sense pair, the replica and ibd, about 30 uA or 0.1 mW at tt, against 0.5
-  mW. A link of 0 to 400 uA draws its 200 uA mean through the dummy too.
+- The extra power on the specification's 0 to 40 uA link is the sense pair, the replica and ibd,
+  about 20 uA or 0.07 mW at tt, against 0.5 mW. A larger link draws its mean photocurrent through
+  the dummy as well, 0.6 mW more at 0 to 400 uA, which is the link's own cost, not the loop's.
+- At 0 to 24 uA the margin is thin: the half swing is 12 uA x 1.05 kOhm = 12.6 mV at ss_cold, so
+  ISI, the loop's droop and the sense pair's offset together must stay under 2.6 mV.
 
 Adaptive mode needs DC-balanced data (PRBS, 8b10b, Manchester). An optical encoder's unbalanced
 pattern uses fixed mode.
