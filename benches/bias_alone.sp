@@ -1,7 +1,7 @@
 autia bias_alone: the bias cell alone, started from the dead state, its outputs into diode loads
 .include bias_probe.inc
 VDD vdd 0 {vdd}
-Xbias vdd 0 ibc ibp ibf autia_bias
+Xbias vdd 0 vdd 0 ibc ibp ibf ibd autia_bias
 
 * START-UP BRANCH PROBE
 * the branch current is the voltage over the kick resistor times the conductance of its replica
@@ -21,6 +21,9 @@ RLP sp 0 20k
 Vibf ibf lf 0
 XLF lf lf sf 0 sg13_hv_nmos w=4u l=4u
 RLF sf 0 15k
+* the decision-level loop's input diode, as in adaptive mode
+Vibd ibd ld 0
+XLD ld ld 0 0 sg13_hv_nmos w=4u l=4u
 
 * DEAD START
 * The core's gates are held off by .ic during the operating point only (no uic), so the

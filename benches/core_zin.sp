@@ -5,13 +5,13 @@ autia core_zin: input impedance of the core alone, fed by the bias cell
 .include bias_probe.inc
 .include photodiode.inc
 VDD vdd 0 {vdd}
-Xbias vdd 0 ibc ibp ibf autia_bias
+Xbias vdd 0 vdd 0 ibc ibp ibf vdd autia_bias
 Xcore vdd 0 iin dref ibc vos vor autia_core
 
 * LOADS
 * the core drives the receiver's own post-amplifier and followers
 Xpost vdd 0 vor vos ibp pop pon autia_post
-Xsf vdd 0 pop pon ibf outp outn autia_sf
+Xsf vdd 0 vdd 0 pop pon ibf outp outn autia_sf
 Xload outp outn comparator_load
 
 * TEST CURRENT

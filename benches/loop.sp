@@ -10,10 +10,10 @@ autia loop: booster loop peaking and step response of both halves
 VDD vdd 0 {vdd}
 
 * RECEIVER WITH THE DUMMY'S CAP NODE REACHABLE
-Xbias vdd 0 ibc ibp ibf autia_bias
+Xbias vdd 0 vdd 0 ibc ibp ibf vdd autia_bias
 Xcore vdd 0 iin dref ibc vos vor autia_core
 Xpost vdd 0 vor vos ibp pop pon autia_post
-Xsf vdd 0 pop pon ibf outp outn autia_sf
+Xsf vdd 0 vdd 0 pop pon ibf outp outn autia_sf
 Xload outp outn comparator_load
 
 * INJECTION

@@ -3,9 +3,9 @@ autia post_alone: the post-amplifier alone, fed like the core's outputs, into th
 .include ../cells/autia_sf.sp
 .include photodiode.inc
 VDD vdd 0 {vdd}
-Xbias vdd 0 ibc ibp ibf autia_bias
+Xbias vdd 0 vdd 0 ibc ibp ibf vdd autia_bias
 Xpost vdd 0 inp inn ibp pop pon autia_post
-Xsf vdd 0 pop pon ibf outp outn autia_sf
+Xsf vdd 0 vdd 0 pop pon ibf outp outn autia_sf
 
 * OTHER BIAS OUTPUT
 * held near the core's reference diode

@@ -2,8 +2,8 @@ autia sf_alone: the followers alone, fed like the post-amplifier's outputs, into
 .include ../cells/autia_bias.sp
 .include photodiode.inc
 VDD vdd 0 {vdd}
-Xbias vdd 0 ibc ibp ibf autia_bias
-Xsf vdd 0 inp inn ibf outp outn autia_sf
+Xbias vdd 0 vdd 0 ibc ibp ibf vdd autia_bias
+Xsf vdd 0 vdd 0 inp inn ibf outp outn autia_sf
 
 * OTHER BIAS OUTPUTS
 * held near the core's and the post-amplifier's reference diodes

@@ -1,4 +1,4 @@
-.subckt autia_bias vdd vss ibc ibp ibf
+.subckt autia_bias vdd vss on onb ibc ibp ibf ibd
 * Junction areas: as/ad stay 0 so the kit subcircuit computes them from w and ng.
 * Each rsil chain is a row of drawn segments. A segment's two contact heads add 4.5e-6/w Ohm
 * each, so the segment lengths are shortened to keep every chain's total as the single bar had it.
@@ -72,6 +72,9 @@ XIBF_TOP1 ibf_top pgate vdd vdd sg13_hv_pmos w=20u l=6u ng=2
 XIBF_TOP2 ibf_top pgate vdd vdd sg13_hv_pmos w=20u l=6u ng=2
 XIBF_CASCODE1 ibf pcascode ibf_top vdd sg13_hv_pmos w=20u l=1u ng=2
 XIBF_CASCODE2 ibf pcascode ibf_top vdd sg13_hv_pmos w=20u l=1u ng=2
+* ibd, one unit, 10 uA for the decision-level loop, which draws it in adaptive mode only
+XIBD_TOP ibd_top pgate vdd vdd sg13_hv_pmos w=20u l=6u ng=2
+XIBD_CASCODE ibd pcascode ibd_top vdd sg13_hv_pmos w=20u l=1u ng=2
 
 * THRESHOLD BRANCH
 * ibp is the Vgs of XTHRESHOLD over an rsil, so it falls with temperature and the post-amplifier's
@@ -137,5 +140,19 @@ XKICK pgate sense st_a vss sg13_hv_nmos w=2u l=0.5u
 XKICK_RESISTOR1 st_a st_mid vss rsil w=0.5u l=24.33u b=0
 XKICK_RESISTOR2 st_mid st_b vss rsil w=0.5u l=24.33u b=0
 * A second switch in series cuts the off-state leakage at 105 C.
-XKICK_SWITCH st_b sense vss vss sg13_hv_nmos w=2u l=0.5u
+XKICK_SWITCH st_b sense kick_enable vss sg13_hv_nmos w=2u l=0.5u
+* opens the kick path in power-down, where the sense node sits high
+XKICK_ENABLE kick_enable on vss vss sg13_hv_nmos w=2u l=0.5u
+
+* POWER-DOWN
+* The core is held off from both sides, the threshold mirror with it.
+XOFF_PGATE pgate on vdd vdd sg13_hv_pmos w=1u l=0.5u
+XOFF_THRESHOLD threshold_mirror on vdd vdd sg13_hv_pmos w=1u l=0.5u
+XOFF_NGATE ngate onb vss vss sg13_hv_nmos w=1u l=0.45u
+* Every output line is pulled to vss: the large mirror gates behind them would otherwise
+* discharge through their diodes in weak inversion for tens of us.
+XOFF_IBC ibc onb vss vss sg13_hv_nmos w=1u l=0.45u
+XOFF_IBP ibp onb vss vss sg13_hv_nmos w=1u l=0.45u
+XOFF_IBF ibf onb vss vss sg13_hv_nmos w=1u l=0.45u
+XOFF_IBD ibd onb vss vss sg13_hv_nmos w=1u l=0.45u
 .ends autia_bias

@@ -1,4 +1,4 @@
-.subckt autia_sf vdd vss inp inn ibf outp outn
+.subckt autia_sf vdd vss on onb inp inn ibf outp outn
 * Junction areas: as/ad left at 0 so the kit's subcircuit computes them from ng.
 * Each long rsil bar is a chain of drawn segments. A segment's two contact heads add 4.5e-6/w Ohm
 * each, so the segment lengths are shortened to keep every chain's total as the single bar had it.
@@ -60,12 +60,22 @@ XSINK_RESISTOR_N7 rsink_n6 vss vss rsil w=4u l=63.48u b=0
 * Separate units average the kit's per-instance length error; the L of 1.6 um and its higher Vgs
 * hold the ff_cold output under 2 V. A wider or longer follower loads the post-amplifier's outputs
 * more than it saves (L of 2 um: 267 MHz at ss_hot against 300).
-XFOLLOWER_P1 vdd inp outp vss sg13_hv_nmos w=50u l=1.6u ng=5
-XFOLLOWER_P2 vdd inp outp vss sg13_hv_nmos w=50u l=1.6u ng=5
-XFOLLOWER_P3 vdd inp outp vss sg13_hv_nmos w=50u l=1.6u ng=5
-XFOLLOWER_P4 vdd inp outp vss sg13_hv_nmos w=50u l=1.6u ng=5
-XFOLLOWER_N1 vdd inn outn vss sg13_hv_nmos w=50u l=1.6u ng=5
-XFOLLOWER_N2 vdd inn outn vss sg13_hv_nmos w=50u l=1.6u ng=5
-XFOLLOWER_N3 vdd inn outn vss sg13_hv_nmos w=50u l=1.6u ng=5
-XFOLLOWER_N4 vdd inn outn vss sg13_hv_nmos w=50u l=1.6u ng=5
+XFOLLOWER_P1 drain_p inp outp vss sg13_hv_nmos w=50u l=1.6u ng=5
+XFOLLOWER_P2 drain_p inp outp vss sg13_hv_nmos w=50u l=1.6u ng=5
+XFOLLOWER_P3 drain_p inp outp vss sg13_hv_nmos w=50u l=1.6u ng=5
+XFOLLOWER_P4 drain_p inp outp vss sg13_hv_nmos w=50u l=1.6u ng=5
+XFOLLOWER_N1 drain_n inn outn vss sg13_hv_nmos w=50u l=1.6u ng=5
+XFOLLOWER_N2 drain_n inn outn vss sg13_hv_nmos w=50u l=1.6u ng=5
+XFOLLOWER_N3 drain_n inn outn vss sg13_hv_nmos w=50u l=1.6u ng=5
+XFOLLOWER_N4 drain_n inn outn vss sg13_hv_nmos w=50u l=1.6u ng=5
+
+* POWER-DOWN
+* Each follower has its own drain header: with one shared header, the outn park, follower N
+* conducting backwards and follower P would join the two parks through the common drain.
+* W/L 178: about 70 Ohm at tt, 27 mV at 380 uA, where the followers have over 1 V to spare
+XHEAD_P drain_p onb vdd vdd sg13_hv_pmos w=80u l=0.45u ng=8
+XHEAD_N drain_n onb vdd vdd sg13_hv_pmos w=80u l=0.45u ng=8
+* parks: outp at vss and outn at vdd reads as a zero; with the headers open they hold only leakage
+XPARK_P outp onb vss vss sg13_hv_nmos w=3u l=0.45u
+XPARK_N outn on vdd vdd sg13_hv_pmos w=3u l=0.45u
 .ends autia_sf

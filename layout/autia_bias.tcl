@@ -10,8 +10,8 @@ set fet_gap 1.4            ;# between the diffusions of neighbouring devices
 set array_gap 2.5          ;# between the threshold array's dummy bars and its neighbours
 set track_pitch 1.0
 set spine_pitch 2.0
-set spine_nets {vss vdd ibc ibp ibf ibc_top ibp_top ibf_top left_top right_top pcascode ncascode
-    pgate ngate right_bottom nr sense st_a st_b threshold_top threshold_drain threshold_gate
+set spine_nets {vss vdd on onb ibc ibp ibf ibd ibc_top ibp_top ibf_top ibd_top left_top right_top
+    pcascode ncascode pgate ngate right_bottom nr sense st_a st_b kick_enable threshold_top threshold_drain threshold_gate
     threshold_mirror threshold_mirror_top}
 set spine_right -4
 
@@ -24,7 +24,7 @@ set core_rows {
     {x MULTIPLE6 MULTIPLE7 MULTIPLE8 x}
 }
 set top_row {x THRESHOLD_SOURCE_TOP IBC_TOP1 IBF_TOP1 LEFT_TOP NCASCODE_SOURCE RIGHT_TOP IBF_TOP2
-    IBC_TOP2 x}
+    IBC_TOP2 IBD_TOP IBD_CASCODE x}
 set cascode_row {x THRESHOLD_MIRROR_TOP1 IBP_TOP1 THRESHOLD_MIRROR_CASCODE1 IBP_CASCODE1
     IBC_CASCODE1 IBF_CASCODE1 LEFT_CASCODE THRESHOLD_SOURCE_CASCODE RIGHT_CASCODE IBF_CASCODE2
     IBC_CASCODE2 IBP_CASCODE2 THRESHOLD_MIRROR_CASCODE2 IBP_TOP2 THRESHOLD_MIRROR_TOP2 x}
@@ -35,7 +35,8 @@ set well_nets {
     THRESHOLD_MIRROR_TOP {threshold_mirror_top vdd}
     THRESHOLD_MIRROR_CASCODE {threshold_mirror threshold_mirror_top}
     IBP_TOP {ibp_top vdd} IBP_CASCODE {ibp ibp_top} IBC_TOP {ibc_top vdd} IBC_CASCODE {ibc ibc_top}
-    IBF_TOP {ibf_top vdd} IBF_CASCODE {ibf ibf_top} LEFT_TOP {left_top vdd}
+    IBF_TOP {ibf_top vdd} IBF_CASCODE {ibf ibf_top} IBD_TOP {ibd_top vdd} IBD_CASCODE {ibd ibd_top}
+    LEFT_TOP {left_top vdd}
     LEFT_CASCODE {ngate left_top} RIGHT_TOP {right_top vdd} RIGHT_CASCODE {pgate right_top}
     NCASCODE_SOURCE {ncascode vdd}
 }
@@ -339,21 +340,24 @@ proc build {} {
     set x_right [expr {$bars_right + 3}]
     set small_nmos {
         {NCASCODE_DIODE ncascode ncascode vss} {PCASCODE_SINK pcascode ncascode vss}
-        {KICK pgate sense st_a} {KICK_SWITCH st_b sense vss}
+        {KICK pgate sense st_a} {KICK_SWITCH st_b sense kick_enable}
+        {KICK_ENABLE kick_enable on vss} {OFF_NGATE ngate onb vss} {OFF_IBC ibc onb vss}
+        {OFF_IBP ibp onb vss} {OFF_IBF ibf onb vss} {OFF_IBD ibd onb vss}
     }
-    set nlow_top [channel nlow 1.6 {pgate ncascode pcascode st_a st_b}]
+    set nlow_top [channel nlow 1.6 {pgate ncascode pcascode st_a st_b kick_enable ngate ibc ibp ibf ibd}]
     set shift [expr {$nlow_top + 1.5 - [lindex [small_ring $x_right 0 $small_nmos] 1]}]
     set box [small_ring $x_right $shift $small_nmos]
-    set nhigh_top [channel nhigh [expr {[lindex $box 3] + 1.8}] {ncascode sense}]
+    set nhigh_top [channel nhigh [expr {[lindex $box 3] + 1.8}] {ncascode sense on onb}]
     small_row nmos $x_right $shift $small_nmos nlow nhigh
     channel_draw nlow
     channel_draw nhigh
 
-    set small_pmos {{PCASCODE_DIODE pcascode pcascode vdd} {SENSE_PULLUP sense vss vdd}}
-    set plow_top [channel plow [expr {$nhigh_top + 2.0}] {pcascode sense}]
+    set small_pmos {{PCASCODE_DIODE pcascode pcascode vdd} {SENSE_PULLUP sense vss vdd}
+        {OFF_PGATE pgate on vdd} {OFF_THRESHOLD threshold_mirror on vdd}}
+    set plow_top [channel plow [expr {$nhigh_top + 2.0}] {pcascode sense pgate threshold_mirror}]
     set shift [expr {$plow_top + 2.5 - [lindex [small_ring $x_right 0 $small_pmos] 1]}]
     set box [small_ring $x_right $shift $small_pmos]
-    set phigh_top [channel phigh [expr {[lindex $box 3] + 2.5}] {pcascode vss}]
+    set phigh_top [channel phigh [expr {[lindex $box 3] + 2.5}] {pcascode vss on}]
     small_row pmos $x_right $shift $small_pmos plow phigh
     lassign $box x1 y1 x2 y2
     rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
@@ -438,11 +442,13 @@ proc build {} {
     set top_rails {}
     foreach name $top_row {
         if {$name eq "x"} continue
-        dict set top_rails $name {1 pgate}
+        # ibd's cascode stands in the top row, where the cascode row has no room for its buses
+        dict set top_rails $name [expr {$name eq "IBD_CASCODE" ? {-1 pcascode} : {1 pgate}}]
         dict set top_nets $name [dict get $well_nets [string trimright $name 12]]
     }
     set box [fet_row pmos 2 $y $top_row $top_nets $top_rails \
-        {threshold_top 0.75 ibc_top 0.5 ibf_top 0.25 left_top 0 right_top -0.25 ncascode -0.5 vdd -0.75} \
+        {threshold_top 0.75 ibc_top 0.5 ibf_top 0.25 left_top 0 right_top -0.25 ncascode -0.5 vdd -0.75
+            ibd_top 0.9 ibd -0.9} \
         [list [finger_w LEFT_TOP] [size LEFT_TOP l]]]
     set well_left [expr {min($well_left, [lindex $box 0]) - 1.0}]
     set well_right [expr {max($well_right, [lindex $box 2]) + 1.0}]
@@ -456,12 +462,12 @@ proc build {} {
         rect metal4 [expr {$x - 0.3}] [expr {$low - 0.5}] [expr {$x + 0.3}] $high
     }
     # ports in the schematic's order; the inner nets that benches probe or set are labels only
-    foreach net {vdd vss ibc ibp ibf nr ngate pgate st_a st_b} {
+    foreach net {vdd vss on onb ibc ibp ibf ibd nr ngate pgate st_a st_b} {
         set x [spine $net]
         set high [expr {[lindex [dict get $spine_span $net] 1] + 1.0}]
         box [expr {$x - 0.3}] [expr {$high - 0.8}] [expr {$x + 0.3}] $high
         label $net center metal4
-        if {$net in {vdd vss ibc ibp ibf}} {
+        if {$net in {vdd vss on onb ibc ibp ibf ibd}} {
             port make
         }
     }

@@ -31,6 +31,9 @@ lassign [pair FOLLOWER_@* {w l ng}] follower_n follower_w follower_l follower_nf
 lassign [pair SINK_@\[0-9\]* {w l ng}] sink_n sink_w sink_l sink_nf
 lassign [pair SINK_RESISTOR_@* {w l b}] sink_bars sink_bar_w sink_bar_l sink_bend
 lassign [group DIODE {w l ng}] - diode_w diode_l diode_nf
+lassign [pair HEAD_@ {w l ng}] - head_w head_l head_nf
+lassign [group PARK_P {w l}] - park_p_w park_p_l
+lassign [group PARK_N {w l}] - park_n_w park_n_l
 lassign [group DIODE_RESISTOR* {w l b}] diode_bars diode_bar_w diode_bar_l diode_bend
 if {$sink_bend != 0 || $diode_bend != 0} {error "resistor segments must be straight bars (b=0)"}
 if {$follower_n % 2 || $sink_n % 2} {error "ABBA needs an even number of units a side"}
@@ -40,6 +43,7 @@ if {$sink_bars % 2 == 0} {error "the sink chains need an odd number of bars to e
 set follower_finger [expr {double($follower_w) / $follower_nf}]
 set sink_finger [expr {double($sink_w) / $sink_nf}]
 set diode_finger [expr {double($diode_w) / $diode_nf}]
+set head_finger [expr {double($head_w) / $head_nf}]
 
 # Unit rows, read left to right. a: P side, b: N side, x: shorted dummy.
 proc abba {n} {
@@ -58,7 +62,7 @@ set narrow_bar_pitch 1.6   ;# 0.5 um bars
 set fet_gap 1.4            ;# between the diffusions of neighbouring devices
 set track_pitch 1.0
 set spine_pitch 2.0
-set spine_nets {vss vdd ibf diode_source sink_n sink_p inn inp outn outp}
+set spine_nets {vss vdd on onb ibf diode_source sink_n sink_p drain_n drain_p inn inp outn outp}
 set spine_right -4
 set bus_width 0.6
 
@@ -74,21 +78,21 @@ proc track {net x y {w 0.4}} {
     reach $net $y
 }
 
-# a metal1 strip from x left to the vss spine, with its vias up to metal4
-proc tie {x y} {
-    set xs [spine vss]
+# a metal1 strip from x left to the net's spine, with its vias up to metal4
+proc tie {x y {net vss}} {
+    set xs [spine $net]
     rect metal1 [expr {$xs - 0.2}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
     stack $xs $y 1 4
-    reach vss $y
+    reach $net $y
 }
 
-# substrate ring: tap diffusion with a narrower strip of contacts and metal1 along its middle,
-# so that the contact grid keeps its diffusion and implant enclosures
+# tap ring: tap diffusion with a narrower strip of contacts and metal1 along its middle, so
+# that the contact grid keeps its diffusion and implant enclosures; p taps on vss, n taps on vdd
 proc ring {type x1 y1 x2 y2} {
-    set diffusion [dict get {psc psd hvpsc hvpsd} $type]
+    set diffusion [dict get {psc psd hvpsc hvpsd hvnsc hvnsd} $type]
     frame $diffusion $x1 $y1 $x2 $y2 0.8
     frame $type [expr {$x1 + 0.22}] [expr {$y1 + 0.22}] [expr {$x2 - 0.22}] [expr {$y2 - 0.22}] 0.36
-    tie [expr {$x1 + 0.8}] [expr {$y1 + 0.4}]
+    tie [expr {$x1 + 0.8}] [expr {$y1 + 0.4}] [expr {$type eq "hvnsc" ? "vdd" : "vss"}]
 }
 
 # TRANSISTOR ROWS
@@ -97,10 +101,10 @@ proc ring {type x1 y1 x2 y2} {
 # rail. Drains and sources reach metal3 buses across the row (at heights given from the row's
 # centre), gates a metal3 rail over their pads. Each bus and rail runs from its spine to the
 # last device on it. The ring is sized for the row's widest finger, ring_w.
-proc fet_row {cell w l nf y entries nets rails buses ring_w {xmin 1e9}} {
+proc fet_row {cell w l nf y entries nets rails buses ring_w {xmin 1e9} {type nmos}} {
     global bus_width
     set pitch [expr {$l + 0.38}]
-    set dummy [device sg13_hv_nmos w $w l $l nf 1 guard 0]
+    set dummy [device sg13_hv_$type w $w l $l nf 1 guard 0]
     set pad_y [expr {$w / 2.0 + 0.22}]
     set pad_w [expr {$l - 0.22}]
     set xmax -1e9
@@ -153,7 +157,9 @@ proc fet_row {cell w l nf y entries nets rails buses ring_w {xmin 1e9}} {
         reach $net $ry
     }
     set edge [expr {$ring_w / 2.0 + 1.0}]
-    ring hvpsc [expr {$xmin - 1}] [expr {$y - $edge - 0.8}] [expr {$xmax + 1}] [expr {$y + $edge + 0.8}]
+    set box [list [expr {$xmin - 1}] [expr {$y - $edge - 0.8}] [expr {$xmax + 1}] [expr {$y + $edge + 0.8}]]
+    ring [expr {$type eq "pmos" ? "hvnsc" : "hvpsc"}] {*}$box
+    return $box
 }
 
 # {x letter} for each letter of a row, x from x0: devices of nf fingers, dummies (x) of one
@@ -286,6 +292,7 @@ proc diode {cell w l x y rail_y source_y} {
 proc build {} {
     global follower_n follower_finger follower_l follower_nf sink_n sink_finger sink_l sink_nf
     global diode_finger diode_l diode_nf sink_bars sink_bar_w sink_bar_l diode_bars diode_bar_w diode_bar_l
+    global head_finger head_l head_nf park_p_w park_p_l park_n_w park_n_l
     global wide_bar_pitch narrow_bar_pitch fet_gap track_pitch spine_nets spine_span bus_width
 
     load autia_sf
@@ -353,10 +360,34 @@ proc build {} {
     # follower row: inp rail above, inn rail below
     set follower [device sg13_hv_nmos w $follower_finger l $follower_l nf $follower_nf guard 0]
     set reach [expr {$follower_finger / 2.0 - 0.6}]
-    fet_row $follower $follower_finger $follower_l $follower_nf $y_followers \
+    set box [fet_row $follower $follower_finger $follower_l $follower_nf $y_followers \
         [row_entries [abba $follower_n] $follower_l $follower_nf 2] \
-        {a {vdd outp} b {vdd outn}} {a {1 inp} b {-1 inn}} \
-        [dict create vdd [expr {0.75 * $reach}] outp 0 outn [expr {-0.75 * $reach}]] $follower_finger
+        {a {drain_p outp} b {drain_n outn}} {a {1 inp} b {-1 inn}} \
+        [dict create drain_p [expr {0.75 * $reach}] drain_n [expr {0.25 * $reach}] \
+            outp [expr {-0.25 * $reach}] outn [expr {-0.75 * $reach}]] $follower_finger]
+
+    # power-down: the drain headers in one n-well above the followers, then the two parks
+    set well_low [expr {[lindex $box 3] + 2.5}]
+    set y_heads [expr {$well_low + 2.0 + $head_finger / 2.0 + 1.8}]
+    set head [device sg13_hv_pmos w $head_finger l $head_l nf $head_nf guard 0]
+    set reach [expr {$head_finger / 2.0 - 0.6}]
+    set head_box [fet_row $head $head_finger $head_l $head_nf $y_heads \
+        [row_entries {x a b x} $head_l $head_nf 2] \
+        {a {drain_p vdd} b {drain_n vdd}} {a {1 onb} b {1 onb}} \
+        [dict create drain_p [expr {0.75 * $reach}] drain_n 0 vdd [expr {-0.75 * $reach}]] \
+        $head_finger 1e9 pmos]
+    set y_park_n [expr {[lindex $head_box 3] + 1.8 + $park_n_w / 2.0 + 1.8}]
+    set park_n [device sg13_hv_pmos w $park_n_w l $park_n_l nf 1 guard 0]
+    set reach [expr {$park_n_w / 2.0 - 0.6}]
+    set box [fet_row $park_n $park_n_w $park_n_l 1 $y_park_n [row_entries {a} $park_n_l 1 2] \
+        {a {outn vdd}} {a {1 on}} [dict create outn $reach vdd [expr {-$reach}]] $park_n_w 1e9 pmos]
+    rect nwell [expr {min([lindex $head_box 0], [lindex $box 0]) - 1.0}] [expr {[lindex $head_box 1] - 1.0}] \
+        [expr {max([lindex $head_box 2], [lindex $box 2]) + 1.0}] [expr {[lindex $box 3] + 1.0}]
+    set y_park_p [expr {[lindex $box 3] + 3.5 + $park_p_w / 2.0 + 1.8}]
+    set park_p [device sg13_hv_nmos w $park_p_w l $park_p_l nf 1 guard 0]
+    set reach [expr {$park_p_w / 2.0 - 0.6}]
+    fet_row $park_p $park_p_w $park_p_l 1 $y_park_p [row_entries {a} $park_p_l 1 2] \
+        {a {outp vss}} {a {1 onb}} [dict create outp $reach vss [expr {-$reach}]] $park_p_w
 
     # SPINES AND PORTS
     foreach net $spine_nets {
@@ -365,7 +396,7 @@ proc build {} {
         set high [expr {$high + 1.0}]
         rect metal4 [expr {$x - 0.3}] [expr {$low - 0.5}] [expr {$x + 0.3}] $high
     }
-    foreach net {vdd vss inp inn ibf outp outn} {
+    foreach net {vdd vss on onb inp inn ibf outp outn} {
         set x [spine $net]
         set high [expr {[lindex [dict get $spine_span $net] 1] + 1.0}]
         box [expr {$x - 0.3}] [expr {$high - 0.8}] [expr {$x + 0.3}] $high
