@@ -1,6 +1,9 @@
 CONFIG   := signoff/autia.toml
 BENCHES  := link offset model startup thd ac loop zin noise
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the benches' data: the link's and each mode bench's own
+MODE_DATA := $(patsubst %,benches/prbs7_%.inc,wakeup wakeup_adaptive adaptive_small adaptive_large light_back)
+INCLUDES := benches/prbs7.inc $(MODE_DATA)
 
 # PYTHON ENVIRONMENT
 # Every Python step, the sign-off's post scripts and command benches included, runs in this
@@ -28,7 +31,7 @@ $(VENV)/installed: requirements.txt
 CORES    ?= $(shell nproc)
 TT_SLOTS := $(shell n=$$(( $(CORES) / 2 )); echo $$(( n > 0 ? n : 1 )))
 
-tt: deps benches/prbs7.inc layout model
+tt: deps $(INCLUDES) layout model
 	rm -rf build/tt
 	$(MAKE) --no-print-directory -j$(TT_SLOTS) $(BENCHES:%=build/tt/%.log)
 	$(PYTHON) -m autia.table build/tt doc/results.md
@@ -44,6 +47,9 @@ build/tt/%.log: FORCE
 
 benches/prbs7.inc: autia/prbs.py autia/design.py | deps
 	$(PYTHON) -m autia.prbs > $@
+
+benches/prbs7_%.inc: autia/prbs.py autia/design.py | deps
+	$(PYTHON) -m autia.prbs $* > $@
 
 # VERILOG-A MODEL
 MODEL := build/model/autia.osdi
@@ -62,7 +68,7 @@ test: deps $(MODEL)
 	start=$$(date +%s); status=0; $(PYTHON) -m pytest -q tests || status=$$?; \
 	echo "pytest: $$(( $$(date +%s) - start )) s"; exit $$status
 
-signoff: deps benches/prbs7.inc layout model
+signoff: deps $(INCLUDES) layout model
 	set -e; for c in $(CONFIGS); do \
 	  start=$$(date +%s); status=0; signoff run $$c || status=$$?; \
 	  echo "signoff run $$c: $$(( $$(date +%s) - start )) s"; \
@@ -118,7 +124,7 @@ POPULATION_RUN = signoff sim $(POPULATION) offset --seed 1000 --corner CORNER -j
 
 .PHONY: crossings offset-population FORCE
 
-crossings: deps benches/prbs7.inc layout
+crossings: deps $(INCLUDES) layout
 	rm -rf build/crossings
 	$(MAKE) $(CROSSING_CORNERS:%=build/crossings/%.log)
 	$(PYTHON) -m autia.crossings $(CROSSINGS) build/crossings doc/crossings.md "$(CROSSING_RUN)"
@@ -145,7 +151,7 @@ RECORD_RUN = signoff sim $(CONFIG) model --corner CORNER -j 1 --out build/record
 
 .PHONY: model-records datasheet
 
-model-records: deps benches/prbs7.inc layout $(MODEL)
+model-records: deps $(INCLUDES) layout $(MODEL)
 	rm -rf build/records
 	$(MAKE) -j$(JOBS) $(RECORD_CORNERS:%=build/records/%.log)
 	$(PYTHON) -m autia.records build/records doc "$(RECORD_RUN)" $(RECORD_CORNERS)

@@ -22,6 +22,43 @@ EYE_STEP = BIT_PERIOD / 100  # delay search step
 # Every bit is sampled at every searched delay only if the record reaches this.
 LINK_STOP = LINK_START + (LINK_PATTERNS * 127 - 1) * BIT_PERIOD + LATENCY_MAX
 
+# MODES
+VDDL_TYPICAL = 1.2  # the MCU's core supply at tt, V
+# Each mode bench's data, as an include of its own: PRBS7 repetitions, first bit's start edge,
+# the photocurrent of a 0 and of a 1, and the level held before the first bit (None: the first
+# bit's). The adaptive swings hold their mean first, so that the loop's operating point is its
+# answer for DC-balanced data; the light-back bench holds darkness.
+MODE_PATTERNS = {
+    "wakeup": dict(repeats=10, start=20e-9, low=0.0, high=40e-6, hold=None),
+    "wakeup_adaptive": dict(repeats=6, start=20e-9, low=0.0, high=40e-6, hold=None),
+    "adaptive_small": dict(repeats=2, start=200e-9, low=0.0, high=24e-6, hold=12e-6),
+    "adaptive_large": dict(repeats=2, start=200e-9, low=0.0, high=400e-6, hold=200e-6),
+    "light_back": dict(repeats=3, start=300e-9, low=0.0, high=40e-6, hold=0.0),
+}
+# en's high windows (on, off) in the wake-up benches; the last ends the record
+WAKE_WINDOWS = {
+    "wakeup": ((0.1e-6, 1.4e-6), (1.8e-6, 3.1e-6), (3.5e-6, 4.8e-6)),
+    "wakeup_adaptive": ((0.1e-6, 3.0e-6),),
+}
+WAKE_MARGIN = 10e-3  # margin of every bit from the wake-up on, V
+WAKE_TAIL = 34 * BIT_PERIOD  # a window's settled tail, which gives its sampling delay, s
+BIT_RIGHT = 1e-6  # a bit is right once its sample is this far on its side, V
+CURRENT_SIGN_LIMIT = 0.1e-6  # a supply current below minus this is a sign error, A
+POWERDOWN_FALL = 0.52e-6  # en's fall in the power-down bench's entry case, s
+POWERDOWN_READ = (2.0e-6, 2.5e-6)  # window after en falls in which its current is read, s
+VDDL_ABSENT_READ = (6e-6, 12e-6)  # window of the vddl-absent cases, s
+VDDL_RISE_SPAN = (0.5e-6, 12e-6)  # span of vddl's rise after vdd, s
+VDDL_RISE_WINDOW = 0.5e-6  # the rise's current is the worst mean over any such window, s
+VDDL_DROP = 1.05e-6  # vddl has fallen in the drop case, s
+DARK_WINDOW = (50e-9, 290e-9)  # darkness read before the light comes back, s
+ACQUIRE_STEP_T = 100e-9  # DC light step after darkness in the acquisition bench, s
+ACQUIRE_LIGHT = 20e-6  # its photocurrent, A
+ACQUIRE_FIT_FROM = 0.5e-6  # the first-order fit starts here, past the loop's slewing, s
+# the model's adaptive level where no fit sets it: the loop's design values
+LOOP_TAU = 3e-6  # s
+LOOP_FLOOR = 8e-6  # A
+LOOP_CEILING = 230e-6  # A
+
 # DISTORTION
 THD_FREQ = 10e6  # test tone, Hz
 THD_SETTLE = 300e-9  # start of analysed window

@@ -21,6 +21,9 @@ class Parameters(NamedTuple):
     in_psd: float  # input noise current density, A^2/Hz
     vcm: float  # output common mode, V
     iref: float = design.I_REF  # decision level, A
+    tau: float = design.LOOP_TAU  # adaptive level's time constant, s
+    ifloor: float = design.LOOP_FLOOR  # adaptive level's floor, A
+    iceiling: float = design.LOOP_CEILING  # adaptive level's ceiling, A
 
     def card(self, name="autia_fit"):
         """The ngspice .model line of the Verilog-A module autia."""
@@ -144,6 +147,44 @@ def fit_compression(runs, params):
     if not result.success:
         raise FitError(f"compression fit did not converge: {result.message}")
     return float(10 ** result.x)
+
+
+# ADAPTIVE LEVEL
+
+def first_order(time, x, t_from):
+    """tau and final value of a first-order settling x(t) = final + (x0 - final) exp(-t / tau).
+
+    Fitted from t_from on. A record that has not settled to within a tenth of its step, or that
+    a first order does not follow to within a tenth of the step, is refused.
+    """
+    time, x = measure.checked_times(time, x, "first-order fit")
+    used = time >= t_from
+    if np.count_nonzero(used) < 8:
+        raise FitError(f"first-order fit: {np.count_nonzero(used)} points after {t_from:g} s")
+    t = time[used] - t_from
+    y = x[used]
+    span = t[-1]
+    step = y[0] - y[-1]
+    if step == 0:
+        raise FitError("first-order fit: no step")
+
+    def residual(p):
+        final, log_tau = p
+        return final + (y[0] - final) * np.exp(-t / np.exp(log_tau)) - y
+
+    result = optimize.least_squares(residual, [y[-1], np.log(span / 4)], method="lm")
+    final, log_tau = result.x
+    tau = float(np.exp(log_tau))
+    if not result.success or not np.all(np.isfinite(result.x)):
+        raise FitError(f"first-order fit did not converge: {result.message}")
+    worst = float(np.max(np.abs(result.fun)))
+    if worst > 0.1 * abs(y[0] - final):
+        raise FitError(f"first-order fit: worst error {worst:.4g} over a tenth of the step "
+                       f"{y[0] - final:.4g}, not a first-order settling")
+    if abs(y[-1] - final) > 0.1 * abs(y[0] - final) or tau > span / 2:
+        raise FitError(f"first-order fit: tau {tau:.4g} s against a record of {span:.4g} s, "
+                       "not settled")
+    return tau, float(final)
 
 
 # AGREEMENT

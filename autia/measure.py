@@ -203,6 +203,46 @@ def reach_time(time, x, fraction):
     return float(time[j - 1] + (time[j] - time[j - 1]) * (target - x[j - 1]) / (x[j] - x[j - 1]))
 
 
+def window_mean(time, x, t1, t2):
+    """Time-weighted mean of x over [t1, t2], which must lie inside the record."""
+    time, x = checked_times(time, x, "window mean")
+    if not time[0] <= t1 < t2 <= time[-1] * (1 + 1e-12):
+        raise MeasureError(f"window mean: [{t1:g}, {t2:g}] s outside the record")
+    inner = (time > t1) & (time < t2)
+    grid = np.concatenate(([t1], time[inner], [t2]))
+    values = np.interp(grid, time, x)
+    return float(trapezoid(values, grid) / (t2 - t1))
+
+
+def sliding_worst(time, x, t1, t2, width):
+    """Largest mean of x over any window of width inside [t1, t2], windows a tenth apart."""
+    if width <= 0 or t2 - t1 < width:
+        raise MeasureError("sliding worst: window wider than the span")
+    starts = np.arange(t1, t2 - width * (1 - 1e-9), width / 10)
+    return max(window_mean(time, x, t, t + width) for t in starts)
+
+
+def recovery(time, v, bits, t0, period, delay, t_on, t_off, margin):
+    """Time from t_on to the first bit from which every bit sampled before t_off is right by margin.
+
+    Bit k is sampled at t0 + k * period + delay and a 1 wants v > 0. None if the last bit
+    sampled in the window is wrong.
+    """
+    time, v = checked_times(time, v, "recovery")
+    bits = np.asarray(bits).astype(bool)
+    instants = t0 + np.arange(bits.size) * period + delay
+    inside = (instants >= t_on) & (instants <= min(t_off, time[-1]))
+    if not np.any(inside):
+        raise MeasureError(f"recovery: no bit sampled in [{t_on:g}, {t_off:g}] s")
+    signed = np.where(bits[inside], 1.0, -1.0) * np.interp(instants[inside], time, v)
+    wrong = np.nonzero(signed < margin)[0]
+    if wrong.size == 0:
+        return float(instants[inside][0] - t_on)
+    if wrong[-1] == signed.size - 1:
+        return None
+    return float(instants[inside][wrong[-1] + 1] - t_on)
+
+
 def overshoot(time, i, t_step):
     """Percent overshoot of a step at t_step, signed by the step's direction.
 

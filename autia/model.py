@@ -50,6 +50,10 @@ def block_deck(text, header, netlist, root=ROOT, params=None):
     return "\n".join(out) + "\n"
 
 
+# en held high on the model's own node, auto tied to ground: the model on and in fixed mode
+ENABLE = f"Vmodel_en model_en 0 {design.VDDL_TYPICAL:g}"
+
+
 def model_deck(params, osdi=None):
     """The fitted model behind the photodiode model, loaded like the comparator."""
     load = [f"pre_osdi {osdi}"] if osdi else []
@@ -60,7 +64,8 @@ def model_deck(params, osdi=None):
         "Ipd pd 0 dc 20u ac 1",
         # noiseless: the fitted input noise already holds this resistor's share
         "Xpd pd iin 0 photodiode noisy=0",
-        "N1 iin outp outn 0 autia_fit",
+        ENABLE,
+        "N1 iin outp outn 0 model_en 0 autia_fit",
         "Xload outp outn comparator_load",
         ".control",
         *load,

@@ -238,6 +238,180 @@ def post_startup(folder):
     ] + power + [(f"t_start_{name}_us", runs[name]["t_start"] * 1e6) for name in design.STARTS]
 
 
+# MODES
+
+def _currents(plot, names, t1, t2):
+    """Mean of each supply current over [t1, t2]; a clearly negative one is a sign error."""
+    means = {}
+    for name in names:
+        value = measure.window_mean(plot["time"], plot[name], t1, t2)
+        if value < -design.CURRENT_SIGN_LIMIT:
+            raise PostError(f"{name}: {value * 1e6:.4g} uA flows into the supply")
+        means[name] = value
+    return means
+
+
+def post_powerdown(folder):
+    names = [f"{kind}{k}" for kind in ("idd", "iddl") for k in range(1, 5)]
+    names += [f"vdiff{k}" for k in range(1, 4)] + [f"pin{k}" for k in range(1, 4)]
+    plot = read_plot(folder, "powerdown.raw", ("time",) + tuple(names), "tran")
+    time = plot["time"]
+    end = time[-1]
+    off = _currents(plot, [f"{kind}{k}" for kind in ("idd", "iddl") for k in range(1, 4)],
+                    end - 1e-6, end)
+    fall = design.POWERDOWN_FALL
+    entry = _currents(plot, ["idd4", "iddl4"], fall + design.POWERDOWN_READ[0],
+                      fall + design.POWERDOWN_READ[1])
+    return [
+        ("idd_ua", max(off[f"idd{k}"] for k in range(1, 4)) * 1e6),
+        ("iddl_ua", max(off[f"iddl{k}"] for k in range(1, 4)) * 1e6),
+        ("pin_mv", max(float(np.max(np.abs(plot[f"pin{k}"]))) for k in range(1, 4)) * 1e3),
+        ("vdiff_v", max(float(np.max(plot[f"vdiff{k}"])) for k in range(1, 4))),
+        ("idd_entry_ua", entry["idd4"] * 1e6),
+        ("iddl_entry_ua", entry["iddl4"] * 1e6),
+    ] + [(f"idd_{light}_ua", off[f"idd{k}"] * 1e6)
+         for k, light in enumerate(("dark", "lit", "bright"), start=1)]
+
+
+def post_vddl(folder):
+    names = ("idd1", "idd2", "idd3", "idd4", "iddl3", "iddl4")
+    plot = read_plot(folder, "vddl.raw", ("time",) + names, "tran")
+    time = plot["time"]
+    t1, t2 = design.VDDL_ABSENT_READ
+    absent = _currents(plot, ["idd1", "idd2"], t1, t2)
+    for name in ("idd3", "iddl3"):
+        _currents(plot, [name], design.VDDL_RISE_SPAN[0], design.VDDL_RISE_SPAN[1])
+    rising = {name: measure.sliding_worst(time, plot[name], *design.VDDL_RISE_SPAN,
+                                          design.VDDL_RISE_WINDOW)
+              for name in ("idd3", "iddl3")}
+    drop = design.VDDL_DROP
+    dropped = _currents(plot, ["idd4", "iddl4"], drop + design.POWERDOWN_READ[0],
+                        drop + design.POWERDOWN_READ[1])
+    parts = {
+        "absent_on": absent["idd1"], "absent_off": absent["idd2"],
+        "rising": rising["idd3"], "dropped": dropped["idd4"],
+    }
+    return [("idd_ua", max(parts.values()) * 1e6),
+            ("iddl_ua", max(rising["iddl3"], dropped["iddl4"]) * 1e6)] + \
+        [(f"idd_{name}_ua", value * 1e6) for name, value in parts.items()]
+
+
+def _settings(name):
+    return design.MODE_PATTERNS[name], prbs.mode_pattern(name)
+
+
+ORDINALS = ("first", "second", "third", "fourth")
+
+
+def post_wakeup_named(folder, name):
+    settings, bits = _settings(name)
+    plot = read_plot(folder, "wakeup.raw", ("time", "vdiff"), "tran")
+    time, vdiff = plot["time"], plot["vdiff"]
+    period, t0 = design.BIT_PERIOD, settings["start"]
+    starts = t0 + np.arange(len(bits)) * period
+    windows = design.WAKE_WINDOWS[name]
+    if time[-1] < windows[-1][1] * (1 - 1e-9):
+        raise PostError(f"wakeup.raw: record ends before the last window's end")
+    wakes = []
+    for t_on, t_off in windows:
+        # the sampling delay of the window's settled tail, its last PRBS7 period
+        tail = np.nonzero((starts >= t_off - design.WAKE_TAIL) &
+                          (starts <= t_off - design.LATENCY_MAX))[0]
+        if tail.size == 0:
+            raise PostError(f"wakeup.raw: no bit in the tail of the window at {t_on * 1e6:g} us")
+        eye = measure.eye(time, vdiff, np.asarray(bits)[tail], starts[tail[0]], period,
+                          design.LATENCY_MAX, design.EYE_STEP)
+        wake = None
+        if eye.margin >= design.WAKE_MARGIN:
+            wake = measure.recovery(time, vdiff, bits, t0, period, eye.delay, t_on,
+                                    t_off - design.LATENCY_MAX, design.WAKE_MARGIN)
+        wakes.append(wake)
+    restarts = sum(wake is not None for wake in wakes)
+    # a window that never wakes has no wake-up time, so the wake-up row fails on its figure
+    figures = [("restarts", restarts), ("missed", len(windows) - restarts)]
+    if restarts == len(windows):
+        figures.insert(0, ("wake_us", max(wakes) * 1e6))
+    return figures + [(f"wake_{order}_us", wake * 1e6)
+                      for order, wake in zip(ORDINALS, wakes) if wake is not None]
+
+
+def post_wakeup(folder):
+    return post_wakeup_named(folder, "wakeup")
+
+
+def post_wakeup_adaptive(folder):
+    return post_wakeup_named(folder, "wakeup_adaptive")
+
+
+def _mode_eye(folder, name, raw="link.raw"):
+    settings, bits = _settings(name)
+    plot = read_plot(folder, raw, ("time", "vdiff"), "tran")
+    stop = settings["start"] + (len(bits) - 1) * design.BIT_PERIOD + design.LATENCY_MAX
+    if plot["time"][-1] < stop * (1 - 1e-9):
+        raise PostError(f"{raw}: record ends before the last bit's latest sample")
+    return plot, settings, bits
+
+
+def post_adaptive_named(folder, name):
+    _bias(folder)
+    plot, settings, bits = _mode_eye(folder, name)
+    result = measure.eye(plot["time"], plot["vdiff"], bits, settings["start"],
+                         design.BIT_PERIOD, design.LATENCY_MAX, design.EYE_STEP)
+    return [("margin_mv", result.margin * 1e3), ("bit_errors", result.bit_errors),
+            ("delay_ns", result.delay * 1e9)]
+
+
+def post_adaptive_small(folder):
+    return post_adaptive_named(folder, "adaptive_small")
+
+
+def post_adaptive_large(folder):
+    return post_adaptive_named(folder, "adaptive_large")
+
+
+def post_light_back(folder):
+    _bias(folder)
+    plot, settings, bits = _mode_eye(folder, "light_back", "light_back.raw")
+    time, vdiff = plot["time"], plot["vdiff"]
+    t1, t2 = design.DARK_WINDOW
+    dark = time[(time >= t1) & (time <= t2)]
+    if dark.size < 2:
+        raise PostError("light_back.raw: no samples in the dark window")
+    dark_max = float(np.max(np.interp(dark, time, vdiff)))
+    period, t0 = design.BIT_PERIOD, settings["start"]
+    tail = slice(len(bits) - 127, len(bits))
+    eye = measure.eye(time, vdiff, np.asarray(bits)[tail], t0 + tail.start * period, period,
+                      design.LATENCY_MAX, design.EYE_STEP)
+    back = measure.recovery(time, vdiff, bits, t0, period, eye.delay, t0,
+                            time[-1], design.BIT_RIGHT)
+    if back is None:
+        raise PostError("light_back.raw: the last bit is wrong, the light never comes back")
+    return [("dark_mv", dark_max * 1e3), ("back_us", back * 1e6),
+            ("margin_mv", eye.margin * 1e3)]
+
+
+def post_acquire(folder):
+    _bias(folder)
+    from autia import fit
+    plot = read_plot(folder, "acquire.raw", ("time", "vdiff"), "tran")
+    tau, final = fit.first_order(plot["time"], plot["vdiff"], design.ACQUIRE_FIT_FROM)
+    return [("tau_us", tau * 1e6), ("final_mv", final * 1e3)]
+
+
+def post_power_adaptive(folder):
+    _bias(folder)
+    plot = read_plot(folder, "power.raw", ("time", "pfixed", "padaptive"), "tran")
+    fixed = measure.steady(plot["time"], plot["pfixed"], 0.5)
+    adaptive = measure.steady(plot["time"], plot["padaptive"], 0.5)
+    if fixed <= 0 or adaptive <= 0:
+        raise PostError("power.raw: supply power not positive, current sign")
+    return [("extra_mw", (adaptive - fixed) * 1e3), ("fixed_mw", fixed * 1e3),
+            ("adaptive_mw", adaptive * 1e3)]
+
+
+# These switch the bias off or start it during the record, so no steady bias is checked first.
+UNBIASED = ("startup", "powerdown", "vddl", "wakeup", "wakeup_adaptive")
+
 BENCHES = {
     "ac": post_ac,
     "macro_ac": post_macro_ac,
@@ -248,6 +422,15 @@ BENCHES = {
     "thd": post_thd,
     "offset": post_offset,
     "startup": post_startup,
+    "powerdown": post_powerdown,
+    "vddl": post_vddl,
+    "wakeup": post_wakeup,
+    "wakeup_adaptive": post_wakeup_adaptive,
+    "adaptive_small": post_adaptive_small,
+    "adaptive_large": post_adaptive_large,
+    "light_back": post_light_back,
+    "acquire": post_acquire,
+    "power_adaptive": post_power_adaptive,
 }
 
 

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from autia import design, fit, measure, prbs, rawfile
+from autia import design, fit, measure, model, prbs, rawfile
 from autia import record_measures as measures
 from autia.datasheet import fill_template, shown
 from autia.measure import MeasureError
@@ -112,11 +112,11 @@ def filesource(name, path):
 
 
 def receiver(suffix):
-    """The fitted model behind the benches' photodiode and comparator load; the deck includes
-    design.PHOTODIODE once."""
+    """The fitted model behind the benches' photodiode and comparator load, on and in fixed mode;
+    the deck includes design.PHOTODIODE and model.ENABLE once."""
     return [
         f"Xpd{suffix} pd{suffix} iin{suffix} 0 photodiode",
-        f"N{suffix} iin{suffix} outp{suffix} outn{suffix} 0 autia_fit",
+        f"N{suffix} iin{suffix} outp{suffix} outn{suffix} 0 model_en 0 autia_fit",
         f"Xload{suffix} outp{suffix} outn{suffix} comparator_load",
     ]
 
@@ -145,6 +145,7 @@ def eye_deck(params, stop, step):
         "autia long eye: fitted model behind the photodiode model, with and without input noise",
         params.card(),
         f".include {design.PHOTODIODE}",
+        model.ENABLE,
         "",
         "* STIMULUS",
         "* Photocurrent and noise are piecewise linear, read by XSPICE filesource: ngspice's PWL",
@@ -277,6 +278,7 @@ def thd_deck(params, tones):
         "autia thd against amplitude: fitted model, one receiver a tone",
         params.card(),
         f".include {design.PHOTODIODE}",
+        model.ENABLE,
     ]
     for k, (dc, amplitude) in enumerate(tones, 1):
         lines += ["", f"Ipd{k} pd{k} 0 sin({dc:.9g} {amplitude / 2:.9g} {design.THD_FREQ:g})"]

@@ -518,6 +518,25 @@ def test_command_failure(tmp_path):
 
 # EVERY BENCH
 
+def mode_files(folder):
+    """The adaptive mode's records, every one a clean result."""
+    settings = design.MODE_PATTERNS["light_back"]
+    bits = np.asarray(prbs.mode_pattern("light_back"), dtype=bool)
+    time = np.arange(0, settings["start"] + (bits.size + 2) * PERIOD, 50e-12)
+    index = np.clip(np.floor((time - settings["start"] - 0.5e-9) / PERIOD).astype(int), -1,
+                    bits.size - 1)
+    vdiff = np.where(index < 0, -8e-3, np.where(bits[np.maximum(index, 0)], 20e-3, -20e-3))
+    write_raw(folder / "light_back.raw", ("Transient Analysis", {"time": time, "vdiff": vdiff}))
+    time = np.linspace(0, 25e-6, 2501)
+    step = design.ACQUIRE_STEP_T
+    vdiff = np.where(time < step, -8e-3, 12e-3 * np.exp(-(time - step) / 2.5e-6))
+    write_raw(folder / "acquire.raw", ("Transient Analysis", {"time": time, "vdiff": vdiff}))
+    time = np.linspace(0, 2e-6, 201)
+    write_raw(folder / "power.raw", ("Transient Analysis", {
+        "time": time, "pfixed": np.full(time.size, 12.7e-3),
+        "padaptive": np.full(time.size, 12.8e-3)}))
+
+
 def all_files(folder, current):
     bias(folder, current, **AC_BIAS)
     ac_file(folder)
@@ -527,13 +546,14 @@ def all_files(folder, current):
     write_raw(folder / "noise.raw", ("Noise Spectral Density Curves", {
         "frequency": FREQ, "onoise_spectrum": np.full(FREQ.size, 1e-8)}))
     link_file(folder)
+    mode_files(folder)
     time = np.linspace(0, 1e-6, 20001)
     for name in ("thd", "offset"):
         write_raw(folder / f"{name}.raw", ("Transient Analysis", {
             "time": time, "vdiff": tone(time, {1: (0.05, 0.0), 2: (0.001, 0.0)})}))
 
 
-@pytest.mark.parametrize("bench", [name for name in post.BENCHES if name != "startup"])
+@pytest.mark.parametrize("bench", [name for name in post.BENCHES if name not in post.UNBIASED])
 def test_bias_checked_first(tmp_path, monkeypatch, capsys, bench):
     all_files(tmp_path, 10e-6)
     code, figures, err = run(tmp_path, bench, monkeypatch, capsys)

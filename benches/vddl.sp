@@ -1,0 +1,53 @@
+autia vddl: the receiver's supply current while the MCU's core supply is absent, rising or dropped
+.include ../cells/autia_rx.sp
+.include photodiode.inc
+* The MCU drives en and auto from vddl, so they are at vddl (en) and at 0 V (auto) or wherever
+* vddl is.
+
+* ABSENT, LATCHES POWERED UP ON
+VDD1 vdd1 0 {vdd}
+X1 vdd1 0 0 0 0 iin1 outp1 outn1 autia_rx
+Ipd1 pd1 0 dc 40u
+Xpd1 pd1 iin1 0 photodiode
+Xload1 outp1 outn1 comparator_load
+
+* ABSENT, LATCHES POWERED UP OFF
+VDD2 vdd2 0 {vdd}
+X2 vdd2 0 0 0 0 iin2 outp2 outn2 autia_rx
+Ipd2 pd2 0 dc 40u
+Xpd2 pd2 iin2 0 photodiode
+Xload2 outp2 outn2 comparator_load
+
+* RISING AFTER VDD
+* vddl ramps over 10 us from 1 us while en is held low by the MCU's reset
+VDD3 vdd3 0 {vdd}
+VDDL3 vddl3 0 pwl(0 0 1u 0 11u {vddl})
+X3 vdd3 0 vddl3 0 0 iin3 outp3 outn3 autia_rx
+Ipd3 pd3 0 dc 40u
+Xpd3 pd3 iin3 0 photodiode
+Xload3 outp3 outn3 comparator_load
+
+* DROPPED WHILE ON
+* en follows vddl, which falls at 1 us
+VDD4 vdd4 0 {vdd}
+VDDL4 vddl4 0 pwl(0 {vddl} 1u {vddl} 1.05u 0)
+X4 vdd4 0 vddl4 vddl4 0 iin4 outp4 outn4 autia_rx
+Ipd4 pd4 0 dc 40u
+Xpd4 pd4 iin4 0 photodiode
+Xload4 outp4 outn4 comparator_load
+
+* the latches' power-up states, during the operating point only
+LATCH_STATES
+
+.control
+save vdd1#branch vdd2#branch vdd3#branch vdd4#branch vddl3#branch vddl4#branch
+tran 10n 12u 0 100n
+let idd1 = -i(vdd1)
+let idd2 = -i(vdd2)
+let idd3 = -i(vdd3)
+let idd4 = -i(vdd4)
+let iddl3 = -i(vddl3)
+let iddl4 = -i(vddl4)
+write vddl.raw idd1 idd2 idd3 idd4 iddl3 iddl4
+.endc
+.end

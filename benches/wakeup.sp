@@ -1,0 +1,20 @@
+autia wakeup: en toggled during PRBS7 at 250 Mb/s, 0 to 40 uA, fixed mode
+.include ../cells/autia_rx.sp
+.include photodiode.inc
+.include prbs7_wakeup.inc
+VDD vdd 0 {vdd}
+VDDL vddl 0 {vddl}
+* en high at 0.1, 1.8 and 3.5 us for 1.3 us each, with 20 ns edges
+Ven en 0 pwl(0 0 0.1u 0 0.12u {vddl} 1.4u {vddl} 1.42u 0 1.8u 0 1.82u {vddl} 3.1u {vddl}
++ 3.12u 0 3.5u 0 3.52u {vddl} 4.8u {vddl})
+X1 vdd 0 vddl en 0 iin outp outn autia_rx
+Xpd pd iin 0 photodiode
+Xload outp outn comparator_load
+
+.control
+save outp outn
+tran 100p 4.8u
+let vdiff = v(outp) - v(outn)
+write wakeup.raw vdiff
+.endc
+.end
