@@ -6,7 +6,7 @@ autia core_zin: input impedance of the core alone, fed by the bias cell
 .include photodiode.inc
 VDD vdd 0 {vdd}
 Xbias vdd 0 vdd 0 ibc ibp ibf vdd autia_bias
-Xcore vdd 0 iin dref ibc vos vor autia_core
+Xcore vdd 0 0 vdd 0 iin dref ibc vos vor autia_core
 
 * LOADS
 * the core drives the receiver's own post-amplifier and followers

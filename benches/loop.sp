@@ -11,7 +11,7 @@ VDD vdd 0 {vdd}
 
 * RECEIVER WITH THE DUMMY'S CAP NODE REACHABLE
 Xbias vdd 0 vdd 0 ibc ibp ibf vdd autia_bias
-Xcore vdd 0 iin dref ibc vos vor autia_core
+Xcore vdd 0 0 vdd 0 iin dref ibc vos vor autia_core
 Xpost vdd 0 vor vos ibp pop pon autia_post
 Xsf vdd 0 vdd 0 pop pon ibf outp outn autia_sf
 Xload outp outn comparator_load

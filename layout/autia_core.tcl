@@ -13,22 +13,41 @@ set r0_w [size R01 w];     set r0_l [size R01 l];       set r0_n [llength [insta
 set rpd_w [size Rpd w];    set rpd_l [size Rpd l]
 set cpd_side [size Cpd1 w]                               ;# four units, 2 x 2
 set cnb_side [size Cnb1 w]
+set shunt_w [size SHUNTs1 w]; set shunt_l [size SHUNTs1 l]
+set header_l [size HEADERs1 l]; set header_nf [size HEADERs1 ng]
+set header_w [expr {[size HEADERs1 w] / $header_nf}]
+set pass_w [size PASS4 w];    set pass_l [size PASS4 l]
+# the gate pull-downs share the shunts' row, the reference gate's pull-down the pass switch's
+foreach {name unit} {PULLDOWNs SHUNTs1 PULLDOWNd SHUNTs1 PULLDOWN4 PASS4} {
+    if {[size $name w] != [size $unit w] || [size $name l] != [size $unit l]} {
+        error "X$name must be sized as X$unit, whose row it shares"
+    }
+}
 
 # Mirror rows, read left to right. s: M3s, d: M3d, 0: M0, 4: M4, x: shorted dummy.
-# The second row is the first reversed, so every group is common-centroid.
+# The second row is the first reversed, so every group is common-centroid. M4's gates take the
+# rail below the row, g4, and every other gate the rail above, ibc.
 set mirror_row {x s d s d s d s d s d 0 4 d s d s d s d s d s x}
 set mirror_rows [list $mirror_row [lreverse $mirror_row]]
 
+# Switch rows: the shunts below the booster row, the rest above the mirror. a: signal, b: dummy,
+# c and d: the signal's and the dummy's common-gate gate, p: the reference gate's pass switch,
+# q: its pull-down.
+set pass_row {x p q x}
+set shunt_row {x a b b a c d a b b a x}
+set header_row {x a b b a x}
+
 # PLACEMENT
-# Rows from the bottom: R0/R4 and Rs, Rpd with Rb and Rd, the booster row, the common-gate row,
-# the mirror. Every net rises on its own metal4 spine left of the rows; the capacitors sit
-# left of the spines. Row heights and positions follow the sizes above.
+# Rows from the bottom: R0/R4 and Rs, Rpd with Rb and Rd, the input shunts, the booster row, the
+# common-gate row, the mirror, the reference gate's switches, the Rb headers. Every net rises on
+# its own metal4 spine left of the rows; the capacitors sit left of the spines. Row heights and
+# positions follow the sizes above.
 set wide_bar_pitch 3.2     ;# 2 um bars
 set narrow_bar_pitch 1.6   ;# 0.5 um bars
 set fet_gap 1.4            ;# between the diffusions of neighbouring devices
 set track_pitch 1.0
 set spine_pitch 2.0
-set spine_nets {vss dref ibc n0 n4 ns nd vdd din iin gd gs vor vos}
+set spine_nets {vss onb fixed adapt rbs_top rbd_top g4 dref ibc n0 n4 ns nd vdd din iin gd gs vor vos}
 set spine_right -4
 
 # SPINES
@@ -43,31 +62,32 @@ proc track {net x y {w 0.4}} {
     reach $net $y
 }
 
-# a metal1 strip from x left to the vss spine, with its vias up to metal4
-proc tie {x y} {
-    set xs [spine vss]
+# a metal1 strip from x left to the net's spine, with its vias up to metal4
+proc tie {net x y} {
+    set xs [spine $net]
     rect metal1 [expr {$xs - 0.2}] [expr {$y - 0.3}] $x [expr {$y + 0.3}]
     stack $xs $y 1 4
-    reach vss $y
+    reach $net $y
 }
 
-# substrate ring: tap diffusion with a narrower strip of contacts and metal1 along its middle,
-# so that the contact grid keeps its diffusion and implant enclosures
+# tap ring: diffusion with a narrower strip of contacts and metal1 along its middle, so that
+# the contact grid keeps its diffusion and implant enclosures; p taps on vss, n taps on vdd
 proc ring {type x1 y1 x2 y2} {
-    set diffusion [dict get {psc psd hvpsc hvpsd} $type]
+    set diffusion [dict get {psc psd hvpsc hvpsd hvnsc hvnsd} $type]
     frame $diffusion $x1 $y1 $x2 $y2 0.8
     frame $type [expr {$x1 + 0.22}] [expr {$y1 + 0.22}] [expr {$x2 - 0.22}] [expr {$y2 - 0.22}] 0.36
-    tie [expr {$x1 + 0.8}] [expr {$y1 + 0.4}]
+    tie [expr {$type eq "hvnsc" ? "vdd" : "vss"}] [expr {$x1 + 0.8}] [expr {$y1 + 0.4}]
 }
 
 # TRANSISTOR ROWS
 # A row of multi-finger devices: each entry is {x letter}. Columns alternate drain and source
 # from the left; each letter names its drain and source nets and the side and net of its gate
 # rail. Drains and sources reach metal3 buses across the row (at fractions of the half-width
-# left inside the contact stripes), gates a metal3 rail over their pads.
-proc fet_row {cell w l nf y entries nets rails buses} {
+# left inside the contact stripes), gates a metal3 rail over their pads. A PMOS row gets an
+# n-well 1 um beyond its ring.
+proc fet_row {cell w l nf y entries nets rails buses {type nmos}} {
     set pitch [expr {$l + 0.38}]
-    set dummy [device sg13_hv_nmos w $w l $l nf 1 guard 0]
+    set dummy [device sg13_hv_$type w $w l $l nf 1 guard 0]
     set pad_y [expr {$w / 2.0 + 0.22}]
     set pad_w [expr {$l - 0.22}]
     set reach [expr {$w / 2.0 - 0.6}]
@@ -115,7 +135,14 @@ proc fet_row {cell w l nf y entries nets rails buses} {
         reach $net $ry
     }
     set edge [expr {$w / 2.0 + 1.0}]
-    ring hvpsc [expr {$xmin - 1}] [expr {$y - $edge - 0.8}] [expr {$xmax + 1}] [expr {$y + $edge + 0.8}]
+    set box [list [expr {$xmin - 1}] [expr {$y - $edge - 0.8}] [expr {$xmax + 1}] [expr {$y + $edge + 0.8}]]
+    if {$type eq "pmos"} {
+        ring hvnsc {*}$box
+        lassign $box x1 y1 x2 y2
+        rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+    } else {
+        ring hvpsc {*}$box
+    }
 }
 
 # {x letter} for each letter of a row, x from 2 um: devices of nf fingers, dummies (x) of one
@@ -226,6 +253,7 @@ proc channel {name y nets {vss ""}} {
 proc build {} {
     global cg_w cg_l cg_nf bst_w bst_l bst_nf unit_w unit_l rd_w rd_l rd_n rs_w rs_l rs_n
     global rb_w rb_l rb_n r0_w r0_l r0_n rpd_w rpd_l cpd_side cnb_side mirror_rows
+    global shunt_w shunt_l header_w header_l header_nf pass_w pass_l pass_row shunt_row header_row
     global wide_bar_pitch narrow_bar_pitch fet_gap track_pitch spine_nets spine_span
 
     load autia_core
@@ -247,7 +275,7 @@ proc build {} {
     set rb_half [expr {max($rs_l, $r0_l) / 2.0 + 2.0}]
     set y_rb [expr {$ring_low + $rb_half}]
     set ring_high [expr {$y_rb + $rb_half}]
-    set between_nets {n0 n4 ns nd vdd dref}
+    set between_nets {n0 n4 ns nd rbs_top rbd_top dref}
     set between_y [expr {$ring_high + 1.8}]
     set ra_half [expr {max($rd_l, $rb_l, $rpd_l) / 2.0 + 2.0}]
     set ra_low [expr {$between_y + ([llength $between_nets] - 1) * $track_pitch + 1.5}]
@@ -256,10 +284,14 @@ proc build {} {
     set above_nets {gs gd vos vor vdd din}
     set above_y [expr {$ra_high + 1.4}]
     set fets_low [expr {$above_y + ([llength $above_nets] - 1) * $track_pitch + 1.4}]
-    set y_bst [expr {$fets_low + $bst_w / 2.0 + 1.8}]
+    set y_shunt [expr {$fets_low + $shunt_w / 2.0 + 1.8}]
+    set y_bst [expr {$y_shunt + ($shunt_w + $bst_w) / 2.0 + 3.6}]
     set y_cg [expr {$y_bst + ($bst_w + $cg_w) / 2.0 + 3.6}]
     set y_mirror [expr {$y_cg + ($cg_w + $unit_w) / 2.0 + 3.6}]
     lappend y_mirror [expr {$y_mirror + $unit_w + 3.6}]
+    set y_pass [expr {[lindex $y_mirror 1] + ($unit_w + $pass_w) / 2.0 + 3.6}]
+    # the n-well 2 um above the pass row's ring, the headers' ring 1 um inside it
+    set y_header [expr {$y_pass + ($pass_w + $header_w) / 2.0 + 3.6 + 3.0}]
 
     # resistor row B: Rs pair, then R0 with R4
     channel rb_ring_low 0 {} [expr {$ring_low + 0.4}]
@@ -277,13 +309,19 @@ proc build {} {
     bar_end dref $x_rpd [expr {$y_ra - $rpd_l / 2.0 - 0.2}] between
     bar_end din $x_rpd [expr {$y_ra + $rpd_l / 2.0 + 0.2}] above
     set rb [device rsil w $rb_w l $rb_l guard 0 bar 0]
-    bar_pair $rb $rb_l $narrow_bar_pitch $rb_n $x_rb $y_ra -1 {gs vdd} {gd vdd} between above
+    bar_pair $rb $rb_l $narrow_bar_pitch $rb_n $x_rb $y_ra -1 {gs rbs_top} {gd rbd_top} between above
     set rd [device rsil w $rd_w l $rd_l guard 0 bar 0]
     bar_pair $rd $rd_l $wide_bar_pitch $rd_n $x_rd $y_ra -1 {vos vdd} {vor vdd} between above
     ring psc -1 $ra_low $ra_right $ra_high
     channel_draw between
     channel_draw above
     set between_dref [expr {$between_y + [lsearch $between_nets dref] * $track_pitch}]
+
+    # input shunts and common-gate gate pull-downs, all on onb; vss keeps iin's bus off the gates'
+    set shunt [device sg13_hv_nmos w $shunt_w l $shunt_l nf 1 guard 0]
+    fet_row $shunt $shunt_w $shunt_l 1 $y_shunt [row_entries $shunt_row $shunt_l 1] \
+        {a {iin vss} b {din vss} c {gs vss} d {gd vss}} \
+        {a {1 onb} b {1 onb} c {1 onb} d {1 onb}} {iin 1 vss 0.5 gs 0 gd -0.5 din -1}
 
     # booster row: signal halves (a) outside, dummy halves (b) inside
     set bst [device sg13_hv_nmos w $bst_w l $bst_l nf $bst_nf guard 0]
@@ -301,8 +339,19 @@ proc build {} {
     set unit_buses {iin 1 ns 0.667 n0 0.333 ibc 0 n4 -0.333 nd -0.667 din -1}
     foreach row $mirror_rows y $y_mirror {
         fet_row $unit $unit_w $unit_l 1 $y [row_entries $row $unit_l 1] $unit_nets \
-            {s {1 ibc} d {1 ibc} 0 {1 ibc} 4 {1 ibc}} $unit_buses
+            {s {1 ibc} d {1 ibc} 0 {1 ibc} 4 {-1 g4}} $unit_buses
     }
+
+    # SWITCHES ABOVE THE MIRROR
+    # reference gate: pass switch on fixed above, pull-down on adapt below
+    set pass [device sg13_hv_nmos w $pass_w l $pass_l nf 1 guard 0]
+    fet_row $pass $pass_w $pass_l 1 $y_pass [row_entries $pass_row $pass_l 1] \
+        {p {ibc g4} q {g4 vss}} {p {1 fixed} q {-1 adapt}} {ibc 1 g4 0 vss -1}
+
+    # Rb headers in their n-well
+    set header [device sg13_hv_pmos w $header_w l $header_l nf $header_nf guard 0]
+    fet_row $header $header_w $header_l $header_nf $y_header [row_entries $header_row $header_l $header_nf] \
+        {a {rbs_top vdd} b {rbd_top vdd}} {a {1 onb} b {1 onb}} {rbs_top 0.8 vdd 0 rbd_top -0.8} pmos
 
     # PHOTODIODE COPY AND GATE BYPASS CAPACITORS
     # The kit's array joins each column's plates; the columns are joined here, top plates on
@@ -346,12 +395,12 @@ proc build {} {
         set high [expr {$high + 1.0}]
         rect metal4 [expr {$x - 0.3}] [expr {$low - 0.5}] [expr {$x + 0.3}] $high
     }
-    foreach net {vdd vss iin dref ibc vos vor din gs gd} {
+    foreach net {vdd vss onb fixed adapt iin dref ibc vos vor din gs gd} {
         set x [spine $net]
         set high [expr {[lindex [dict get $spine_span $net] 1] + 1.0}]
         box [expr {$x - 0.3}] [expr {$high - 0.8}] [expr {$x + 0.3}] $high
         label $net center metal4
-        if {$net in {vdd vss iin dref ibc vos vor}} {
+        if {$net in {vdd vss onb fixed adapt iin dref ibc vos vor}} {
             port make
         }
     }

@@ -172,7 +172,9 @@ With on low:
 
 The switches that stay on signal nodes in fixed mode are sized so that no row of the
 specification loses its margin: the iin and din switches are matched, so their leakage and
-capacitance appear on both halves, and the Rb headers add a few per cent to Rb.
+capacitance appear on both halves. Each Rb header is 67 Ohm at tt (104 Ohm at ss_hot), and Rb's
+five segments are each 1 um shorter to take those 67 Ohm back out, so that iin, din and the sinks'
+headroom stay where they were.
 Wake-up is the bias's own start-up (0.5 us at tt) followed by the chain's settling, against 5 us.
 
 ### Adaptive decision level (autia_dl)
@@ -268,7 +270,7 @@ branch's current after start, and holds the planted start-up fault.
 
 | block | script | size um | matching | own row |
 |---|---|---|---|---|
-| autia_core | layout/autia_core.tcl | 256.3 x 178.1 | halves ABBA with end dummies, 44 mirror units common-centroid, rsil arrays ABBA with a dummy bar at both ends | input resistance |
+| autia_core | layout/autia_core.tcl | 268.3 x 206.7 | halves ABBA with end dummies, 44 mirror units common-centroid, rsil arrays ABBA with a dummy bar at both ends, input shunts and Rb headers ABBA | input resistance, pin in power-down |
 | autia_bias | layout/autia_bias.tcl | 213.7 x 136.4 | the core unit in the middle of its eight multiples (3 x 3), the tops on pgate in one row, the ibp tops between the threshold mirror's in the cascode row, the threshold rsil array with a dummy bar at both ends | start-up from the dead state; start-up branch off after start |
 | autia_post | layout/autia_post.tcl | 237.5 x 191.2 | pair units ABAB, tails and cascodes ABBA, loads and tail resistors interleaved with end dummies | gain at 10 MHz |
 | autia_sf | layout/autia_sf.tcl | 138.5 x 100.5 | follower and sink units ABBA, sink resistors interleaved with end dummies | bandwidth into 200 fF |
