@@ -445,3 +445,48 @@ ff_hot and ff_hot with 3.6 V, 266 MHz and 0.71 dB of chain peaking at ss_hot, an
 tt. The flat macro reads 260 MHz at ss_hot (`signoff run signoff/autia_rx.toml`). Its cost is
 the output common mode at ss_cold (1.05 V against 1.0 V) and THD there (-50.6 dBc against
 -59.5 dBc before), both from the tails' largest current.
+
+## Modes: the plan's first design, before it was built (README, Modes)
+
+A reading of the modes' design, with only the specification, the design section and the cells,
+found ten faults (N1 to N10 in doc/design_review.rst) before any cell was drawn. The ones that
+would have failed rows: a single drain header shared by both followers leaves a path from the
+outn park backwards through follower N and forwards through follower P to the outp park (422 uA
+at tt in its own run), the loop's sink held at the 20 uA point in fixed mode doubles the
+decision level, a switch in the reference sink's drain eats its 13 mV above the 0.1 V margin, and
+an unratioed vddl detector declares vddl present before a latch can be written. The design was
+corrected before the cells were built: a header for each follower, the loop's sink gate at vss
+while adapt is low, a gate switch on the reference sink, the detector resetting the latches, no
+header on Rd, and every bias line pulled to vss in power-down.
+
+## PMOS switches of 0.4 um in the bias and follower scripts (layout/autia_bias.tcl, autia_sf.tcl)
+
+The first power-down PMOS had the kit's shortest length, 0.4 um. Both scripts draw a gate stub or
+pad l - 0.22 um wide, so those gates got 0.18 um of Metal2 against the 0.2 um minimum (M2.a), and
+in the followers' script the gate vias did not form, so LVS found the headers' gates open. Fix:
+the PMOS switches are 0.45 um (headers) and 0.5 um (the bias's pull-ups), as the NMOS are.
+
+## ibd's cascode in the bias's cascode row (layout/autia_bias.tcl)
+
+The new ibd output first put its cascode in the cascode row, which then carried 17 buses across a
+10 um finger: 0.52 um apart, so a via3 at one spine stood 0.17 um from the next track (M3.b, 0.21
+um). Fix: ibd's cascode stands in the top row, with its gate on a pcascode rail of its own along
+that row's lower side, and the cascode row keeps its 15 buses.
+
+## Rb headers lowered iin and din (autia_core)
+
+The PMOS headers at Rb's vdd ends (67 Ohm at tt, 104 Ohm at ss_hot) lowered gs and iin by about
+Ron I / (1 + gm2 Rb), and the sink margin at ff_hot fell from 0.1130 to 0.1105 V on the schematic.
+Fix: each Rb segment is 1 um shorter (67 Ohm for the chain at tt), and the margin is 0.1131 V.
+
+## Shunt row drawn above the mirror (layout/autia_core.tcl)
+
+The iin and din shunts and the gate pull-downs were first drawn above the mirror, which lengthened
+the gs and gd spines by about 60 um: gs's wiring rose from 34.9 to 47.9 fF and the extracted
+booster peaking at ss_hot from 0.589 to 0.673 dB. Fix: the row stands just below the booster row,
+inside gs's own spine span (43.3 fF, 0.647 dB).
+
+## core_off bench with dangling nets (benches/core_off.sp)
+
+The core's power-down bench left dref, vos and vor unconnected, which tests/test_benches.py
+refuses. Fix: 0.3 pF for the post-amplifier's gates on vos and vor and a 0 A source on dref.
