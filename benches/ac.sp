@@ -5,7 +5,8 @@ autia ac: transimpedance, bandwidth and output common mode
 .include sink_probe.inc
 .param cpad=0
 VDD vdd 0 {vdd}
-X1 vdd 0 iin outp outn autia_rx
+VDDL vddl 0 {vddl}
+X1 vdd 0 vddl vddl 0 iin outp outn autia_rx
 
 * PHOTODIODE
 Ipd pd 0 dc 20u ac 1

@@ -5,7 +5,8 @@ autia link: PRBS7 at 250 Mb/s, 0 to 40 uA, 100 ps edges
 .include prbs7.inc
 .param cpad=0
 VDD vdd 0 {vdd}
-X1 vdd 0 iin outp outn autia_rx
+VDDL vddl 0 {vddl}
+X1 vdd 0 vddl vddl 0 iin outp outn autia_rx
 
 * PHOTODIODE
 Xpd pd iin 0 photodiode cpad={cpad}

@@ -3,7 +3,8 @@ autia macro_ac: transimpedance and bandwidth of the macro extracted flat
 .include bias_probe.inc
 .include photodiode.inc
 VDD vdd 0 {vdd}
-X1 vdd 0 iin outp outn autia_rx
+VDDL vddl 0 {vddl}
+X1 vdd 0 vddl vddl 0 iin outp outn autia_rx
 
 * PHOTODIODE
 Ipd pd 0 dc 20u ac 1

@@ -3,7 +3,8 @@ autia noise: input-referred noise current, 1 to 400 MHz
 .include bias_probe.inc
 .include photodiode.inc
 VDD vdd 0 {vdd}
-X1 vdd 0 iin outp outn autia_rx
+VDDL vddl 0 {vddl}
+X1 vdd 0 vddl vddl 0 iin outp outn autia_rx
 
 Ipd pd 0 dc 20u ac 1
 Xpd pd iin 0 photodiode

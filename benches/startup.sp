@@ -5,17 +5,18 @@ autia startup: supply ramps of 1 us and 100 us from zero, and a start from the d
 XRrst rst rst_mid 0 rsil w=0.5u l=24.33u b=0
 XRrst2 rst_mid 0 0 rsil w=0.5u l=24.33u b=0
 Vrst rst 0 1
+VDDL vddl 0 {vddl}
 
 * FAST RAMP
 Vfast vfast 0 pwl(0 0 1u {vdd})
-X1 vfast 0 iin1 outp1 outn1 autia_rx
+X1 vfast 0 vddl vddl 0 iin1 outp1 outn1 autia_rx
 Ipd1 pd1 0 dc 20u
 Xpd1 pd1 iin1 0 photodiode
 Xload1 outp1 outn1 comparator_load
 
 * SLOW RAMP
 Vslow vslow 0 pwl(0 0 100u {vdd})
-X2 vslow 0 iin2 outp2 outn2 autia_rx
+X2 vslow 0 vddl vddl 0 iin2 outp2 outn2 autia_rx
 Ipd2 pd2 0 dc 20u
 Xpd2 pd2 iin2 0 photodiode
 Xload2 outp2 outn2 comparator_load
@@ -24,7 +25,7 @@ Xload2 outp2 outn2 comparator_load
 * The core's gates are held off by .ic during the operating point only (no uic), so the
 * transient starts from zero core current at full supply, with no ramp to help the start-up.
 Vdead vdead 0 dc {vdd}
-X3 vdead 0 iin3 outp3 outn3 autia_rx
+X3 vdead 0 vddl vddl 0 iin3 outp3 outn3 autia_rx
 Ipd3 pd3 0 dc 20u
 Xpd3 pd3 iin3 0 photodiode
 Xload3 outp3 outn3 comparator_load

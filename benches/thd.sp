@@ -3,7 +3,8 @@ autia thd: 100 uA peak-to-peak on 60 uA at 10 MHz
 .include bias_probe.inc
 .include photodiode.inc
 VDD vdd 0 {vdd}
-X1 vdd 0 iin outp outn autia_rx
+VDDL vddl 0 {vddl}
+X1 vdd 0 vddl vddl 0 iin outp outn autia_rx
 
 * the model bench reruns this deck at a second amplitude
 .param thd_dc=60u thd_amp=50u

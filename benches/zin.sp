@@ -3,7 +3,8 @@ autia zin: input impedance without the photodiode
 .include bias_probe.inc
 .include photodiode.inc
 VDD vdd 0 {vdd}
-X1 vdd 0 iin outp outn autia_rx
+VDDL vddl 0 {vddl}
+X1 vdd 0 vddl vddl 0 iin outp outn autia_rx
 
 * TEST CURRENT
 * photocurrent sense: the source draws current out of iin, so zin = -v(iin)

@@ -4,22 +4,32 @@
 # strips between them overlap: at a common origin height the post-amplifier's capacitor falls
 # between the core's two. vos runs under that capacitor and vor over it, each to the input on
 # its own side. The followers stand upside down on the post-amplifier, their inputs' column over
-# its outputs', and the bias stands turned round on the core, beside iin's column.
+# its outputs', and the bias stands turned round on the core, beside iin's column. The
+# decision-level loop stands on the followers with its sense taps in their outputs' columns, and
+# the control, mirrored, stands on the bias.
 set ports {
-    autia_core {vdd vss iin ibc vos vor}
+    autia_core {vdd vss onb fixed adapt iin dref ibc vos vor}
     autia_post {vdd vss inp inn ibp outp outn}
-    autia_sf   {vdd vss inp inn ibf outp outn}
-    autia_bias {vdd vss ibc ibp ibf}
+    autia_sf   {vdd vss on onb inp inn ibf outp outn}
+    autia_bias {vdd vss on onb ibc ibp ibf ibd}
+    autia_dl   {vdd vss adapt outp outn ibd dref}
+    autia_ctrl {vdd vss vddl en auto on onb adapt fixed}
 }
-set turns {autia_core sideways autia_post {} autia_sf upsidedown autia_bias {sideways upsidedown}}
+set turns {autia_core sideways autia_post {} autia_sf upsidedown autia_bias {sideways upsidedown}
+    autia_dl {} autia_ctrl sideways}
 
-# the ring leg that each supply spine runs to
+# the ring leg that each supply spine runs to; the followers' and the post-amplifier's go down,
+# so that none crosses the loop's spines above them
 set supplies {
     autia_core {vdd down vss down}
-    autia_post {vdd up vss down}
-    autia_sf   {vdd up vss up}
+    autia_post {vdd down vss down}
+    autia_sf   {vdd down vss down}
     autia_bias {vdd up vss up}
+    autia_dl   {vdd up vss up}
+    autia_ctrl {vdd up vss up}
 }
+# the control's spines are at 1.2 um pitch
+set supply_widths {autia_ctrl 0.6}
 
 source layout/draw.tcl
 
@@ -34,6 +44,7 @@ set supply_width 1.2                           ;# 0.8 um clear of the spines bes
 set ring_width 5.0
 set ring_gap 3.0
 set ring_clearance 4.0
+set column_pitch 2.0                           ;# the mode nets' columns beside iin's
 
 proc pin {net layer x1 y1 x2 y2 side} {
     box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
@@ -142,10 +153,31 @@ proc link {from to y} {
     cbox via4 $x2 $y 0.4 0.4
 }
 
+# a net's ends on one metal5 track at height y: each end is a block's port, carried on its spine,
+# or a column {x y0} drawn on metal4 from y0
+proc bus {ends y} {
+    global track_width
+    set xs {}
+    foreach end $ends {
+        if {[llength $end] == 2 && [string is double [lindex $end 0]]} {
+            lassign $end x y0
+            rect metal4 [expr {$x - 0.3}] [expr {min($y0, $y) - 0.5}] [expr {$x + 0.3}] [expr {max($y0, $y) + 0.5}]
+        } else {
+            set x [drop {*}$end $y]
+        }
+        lappend xs $x
+        cbox via4 $x $y 0.4 0.4
+    }
+    set w [expr {$track_width / 2.0}]
+    rect metal5 [expr {[tcl::mathfunc::min {*}$xs] - $w}] [expr {$y - $w}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + $w}] [expr {$y + $w}]
+}
+
 # DRAWING
 proc build {} {
     global ports supplies views placed block_gap strip_clearance cap_clearance wire_space
     global iin_clearance track_pitch supply_width ring_width ring_gap ring_clearance
+    global column_pitch supply_widths
     set placed [dict create]
     dict for {cell names} $ports {
         gds read build/layout/$cell.gds
@@ -187,21 +219,67 @@ proc build {} {
     lassign [dict get $views(autia_bias) bbox] left - right
     put autia_bias [expr {$iin_x - $iin_clearance - ($right - $left)}] [expr {$core_top + $block_gap}]
 
+    # the loop on the followers, its outp and outn spines in theirs; a band of five tracks between
+    set mode_gap [expr {$block_gap + 4 * $track_pitch}]
+    lassign [outline autia_sf] - - - sf_top
+    lassign [port_at autia_sf outp] sf_outp
+    lassign [port_at autia_sf outn] sf_outn
+    lassign [dict get $views(autia_dl) outp] x1 - x2
+    lassign [dict get $views(autia_dl) bbox] dl_left
+    put autia_dl [expr {$sf_outp - ($x1 + $x2) / 2.0 + $dl_left}] [expr {$sf_top + $mode_gap}]
+    lassign [port_at autia_dl outn] dl_outn
+    if {abs($dl_outn - $sf_outn) > 0.01} {
+        error "the loop's outn spine is at $dl_outn, the followers' at $sf_outn"
+    }
+
+    # the control on the bias, clear of the bias's columns that rise through its top, with a
+    # band of four tracks between
+    lassign [outline autia_bias] - - - bias_top
+    set rising 1e6
+    foreach net {vdd vss on onb} {
+        set rising [expr {min($rising, [lindex [port_at autia_bias $net] 0])}]
+    }
+    lassign [dict get $views(autia_ctrl) bbox] left - right
+    put autia_ctrl [expr {$rising - 1.0 - ($right - $left)}] [expr {$bias_top + $block_gap + 3 * $track_pitch}]
+
     # nets between the blocks
     link {autia_core vos} {autia_post inn} $vos_y
     link {autia_core vor} {autia_post inp} $vor_y
     set gap_y [expr {$post_top + $block_gap / 2.0}]
     link {autia_post outp} {autia_sf inp} $gap_y
     link {autia_post outn} {autia_sf inn} $gap_y
+
+    # bias lines: ibp beside the followers' input links, the others over the core
+    link {autia_bias ibp} {autia_post ibp} $gap_y
     set track_y [expr {$core_top + $block_gap / 2.0 - $track_pitch}]
-    foreach net {ibc ibp ibf} cell {autia_core autia_post autia_sf} {
+    foreach net {ibc ibd ibf} cell {autia_core autia_dl autia_sf} {
         link [list autia_bias $net] [list $cell $net] $track_y
         set track_y [expr {$track_y + $track_pitch}]
     }
 
+    # mode lines: from the control down to the band on the bias, through columns beside iin's to
+    # the band on the followers, and on to the core, the followers and the loop; dref shares
+    # that band
+    set upper [expr {$bias_top + $block_gap / 2.0}]
+    set lower [expr {$sf_top + $block_gap / 2.0}]
+    bus {{autia_core dref} {autia_dl dref}} $lower
+    set column [expr {$iin_x + $iin_clearance}]
+    set k 0
+    foreach net {on onb fixed adapt} far {
+        {{autia_sf on}} {{autia_core onb} {autia_sf onb}} {{autia_core fixed}}
+        {{autia_core adapt} {autia_dl adapt}}
+    } near {{{autia_bias on}} {{autia_bias onb}} {} {}} {
+        set x [expr {$column + $k * $column_pitch}]
+        set y_near [expr {$upper + $k * $track_pitch}]
+        set y_far [expr {$lower + ($k + 1) * $track_pitch}]
+        bus [concat [list [list autia_ctrl $net] [list $x $y_far]] $near] $y_near
+        bus [concat [list [list $x $y_near]] $far] $y_far
+        incr k
+    }
+
     # ring: vss inside, vdd outside; vertical legs on metal4, horizontal legs on metal5
     set inner [outline autia_core]
-    foreach cell {autia_post autia_sf autia_bias} {
+    foreach cell {autia_post autia_sf autia_bias autia_dl autia_ctrl} {
         lassign $inner x1 y1 x2 y2
         lassign [outline $cell] u1 v1 u2 v2
         set inner [list [expr {min($x1, $u1)}] [expr {min($y1, $v1)}] [expr {max($x2, $u2)}] [expr {max($y2, $v2)}]]
@@ -232,14 +310,16 @@ proc build {} {
         dict for {net way} $ends {
             lassign [dict get $legs $net] low high
             set y [expr {$way eq "up" ? $high - $ring_width / 2.0 : $low + $ring_width / 2.0}]
-            set x [drop $cell $net $y $supply_width]
-            cbox via4 $x $y [expr {$supply_width - 0.2}] [expr {$ring_width - 1.0}]
+            set width [expr {[dict exists $supply_widths $cell] ? [dict get $supply_widths $cell] : $supply_width}]
+            set x [drop $cell $net $y $width]
+            cbox via4 $x $y [expr {$width - 0.2}] [expr {$ring_width - 1.0}]
         }
     }
 
-    # iin, outp and outn out through the top edge
+    # iin, outp, outn and the control inputs out through the top edge
     set edge_top [lindex [dict get $legs vdd] 1]
-    foreach {cell net} {autia_core iin autia_sf outp autia_sf outn} {
+    foreach {cell net} {autia_core iin autia_sf outp autia_sf outn autia_ctrl vddl autia_ctrl en
+        autia_ctrl auto} {
         set x [drop $cell $net [expr {$edge_top - 0.5}]]
         pin $net metal4 [expr {$x - 0.3}] [expr {$edge_top - 1.0}] [expr {$x + 0.3}] $edge_top north
     }
