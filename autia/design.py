@@ -103,3 +103,13 @@ A3_LOG_RANGE = (-4.0, 4.0)  # searched log10 of the cubic term, 1/V^2
 # THD runs for the cubic term, (dc, amplitude) in A: the locked input and one twice as large,
 # both reaching down to 10 uA
 THD_RUNS = ((60e-6, 50e-6), (110e-6, 100e-6))
+
+# ADAPTIVE DECISION LEVEL
+# benches/dl_alone.sp's steps and means; the deck writes the same values
+DL_STEP_T = 1e-6  # adapt's rise, the current step and the light's return, s
+DL_SMALL = 12e-6  # mean of 0 to 24 uA, where the loop is slowest, A
+DL_LARGE = 200e-6  # mean of 0 to 400 uA, A
+DL_LINK = 20e-6  # mean of the specification's 0 to 40 uA link, A
+DL_STEP = 1e-6  # small step on DL_SMALL for the time constant, A
+DL_SETTLE = 0.05  # wake-up and return of light: settled within this fraction of the mean
+DL_HOLD = 0.99  # the loop still holds 200 uA while the sink gives at least this fraction

@@ -23,11 +23,12 @@ def read_plots(folder, name, vectors, kind, count=1):
         raise PostError(
             f"{path}: {len(plots)} plots hold {', '.join(vectors)}, expected {count}"
         )
-    scale = {"tran": "time", "ac": "frequency", "noise": "frequency"}[kind]
+    scales = {"tran": ("time",), "ac": ("frequency",), "noise": ("frequency",),
+              "dc": ("i(i-sweep)", "v(v-sweep)")}[kind]
     for plot in plots:
-        if plot.names[0].lower() != scale:
+        if plot.names[0].lower() not in scales:
             raise PostError(
-                f"{path}: plot '{plot.name}' has scale '{plot.names[0]}', not '{scale}'"
+                f"{path}: plot '{plot.name}' has scale '{plot.names[0]}', not '{scales[0]}'"
             )
         if plot.is_complex != (kind == "ac"):
             found, expected = ("complex", "real") if plot.is_complex else ("real", "complex")
@@ -412,6 +413,125 @@ def post_power_adaptive(folder):
 # These switch the bias off or start it during the record, so no steady bias is checked first.
 UNBIASED = ("startup", "powerdown", "vddl", "wakeup", "wakeup_adaptive")
 
+
+# DECISION-LEVEL LOOP
+
+def _biased(plot, path):
+    """Every point of an analysis other than the bias transient holds the bias in its window."""
+    try:
+        for value in (np.min(plot["ibias"]), np.max(plot["ibias"])):
+            measure.bias_check(float(value))
+    except MeasureError as error:
+        raise PostError(f"{path}: {error}") from None
+    return plot
+
+
+def _dl_plot(folder, name, vectors, kind):
+    return _biased(read_plot(folder, name, ("ibias",) + tuple(vectors), kind), name)
+
+
+def _at(scale, values, x, path):
+    if not scale[0] <= x <= scale[-1]:
+        raise PostError(f"{path}: {x:g} outside the sweep {scale[0]:g} .. {scale[-1]:g}")
+    return float(np.interp(x, scale, values))
+
+
+def _sink_gm(current, isink, vint, x, path):
+    """dIsink/dVint about the closed loop's point at photocurrent x, over +-2 uA of it."""
+    low, high = x - 2e-6, x + 2e-6
+    rise = _at(current, vint, high, path) - _at(current, vint, low, path)
+    if rise <= 0:
+        raise PostError(f"{path}: Vint does not rise about {x * 1e6:g} uA")
+    return (_at(current, isink, high, path) - _at(current, isink, low, path)) / rise
+
+
+def _time_constant(time, isink, t_step):
+    """Time from the step until the sink has made 63.2 % of its move to the steady value."""
+    time, isink = measure.checked_times(time, isink, "time constant")
+    before = np.nonzero(time < t_step)[0]
+    if before.size == 0:
+        raise MeasureError("time constant: no point before the step")
+    initial = isink[before[-1]]
+    target = initial + (1 - np.exp(-1)) * (measure.steady(time, isink) - initial)
+    after = np.nonzero((time >= t_step) & ((isink - target) * np.sign(target - initial) >= 0))[0]
+    if after.size == 0:
+        raise MeasureError("time constant: the sink never makes 63 % of its move")
+    j = after[0]
+    crossing = time[j - 1] + (time[j] - time[j - 1]) * (target - isink[j - 1]) / (isink[j] - isink[j - 1])
+    return float(crossing - t_step)
+
+
+def _drift(folder, name, mean):
+    """Largest move of the sink after a run of ones, over the half swing (the mean)."""
+    plot = _dl_plot(folder, name, ("isink",), "tran")
+    time, isink = measure.checked_times(plot["time"], plot["isink"], name)
+    before = isink[time < design.DL_STEP_T]
+    if before.size == 0:
+        raise PostError(f"{name}: no point before the run")
+    return float((np.max(isink[time >= design.DL_STEP_T]) - before[-1]) / mean * 100)
+
+
+def _settle(folder, name, vectors=()):
+    plot = _dl_plot(folder, name, ("isink",) + tuple(vectors), "tran")
+    try:
+        return measure.settle_time(plot["time"], plot["isink"], design.DL_STEP_T, design.DL_SETTLE)
+    except NotSettledError:
+        return float(plot["time"][-1] - design.DL_STEP_T)
+    except MeasureError as error:
+        raise PostError(f"{name}: {error}") from None
+
+
+def post_dl_alone(folder):
+    _bias(folder)
+    path = folder / "fixed.raw"
+    plots = [plot for plot in rawfile.read(path) if "ibias" in plot and "isink" in plot]
+    if len(plots) != 1 or plots[0].points != 1:
+        raise PostError(f"{path}: expected one operating point holding ibias and isink")
+    fixed = _biased(plots[0], "fixed.raw")
+
+    sweep = _dl_plot(folder, "sweep.raw", ("isink", "vint", "vdiff", "idd", "supply"), "dc")
+    current, isink, vint = sweep.scale, sweep["isink"], sweep["vint"]
+    if current[0] != 0:
+        raise PostError(f"sweep.raw: starts at {current[0]:g} A, not in darkness")
+    power = sweep["idd"] * sweep["supply"]
+
+    headroom = _dl_plot(folder, "headroom.raw", ("isink",), "dc")
+    dref, held = headroom.scale, headroom["isink"]
+    if dref[0] < dref[-1]:
+        raise PostError("headroom.raw: dref must fall along the sweep")
+    holding = np.nonzero(held < design.DL_HOLD * held[0])[0]
+    if holding.size == 0 or holding[0] == 0:
+        raise PostError("headroom.raw: the sink never gives out, or does from the start")
+    limit = float(dref[holding[0] - 1])
+
+    tau = _dl_plot(folder, "tau.raw", ("isink", "vdiff"), "tran")
+    try:
+        time_constant = _time_constant(tau["time"], tau["isink"], design.DL_STEP_T)
+        settled = measure.steady(tau["time"], tau["vdiff"])
+    except MeasureError as error:
+        raise PostError(f"tau.raw: {error}") from None
+
+    return [
+        ("floor_ua", isink[0] * 1e6),
+        ("ceiling_ua", isink[-1] * 1e6),
+        ("tau_us", time_constant * 1e6),
+        ("settled_offset_mv", settled * 1e3),
+        ("fixed_sink_ua", float(fixed["isink"][0]) * 1e6),
+        ("fixed_idd_ua", float(fixed["idd"][0]) * 1e6),
+        ("extra_power_mw", _at(current, power, design.DL_LINK, "sweep.raw") * 1e3),
+        ("offset_small_mv", _at(current, sweep["vdiff"], design.DL_SMALL, "sweep.raw") * 1e3),
+        ("offset_large_mv", _at(current, sweep["vdiff"], design.DL_LARGE, "sweep.raw") * 1e3),
+        ("gm_k_small_us", _sink_gm(current, isink, vint, design.DL_SMALL, "sweep.raw") * 1e6),
+        ("gm_k_large_us", _sink_gm(current, isink, vint, design.DL_LARGE, "sweep.raw") * 1e6),
+        ("vint_span_mv", (vint[-1] - vint[0]) * 1e3),
+        ("dref_limit_v", limit),
+        ("drift_small_pct", _drift(folder, "run12.raw", design.DL_SMALL)),
+        ("drift_large_pct", _drift(folder, "run200.raw", design.DL_LARGE)),
+        ("wake_us", _settle(folder, "wake.raw") * 1e6),
+        ("relight_us", _settle(folder, "relight.raw") * 1e6),
+    ]
+
+
 BENCHES = {
     "ac": post_ac,
     "macro_ac": post_macro_ac,
@@ -431,6 +551,7 @@ BENCHES = {
     "light_back": post_light_back,
     "acquire": post_acquire,
     "power_adaptive": post_power_adaptive,
+    "dl_alone": post_dl_alone,
 }
 
 

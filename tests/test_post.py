@@ -516,6 +516,75 @@ def test_command_failure(tmp_path):
     assert result.stderr.startswith("error:")
 
 
+# ADAPTIVE DECISION LEVEL
+
+DL_FLOOR, DL_CEILING, DL_TAU = 7e-6, 250e-6, 3e-6
+
+
+def dl_files(folder, current=10e-6, sweep_bias=None):
+    bias(folder, current)
+    write_raw(folder / "fixed.raw", ("Operating Point", {
+        "v(rep)": np.array([1.0]), "ibias": np.array([current]), "i(isink)": np.array([1e-12]),
+        "idd": np.array([2e-12])}))
+    light = np.linspace(0, 400e-6, 401)
+    isink = np.clip(light, DL_FLOOR, DL_CEILING)
+    n = light.size
+    write_raw(folder / "sweep.raw", ("DC transfer characteristic", {
+        "i(i-sweep)": light, "ibias": np.full(n, current if sweep_bias is None else sweep_bias),
+        "i(isink)": isink, "v(vint)": 0.4 + 1e3 * isink, "vdiff": 1e3 * (light - isink) + 1e-4,
+        "idd": np.full(n, 15e-6), "v(supply)": np.full(n, 3.3)}))
+    dref = np.linspace(0.9, 0.1, 161)
+    write_raw(folder / "headroom.raw", ("DC transfer characteristic", {
+        "v(v-sweep)": dref, "ibias": np.full(dref.size, current),
+        "i(isink)": 200e-6 * np.clip(dref / 0.3, 0, 1)}))
+    time = np.linspace(0, 25e-6, 25001)
+    after = np.clip(time - design.DL_STEP_T, 0, None)
+    write_raw(folder / "tau.raw", ("Transient Analysis", {
+        "time": time, "ibias": np.full(time.size, current),
+        "i(isink)": 12e-6 + 1e-6 * (1 - np.exp(-after / DL_TAU)), "vdiff": np.full(time.size, 2e-4)}))
+    short = np.linspace(0, 1.5e-6, 1501)
+    bump = np.where(short >= design.DL_STEP_T, np.sin(np.pi * np.clip((short - 1e-6) / 0.2e-6, 0, 1)), 0)
+    for name, mean in (("run12", 12e-6), ("run200", 200e-6)):
+        write_raw(folder / f"{name}.raw", ("Transient Analysis", {
+            "time": short, "ibias": np.full(short.size, current),
+            "i(isink)": mean * (1 + 0.02 * bump)}))
+    for name, settle in (("wake", 2e-6), ("relight", 4e-6)):
+        write_raw(folder / f"{name}.raw", ("Transient Analysis", {
+            "time": time, "ibias": np.full(time.size, current),
+            "i(isink)": 20e-6 * (1 - 0.5 * np.exp(-after / (settle / np.log(10))))}))
+
+
+def test_dl_alone(tmp_path, monkeypatch, capsys):
+    dl_files(tmp_path)
+    code, figures, err = run(tmp_path, "dl_alone", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures["floor_ua"] == pytest.approx(7.0)
+    assert figures["ceiling_ua"] == pytest.approx(250.0)
+    assert figures["tau_us"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["settled_offset_mv"] == pytest.approx(0.2)
+    assert figures["fixed_sink_ua"] == pytest.approx(1e-6)
+    assert figures["fixed_idd_ua"] == pytest.approx(2e-6)
+    assert figures["extra_power_mw"] == pytest.approx(0.0495)
+    assert figures["offset_small_mv"] == pytest.approx(0.1)
+    assert figures["offset_large_mv"] == pytest.approx(0.1)
+    assert figures["gm_k_small_us"] == pytest.approx(1e3)
+    assert figures["gm_k_large_us"] == pytest.approx(1e3)
+    assert figures["vint_span_mv"] == pytest.approx(243.0)
+    assert figures["dref_limit_v"] == pytest.approx(0.3)
+    assert figures["drift_small_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["drift_large_pct"] == pytest.approx(2.0, rel=1e-3)
+    # settled within 5 % of the mean: half the mean decays to a tenth of it in settle
+    assert figures["wake_us"] == pytest.approx(2.0, rel=1e-2)
+    assert figures["relight_us"] == pytest.approx(4.0, rel=1e-2)
+
+
+def test_dl_alone_bias_in_sweep(tmp_path, monkeypatch, capsys):
+    dl_files(tmp_path, sweep_bias=5e-6)
+    code, figures, err = run(tmp_path, "dl_alone", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "sweep.raw" in err and "outside" in err
+
+
 # EVERY BENCH
 
 def mode_files(folder):
@@ -538,6 +607,7 @@ def mode_files(folder):
 
 
 def all_files(folder, current):
+    dl_files(folder, current)
     bias(folder, current, **AC_BIAS)
     ac_file(folder)
     write_raw(folder / "zin.raw", ("AC Analysis", {

@@ -1,0 +1,123 @@
+.subckt autia_dl vdd vss adapt outp outn ibd dref
+* Junction areas: as/ad stay 0, so the kit's subcircuit computes them from w and ng.
+* Every PMOS has its body on vdd, so that all of them share one n-well and the pair's own
+* gate-to-well capacitance stays off its tail node, which would otherwise delay the loop's start.
+
+* CONTROL
+XINVERTER_P adaptb adapt vdd vdd sg13_hv_pmos w=1u l=0.45u
+XINVERTER_N adaptb adapt vss vss sg13_hv_nmos w=0.5u l=0.45u
+
+* BIAS
+* ibd is drawn only in adaptive mode; the switch sits above the diode so that its drop is not
+* in the mirror
+XSWITCH ibd adapt ng vss sg13_hv_nmos w=2u l=0.45u
+* 20 units of 1/2 um, 0.5 uA each at tt
+XDIODE ng ng vss vss sg13_hv_nmos w=20u l=2u ng=20
+* holds the floor's gate at vss in fixed mode and power-down
+XDIODE_OFF ng adaptb vss vss sg13_hv_nmos w=0.5u l=0.45u
+* 4 units, 2 uA into the PMOS diode
+XFEED pg ng vss vss sg13_hv_nmos w=4u l=2u ng=4
+* PMOS units of 1/2 um, 0.55 uA each at tt
+XPDIODE pg pg vdd vdd sg13_hv_pmos w=4u l=2u ng=4
+XPDIODE_OFF pg adapt vdd vdd sg13_hv_pmos w=0.5u l=0.45u
+
+* SENSE
+* 21 kOhm a side: keeps the pair's 0.8 pF off the outputs and filters the data near 10 MHz
+* (24 segments a side, interleaved, dummy bars at both ends)
+XSENSE_RESISTOR_P1 outp sense_p1 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P2 sense_p1 sense_p2 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P3 sense_p2 sense_p3 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P4 sense_p3 sense_p4 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P5 sense_p4 sense_p5 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P6 sense_p5 sense_p6 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P7 sense_p6 sense_p7 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P8 sense_p7 sense_p8 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P9 sense_p8 sense_p9 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P10 sense_p9 sense_p10 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P11 sense_p10 sense_p11 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P12 sense_p11 sense_p12 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P13 sense_p12 sense_p13 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P14 sense_p13 sense_p14 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P15 sense_p14 sense_p15 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P16 sense_p15 sense_p16 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P17 sense_p16 sense_p17 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P18 sense_p17 sense_p18 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P19 sense_p18 sense_p19 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P20 sense_p19 sense_p20 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P21 sense_p20 sense_p21 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P22 sense_p21 sense_p22 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P23 sense_p22 sense_p23 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_P24 sense_p23 sense_p vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N1 outn sense_n1 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N2 sense_n1 sense_n2 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N3 sense_n2 sense_n3 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N4 sense_n3 sense_n4 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N5 sense_n4 sense_n5 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N6 sense_n5 sense_n6 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N7 sense_n6 sense_n7 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N8 sense_n7 sense_n8 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N9 sense_n8 sense_n9 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N10 sense_n9 sense_n10 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N11 sense_n10 sense_n11 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N12 sense_n11 sense_n12 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N13 sense_n12 sense_n13 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N14 sense_n13 sense_n14 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N15 sense_n14 sense_n15 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N16 sense_n15 sense_n16 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N17 sense_n16 sense_n17 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N18 sense_n17 sense_n18 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N19 sense_n18 sense_n19 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N20 sense_n19 sense_n20 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N21 sense_n20 sense_n21 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N22 sense_n21 sense_n22 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N23 sense_n22 sense_n23 vss rsil w=0.5u l=64.21u b=0
+XSENSE_RESISTOR_N24 sense_n23 sense_n vss rsil w=0.5u l=64.21u b=0
+* 2 units, 1.1 uA at tt
+XTAIL tail pg vdd vdd sg13_hv_pmos w=2u l=2u ng=2
+* 400 um2 a side in weak inversion, 0.3 mV offset sigma; outp on the diode side, so that Vint
+* and the sink rise while outp - outn is positive
+* (two halves a side, ABBA)
+XPAIR_P1 mirror sense_p tail vdd sg13_hv_pmos w=40u l=5u ng=4
+XPAIR_P2 mirror sense_p tail vdd sg13_hv_pmos w=40u l=5u ng=4
+XPAIR_N1 vint sense_n tail vdd sg13_hv_pmos w=40u l=5u ng=4
+XPAIR_N2 vint sense_n tail vdd sg13_hv_pmos w=40u l=5u ng=4
+* W/L 0.13, 0.27 V overdrive: gm a quarter of the pair's, so its mismatch counts little
+* (two halves a side, ABBA)
+XLOAD_D1 mirror mirror vss vss sg13_hv_nmos w=2u l=30u
+XLOAD_D2 mirror mirror vss vss sg13_hv_nmos w=2u l=30u
+XLOAD_O1 vint mirror vss vss sg13_hv_nmos w=2u l=30u
+XLOAD_O2 vint mirror vss vss sg13_hv_nmos w=2u l=30u
+* Cint, 6.1 pF: tau 2 to 3.7 us at 12 uA over the corners
+XCINT vint vss cap_cmim w=64u l=64u
+XVINT_OFF vint adaptb vss vss sg13_hv_nmos w=0.5u l=1u
+
+* SINK
+* 13 diode units, 6.5 uA: with the low clamp's 0.6 uA, 0.71 ibd in darkness, 6.1 to 8.8 uA
+* over the bias's corners
+XFLOOR dref ng vss vss sg13_hv_nmos w=13u l=2u ng=13
+* W/L 70, 0.25 V overdrive at 200 uA
+XWIDE dref vint wide_source vss sg13_hv_nmos w=70u l=1u ng=28
+* 565 Ohm: halves the sink's gm at 200 uA, so that a 60 ns run moves the level by a few per cent
+* (5 segments)
+XWIDE_RESISTOR1 wide_source wide_resistor1 vss rsil w=4u l=64.21u b=0
+XWIDE_RESISTOR2 wide_resistor1 wide_resistor2 vss rsil w=4u l=64.21u b=0
+XWIDE_RESISTOR3 wide_resistor2 wide_resistor3 vss rsil w=4u l=64.21u b=0
+XWIDE_RESISTOR4 wide_resistor3 wide_resistor4 vss rsil w=4u l=64.21u b=0
+XWIDE_RESISTOR5 wide_resistor4 vss vss rsil w=4u l=64.21u b=0
+
+* CLAMPS
+* Each clamp compares a one-finger copy of the wide sink, on the same source, with a current from
+* the PMOS mirror and moves the pair's tail current only once its copy crosses it, so that it
+* draws nothing at an operating point.
+* high: 1/28 of the sink against 18 units, about 255 uA at tt; the clamp turns tail current into
+* the mirror's diode, so that Vint is pulled down
+XHIGH_REPLICA high vint wide_source vss sg13_hv_nmos w=2.5u l=1u
+XHIGH_REFERENCE high pg vdd vdd sg13_hv_pmos w=18u l=2u ng=18
+XHIGH_CLAMP mirror high tail vdd sg13_hv_pmos w=4u l=1u
+* low: 1/14 of the sink against 48 nA, 0.6 uA at tt; the clamp lifts Vint from its own supply
+XLOW_REPLICA low vint wide_source vss sg13_hv_nmos w=5u l=1u ng=2
+XLOW_REFERENCE low pg vdd vdd sg13_hv_pmos w=0.5u l=12u
+XLOW_CLAMP lift low vint vss sg13_hv_nmos w=4u l=1u
+* 4 units, 2.2 uA: charges Cint to the clamp in under a microsecond when adapt rises
+XLOW_SUPPLY lift pg vdd vdd sg13_hv_pmos w=4u l=2u ng=4
+.ends autia_dl
