@@ -489,6 +489,9 @@ def post_dl_alone(folder):
         raise PostError(f"{path}: expected one operating point holding ibias and isink")
     fixed = _biased(plots[0], "fixed.raw")
 
+    load = read_plot(folder, "load.raw", ("frequency", "vdiff", "vdiff_ref"), "ac")
+    loading = load["vdiff"] / load["vdiff_ref"]
+
     sweep = _dl_plot(folder, "sweep.raw", ("isink", "vint", "vdiff", "idd", "supply"), "dc")
     current, isink, vint = sweep.scale, sweep["isink"], sweep["vint"]
     if current[0] != 0:
@@ -518,6 +521,8 @@ def post_dl_alone(folder):
         ("settled_offset_mv", settled * 1e3),
         ("fixed_sink_ua", float(fixed["isink"][0]) * 1e6),
         ("fixed_idd_ua", float(fixed["idd"][0]) * 1e6),
+        ("output_loss_db", -measure.gain_db(load["frequency"], loading, design.F_REF)),
+        ("output_loss_edge_db", -measure.gain_db(load["frequency"], loading, design.DL_EDGE)),
         ("extra_power_mw", _at(current, power, design.DL_LINK, "sweep.raw") * 1e3),
         ("offset_small_mv", _at(current, sweep["vdiff"], design.DL_SMALL, "sweep.raw") * 1e3),
         ("offset_large_mv", _at(current, sweep["vdiff"], design.DL_LARGE, "sweep.raw") * 1e3),

@@ -32,7 +32,7 @@ Cdref dref 0 1.5p
 * RECEIVER STAND-IN
 * outp - outn = Zt (Ipd - Isink) about the corner's output common mode, 350 Ohm a side, with a
 * pole at 300 MHz; Isink is the current the loop draws out of din
-Ipd 0 error dc {base} pwl(0 {base} {t_step} {base} {t_step+0.1n} {base+step}
+Ipd 0 error dc {base} ac 1 pwl(0 {base} {t_step} {base} {t_step+0.1n} {base+step}
 + {t_step+width} {base+step} {t_step+width+0.1n} {base})
 Fsink error 0 Vdin -1
 Rzt error 0 {zt}
@@ -44,6 +44,14 @@ Rop outp_source outp 350
 Ron outn_source outn 350
 Xload outp outn comparator_load
 
+* UNLOADED OUTPUTS
+* the same stand-in without autia_dl, against which its loading of the outputs is read
+Ep_ref outp_ref_source cm error 0 0.5
+En_ref outn_ref_source cm error 0 -0.5
+Rop_ref outp_ref_source outp_ref 350
+Ron_ref outn_ref_source outn_ref 350
+Xload_ref outp_ref outn_ref comparator_load
+
 .control
 save all xbias.nr xdl.vint
 
@@ -53,6 +61,10 @@ let ibias = v(xbias.nr) * (-i(vrep))
 let isink = -i(vdin)
 let idd = i(vdl) + i(vibd)
 write fixed.raw ibias isink idd
+ac dec 50 1Meg 1G
+let vdiff = v(outp) - v(outn)
+let vdiff_ref = v(outp_ref) - v(outn_ref)
+write load.raw vdiff vdiff_ref
 
 * ADAPTIVE MODE, DC
 alterparam adapt0=1

@@ -4,21 +4,23 @@
 * gate-to-well capacitance stays off its tail node, which would otherwise delay the loop's start.
 
 * CONTROL
+* adaptb for the pull-downs
 XINVERTER_P adaptb adapt vdd vdd sg13_hv_pmos w=1u l=0.45u
 XINVERTER_N adaptb adapt vss vss sg13_hv_nmos w=0.5u l=0.45u
 
 * BIAS
-* ibd is drawn only in adaptive mode; the switch sits above the diode so that its drop is not
-* in the mirror
+* in the diode's drain, so that ibd draws nothing with adapt low and the switch's drop stays out
+* of the mirror
 XSWITCH ibd adapt ng vss sg13_hv_nmos w=2u l=0.45u
 * 20 units of 1/2 um, 0.5 uA each at tt
 XDIODE ng ng vss vss sg13_hv_nmos w=20u l=2u ng=20
-* holds the floor's gate at vss in fixed mode and power-down
+* the floor's gate at vss with adapt low
 XDIODE_OFF ng adaptb vss vss sg13_hv_nmos w=0.5u l=0.45u
-* 4 units, 2 uA into the PMOS diode
+* 4 units, 2 uA for the PMOS mirror
 XFEED pg ng vss vss sg13_hv_nmos w=4u l=2u ng=4
-* PMOS units of 1/2 um, 0.55 uA each at tt
+* 4 PMOS units of 1/2 um, 0.55 uA each at tt
 XPDIODE pg pg vdd vdd sg13_hv_pmos w=4u l=2u ng=4
+* every PMOS source off with adapt low
 XPDIODE_OFF pg adapt vdd vdd sg13_hv_pmos w=0.5u l=0.45u
 
 * SENSE
@@ -72,32 +74,35 @@ XSENSE_RESISTOR_N21 sense_n20 sense_n21 vss rsil w=0.5u l=64.21u b=0
 XSENSE_RESISTOR_N22 sense_n21 sense_n22 vss rsil w=0.5u l=64.21u b=0
 XSENSE_RESISTOR_N23 sense_n22 sense_n23 vss rsil w=0.5u l=64.21u b=0
 XSENSE_RESISTOR_N24 sense_n23 sense_n vss rsil w=0.5u l=64.21u b=0
-* 2 units, 1.1 uA at tt
+* 2 units, 1.1 uA at tt: gm_s 11 uS
 XTAIL tail pg vdd vdd sg13_hv_pmos w=2u l=2u ng=2
-* 400 um2 a side in weak inversion, 0.3 mV offset sigma; outp on the diode side, so that Vint
-* and the sink rise while outp - outn is positive
+* 400 um2 a side in weak inversion, 0.5 mV offset sigma with the loads; outp on the diode side,
+* so that Vint and the sink rise while outp - outn is positive
 * (two halves a side, ABBA)
 XPAIR_P1 mirror sense_p tail vdd sg13_hv_pmos w=40u l=5u ng=4
 XPAIR_P2 mirror sense_p tail vdd sg13_hv_pmos w=40u l=5u ng=4
 XPAIR_N1 vint sense_n tail vdd sg13_hv_pmos w=40u l=5u ng=4
 XPAIR_N2 vint sense_n tail vdd sg13_hv_pmos w=40u l=5u ng=4
-* W/L 0.13, 0.27 V overdrive: gm a quarter of the pair's, so its mismatch counts little
+* W/L 0.13 a side, 0.27 V overdrive: gm a quarter of the pair's, so that its mismatch counts little
 * (two halves a side, ABBA)
 XLOAD_D1 mirror mirror vss vss sg13_hv_nmos w=2u l=30u
 XLOAD_D2 mirror mirror vss vss sg13_hv_nmos w=2u l=30u
 XLOAD_O1 vint mirror vss vss sg13_hv_nmos w=2u l=30u
 XLOAD_O2 vint mirror vss vss sg13_hv_nmos w=2u l=30u
-* Cint, 6.1 pF: tau 2 to 3.7 us at 12 uA over the corners
-XCINT vint vss cap_cmim w=64u l=64u
+* Cint, 6.1 pF: tau 2.3 to 3.6 us at a 12 uA mean over the corners; tall, so that it stands
+* beside the spines
+XCINT vint vss cap_cmim w=40u l=102.4u
+* the wide sink's gate at vss with adapt low
 XVINT_OFF vint adaptb vss vss sg13_hv_nmos w=0.5u l=1u
 
 * SINK
-* 13 diode units, 6.5 uA: with the low clamp's 0.6 uA, 0.71 ibd in darkness, 6.1 to 8.8 uA
-* over the bias's corners
+* 13 diode units, 6.5 uA at tt; with the wide sink's 0.6 uA at its low clamp, 0.71 ibd in
+* darkness, 6.1 to 8.8 uA over the bias's corners
 XFLOOR dref ng vss vss sg13_hv_nmos w=13u l=2u ng=13
-* W/L 70, 0.25 V overdrive at 200 uA
+* W/L 70, 0.25 V overdrive at 200 uA; 2.5 um fingers, one of which is each clamp's copy
 XWIDE dref vint wide_source vss sg13_hv_nmos w=70u l=1u ng=28
-* 565 Ohm: halves the sink's gm at 200 uA, so that a 60 ns run moves the level by a few per cent
+* 565 Ohm, under the copies too: halves the sink's gm at 200 uA, so that a 60 ns run moves the
+* level by under 6 %
 * (5 segments)
 XWIDE_RESISTOR1 wide_source wide_resistor1 vss rsil w=4u l=64.21u b=0
 XWIDE_RESISTOR2 wide_resistor1 wide_resistor2 vss rsil w=4u l=64.21u b=0
@@ -109,15 +114,15 @@ XWIDE_RESISTOR5 wide_resistor4 vss vss rsil w=4u l=64.21u b=0
 * Each clamp compares a one-finger copy of the wide sink, on the same source, with a current from
 * the PMOS mirror and moves the pair's tail current only once its copy crosses it, so that it
 * draws nothing at an operating point.
-* high: 1/28 of the sink against 18 units, about 255 uA at tt; the clamp turns tail current into
-* the mirror's diode, so that Vint is pulled down
+* high: 1/28 of the sink against 19 units, the ceiling, 288 uA at tt and 247 uA at ss_hot; turns
+* tail current into the mirror's diode, which pulls Vint down
 XHIGH_REPLICA high vint wide_source vss sg13_hv_nmos w=2.5u l=1u
-XHIGH_REFERENCE high pg vdd vdd sg13_hv_pmos w=18u l=2u ng=18
+XHIGH_REFERENCE high pg vdd vdd sg13_hv_pmos w=19u l=2u ng=19
 XHIGH_CLAMP mirror high tail vdd sg13_hv_pmos w=4u l=1u
-* low: 1/14 of the sink against 48 nA, 0.6 uA at tt; the clamp lifts Vint from its own supply
+* low: 1/14 of the sink against 48 nA, 0.6 uA of wide sink at tt; lifts Vint from its own supply
 XLOW_REPLICA low vint wide_source vss sg13_hv_nmos w=5u l=1u ng=2
 XLOW_REFERENCE low pg vdd vdd sg13_hv_pmos w=0.5u l=12u
 XLOW_CLAMP lift low vint vss sg13_hv_nmos w=4u l=1u
-* 4 units, 2.2 uA: charges Cint to the clamp in under a microsecond when adapt rises
+* 4 units, 2.2 uA: brings Cint up to the low clamp within a microsecond of adapt rising
 XLOW_SUPPLY lift pg vdd vdd sg13_hv_pmos w=4u l=2u ng=4
 .ends autia_dl

@@ -526,6 +526,11 @@ def dl_files(folder, current=10e-6, sweep_bias=None):
     write_raw(folder / "fixed.raw", ("Operating Point", {
         "v(rep)": np.array([1.0]), "ibias": np.array([current]), "i(isink)": np.array([1e-12]),
         "idd": np.array([2e-12])}))
+    # 1 % less at 10 MHz, 3 % at 1 GHz
+    freq = np.logspace(6, 9, 151)
+    write_raw(folder / "load.raw", ("AC Analysis", {
+        "frequency": freq, "vdiff": (1 - 0.01 * np.log10(freq / 1e6)) * (1 + 0j),
+        "vdiff_ref": np.ones(freq.size, dtype=complex)}))
     light = np.linspace(0, 400e-6, 401)
     isink = np.clip(light, DL_FLOOR, DL_CEILING)
     n = light.size
@@ -565,6 +570,8 @@ def test_dl_alone(tmp_path, monkeypatch, capsys):
     assert figures["fixed_sink_ua"] == pytest.approx(1e-6)
     assert figures["fixed_idd_ua"] == pytest.approx(2e-6)
     assert figures["extra_power_mw"] == pytest.approx(0.0495)
+    assert figures["output_loss_db"] == pytest.approx(-20 * np.log10(0.99), rel=1e-3)
+    assert figures["output_loss_edge_db"] == pytest.approx(-20 * np.log10(1 - 0.01 * np.log10(250)), rel=1e-3)
     assert figures["offset_small_mv"] == pytest.approx(0.1)
     assert figures["offset_large_mv"] == pytest.approx(0.1)
     assert figures["gm_k_small_us"] == pytest.approx(1e3)
