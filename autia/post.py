@@ -437,11 +437,12 @@ def _at(scale, values, x, path):
 
 
 def _sink_gm(current, isink, vint, x, path):
-    """dIsink/dVint about the closed loop's point at photocurrent x, over +-2 uA of it."""
+    """dIsink/dVint about the closed loop's point at photocurrent x, over +-2 uA of it; None
+    where Vint does not rise there, as at a clamp."""
     low, high = x - 2e-6, x + 2e-6
     rise = _at(current, vint, high, path) - _at(current, vint, low, path)
     if rise <= 0:
-        raise PostError(f"{path}: Vint does not rise about {x * 1e6:g} uA")
+        return None
     return (_at(current, isink, high, path) - _at(current, isink, low, path)) / rise
 
 
@@ -457,7 +458,8 @@ def _time_constant(time, isink, t_step):
     if after.size == 0:
         raise MeasureError("time constant: the sink never makes 63 % of its move")
     j = after[0]
-    crossing = time[j - 1] + (time[j] - time[j - 1]) * (target - isink[j - 1]) / (isink[j] - isink[j - 1])
+    fraction = (target - isink[j - 1]) / (isink[j] - isink[j - 1])
+    crossing = time[j - 1] + (time[j] - time[j - 1]) * fraction
     return float(crossing - t_step)
 
 
@@ -471,14 +473,23 @@ def _drift(folder, name, mean):
     return float((np.max(isink[time >= design.DL_STEP_T]) - before[-1]) / mean * 100)
 
 
-def _settle(folder, name, vectors=()):
-    plot = _dl_plot(folder, name, ("isink",) + tuple(vectors), "tran")
-    try:
-        return measure.settle_time(plot["time"], plot["isink"], design.DL_STEP_T, design.DL_SETTLE)
-    except NotSettledError:
-        return float(plot["time"][-1] - design.DL_STEP_T)
-    except MeasureError as error:
-        raise PostError(f"{name}: {error}") from None
+def _settle(folder, name, mean):
+    """Time from the step until the sink stays within DL_SETTLE of the mean; the record's length
+    if it never does."""
+    plot = _dl_plot(folder, name, ("isink",), "tran")
+    time, isink = measure.checked_times(plot["time"], plot["isink"], name)
+    if not time[0] <= design.DL_STEP_T < time[-1]:
+        raise PostError(f"{name}: step at {design.DL_STEP_T:g} s outside the record")
+    excess = np.abs(isink - mean) - design.DL_SETTLE * mean
+    after = np.nonzero(time >= design.DL_STEP_T)[0]
+    outside = after[excess[after] > 0]
+    if outside.size == 0:
+        return 0.0
+    j = outside[-1]
+    if j == time.size - 1:
+        return float(time[-1] - design.DL_STEP_T)
+    crossing = time[j] + (time[j + 1] - time[j]) * excess[j] / (excess[j] - excess[j + 1])
+    return float(crossing - design.DL_STEP_T)
 
 
 def post_dl_alone(folder):
@@ -514,6 +525,11 @@ def post_dl_alone(folder):
     except MeasureError as error:
         raise PostError(f"tau.raw: {error}") from None
 
+    # a loop held at a clamp has no sink gm to give, so those figures are left out
+    gms = [(name, _sink_gm(current, isink, vint, x, "sweep.raw"))
+           for name, x in (("gm_k_small_us", design.DL_SMALL), ("gm_k_large_us", design.DL_LARGE))]
+    gms = [(name, value * 1e6) for name, value in gms if value is not None]
+
     return [
         ("floor_ua", isink[0] * 1e6),
         ("ceiling_ua", isink[-1] * 1e6),
@@ -526,14 +542,13 @@ def post_dl_alone(folder):
         ("extra_power_mw", _at(current, power, design.DL_LINK, "sweep.raw") * 1e3),
         ("offset_small_mv", _at(current, sweep["vdiff"], design.DL_SMALL, "sweep.raw") * 1e3),
         ("offset_large_mv", _at(current, sweep["vdiff"], design.DL_LARGE, "sweep.raw") * 1e3),
-        ("gm_k_small_us", _sink_gm(current, isink, vint, design.DL_SMALL, "sweep.raw") * 1e6),
-        ("gm_k_large_us", _sink_gm(current, isink, vint, design.DL_LARGE, "sweep.raw") * 1e6),
+    ] + gms + [
         ("vint_span_mv", (vint[-1] - vint[0]) * 1e3),
         ("dref_limit_v", limit),
         ("drift_small_pct", _drift(folder, "run12.raw", design.DL_SMALL)),
         ("drift_large_pct", _drift(folder, "run200.raw", design.DL_LARGE)),
-        ("wake_us", _settle(folder, "wake.raw") * 1e6),
-        ("relight_us", _settle(folder, "relight.raw") * 1e6),
+        ("wake_us", _settle(folder, "wake.raw", design.DL_LINK) * 1e6),
+        ("relight_us", _settle(folder, "relight.raw", design.DL_SMALL) * 1e6),
     ]
 
 

@@ -546,17 +546,19 @@ def dl_files(folder, current=10e-6, sweep_bias=None):
     after = np.clip(time - design.DL_STEP_T, 0, None)
     write_raw(folder / "tau.raw", ("Transient Analysis", {
         "time": time, "ibias": np.full(time.size, current),
-        "i(isink)": 12e-6 + 1e-6 * (1 - np.exp(-after / DL_TAU)), "vdiff": np.full(time.size, 2e-4)}))
+        "i(isink)": 12e-6 + 1e-6 * (1 - np.exp(-after / DL_TAU)),
+        "vdiff": np.full(time.size, 2e-4)}))
     short = np.linspace(0, 1.5e-6, 1501)
-    bump = np.where(short >= design.DL_STEP_T, np.sin(np.pi * np.clip((short - 1e-6) / 0.2e-6, 0, 1)), 0)
+    phase = np.pi * np.clip((short - design.DL_STEP_T) / 0.2e-6, 0, 1)
+    bump = np.where(short >= design.DL_STEP_T, np.sin(phase), 0)
     for name, mean in (("run12", 12e-6), ("run200", 200e-6)):
         write_raw(folder / f"{name}.raw", ("Transient Analysis", {
             "time": short, "ibias": np.full(short.size, current),
             "i(isink)": mean * (1 + 0.02 * bump)}))
-    for name, settle in (("wake", 2e-6), ("relight", 4e-6)):
+    for name, mean, settle in (("wake", design.DL_LINK, 2e-6), ("relight", design.DL_SMALL, 4e-6)):
         write_raw(folder / f"{name}.raw", ("Transient Analysis", {
             "time": time, "ibias": np.full(time.size, current),
-            "i(isink)": 20e-6 * (1 - 0.5 * np.exp(-after / (settle / np.log(10))))}))
+            "i(isink)": mean * (1 - 0.5 * np.exp(-after / (settle / np.log(10))))}))
 
 
 def test_dl_alone(tmp_path, monkeypatch, capsys):
@@ -571,7 +573,8 @@ def test_dl_alone(tmp_path, monkeypatch, capsys):
     assert figures["fixed_idd_ua"] == pytest.approx(2e-6)
     assert figures["extra_power_mw"] == pytest.approx(0.0495)
     assert figures["output_loss_db"] == pytest.approx(-20 * np.log10(0.99), rel=1e-3)
-    assert figures["output_loss_edge_db"] == pytest.approx(-20 * np.log10(1 - 0.01 * np.log10(250)), rel=1e-3)
+    edge = 1 - 0.01 * np.log10(250)
+    assert figures["output_loss_edge_db"] == pytest.approx(-20 * np.log10(edge), rel=1e-3)
     assert figures["offset_small_mv"] == pytest.approx(0.1)
     assert figures["offset_large_mv"] == pytest.approx(0.1)
     assert figures["gm_k_small_us"] == pytest.approx(1e3)
@@ -583,6 +586,26 @@ def test_dl_alone(tmp_path, monkeypatch, capsys):
     # settled within 5 % of the mean: half the mean decays to a tenth of it in settle
     assert figures["wake_us"] == pytest.approx(2.0, rel=1e-2)
     assert figures["relight_us"] == pytest.approx(4.0, rel=1e-2)
+
+
+def test_dl_alone_held_at_clamp(tmp_path, monkeypatch, capsys):
+    # a loop of the wrong sign sits at its floor: no sink gm, and it never reaches the mean
+    dl_files(tmp_path)
+    time = np.linspace(0, 25e-6, 2501)
+    write_raw(tmp_path / "wake.raw", ("Transient Analysis", {
+        "time": time, "ibias": np.full(time.size, 10e-6),
+        "i(isink)": np.full(time.size, DL_FLOOR)}))
+    light = np.linspace(0, 400e-6, 401)
+    write_raw(tmp_path / "sweep.raw", ("DC transfer characteristic", {
+        "i(i-sweep)": light, "ibias": np.full(light.size, 10e-6),
+        "i(isink)": np.full(light.size, DL_CEILING), "v(vint)": np.full(light.size, 0.9),
+        "vdiff": 1e3 * (light - DL_CEILING), "idd": np.full(light.size, 15e-6),
+        "v(supply)": np.full(light.size, 3.3)}))
+    code, figures, err = run(tmp_path, "dl_alone", monkeypatch, capsys)
+    assert code == 0, err
+    assert "gm_k_small_us" not in figures and "gm_k_large_us" not in figures
+    assert figures["wake_us"] == pytest.approx(24.0)
+    assert figures["floor_ua"] == pytest.approx(250.0)
 
 
 def test_dl_alone_bias_in_sweep(tmp_path, monkeypatch, capsys):
