@@ -114,3 +114,4 @@ DL_STEP = 1e-6  # small step on DL_SMALL for the time constant, A
 DL_SETTLE = 0.05  # wake-up and return of light: settled within this fraction of the mean
 DL_EDGE = 250e6  # the specification's bandwidth, where the loading of the outputs is read, Hz
 DL_HOLD = 0.99  # the loop still holds 200 uA while the sink gives at least this fraction
+DL_PRESET_READ = 100e-9  # the preset's sink is read this long after the window closes, s

@@ -473,10 +473,9 @@ def _drift(folder, name, mean):
     return float((np.max(isink[time >= design.DL_STEP_T]) - before[-1]) / mean * 100)
 
 
-def _settle(folder, name, mean):
+def _settle(plot, name, mean):
     """Time from the step until the sink stays within DL_SETTLE of the mean; the record's length
     if it never does."""
-    plot = _dl_plot(folder, name, ("isink",), "tran")
     time, isink = measure.checked_times(plot["time"], plot["isink"], name)
     if not time[0] <= design.DL_STEP_T < time[-1]:
         raise PostError(f"{name}: step at {design.DL_STEP_T:g} s outside the record")
@@ -490,6 +489,38 @@ def _settle(folder, name, mean):
         return float(time[-1] - design.DL_STEP_T)
     crossing = time[j] + (time[j + 1] - time[j]) * excess[j] / (excess[j] - excess[j + 1])
     return float(crossing - design.DL_STEP_T)
+
+
+def _window(plot, name):
+    """Opening and closing times of the preset window, the one span where window (over vdd) is
+    above one half."""
+    time, window = measure.checked_times(plot["time"], plot["window"], name)
+    high = window > 0.5
+    edges = np.nonzero(high[1:] != high[:-1])[0]
+    if high[0] or edges.size != 2:
+        raise PostError(f"{name}: {edges.size} window edges, expected one window")
+    crossings = [time[j] + (time[j + 1] - time[j]) * (0.5 - window[j]) / (window[j + 1] - window[j])
+                 for j in edges]
+    return float(crossings[0]), float(crossings[1])
+
+
+def _preset(plot, name):
+    """The window's length and the sink just after it closes."""
+    opened, closed = _window(plot, name)
+    if opened < design.DL_STEP_T:
+        raise PostError(f"{name}: the window opens before adapt rises")
+    read = closed + design.DL_PRESET_READ
+    return closed - opened, _at(plot["time"], plot["isink"], read, name)
+
+
+def _started(folder, name, vectors):
+    """A record in which the bias starts: its bias is judged over the record's end alone."""
+    plot = read_plot(folder, name, ("ibias",) + tuple(vectors), "tran")
+    try:
+        measure.bias_check(measure.steady(plot["time"], plot["ibias"]))
+    except MeasureError as error:
+        raise PostError(f"{name}: {error}") from None
+    return plot
 
 
 def post_dl_alone(folder):
@@ -525,6 +556,11 @@ def post_dl_alone(folder):
     except MeasureError as error:
         raise PostError(f"tau.raw: {error}") from None
 
+    wake = _dl_plot(folder, "wake.raw", ("isink", "window"), "tran")
+    window, preset = _preset(wake, "wake.raw")
+    woken = _started(folder, "en.raw", ("isink", "window"))
+    window_en, preset_en = _preset(woken, "en.raw")
+
     # a loop held at a clamp has no sink gm to give, so those figures are left out
     gms = [(name, _sink_gm(current, isink, vint, x, "sweep.raw"))
            for name, x in (("gm_k_small_us", design.DL_SMALL), ("gm_k_large_us", design.DL_LARGE))]
@@ -547,8 +583,14 @@ def post_dl_alone(folder):
         ("dref_limit_v", limit),
         ("drift_small_pct", _drift(folder, "run12.raw", design.DL_SMALL)),
         ("drift_large_pct", _drift(folder, "run200.raw", design.DL_LARGE)),
-        ("wake_us", _settle(folder, "wake.raw", design.DL_LINK) * 1e6),
-        ("relight_us", _settle(folder, "relight.raw", design.DL_SMALL) * 1e6),
+        ("wake_us", _settle(wake, "wake.raw", design.DL_LINK) * 1e6),
+        ("relight_us", _settle(_dl_plot(folder, "relight.raw", ("isink",), "tran"), "relight.raw",
+                               design.DL_SMALL) * 1e6),
+        ("window_us", window * 1e6),
+        ("preset_ua", preset * 1e6),
+        ("window_en_us", window_en * 1e6),
+        ("preset_en_ua", preset_en * 1e6),
+        ("wake_en_us", _settle(woken, "en.raw", design.DL_LINK) * 1e6),
     ]
 
 

@@ -2,25 +2,25 @@ autia dl_alone: the adaptive decision-level loop alone, closed through a stand-i
 .include ../cells/autia_bias.sp
 .include bias_probe.inc
 .include photodiode.inc
-.param adapt0=0 t_adapt=1u base=0 step=0 t_step=1u width=1 vdin_set={vdin} rdin=90
+.param on0=1 adapt0=0 t_adapt=1u base=0 step=0 t_step=1u width=1 vdin_set={vdin} rdin=90
 VDD vdd 0 {vdd}
-Xbias vdd 0 ibc ibp ibf autia_bias
+Xbias vdd 0 on onb ibc ibp ibf ibd autia_bias
+Vibd ibd ibd_dl 0
 Vdl vdd dl_supply 0
-Xdl dl_supply 0 adapt outp outn ibd dref autia_dl
+Xdl dl_supply 0 adapt outp outn ibd_dl dref autia_dl
 
 * BIAS
-* The bias cell has no ibd output yet: one unit of its PMOS mirror is stood in for by half of
-* the followers' 20 uA, which flows into a copy of their diode. The source gives way within
-* 0.1 V of vdd, as the cascoded PMOS output does when autia_dl opens its input.
+* ibc and ibp held where their loads hold them, ibf into a copy of the followers' diode
 Vibc ibc 0 1.2
 Vibp ibp 0 1.2
 Vibf ibf lf 0
 XLF lf lf sf 0 sg13_hv_nmos w=4u l=4u
 RLF sf 0 15k
-Bibd vdd ibd_source I=0.5*i(Vibf)*(1-exp(-max(v(vdd)-v(ibd_source),0)/0.1))
-Vibd ibd_source ibd 0
 
 * CONTROL
+* on and onb stay at vdd and vss but in the case of en rising, where they switch with adapt
+Von on 0 pwl(0 {vdd*on0} {t_adapt} {vdd*on0} {t_adapt+10n} {vdd})
+Vonb onb 0 pwl(0 {vdd*(1-on0)} {t_adapt} {vdd*(1-on0)} {t_adapt+10n} 0)
 Vadapt adapt 0 pwl(0 {vdd*adapt0} {t_adapt} {vdd*adapt0} {t_adapt+10n} {vdd})
 
 * DUMMY INPUT
@@ -53,7 +53,7 @@ Ron_ref outn_ref_source outn_ref 350
 Xload_ref outp_ref outn_ref comparator_load
 
 .control
-save all xbias.nr xdl.vint
+save all xbias.nr xdl.vint xdl.window
 
 * FIXED MODE
 op
@@ -128,7 +128,8 @@ tran 5n 30u
 let ibias = v(xbias.nr) * (-i(vrep))
 let isink = -i(vdin)
 let vadapt = v(adapt)
-write wake.raw ibias isink vadapt
+let window = v(xdl.window) / v(vdd)
+write wake.raw ibias isink vadapt window
 write bias.raw ibias
 alterparam adapt0=1
 alterparam base=0
@@ -138,5 +139,18 @@ tran 5n 30u
 let ibias = v(xbias.nr) * (-i(vrep))
 let isink = -i(vdin)
 write relight.raw ibias isink
+
+* EN RISING
+* on and adapt together on the steady 20 uA mean, as in the receiver woken with auto high
+alterparam on0=0
+alterparam adapt0=0
+alterparam base=20u
+alterparam step=0
+reset
+tran 5n 30u
+let ibias = v(xbias.nr) * (-i(vrep))
+let isink = -i(vdin)
+let window = v(xdl.window) / v(vdd)
+write en.raw ibias isink window
 .endc
 .end

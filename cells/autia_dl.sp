@@ -8,6 +8,34 @@
 XINVERTER_P adaptb adapt vdd vdd sg13_hv_pmos w=1u l=0.45u
 XINVERTER_N adaptb adapt vss vss sg13_hv_nmos w=0.5u l=0.45u
 
+* PRESET WINDOW
+* window = adapt AND delay, delay being precharged to vdd while adapt is low and discharged by a
+* weak copy from the NMOS diode, which carries nothing until ibd flows, so that the window always
+* outlasts the bias's start-up. delay's steady state is vss, the way gmin stepping pulls it too;
+* a node charged up by a copy of 0.2 uA lost to gmin, and the operating point at 200 uA failed.
+XDELAY_PRESET delay adapt vdd vdd sg13_hv_pmos w=0.5u l=0.45u
+XDELAY_SOURCE delay ng vss vss sg13_hv_nmos w=1u l=6u
+* Cdelay, an NMOS gate, inverted over the whole ramp; the wiring adds about 0.1 pF
+XDELAY_CAP vss delay vss vss sg13_hv_nmos w=4u l=6u ng=4
+* trips near mid-supply: a trip a PMOS threshold below vdd spread the window 1.8 times over the
+* corners
+XDELAY_INVERTER_P delayb delay vdd vdd sg13_hv_pmos w=1.5u l=2u
+XDELAY_INVERTER_N delayb delay vss vss sg13_hv_nmos w=0.5u l=2u
+* Once delayb has risen, delay is pulled the rest of the way to vss, where the inverter draws
+* nothing. The hold is long, since a strong one snaps the edge faster than the simulator's
+* timestep, and it is enabled by adapt, since with adapt low it would latch against the precharge.
+XDELAY_HOLD delay delayb delay_hold vss sg13_hv_nmos w=0.5u l=4u
+XDELAY_HOLD_ENABLE delay_hold adapt vss vss sg13_hv_nmos w=0.5u l=0.45u
+* NOR of adaptb and delayb
+XWINDOW_PA window_top adaptb vdd vdd sg13_hv_pmos w=1u l=0.45u
+XWINDOW_PD window delayb window_top vdd sg13_hv_pmos w=1u l=0.45u
+XWINDOW_NA window adaptb vss vss sg13_hv_nmos w=0.5u l=0.45u
+XWINDOW_ND window delayb vss vss sg13_hv_nmos w=1u l=0.45u
+* trips near 1 V, so that windowb closes the output switch only once window has opened the park
+* and preset switches
+XWINDOW_INVERTER_P windowb window vdd vdd sg13_hv_pmos w=0.5u l=2u
+XWINDOW_INVERTER_N windowb window vss vss sg13_hv_nmos w=2u l=0.45u
+
 * BIAS
 * in the diode's drain, so that ibd draws nothing with adapt low and the switch's drop stays out
 * of the mirror
@@ -81,14 +109,19 @@ XTAIL tail pg vdd vdd sg13_hv_pmos w=2u l=2u ng=2
 * (two halves a side, ABBA)
 XPAIR_P1 mirror sense_p tail vdd sg13_hv_pmos w=40u l=5u ng=4
 XPAIR_P2 mirror sense_p tail vdd sg13_hv_pmos w=40u l=5u ng=4
-XPAIR_N1 vint sense_n tail vdd sg13_hv_pmos w=40u l=5u ng=4
-XPAIR_N2 vint sense_n tail vdd sg13_hv_pmos w=40u l=5u ng=4
+XPAIR_N1 pair_out sense_n tail vdd sg13_hv_pmos w=40u l=5u ng=4
+XPAIR_N2 pair_out sense_n tail vdd sg13_hv_pmos w=40u l=5u ng=4
 * W/L 0.13 a side, 0.27 V overdrive: gm a quarter of the pair's, so that its mismatch counts little
 * (two halves a side, ABBA)
 XLOAD_D1 mirror mirror vss vss sg13_hv_nmos w=2u l=30u
 XLOAD_D2 mirror mirror vss vss sg13_hv_nmos w=2u l=30u
-XLOAD_O1 vint mirror vss vss sg13_hv_nmos w=2u l=30u
-XLOAD_O2 vint mirror vss vss sg13_hv_nmos w=2u l=30u
+XLOAD_O1 pair_out mirror vss vss sg13_hv_nmos w=2u l=30u
+XLOAD_O2 pair_out mirror vss vss sg13_hv_nmos w=2u l=30u
+* The pair's output reaches Cint outside the preset window only. During the window it is parked
+* on the mirror's diode, so that the pair and its mirror settle at their operating point
+* meanwhile and take nothing from the preset.
+XOUTPUT_SWITCH pair_out windowb vint vss sg13_hv_nmos w=1u l=0.45u
+XOUTPUT_PARK pair_out window mirror vss sg13_hv_nmos w=1u l=0.45u
 * Cint, 6.1 pF: tau 2.3 to 3.6 us at a 12 uA mean over the corners; tall, so that it stands
 * beside the spines
 XCINT vint vss cap_cmim w=40u l=102.4u
@@ -109,6 +142,21 @@ XWIDE_RESISTOR2 wide_resistor1 wide_resistor2 vss rsil w=4u l=64.21u b=0
 XWIDE_RESISTOR3 wide_resistor2 wide_resistor3 vss rsil w=4u l=64.21u b=0
 XWIDE_RESISTOR4 wide_resistor3 wide_resistor4 vss rsil w=4u l=64.21u b=0
 XWIDE_RESISTOR5 wide_resistor4 vss vss rsil w=4u l=64.21u b=0
+
+* PRESET
+* During the window a replica of 11 wide-sink fingers on the same source is diode-connected on
+* Vint and fed 8 mirror units, so that the wide sink starts at 28/11 x 8 units (11.2 uA at tt) and
+* the loop's total near 2 ibd, the fixed mode's reference. The ratio is set some 10 % low: the
+* feed's drain sees more voltage than the mirror's diode, most at 3.6 V, the wide sink gains the
+* replica's share of the source resistor's drop once the window closes, and ibd is highest at
+* ff_cold.
+* 4.4 uA, so that Cint reaches the preset within the window at ss_hot
+XPRESET_SOURCE preset_feed pg vdd vdd sg13_hv_pmos w=8u l=2u ng=8
+* on windowb, so that the feed stops only after the preset switch has opened; otherwise the
+* replica would pull Vint down at the window's end
+XPRESET_HEADER preset windowb preset_feed vdd sg13_hv_pmos w=1u l=0.45u
+XPRESET_REPLICA preset vint wide_source vss sg13_hv_nmos w=27.5u l=1u ng=11
+XPRESET_SWITCH preset window vint vss sg13_hv_nmos w=1u l=0.45u
 
 * CLAMPS
 * Each clamp compares a one-finger copy of the wide sink, on the same source, with a current from

@@ -9,14 +9,15 @@ proc finger_w {name} {
 
 # PLACEMENT
 # From the bottom: the sense resistors interleaved between dummy bars with the wide sink's
-# resistor beside them, then the NMOS rows (wide sink with its clamp copies, mirror and small
-# devices, loads ABBA) and the PMOS rows in one n-well (mirror and small devices, the pair ABBA
-# with end dummies). Every net rises on its own metal4 spine left of the rows; Cint stands left
-# of the spines.
+# resistor beside them, then the NMOS rows (wide sink with its clamp copies and the preset's
+# replica, mirror and small devices, loads ABBA, the preset window and its switches) and the PMOS
+# rows in one n-well (mirror and small devices, the pair ABBA with end dummies). Every net rises
+# on its own metal4 spine left of the rows; Cint stands left of the spines.
 set fet_gap 1.4            ;# between the diffusions of neighbouring devices
 set track_pitch 1.0
 set spine_pitch 2.0
-set spine_nets {vss vdd adapt adaptb ibd ng pg lift low high wide_source dref tail mirror vint
+set spine_nets {vss vdd adapt adaptb delay delay_hold delayb window_top window windowb
+    preset preset_feed ibd ng pg lift low high wide_source dref tail mirror pair_out vint
     sense_n sense_p outn outp}
 set spine_right -4
 
@@ -351,9 +352,11 @@ proc build {} {
     # NMOS ROWS
     # Each row's gate tracks lie below the next row's drain and source tracks in the channel
     # between them, so that the two rows' stubs never meet.
-    # the wide sink between its two clamp copies, all on one source and the vint rail
-    set low_top [channel wide_low [expr {$above_top + 2.0}] {dref high low wide_source}]
-    set entries {{LOW_REPLICA low vint wide_source} {WIDE dref vint wide_source} {HIGH_REPLICA high vint wide_source}}
+    # the wide sink between its two clamp copies and the preset's replica, all on one source and
+    # the vint rail
+    set low_top [channel wide_low [expr {$above_top + 2.0}] {dref high low preset wide_source}]
+    set entries {{LOW_REPLICA low vint wide_source} {WIDE dref vint wide_source}
+        {HIGH_REPLICA high vint wide_source} {PRESET_REPLICA preset vint wide_source}}
     set gate_top [row nmos $entries 1.5 $low_top wide_low wide_high {vint}]
 
     # mirror, switches, inverter and the low clamp
@@ -367,12 +370,27 @@ proc build {} {
     set gate_top [row nmos $entries 3.0 $low_top mirror_low mirror_high {adapt adaptb ng low}]
 
     # loads ABBA, gates on the mirror
-    set entries {{LOAD_D1 mirror mirror vss} {LOAD_O1 vint mirror vss} {LOAD_O2 vint mirror vss}
-        {LOAD_D2 mirror mirror vss}}
-    set low_top [channel load_low [expr {$gate_top + 1.0}] {mirror vint}]
+    set entries {{LOAD_D1 mirror mirror vss} {LOAD_O1 pair_out mirror vss}
+        {LOAD_O2 pair_out mirror vss} {LOAD_D2 mirror mirror vss}}
+    set low_top [channel load_low [expr {$gate_top + 1.0}] {mirror pair_out}]
     channel_draw mirror_high
     set gate_top [row nmos $entries 3.0 $low_top load_low load_high {mirror}]
+
+    # preset window and the switches it drives
+    set entries {
+        {DELAY_SOURCE delay ng vss} {DELAY_CAP vss delay vss}
+        {DELAY_INVERTER_N delayb delay vss} {DELAY_HOLD delay delayb delay_hold}
+        {DELAY_HOLD_ENABLE delay_hold adapt vss} {WINDOW_NA window adaptb vss}
+        {WINDOW_ND window delayb vss} {WINDOW_INVERTER_N windowb window vss}
+        {PRESET_SWITCH preset window vint} {OUTPUT_SWITCH pair_out windowb vint}
+        {OUTPUT_PARK pair_out window mirror}
+    }
+    set low_top [channel window_low [expr {$gate_top + 1.0}] {delay delayb delay_hold window windowb
+        preset pair_out vint mirror}]
     channel_draw load_high
+    set gate_top [row nmos $entries 3.0 $low_top window_low window_high {ng delay delayb adapt adaptb
+        window windowb}]
+    channel_draw window_high
 
     # PMOS ROWS
     # mirror and small devices, then the pair ABBA, in one n-well on vdd
@@ -381,9 +399,15 @@ proc build {} {
         {INVERTER_P adaptb adapt vdd} {PDIODE_OFF pg adapt vdd} {PDIODE pg pg vdd}
         {TAIL tail pg vdd} {LOW_SUPPLY lift pg vdd} {HIGH_REFERENCE high pg vdd}
         {LOW_REFERENCE low pg vdd} {HIGH_CLAMP mirror high tail}
+        {PRESET_SOURCE preset_feed pg vdd} {PRESET_HEADER preset windowb preset_feed}
+        {DELAY_PRESET delay adapt vdd} {DELAY_INVERTER_P delayb delay vdd}
+        {WINDOW_PA window_top adaptb vdd} {WINDOW_PD window delayb window_top}
+        {WINDOW_INVERTER_P windowb window vdd}
     }
-    set low_top [channel pmos_low [expr {$well_low + 2.5}] {adaptb pg tail lift high low mirror}]
-    set gate_top [row pmos $entries 3.0 $low_top pmos_low pmos_high {adapt pg high}]
+    set low_top [channel pmos_low [expr {$well_low + 2.5}] {adaptb pg tail lift high low mirror
+        preset_feed preset delay delayb window_top window windowb}]
+    set gate_top [row pmos $entries 3.0 $low_top pmos_low pmos_high {adapt pg high adaptb delay delayb
+        window windowb}]
     channel_draw pmos_high
     set well_left -1.0
     set well_right [lindex [stub_ring 0 0 $entries 3.0] 2]
@@ -396,11 +420,11 @@ proc build {} {
         dict set pair_rails $name {1 sense_p}
     }
     foreach name {PAIR_N1 PAIR_N2} {
-        dict set pair_nets $name {vint tail}
+        dict set pair_nets $name {pair_out tail}
         dict set pair_rails $name {-1 sense_n}
     }
     set y [expr {$gate_top + 2.0 + [finger_w PAIR_P1] / 2.0 + 1.8}]
-    set box [fet_row pmos 2 $y $pair_row $pair_nets $pair_rails {mirror 0.75 tail 0 vint -0.75}]
+    set box [fet_row pmos 2 $y $pair_row $pair_nets $pair_rails {mirror 0.75 tail 0 pair_out -0.75}]
     set well_left [expr {min($well_left, [lindex $box 0])}]
     set well_right [expr {max($well_right, [lindex $box 2])}]
     rect nwell [expr {$well_left - 1.0}] $well_low [expr {$well_right + 1.0}] [expr {[lindex $box 3] + 1.0}]

@@ -558,7 +558,28 @@ def dl_files(folder, current=10e-6, sweep_bias=None):
     for name, mean, settle in (("wake", design.DL_LINK, 2e-6), ("relight", design.DL_SMALL, 4e-6)):
         write_raw(folder / f"{name}.raw", ("Transient Analysis", {
             "time": time, "ibias": np.full(time.size, current),
-            "i(isink)": mean * (1 - 0.5 * np.exp(-after / (settle / np.log(10))))}))
+            "i(isink)": dl_sink(time, mean, settle),
+            "window": dl_window(time, DL_WINDOW)}))
+    # en rising: the bias starts with adapt
+    ibias = np.where(time < design.DL_STEP_T, 0.0, current)
+    write_raw(folder / "en.raw", ("Transient Analysis", {
+        "time": time, "ibias": ibias, "i(isink)": dl_sink(time, design.DL_LINK, 3e-6),
+        "window": dl_window(time, DL_WINDOW_EN)}))
+
+
+DL_WINDOW, DL_WINDOW_EN = 2e-6, 1.5e-6
+
+
+def dl_sink(time, mean, settle):
+    """Half the mean below it at the step, settled within 5 % of it after settle."""
+    after = np.clip(time - design.DL_STEP_T, 0, None)
+    return mean * (1 - 0.5 * np.exp(-after / (settle / np.log(10))))
+
+
+def dl_window(time, length):
+    """Opening 5 ns after adapt's rise, as the bench's edge does."""
+    opened = design.DL_STEP_T + 5e-9
+    return np.where((time > opened) & (time < opened + length), 1.0, 0.0)
 
 
 def test_dl_alone(tmp_path, monkeypatch, capsys):
@@ -586,6 +607,39 @@ def test_dl_alone(tmp_path, monkeypatch, capsys):
     # settled within 5 % of the mean: half the mean decays to a tenth of it in settle
     assert figures["wake_us"] == pytest.approx(2.0, rel=1e-2)
     assert figures["relight_us"] == pytest.approx(4.0, rel=1e-2)
+    assert figures["wake_en_us"] == pytest.approx(3.0, rel=1e-2)
+    # the window's edges fall midway between samples 1 ns apart
+    assert figures["window_us"] == pytest.approx(DL_WINDOW * 1e6, abs=2e-3)
+    assert figures["window_en_us"] == pytest.approx(DL_WINDOW_EN * 1e6, abs=2e-3)
+    read = design.DL_STEP_T + 5e-9 + np.array([DL_WINDOW, DL_WINDOW_EN]) + design.DL_PRESET_READ
+    assert figures["preset_ua"] == pytest.approx(dl_sink(read[0], design.DL_LINK, 2e-6) * 1e6,
+                                                 rel=1e-3)
+    assert figures["preset_en_ua"] == pytest.approx(dl_sink(read[1], design.DL_LINK, 3e-6) * 1e6,
+                                                    rel=1e-3)
+
+
+def test_dl_alone_no_window(tmp_path, monkeypatch, capsys):
+    # a window that never closes leaves no preset to read
+    dl_files(tmp_path)
+    time = np.linspace(0, 25e-6, 25001)
+    write_raw(tmp_path / "wake.raw", ("Transient Analysis", {
+        "time": time, "ibias": np.full(time.size, 10e-6),
+        "i(isink)": dl_sink(time, design.DL_LINK, 2e-6),
+        "window": np.where(time > design.DL_STEP_T, 1.0, 0.0)}))
+    code, figures, err = run(tmp_path, "dl_alone", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "wake.raw" in err and "window" in err
+
+
+def test_dl_alone_bias_never_starts(tmp_path, monkeypatch, capsys):
+    dl_files(tmp_path)
+    time = np.linspace(0, 25e-6, 25001)
+    write_raw(tmp_path / "en.raw", ("Transient Analysis", {
+        "time": time, "ibias": np.zeros(time.size),
+        "i(isink)": np.zeros(time.size), "window": dl_window(time, DL_WINDOW_EN)}))
+    code, figures, err = run(tmp_path, "dl_alone", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "en.raw" in err and "bias" in err
 
 
 def test_dl_alone_held_at_clamp(tmp_path, monkeypatch, capsys):
@@ -594,7 +648,7 @@ def test_dl_alone_held_at_clamp(tmp_path, monkeypatch, capsys):
     time = np.linspace(0, 25e-6, 2501)
     write_raw(tmp_path / "wake.raw", ("Transient Analysis", {
         "time": time, "ibias": np.full(time.size, 10e-6),
-        "i(isink)": np.full(time.size, DL_FLOOR)}))
+        "i(isink)": np.full(time.size, DL_FLOOR), "window": dl_window(time, DL_WINDOW)}))
     light = np.linspace(0, 400e-6, 401)
     write_raw(tmp_path / "sweep.raw", ("DC transfer characteristic", {
         "i(i-sweep)": light, "ibias": np.full(light.size, 10e-6),

@@ -490,3 +490,51 @@ inside gs's own spine span (43.3 fF, 0.647 dB).
 
 The core's power-down bench left dref, vos and vor unconnected, which tests/test_benches.py
 refuses. Fix: 0.3 pF for the post-amplifier's gates on vos and vor and a 0 A source on dref.
+
+## Preset window closed by the bias's start-up surge (autia_dl)
+
+When en rises, the bias's ibd overshoots to about 16 times its value for some 50 ns (195 uA at
+ff_cold). The window's delay was charged by a copy from the PMOS mirror, so the surge cut the
+window from 1.4 to 0.3 us at tt and the preset was read while ibd was still 10 % high (30 uA).
+A long PMOS limiter in series with the copy clipped the surge, but it also limited near the
+delay's trip at ss_cold once that trip moved to mid-supply, so it was dropped. Fix: the nominal
+window (1.7 to 2.5 us extracted) is long enough that the surge still leaves 0.9 to 1.5 us, which
+ends after ibd has settled; the en-rising case reads the preset after it.
+
+## Preset window too long, and too short to charge Cint at ss_hot (autia_dl)
+
+The delay's inverter first tripped a PMOS threshold below vdd, and the window spread 1.8 times
+over the corners, then grew by 40 % when extracted (about 0.1 pF of wiring on delay): 2.2 to
+4.0 us. Fix: the inverter trips near mid-supply, Cdelay is 4 um by 6 um, and the window is 1.7 to
+2.5 us. The shorter window then closed at ss_hot before the 4 uA of feed and lift had charged Cint
+to the preset (10.7 uA instead of 17). Fix: 8 feed units into 11 replica fingers, 4.4 uA.
+
+## Sense pair fighting the preset (autia_dl)
+
+With the pair's output on Cint during the window, its mirror took 2 us to charge the loads' 1.1 pF
+from half the tail, and the pair pushed up to 0.55 uA into the preset's 3.9 uA meanwhile. Parking
+the output on the mirror's diode fixed that, but the two switches overlapped on the window's slow
+edge, so the mirror's charge moved Vint by 9 mV (sink +2.7 uA at ff_cold). Fix: windowb comes
+from an inverter that trips near 1 V, so the output switch closes only after the park switch opens.
+
+## Replica pulling Vint down at the window's end (autia_dl)
+
+The NMOS header in the preset feed and the preset switch opened at one gate voltage, and when the
+feed stopped first the diode-connected replica discharged Cint by 4 mV (sink -1 uA). Fix: the
+header is a PMOS on windowb, which opens only after the preset switch.
+
+## Operating point lost at 200 uA in adaptive mode (autia_dl)
+
+The first window's delay node was charged up to vdd by a 0.2 uA copy. Gmin and source stepping
+pull such a node down, so they opened the window, which disconnects the pair from Cint, and the
+operating points of the 200 uA cases failed at ff_cold ("timestep too small" at the bias's ngate).
+Fix: the delay is precharged to vdd with adapt low and discharged by an NMOS copy, so its steady
+state in adaptive mode is vss, where gmin stepping pulls it as well; every operating point then
+converges without a fallback.
+
+## Delay node latched against its precharge (autia_dl)
+
+An NMOS on delayb, added to take delay the last threshold down to vss (the inverter drew 4 uA at
+ff_hot otherwise), latched with the precharge PMOS while adapt was low, so no window ever opened.
+The first hold, 0.45 um long, also snapped the edge faster than the timestep at ss_cold. Fix: the
+hold is enabled by adapt and is 4 um long.
