@@ -23,11 +23,12 @@ def read_plots(folder, name, vectors, kind, count=1):
         raise PostError(
             f"{path}: {len(plots)} plots hold {', '.join(vectors)}, expected {count}"
         )
-    scale = {"tran": "time", "ac": "frequency", "noise": "frequency"}[kind]
+    scales = {"tran": ("time",), "ac": ("frequency",), "noise": ("frequency",),
+              "dc": ("i(i-sweep)", "v(v-sweep)")}[kind]
     for plot in plots:
-        if plot.names[0].lower() != scale:
+        if plot.names[0].lower() not in scales:
             raise PostError(
-                f"{path}: plot '{plot.name}' has scale '{plot.names[0]}', not '{scale}'"
+                f"{path}: plot '{plot.name}' has scale '{plot.names[0]}', not '{scales[0]}'"
             )
         if plot.is_complex != (kind == "ac"):
             found, expected = ("complex", "real") if plot.is_complex else ("real", "complex")
@@ -412,6 +413,187 @@ def post_power_adaptive(folder):
 # These switch the bias off or start it during the record, so no steady bias is checked first.
 UNBIASED = ("startup", "powerdown", "vddl", "wakeup", "wakeup_adaptive")
 
+
+# DECISION-LEVEL LOOP
+
+def _biased(plot, path):
+    """Every point of an analysis other than the bias transient holds the bias in its window."""
+    try:
+        for value in (np.min(plot["ibias"]), np.max(plot["ibias"])):
+            measure.bias_check(float(value))
+    except MeasureError as error:
+        raise PostError(f"{path}: {error}") from None
+    return plot
+
+
+def _dl_plot(folder, name, vectors, kind):
+    return _biased(read_plot(folder, name, ("ibias",) + tuple(vectors), kind), name)
+
+
+def _at(scale, values, x, path):
+    if not scale[0] <= x <= scale[-1]:
+        raise PostError(f"{path}: {x:g} outside the sweep {scale[0]:g} .. {scale[-1]:g}")
+    return float(np.interp(x, scale, values))
+
+
+def _sink_gm(current, isink, vint, x, path):
+    """dIsink/dVint about the closed loop's point at photocurrent x, over +-2 uA of it; None
+    where Vint does not rise there, as at a clamp."""
+    low, high = x - 2e-6, x + 2e-6
+    rise = _at(current, vint, high, path) - _at(current, vint, low, path)
+    if rise <= 0:
+        return None
+    return (_at(current, isink, high, path) - _at(current, isink, low, path)) / rise
+
+
+def _time_constant(time, isink, t_step):
+    """Time from the step until the sink has made 63.2 % of its move to the steady value."""
+    time, isink = measure.checked_times(time, isink, "time constant")
+    before = np.nonzero(time < t_step)[0]
+    if before.size == 0:
+        raise MeasureError("time constant: no point before the step")
+    initial = isink[before[-1]]
+    target = initial + (1 - np.exp(-1)) * (measure.steady(time, isink) - initial)
+    after = np.nonzero((time >= t_step) & ((isink - target) * np.sign(target - initial) >= 0))[0]
+    if after.size == 0:
+        raise MeasureError("time constant: the sink never makes 63 % of its move")
+    j = after[0]
+    fraction = (target - isink[j - 1]) / (isink[j] - isink[j - 1])
+    crossing = time[j - 1] + (time[j] - time[j - 1]) * fraction
+    return float(crossing - t_step)
+
+
+def _drift(folder, name, mean):
+    """Largest move of the sink after a run of ones, over the half swing (the mean)."""
+    plot = _dl_plot(folder, name, ("isink",), "tran")
+    time, isink = measure.checked_times(plot["time"], plot["isink"], name)
+    before = isink[time < design.DL_STEP_T]
+    if before.size == 0:
+        raise PostError(f"{name}: no point before the run")
+    return float((np.max(isink[time >= design.DL_STEP_T]) - before[-1]) / mean * 100)
+
+
+def _settle(plot, name, mean):
+    """Time from the step until the sink stays within DL_SETTLE of the mean; the record's length
+    if it never does."""
+    time, isink = measure.checked_times(plot["time"], plot["isink"], name)
+    if not time[0] <= design.DL_STEP_T < time[-1]:
+        raise PostError(f"{name}: step at {design.DL_STEP_T:g} s outside the record")
+    excess = np.abs(isink - mean) - design.DL_SETTLE * mean
+    after = np.nonzero(time >= design.DL_STEP_T)[0]
+    outside = after[excess[after] > 0]
+    if outside.size == 0:
+        return 0.0
+    j = outside[-1]
+    if j == time.size - 1:
+        return float(time[-1] - design.DL_STEP_T)
+    crossing = time[j] + (time[j + 1] - time[j]) * excess[j] / (excess[j] - excess[j + 1])
+    return float(crossing - design.DL_STEP_T)
+
+
+def _window(plot, name):
+    """Opening and closing times of the preset window, the one span where window (over vdd) is
+    above one half."""
+    time, window = measure.checked_times(plot["time"], plot["window"], name)
+    high = window > 0.5
+    edges = np.nonzero(high[1:] != high[:-1])[0]
+    if high[0] or edges.size != 2:
+        raise PostError(f"{name}: {edges.size} window edges, expected one window")
+    crossings = [time[j] + (time[j + 1] - time[j]) * (0.5 - window[j]) / (window[j + 1] - window[j])
+                 for j in edges]
+    return float(crossings[0]), float(crossings[1])
+
+
+def _preset(plot, name):
+    """The window's length and the sink just after it closes."""
+    opened, closed = _window(plot, name)
+    if opened < design.DL_STEP_T:
+        raise PostError(f"{name}: the window opens before adapt rises")
+    read = closed + design.DL_PRESET_READ
+    return closed - opened, _at(plot["time"], plot["isink"], read, name)
+
+
+def _started(folder, name, vectors):
+    """A record in which the bias starts: its bias is judged over the record's end alone."""
+    plot = read_plot(folder, name, ("ibias",) + tuple(vectors), "tran")
+    try:
+        measure.bias_check(measure.steady(plot["time"], plot["ibias"]))
+    except MeasureError as error:
+        raise PostError(f"{name}: {error}") from None
+    return plot
+
+
+def post_dl_alone(folder):
+    _bias(folder)
+    path = folder / "fixed.raw"
+    plots = [plot for plot in rawfile.read(path) if "ibias" in plot and "isink" in plot]
+    if len(plots) != 1 or plots[0].points != 1:
+        raise PostError(f"{path}: expected one operating point holding ibias and isink")
+    fixed = _biased(plots[0], "fixed.raw")
+
+    load = read_plot(folder, "load.raw", ("frequency", "vdiff", "vdiff_ref"), "ac")
+    loading = load["vdiff"] / load["vdiff_ref"]
+
+    sweep = _dl_plot(folder, "sweep.raw", ("isink", "vint", "vdiff", "idd", "supply"), "dc")
+    current, isink, vint = sweep.scale, sweep["isink"], sweep["vint"]
+    if current[0] != 0:
+        raise PostError(f"sweep.raw: starts at {current[0]:g} A, not in darkness")
+    power = sweep["idd"] * sweep["supply"]
+
+    headroom = _dl_plot(folder, "headroom.raw", ("isink",), "dc")
+    dref, held = headroom.scale, headroom["isink"]
+    if dref[0] < dref[-1]:
+        raise PostError("headroom.raw: dref must fall along the sweep")
+    holding = np.nonzero(held < design.DL_HOLD * held[0])[0]
+    if holding.size == 0 or holding[0] == 0:
+        raise PostError("headroom.raw: the sink never gives out, or does from the start")
+    limit = float(dref[holding[0] - 1])
+
+    tau = _dl_plot(folder, "tau.raw", ("isink", "vdiff"), "tran")
+    try:
+        time_constant = _time_constant(tau["time"], tau["isink"], design.DL_STEP_T)
+        settled = measure.steady(tau["time"], tau["vdiff"])
+    except MeasureError as error:
+        raise PostError(f"tau.raw: {error}") from None
+
+    wake = _dl_plot(folder, "wake.raw", ("isink", "window"), "tran")
+    window, preset = _preset(wake, "wake.raw")
+    woken = _started(folder, "en.raw", ("isink", "window"))
+    window_en, preset_en = _preset(woken, "en.raw")
+
+    # a loop held at a clamp has no sink gm to give, so those figures are left out
+    gms = [(name, _sink_gm(current, isink, vint, x, "sweep.raw"))
+           for name, x in (("gm_k_small_us", design.DL_SMALL), ("gm_k_large_us", design.DL_LARGE))]
+    gms = [(name, value * 1e6) for name, value in gms if value is not None]
+
+    return [
+        ("floor_ua", isink[0] * 1e6),
+        ("ceiling_ua", isink[-1] * 1e6),
+        ("tau_us", time_constant * 1e6),
+        ("settled_offset_mv", settled * 1e3),
+        ("fixed_sink_ua", float(fixed["isink"][0]) * 1e6),
+        ("fixed_idd_ua", float(fixed["idd"][0]) * 1e6),
+        ("output_loss_db", -measure.gain_db(load["frequency"], loading, design.F_REF)),
+        ("output_loss_edge_db", -measure.gain_db(load["frequency"], loading, design.DL_EDGE)),
+        ("extra_power_mw", _at(current, power, design.DL_LINK, "sweep.raw") * 1e3),
+        ("offset_small_mv", _at(current, sweep["vdiff"], design.DL_SMALL, "sweep.raw") * 1e3),
+        ("offset_large_mv", _at(current, sweep["vdiff"], design.DL_LARGE, "sweep.raw") * 1e3),
+    ] + gms + [
+        ("vint_span_mv", (vint[-1] - vint[0]) * 1e3),
+        ("dref_limit_v", limit),
+        ("drift_small_pct", _drift(folder, "run12.raw", design.DL_SMALL)),
+        ("drift_large_pct", _drift(folder, "run200.raw", design.DL_LARGE)),
+        ("wake_us", _settle(wake, "wake.raw", design.DL_LINK) * 1e6),
+        ("relight_us", _settle(_dl_plot(folder, "relight.raw", ("isink",), "tran"), "relight.raw",
+                               design.DL_SMALL) * 1e6),
+        ("window_us", window * 1e6),
+        ("preset_ua", preset * 1e6),
+        ("window_en_us", window_en * 1e6),
+        ("preset_en_ua", preset_en * 1e6),
+        ("wake_en_us", _settle(woken, "en.raw", design.DL_LINK) * 1e6),
+    ]
+
+
 BENCHES = {
     "ac": post_ac,
     "macro_ac": post_macro_ac,
@@ -431,6 +613,7 @@ BENCHES = {
     "light_back": post_light_back,
     "acquire": post_acquire,
     "power_adaptive": post_power_adaptive,
+    "dl_alone": post_dl_alone,
 }
 
 

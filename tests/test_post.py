@@ -516,6 +516,159 @@ def test_command_failure(tmp_path):
     assert result.stderr.startswith("error:")
 
 
+# ADAPTIVE DECISION LEVEL
+
+DL_FLOOR, DL_CEILING, DL_TAU = 7e-6, 250e-6, 3e-6
+
+
+def dl_files(folder, current=10e-6, sweep_bias=None):
+    bias(folder, current)
+    write_raw(folder / "fixed.raw", ("Operating Point", {
+        "v(rep)": np.array([1.0]), "ibias": np.array([current]), "i(isink)": np.array([1e-12]),
+        "idd": np.array([2e-12])}))
+    # 1 % less at 10 MHz, 3 % at 1 GHz
+    freq = np.logspace(6, 9, 151)
+    write_raw(folder / "load.raw", ("AC Analysis", {
+        "frequency": freq, "vdiff": (1 - 0.01 * np.log10(freq / 1e6)) * (1 + 0j),
+        "vdiff_ref": np.ones(freq.size, dtype=complex)}))
+    light = np.linspace(0, 400e-6, 401)
+    isink = np.clip(light, DL_FLOOR, DL_CEILING)
+    n = light.size
+    write_raw(folder / "sweep.raw", ("DC transfer characteristic", {
+        "i(i-sweep)": light, "ibias": np.full(n, current if sweep_bias is None else sweep_bias),
+        "i(isink)": isink, "v(vint)": 0.4 + 1e3 * isink, "vdiff": 1e3 * (light - isink) + 1e-4,
+        "idd": np.full(n, 15e-6), "v(supply)": np.full(n, 3.3)}))
+    dref = np.linspace(0.9, 0.1, 161)
+    write_raw(folder / "headroom.raw", ("DC transfer characteristic", {
+        "v(v-sweep)": dref, "ibias": np.full(dref.size, current),
+        "i(isink)": 200e-6 * np.clip(dref / 0.3, 0, 1)}))
+    time = np.linspace(0, 25e-6, 25001)
+    after = np.clip(time - design.DL_STEP_T, 0, None)
+    write_raw(folder / "tau.raw", ("Transient Analysis", {
+        "time": time, "ibias": np.full(time.size, current),
+        "i(isink)": 12e-6 + 1e-6 * (1 - np.exp(-after / DL_TAU)),
+        "vdiff": np.full(time.size, 2e-4)}))
+    short = np.linspace(0, 1.5e-6, 1501)
+    phase = np.pi * np.clip((short - design.DL_STEP_T) / 0.2e-6, 0, 1)
+    bump = np.where(short >= design.DL_STEP_T, np.sin(phase), 0)
+    for name, mean in (("run12", 12e-6), ("run200", 200e-6)):
+        write_raw(folder / f"{name}.raw", ("Transient Analysis", {
+            "time": short, "ibias": np.full(short.size, current),
+            "i(isink)": mean * (1 + 0.02 * bump)}))
+    for name, mean, settle in (("wake", design.DL_LINK, 2e-6), ("relight", design.DL_SMALL, 4e-6)):
+        write_raw(folder / f"{name}.raw", ("Transient Analysis", {
+            "time": time, "ibias": np.full(time.size, current),
+            "i(isink)": dl_sink(time, mean, settle),
+            "window": dl_window(time, DL_WINDOW)}))
+    # en rising: the bias starts with adapt
+    ibias = np.where(time < design.DL_STEP_T, 0.0, current)
+    write_raw(folder / "en.raw", ("Transient Analysis", {
+        "time": time, "ibias": ibias, "i(isink)": dl_sink(time, design.DL_LINK, 3e-6),
+        "window": dl_window(time, DL_WINDOW_EN)}))
+
+
+DL_WINDOW, DL_WINDOW_EN = 2e-6, 1.5e-6
+
+
+def dl_sink(time, mean, settle):
+    """Half the mean below it at the step, settled within 5 % of it after settle."""
+    after = np.clip(time - design.DL_STEP_T, 0, None)
+    return mean * (1 - 0.5 * np.exp(-after / (settle / np.log(10))))
+
+
+def dl_window(time, length):
+    """Opening 5 ns after adapt's rise, as the bench's edge does."""
+    opened = design.DL_STEP_T + 5e-9
+    return np.where((time > opened) & (time < opened + length), 1.0, 0.0)
+
+
+def test_dl_alone(tmp_path, monkeypatch, capsys):
+    dl_files(tmp_path)
+    code, figures, err = run(tmp_path, "dl_alone", monkeypatch, capsys)
+    assert code == 0, err
+    assert figures["floor_ua"] == pytest.approx(7.0)
+    assert figures["ceiling_ua"] == pytest.approx(250.0)
+    assert figures["tau_us"] == pytest.approx(3.0, rel=1e-3)
+    assert figures["settled_offset_mv"] == pytest.approx(0.2)
+    assert figures["fixed_sink_ua"] == pytest.approx(1e-6)
+    assert figures["fixed_idd_ua"] == pytest.approx(2e-6)
+    assert figures["extra_power_mw"] == pytest.approx(0.0495)
+    assert figures["output_loss_db"] == pytest.approx(-20 * np.log10(0.99), rel=1e-3)
+    edge = 1 - 0.01 * np.log10(250)
+    assert figures["output_loss_edge_db"] == pytest.approx(-20 * np.log10(edge), rel=1e-3)
+    assert figures["offset_small_mv"] == pytest.approx(0.1)
+    assert figures["offset_large_mv"] == pytest.approx(0.1)
+    assert figures["gm_k_small_us"] == pytest.approx(1e3)
+    assert figures["gm_k_large_us"] == pytest.approx(1e3)
+    assert figures["vint_span_mv"] == pytest.approx(243.0)
+    assert figures["dref_limit_v"] == pytest.approx(0.3)
+    assert figures["drift_small_pct"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["drift_large_pct"] == pytest.approx(2.0, rel=1e-3)
+    # settled within 5 % of the mean: half the mean decays to a tenth of it in settle
+    assert figures["wake_us"] == pytest.approx(2.0, rel=1e-2)
+    assert figures["relight_us"] == pytest.approx(4.0, rel=1e-2)
+    assert figures["wake_en_us"] == pytest.approx(3.0, rel=1e-2)
+    # the window's edges fall midway between samples 1 ns apart
+    assert figures["window_us"] == pytest.approx(DL_WINDOW * 1e6, abs=2e-3)
+    assert figures["window_en_us"] == pytest.approx(DL_WINDOW_EN * 1e6, abs=2e-3)
+    read = design.DL_STEP_T + 5e-9 + np.array([DL_WINDOW, DL_WINDOW_EN]) + design.DL_PRESET_READ
+    assert figures["preset_ua"] == pytest.approx(dl_sink(read[0], design.DL_LINK, 2e-6) * 1e6,
+                                                 rel=1e-3)
+    assert figures["preset_en_ua"] == pytest.approx(dl_sink(read[1], design.DL_LINK, 3e-6) * 1e6,
+                                                    rel=1e-3)
+
+
+def test_dl_alone_no_window(tmp_path, monkeypatch, capsys):
+    # a window that never closes leaves no preset to read
+    dl_files(tmp_path)
+    time = np.linspace(0, 25e-6, 25001)
+    write_raw(tmp_path / "wake.raw", ("Transient Analysis", {
+        "time": time, "ibias": np.full(time.size, 10e-6),
+        "i(isink)": dl_sink(time, design.DL_LINK, 2e-6),
+        "window": np.where(time > design.DL_STEP_T, 1.0, 0.0)}))
+    code, figures, err = run(tmp_path, "dl_alone", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "wake.raw" in err and "window" in err
+
+
+def test_dl_alone_bias_never_starts(tmp_path, monkeypatch, capsys):
+    dl_files(tmp_path)
+    time = np.linspace(0, 25e-6, 25001)
+    write_raw(tmp_path / "en.raw", ("Transient Analysis", {
+        "time": time, "ibias": np.zeros(time.size),
+        "i(isink)": np.zeros(time.size), "window": dl_window(time, DL_WINDOW_EN)}))
+    code, figures, err = run(tmp_path, "dl_alone", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "en.raw" in err and "bias" in err
+
+
+def test_dl_alone_held_at_clamp(tmp_path, monkeypatch, capsys):
+    # a loop of the wrong sign sits at its floor: no sink gm, and it never reaches the mean
+    dl_files(tmp_path)
+    time = np.linspace(0, 25e-6, 2501)
+    write_raw(tmp_path / "wake.raw", ("Transient Analysis", {
+        "time": time, "ibias": np.full(time.size, 10e-6),
+        "i(isink)": np.full(time.size, DL_FLOOR), "window": dl_window(time, DL_WINDOW)}))
+    light = np.linspace(0, 400e-6, 401)
+    write_raw(tmp_path / "sweep.raw", ("DC transfer characteristic", {
+        "i(i-sweep)": light, "ibias": np.full(light.size, 10e-6),
+        "i(isink)": np.full(light.size, DL_CEILING), "v(vint)": np.full(light.size, 0.9),
+        "vdiff": 1e3 * (light - DL_CEILING), "idd": np.full(light.size, 15e-6),
+        "v(supply)": np.full(light.size, 3.3)}))
+    code, figures, err = run(tmp_path, "dl_alone", monkeypatch, capsys)
+    assert code == 0, err
+    assert "gm_k_small_us" not in figures and "gm_k_large_us" not in figures
+    assert figures["wake_us"] == pytest.approx(24.0)
+    assert figures["floor_ua"] == pytest.approx(250.0)
+
+
+def test_dl_alone_bias_in_sweep(tmp_path, monkeypatch, capsys):
+    dl_files(tmp_path, sweep_bias=5e-6)
+    code, figures, err = run(tmp_path, "dl_alone", monkeypatch, capsys)
+    assert_failed(code, figures, err)
+    assert "sweep.raw" in err and "outside" in err
+
+
 # EVERY BENCH
 
 def mode_files(folder):
@@ -538,6 +691,7 @@ def mode_files(folder):
 
 
 def all_files(folder, current):
+    dl_files(folder, current)
     bias(folder, current, **AC_BIAS)
     ac_file(folder)
     write_raw(folder / "zin.raw", ("AC Analysis", {
