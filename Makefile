@@ -81,7 +81,7 @@ clean:
 # LAYOUT
 # Every block's GDS is rebuilt on every call: each takes seconds and follows its script exactly.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-BLOCKS  := autia_core autia_bias autia_post autia_sf
+BLOCKS  := autia_core autia_bias autia_post autia_sf autia_ctrl
 DRAWN   := $(foreach b,$(BLOCKS),$(if $(wildcard layout/$(b).tcl),$(b)))
 
 .PHONY: layout layout-png

@@ -74,6 +74,22 @@ STARTUP_TOL = 0.02  # settling band, relative
 STARTUP_RECORD = 30e-6  # shortest record after a start's reference instant
 DEAD_CURRENT = 0.01  # dead start: core current at release over design, at most
 
+# MODE CONTROL
+# the times of benches/ctrl_alone.sp: its input phases, its ramps and the end of its record
+CTRL_PHASES = ((1.9e-6, 0, 0), (3.9e-6, 1, 0), (5.9e-6, 1, 1), (7.9e-6, 0, 1), (9.9e-6, 1, 1),
+               (11.9e-6, 0, 0), (15.9e-6, 0, 0))  # (checked at, en, auto)
+CTRL_FIXED_ON = (3.0e-6, 3.9e-6)  # en high, auto low
+CTRL_ADAPTIVE_ON = (5.0e-6, 5.9e-6)  # both high
+CTRL_OFF = ((1.0e-6, 1.9e-6), (11.0e-6, 11.9e-6))  # both low
+CTRL_EN_RISE = 2.0e-6  # en's first rising edge
+CTRL_EN_FALL = 6.0e-6  # en's first falling edge
+CTRL_SETTLE = 0.5e-6  # the ramps' cases are judged from here
+CTRL_RAMP_START = 1.0e-6  # vddl rises and the write inputs ramp from here
+CTRL_DROP_START = 2.0e-6  # vddl drops from here
+CTRL_END = 15.9e-6  # last check
+CTRL_HIGH = 0.9  # a high level, at least this fraction of vdd
+CTRL_LOW = 0.1  # a low level, at most this fraction of vdd
+
 # PHOTODIODE
 # The benches' own photodiode and comparator load, so that every deck, the fit and the
 # datasheet use the same values.

@@ -412,6 +412,155 @@ def post_power_adaptive(folder):
 # These switch the bias off or start it during the record, so no steady bias is checked first.
 UNBIASED = ("startup", "powerdown", "vddl", "wakeup", "wakeup_adaptive")
 
+# MODE CONTROL
+# the outputs on, onb, adapt, fixed in each mode, and the cases of benches/ctrl_alone.sp
+CTRL_OUTPUTS = ("on", "onb", "adapt", "fixed")
+CTRL_MODES = {"off": (0, 1, 0, 1), "fixed": (1, 0, 0, 1), "adaptive": (1, 0, 1, 0)}
+CTRL_CASES = ("seq", "absent_on", "absent_off", "rise_low", "rise_high", "drop", "write_en",
+              "write_auto")
+
+
+def _ctrl_mode(en, auto):
+    return "off" if not en else "adaptive" if auto else "fixed"
+
+
+class _CtrlRecord:
+    """The control bench's record: levels judged against vdd, each wrong one counted."""
+
+    def __init__(self, plot):
+        self.plot = plot
+        self.time = plot["time"]
+        self.vdd = measure.steady(self.time, plot["vdd"])
+        self.wrong = []
+
+    def signal(self, case, name):
+        if name in ("en_q", "auto_q", "en_qb", "auto_qb"):
+            return self.plot[f"v(x{case}.{name})"]
+        return self.plot[f"{name}_{case}"]
+
+    def at(self, case, name, time):
+        return float(np.interp(time, self.time, self.signal(case, name)))
+
+    def _level(self, value, high):
+        if high:
+            return value >= design.CTRL_HIGH * self.vdd
+        return value <= design.CTRL_LOW * self.vdd
+
+    def check(self, case, time, mode, en_q, auto_q):
+        """Every output in its mode's level and both latches as given, at one instant."""
+        expected = dict(zip(CTRL_OUTPUTS, CTRL_MODES[mode]), en_q=en_q, auto_q=auto_q)
+        for name, high in expected.items():
+            if not self._level(self.at(case, name, time), high):
+                self.wrong.append(f"{case} {name} at {time * 1e6:.3g} us")
+
+    def check_below(self, case, vddl, limit, start):
+        """Power-down and both latches clear wherever vddl is below limit, from start on."""
+        later = (self.time >= start) & (vddl < limit)
+        expected = dict(zip(CTRL_OUTPUTS, CTRL_MODES["off"]), en_q=0, auto_q=0)
+        for name, high in expected.items():
+            values = self.signal(case, name)[later]
+            if not all(self._level(value, high) for value in values):
+                self.wrong.append(f"{case} {name} with vddl below {limit:.3g} V")
+
+    def crossing(self, case, name, rising, start):
+        """The first instant after start at which a node crosses vdd / 2, or None."""
+        values = self.signal(case, name) - self.vdd / 2
+        sign = 1 if rising else -1
+        for j in np.nonzero(self.time > start)[0]:
+            if sign * values[j - 1] < 0 <= sign * values[j]:
+                t0, t1 = self.time[j - 1], self.time[j]
+                return float(t0 + (t1 - t0) * values[j - 1] / (values[j - 1] - values[j]))
+        self.wrong.append(f"{case} {name} never {'rises' if rising else 'falls'}")
+        return None
+
+    def mean(self, vector, window):
+        low, high = window
+        inside = (self.time >= low) & (self.time <= high)
+        if np.count_nonzero(inside) < 2:
+            raise PostError(f"ctrl_alone.raw: fewer than two points in {low:g} .. {high:g} s")
+        return measure.trapezoid(vector[inside], self.time[inside]) / (
+            self.time[inside][-1] - self.time[inside][0])
+
+
+def post_ctrl_alone(folder):
+    vectors = ["time", "vdd", "idd_seq", "iddl_seq", "idd_absent_on", "idd_absent_off", "en_seq",
+               "en_write", "vddl_rise_low", "vddl_rise_high", "vddl_drop", "v(xwrite_en.en_qb)",
+               "v(xwrite_auto.auto_qb)"]
+    for case in CTRL_CASES:
+        vectors += [f"{name}_{case}" for name in CTRL_OUTPUTS]
+        vectors += [f"v(x{case}.en_q)", f"v(x{case}.auto_q)"]
+    plot = read_plot(folder, "ctrl_alone.raw", vectors, "tran")
+    record = _CtrlRecord(plot)
+    time, end = record.time, design.CTRL_END
+    if time[-1] < end:
+        raise PostError(f"ctrl_alone.raw: record ends at {time[-1] * 1e6:.4g} us, before {end * 1e6:.4g} us")
+
+    # write level: the input's level at which its set pull-down takes the latch through vdd / 2
+    levels = []
+    for case, name in (("write_en", "en_qb"), ("write_auto", "auto_qb")):
+        turn = record.crossing(case, name, False, design.CTRL_RAMP_START)
+        if turn is not None:
+            levels.append(float(np.interp(turn, time, plot["en_write"])))
+    write_v = max(levels) if len(levels) == 2 else None
+    limit = write_v if write_v is not None else float(plot["vddl_drop"][0])
+
+    # input states on a full vddl
+    for moment, en, auto in design.CTRL_PHASES:
+        record.check("seq", moment, _ctrl_mode(en, auto), en, auto)
+    rise = record.crossing("seq", "onb", False, design.CTRL_EN_RISE)
+    fall = record.crossing("seq", "onb", True, design.CTRL_EN_FALL)
+
+    # vddl absent from either latch state
+    for case in ("absent_on", "absent_off"):
+        for moment in (design.CTRL_SETTLE, end):
+            record.check(case, moment, "off", 0, 0)
+
+    # vddl rising after vdd, then dropped while on
+    record.check_below("rise_low", plot["vddl_rise_low"], limit, design.CTRL_SETTLE)
+    record.check("rise_low", end, "off", 0, 1)
+    record.check_below("rise_high", plot["vddl_rise_high"], limit, design.CTRL_SETTLE)
+    record.check("rise_high", end, "adaptive", 1, 1)
+    trip_up = record.crossing("rise_high", "on", True, design.CTRL_RAMP_START)
+    record.check("drop", design.CTRL_DROP_START - 0.1e-6, "adaptive", 1, 1)
+    record.check_below("drop", plot["vddl_drop"], limit, design.CTRL_DROP_START)
+    record.check("drop", end, "off", 0, 0)
+    trip_down = record.crossing("drop", "on", False, design.CTRL_DROP_START)
+    record.check("write_en", design.CTRL_RAMP_START - 0.1e-6, "off", 0, 0)
+    record.check("write_en", end, "fixed", 1, 0)
+    record.check("write_auto", design.CTRL_RAMP_START - 0.1e-6, "fixed", 1, 0)
+    record.check("write_auto", end, "adaptive", 1, 1)
+
+    for text in record.wrong:
+        print(f"wrong: {text}", file=sys.stderr)
+    figures = [("wrong_states", len(record.wrong))]
+    off = [record.mean(plot["idd_seq"], window) for window in design.CTRL_OFF]
+    on = [record.mean(plot["idd_seq"], window) for window in (design.CTRL_FIXED_ON, design.CTRL_ADAPTIVE_ON)]
+    core = [record.mean(plot["iddl_seq"], window)
+            for window in design.CTRL_OFF + (design.CTRL_FIXED_ON, design.CTRL_ADAPTIVE_ON)]
+    absent = [record.mean(plot[f"idd_{case}"], (design.CTRL_SETTLE, end))
+              for case in ("absent_on", "absent_off")]
+    figures += [
+        ("idd_off_ua", max(off) * 1e6),
+        ("idd_on_ua", max(on) * 1e6),
+        ("idd_absent_ua", max(absent) * 1e6),
+        ("iddl_na", max(core) * 1e9),
+    ]
+    # the edges from en's input edge to onb, the last output of the chain
+    if rise is not None:
+        figures.append(("t_on_ns", (rise - design.CTRL_EN_RISE) * 1e9))
+    if fall is not None:
+        figures.append(("t_off_ns", (fall - design.CTRL_EN_FALL) * 1e9))
+    if write_v is not None:
+        figures.append(("write_v", write_v))
+    if trip_up is not None:
+        figures.append(("trip_up_v", float(np.interp(trip_up, time, plot["vddl_rise_high"]))))
+    if trip_down is not None:
+        figures.append(("trip_down_v", float(np.interp(trip_down, time, plot["vddl_drop"]))))
+    if write_v is not None and trip_up is not None and trip_down is not None:
+        figures.append(("trip_margin_v", min(figures[-1][1], figures[-2][1]) - write_v))
+    return figures
+
+
 BENCHES = {
     "ac": post_ac,
     "macro_ac": post_macro_ac,
@@ -431,6 +580,7 @@ BENCHES = {
     "light_back": post_light_back,
     "acquire": post_acquire,
     "power_adaptive": post_power_adaptive,
+    "ctrl_alone": post_ctrl_alone,
 }
 
 
