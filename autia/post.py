@@ -542,7 +542,7 @@ def post_ctrl_alone(folder):
     figures += [
         ("idd_off_ua", max(off) * 1e6),
         ("idd_on_ua", max(on) * 1e6),
-        ("idd_absent_ua", max(absent) * 1e6),
+        ("idd_absent_na", max(absent) * 1e9),
         ("iddl_na", max(core) * 1e9),
     ]
     # the edges from en's input edge to onb, the last output of the chain

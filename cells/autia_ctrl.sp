@@ -33,39 +33,37 @@ XAUTO_RESET auto_q absent vss vss sg13_hv_nmos w=1u l=0.45u
 XAUTO_RESET_P auto_qb present vdd vdd sg13_hv_pmos w=1u l=0.4u
 
 * VDDL DETECTOR
-* Four narrow NMOS at the pull-down's L in series (1/53 of its W/L) against eight latch PMOS in
-* series (1/8 of one), so that the detector trips where a pull-down would carry about seven
-* times the latch PMOS current: 60 to 130 mV above the vddl that writes a latch.
+* Six narrow NMOS at the pull-downs' L in series (W/L 1/24 of a set path) against four latch PMOS
+* units in series (1/4 of one): the detector trips where a set path would carry six times a latch
+* PMOS current, 80 to 125 mV above the vddl that writes a latch with vddl falling at 0.12 V/us.
 XDETECT1 sense vddl detect1 vss sg13_hv_nmos w=0.5u l=0.45u
 XDETECT2 detect1 vddl detect2 vss sg13_hv_nmos w=0.5u l=0.45u
 XDETECT3 detect2 vddl detect3 vss sg13_hv_nmos w=0.5u l=0.45u
 XDETECT4 detect3 vddl detect4 vss sg13_hv_nmos w=0.5u l=0.45u
 XDETECT5 detect4 vddl detect5 vss sg13_hv_nmos w=0.5u l=0.45u
 XDETECT6 detect5 vddl vss vss sg13_hv_nmos w=0.5u l=0.45u
-* about 0.1 uA while vddl is up
+* about 0.2 uA while vddl is up
 XPULLUP1 pullup1 vss vdd vdd sg13_hv_pmos w=0.3u l=40u
 XPULLUP2 pullup2 vss pullup1 vdd sg13_hv_pmos w=0.3u l=40u
 XPULLUP3 pullup3 vss pullup2 vdd sg13_hv_pmos w=0.3u l=40u
-XPULLUP4 pullup4 vss pullup3 vdd sg13_hv_pmos w=0.3u l=40u
-XPULLUP5 pullup5 vss pullup4 vdd sg13_hv_pmos w=0.3u l=40u
-XPULLUP6 pullup6 vss pullup5 vdd sg13_hv_pmos w=0.3u l=40u
-XPULLUP7 pullup7 vss pullup6 vdd sg13_hv_pmos w=0.3u l=40u
-XPULLUP8 sense vss pullup7 vdd sg13_hv_pmos w=0.3u l=40u
-* hysteresis: four times the pull-up while vddl is absent, off once it is present
+XPULLUP4 sense vss pullup3 vdd sg13_hv_pmos w=0.3u l=40u
+* hysteresis: twice the pull-up while vddl is absent, off once it is present
 * The switch is short, so that present's edge hardly couples into sense against the feedback,
 * and it sits at the sense end, so that no node of the branch floats while it is open.
 XHYSTERESIS1 hysteresis1 vss vdd vdd sg13_hv_pmos w=0.3u l=40u
 XHYSTERESIS2 hysteresis2 vss hysteresis1 vdd sg13_hv_pmos w=0.3u l=40u
 XHYSTERESIS_SWITCH sense present hysteresis2 vdd sg13_hv_pmos w=0.5u l=0.4u
-XPRESENT_N present sense vss vss sg13_hv_nmos w=1u l=0.45u
-XPRESENT_P present sense vdd vdd sg13_hv_pmos w=1u l=0.4u
+* Skewed low, so that sense rises less before a falling vddl is seen: this shortens the lag that
+* the 0.2 uA pull-up on the sense node's 20 fF of wiring adds to the falling trip.
+XPRESENT_N present sense vss vss sg13_hv_nmos w=2u l=0.45u
+XPRESENT_P present sense vdd vdd sg13_hv_pmos w=0.3u l=2u
 XABSENT_N absent present vss vss sg13_hv_nmos w=1u l=0.45u
 XABSENT_P absent present vdd vdd sg13_hv_pmos w=1u l=0.4u
 
 * OUTPUTS
 * on = en latched and vddl present
-XOFF_N1 off en_q off_low vss sg13_hv_nmos w=1u l=0.45u
-XOFF_N2 off_low present vss vss sg13_hv_nmos w=1u l=0.45u
+XOFF_N1 off present off_low vss sg13_hv_nmos w=1u l=0.45u
+XOFF_N2 off_low en_q vss vss sg13_hv_nmos w=1u l=0.45u
 XOFF_P1 off en_q vdd vdd sg13_hv_pmos w=1u l=0.4u
 XOFF_P2 off present vdd vdd sg13_hv_pmos w=1u l=0.4u
 * 0.3 pF
@@ -75,8 +73,8 @@ XON_P on off vdd vdd sg13_hv_pmos w=2u l=0.4u
 XONB_N onb on vss vss sg13_hv_nmos w=2u l=0.45u
 XONB_P onb on vdd vdd sg13_hv_pmos w=4u l=0.4u
 * fixed = not (auto latched and on), 0.1 pF
-XFIXED_N1 fixed auto_q fixed_low vss sg13_hv_nmos w=1u l=0.45u
-XFIXED_N2 fixed_low on vss vss sg13_hv_nmos w=1u l=0.45u
+XFIXED_N1 fixed on fixed_low vss sg13_hv_nmos w=1u l=0.45u
+XFIXED_N2 fixed_low auto_q vss vss sg13_hv_nmos w=1u l=0.45u
 XFIXED_P1 fixed auto_q vdd vdd sg13_hv_pmos w=1u l=0.4u
 XFIXED_P2 fixed on vdd vdd sg13_hv_pmos w=1u l=0.4u
 * 0.1 pF

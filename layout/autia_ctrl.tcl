@@ -3,13 +3,15 @@ source layout/draw.tcl
 netlist_read cells/autia_ctrl.sp
 
 # PLACEMENT
-# Rows from the bottom: the latch pull-downs, the detector and gate NMOS, the gate PMOS, the input
-# inverters on vddl, then the long PMOS in one column. A net that leaves its row rises on its own
-# metal4 spine left of the rows; a net that stays in a row is a metal3 track of its channel.
-set track_pitch 1.0
-set spine_pitch 1.2
-set spine_nets {vss vdd vddl en auto en_b auto_b en_q en_qb auto_q auto_qb present absent sense
-    hysteresis2 off on onb fixed adapt}
+# Rows from the bottom: the input inverters on vddl, the latch pull-downs, the detector and gate
+# NMOS, the gate PMOS, then the long PMOS in one column. A net that leaves its row rises on its own
+# metal4 spine left of the rows; a net that stays in a row is a metal3 track of its channel. The
+# detector's sense node holds the pull-up's 0.2 uA, so its spine is the nearest and its devices
+# are placed at the ends of the rows next to it.
+set track_pitch 0.7
+set spine_pitch 0.9
+set spine_nets {vss vdd vddl en auto en_b auto_b en_q en_qb auto_q auto_qb absent off on onb fixed
+    adapt present hysteresis2 sense}
 set spine_right -3
 set column_pitch 2.6       ;# between the long PMOS
 
@@ -20,38 +22,44 @@ set pulldown_row {
     {AUTO_ENABLE auto_qb present auto_set} {AUTO_SET auto_set auto vss}
 }
 set gate_nmos_row {
-    {DETECT1 sense vddl detect1} {DETECT2 detect1 vddl detect2} {DETECT3 detect2 vddl detect3}
-    {DETECT4 detect3 vddl vss} {PRESENT_N present sense vss} {ABSENT_N absent present vss}
-    {OFF_N1 off en_q off_low} {OFF_N2 off_low present vss} {ON_N on off vss} {ONB_N onb on vss}
-    {FIXED_N1 fixed auto_q fixed_low} {FIXED_N2 fixed_low on vss} {ADAPT_N adapt fixed vss}
+    {PRESENT_N present sense vss} {DETECT1 sense vddl detect1} {DETECT2 detect1 vddl detect2} {DETECT3 detect2 vddl detect3}
+    {DETECT4 detect3 vddl detect4} {DETECT5 detect4 vddl detect5} {DETECT6 detect5 vddl vss}
+    {ABSENT_N absent present vss}
+    {OFF_N1 off present off_low} {OFF_N2 off_low en_q vss} {ON_N on off vss} {ONB_N onb on vss}
+    {FIXED_N1 fixed on fixed_low} {FIXED_N2 fixed_low auto_q vss} {ADAPT_N adapt fixed vss}
 }
 set gate_pmos_row {
     {HYSTERESIS_SWITCH sense present hysteresis2} {PRESENT_P present sense vdd}
     {ABSENT_P absent present vdd} {OFF_P1 off en_q vdd} {OFF_P2 off present vdd} {ON_P on off vdd}
     {ONB_P onb on vdd} {FIXED_P1 fixed auto_q vdd} {FIXED_P2 fixed on vdd} {ADAPT_P adapt fixed vdd}
+    {EN_RESET_P en_qb present vdd} {AUTO_RESET_P auto_qb present vdd}
 }
 set inverter_nmos {{EN_INV_N en_b en vss} {AUTO_INV_N auto_b auto vss}}
 set inverter_pmos {{EN_INV_P en_b en vddl} {AUTO_INV_P auto_b auto vddl}}
 # {name left gate right}, from the bottom; the chains run end to end
 set long_column {
-    {EN_LATCH_P en_q en_qb vdd} {EN_LATCH_PB en_qb en_q vdd}
+    {PULLUP4 sense vss pullup3} {PULLUP3 pullup2 vss pullup3} {PULLUP2 pullup2 vss pullup1}
+    {PULLUP1 vdd vss pullup1} {HYSTERESIS2 hysteresis2 vss hysteresis1}
+    {HYSTERESIS1 vdd vss hysteresis1} {EN_LATCH_P en_q en_qb vdd} {EN_LATCH_PB en_qb en_q vdd}
     {AUTO_LATCH_P auto_q auto_qb vdd} {AUTO_LATCH_PB auto_qb auto_q vdd}
-    {HYSTERESIS1 vdd vss hysteresis1} {HYSTERESIS2 hysteresis2 vss hysteresis1}
-    {PULLUP1 vdd vss pullup1} {PULLUP2 pullup2 vss pullup1} {PULLUP3 pullup2 vss pullup3}
-    {PULLUP4 pullup4 vss pullup3} {PULLUP5 pullup4 vss pullup5} {PULLUP6 pullup6 vss pullup5}
-    {PULLUP7 pullup6 vss pullup7} {PULLUP8 sense vss pullup7}
 }
 
 # DEVICES
 # one generated cell for each type and size, single fingers without bottom gate contacts
 set cells [dict create]
 
-proc transistor {type name {bottom_contact 0}} {
+# Below 0.8 um of W the generator's drain and source vias come within 0.21 um of its top gate via
+# on metal2, so the rows' narrow devices are made without them and get theirs below the diffusion.
+proc narrow {name} {
+    return [expr {[size $name w] < 0.8}]
+}
+
+proc transistor {type name {bottom_contact 0} {vias 100}} {
     global cells
-    set key [list $type [size $name w] [size $name l] $bottom_contact]
+    set key [list $type [size $name w] [size $name l] $bottom_contact $vias]
     if {![dict exists $cells $key]} {
         dict set cells $key [device $type w [size $name w] l [size $name l] nf 1 guard 0 \
-            botc $bottom_contact]
+            botc $bottom_contact viasrc $vias viadrn $vias]
     }
     return [dict get $cells $key]
 }
@@ -82,11 +90,11 @@ proc tie {net x y} {
 
 # tap ring: diffusion with a narrower strip of contacts and metal1 along its middle, so that the
 # contact grid keeps its diffusion and implant enclosures
-proc ring {type net x1 y1 x2 y2} {
+proc ring {type net x1 y1 x2 y2 {tie_side low}} {
     set diffusion [dict get {psc psd nsc nsd hvpsc hvpsd hvnsc hvnsd} $type]
     frame $diffusion $x1 $y1 $x2 $y2 0.8
     frame $type [expr {$x1 + 0.22}] [expr {$y1 + 0.22}] [expr {$x2 - 0.22}] [expr {$y2 - 0.22}] 0.36
-    tie $net [expr {$x1 + 0.4}] [expr {$y1 + 0.4}]
+    tie $net [expr {$x1 + 0.4}] [expr {$tie_side eq "low" ? $y1 + 0.4 : $y2 - 0.4}]
 }
 
 # CHANNELS
@@ -154,7 +162,7 @@ proc small_ring {x y entries} {
     return [list $x [expr {$centre - $high / 2.0 - 2.0}] [expr {$x + $width + 4}] [expr {$centre + $high / 2.0 + 2.6}]]
 }
 
-proc small_row {type ring_type ring_net x y entries below above} {
+proc small_row {type ring_type ring_net x y entries below above {tie_side low}} {
     # the generator moves the diffusion 0.095 um down when it leaves out the bottom contacts
     set centre [expr {$y - 0.095}]
     lassign [small_ring $x $y $entries] x1 y1 x2 y2
@@ -164,24 +172,26 @@ proc small_row {type ring_type ring_net x y entries below above} {
         lassign $entry name drain gate source
         set half [half_width $name]
         set x [expr {$x + $half}]
-        place [transistor $type $name] $x $y
+        place [transistor $type $name 0 [expr {[narrow $name] ? 0 : 100}]] $x $y
         set l [size $name l]
         set w [size $name w]
         set column [expr {($l + 0.38) / 2.0}]
         foreach net [list $drain $source] side {-1 1} {
-            # the stripes of the narrowest devices are below the metal1 minimum area: grow them down
-            if {$w < 0.5} {
-                rect metal1 [expr {$x + $side * $column - 0.15}] [expr {$centre - $w / 2.0 - 0.25}] \
-                    [expr {$x + $side * $column + 0.15}] $centre
+            set xd [expr {$x + $side * $column}]
+            set yd $centre
+            if {[narrow $name]} {
+                set yd [expr {$centre - $w / 2.0 - 0.3}]
+                rect metal1 [expr {$xd - 0.15}] [expr {$yd - 0.2}] [expr {$xd + 0.15}] $centre
+                cbox via1 $xd $yd 0.3 0.36
             }
             set channel [expr {$net eq $ring_net ? "${below}_ring" : $below}]
-            stub $net [expr {$x + $side * $column}] $centre $channel
+            stub $net $xd $yd $channel
         }
         set pad [expr {$centre + $w / 2.0 + 0.22}]
         stub $gate $x $pad $above [expr {max(0.2, min(0.36, $l - 0.22))}]
         set x [expr {$x + $half + 3.0}]
     }
-    ring $ring_type $ring_net $x1 $y1 $x2 $y2
+    ring $ring_type $ring_net $x1 $y1 $x2 $y2 $tie_side
     return [list $x1 $y1 $x2 $y2]
 }
 
@@ -201,6 +211,8 @@ proc long_column {x y0 entries} {
         set xl [expr {$x - $l / 2.0 - 0.19}]
         set xr [expr {$x + $l / 2.0 + 0.19}]
         foreach net [list $left $right] end [list $xl $xr] side {-1 1} {
+            # a 0.3 um stripe is below the metal1 minimum area: grow it outward
+            rect metal1 [expr {$end - $side * 0.15}] [expr {$y - 0.105}] [expr {$end + $side * 0.45}] [expr {$y + 0.105}]
             set out [expr {$end + $side * 0.8}]
             rect metal2 [expr {min($end, $out) - 0.1}] [expr {$y - 0.15}] [expr {max($end, $out) + 0.1}] [expr {$y + 0.15}]
             if {$net ni $spine_nets} {
@@ -245,8 +257,23 @@ proc build {} {
     select top cell
     delete
 
+    # input inverters on vddl: thin oxide, the PMOS in an n-well of their own on vddl
+    set top [channel inverter_low 1.6 {en_b auto_b}]
+    set shift [expr {$top + 2.5 - [lindex [small_ring 0 0 $inverter_pmos] 1]}]
+    set nbox [small_ring 0 $shift $inverter_nmos]
+    set pbox [small_ring 0 $shift $inverter_pmos]
+    set top [channel inverter_high [expr {max([lindex $nbox 3], [lindex $pbox 3]) + 2.5}] {en auto}]
+    small_row sg13_lv_nmos psc vss 0 $shift $inverter_nmos inverter_low inverter_high
+    set x_pmos [expr {[lindex $nbox 2] + 4.0}]
+    # tied at its top, so that its vddl track passes clear of the NMOS ring's vss track
+    lassign [small_row sg13_lv_pmos nsc vddl $x_pmos $shift $inverter_pmos inverter_low inverter_high \
+        high] x1 y1 x2 y2
+    rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
+    channel_draw inverter_low
+    channel_draw inverter_high
+
     # pull-downs
-    set top [channel pulldown_low 1.6 {en_set en_qb en_q auto_q auto_qb auto_set}]
+    set top [channel pulldown_low [expr {$top + 3.0}] {en_set en_qb en_q auto_q auto_qb auto_set}]
     set shift [expr {$top + 1.5 - [lindex [small_ring 0 0 $pulldown_row] 1]}]
     set box [small_ring 0 $shift $pulldown_row]
     set top [channel pulldown_high [expr {[lindex $box 3] + 1.8}] {en present en_b absent auto_b auto}]
@@ -255,8 +282,8 @@ proc build {} {
     channel_draw pulldown_high
 
     # detector and gate NMOS
-    set top [channel nmos_low [expr {$top + 2.0}] {sense detect1 detect2 detect3 present absent off
-        off_low on onb fixed_low fixed adapt}]
+    set top [channel nmos_low [expr {$top + 2.0}] {sense detect1 detect2 detect3 detect4 detect5
+        present absent off off_low on onb fixed_low fixed adapt}]
     set shift [expr {$top + 1.5 - [lindex [small_ring 0 0 $gate_nmos_row] 1]}]
     set box [small_ring 0 $shift $gate_nmos_row]
     set top [channel nmos_high [expr {[lindex $box 3] + 1.8}] {vddl sense present en_q off on auto_q fixed}]
@@ -265,7 +292,8 @@ proc build {} {
     channel_draw nmos_high
 
     # gate PMOS, in their own n-well
-    set top [channel pmos_low [expr {$top + 2.0}] {sense hysteresis2 present absent off on onb fixed adapt}]
+    set top [channel pmos_low [expr {$top + 2.0}] {sense hysteresis2 present absent off on onb fixed adapt
+        en_qb auto_qb}]
     set shift [expr {$top + 2.5 - [lindex [small_ring 0 0 $gate_pmos_row] 1]}]
     set box [small_ring 0 $shift $gate_pmos_row]
     set top [channel pmos_high [expr {[lindex $box 3] + 2.5}] {present sense en_q off on auto_q fixed}]
@@ -273,19 +301,6 @@ proc build {} {
     rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
     channel_draw pmos_low
     channel_draw pmos_high
-
-    # input inverters on vddl: thin oxide, the PMOS in an n-well of their own on vddl
-    set top [channel inverter_low [expr {$top + 3.0}] {en_b auto_b}]
-    set shift [expr {$top + 2.5 - [lindex [small_ring 0 0 $inverter_pmos] 1]}]
-    set nbox [small_ring 0 $shift $inverter_nmos]
-    set pbox [small_ring 0 $shift $inverter_pmos]
-    set top [channel inverter_high [expr {max([lindex $nbox 3], [lindex $pbox 3]) + 2.5}] {en auto}]
-    small_row sg13_lv_nmos psc vss 0 $shift $inverter_nmos inverter_low inverter_high
-    set x_pmos [expr {[lindex $nbox 2] + 4.0}]
-    lassign [small_row sg13_lv_pmos nsc vddl $x_pmos $shift $inverter_pmos inverter_low inverter_high] x1 y1 x2 y2
-    rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
-    channel_draw inverter_low
-    channel_draw inverter_high
 
     # long PMOS, in one n-well with its tap ring
     set half [expr {[size EN_LATCH_P l] / 2.0}]

@@ -134,19 +134,19 @@ every row of the specification is judged in it.
 
 ### Control (autia_ctrl)
 
-Ports vdd vss vddl en auto on onb adapt fixed, every output in the vdd domain. en and auto each
-pass an sg13_lv inverter on vddl and drive the two sg13_hv NMOS pull-downs of a cross-coupled
-sg13_hv PMOS latch. The pull-downs see only 1.08 V of gate drive at ss_cold, so the latch PMOS
-are long and the flip is shown at that corner. With vddl absent both inverters give 0 V, neither
-pull-down conducts and a latch keeps whatever state it powered up in. A vddl-present detector in
-the vdd domain (an sg13_hv NMOS gated by vddl against a long PMOS pull-up of about 0.1 uA, with
+Ports vdd vss vddl en auto on onb adapt fixed, every output in the vdd domain. en and auto each pass
+an sg13_lv inverter on vddl and drive the two sg13_hv NMOS pull-downs of a cross-coupled sg13_hv
+PMOS latch. The pull-downs see only 1.08 V of gate drive at ss_cold, so the latch PMOS are long and
+the flip is shown at that corner. With vddl absent both inverters give 0 V, neither pull-down
+conducts and a latch keeps whatever state it powered up in. A vddl-present detector in the vdd
+domain (six sg13_hv NMOS in series gated by vddl against a long PMOS pull-up of about 0.2 uA, with
 hysteresis) therefore gates both latch outputs: on = en latched AND vddl present, adapt = auto
-latched AND on, onb and fixed their complements. The detector does more than gate the outputs:
-while vddl is below its trip point it resets both latches to off and fixed, and that trip point
-is ratioed against replicas of a latch pull-down and PMOS so that it lies above the voltage at
-which the latch can be written, at every corner. A slow vddl ramp or a brown-out therefore never
-leaves a latch in its power-up state. The gates are static CMOS, so the control draws no current
-but the detector's 0.1 uA while vddl is up.
+latched AND on, onb and fixed their complements. The detector does more than gate the outputs: while
+vddl is below its trip point it resets both latches to off and fixed, and that trip point is ratioed
+against replicas of a latch pull-down and PMOS so that it lies above the voltage at which the latch
+can be written, at every corner. A slow vddl ramp or a brown-out therefore never leaves a latch in
+its power-up state. The gates are static CMOS, so the control draws no current but the detector's
+0.2 uA while vddl is up.
 
 ### Power-down
 

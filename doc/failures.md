@@ -490,3 +490,46 @@ inside gs's own spine span (43.3 fF, 0.647 dB).
 
 The core's power-down bench left dref, vos and vor unconnected, which tests/test_benches.py
 refuses. Fix: 0.3 pF for the post-amplifier's gates on vos and vor and a 0 A source on dref.
+
+## vddl shorted to vss by the inverters' ring ties (layout/autia_ctrl.tcl)
+
+The first control layout failed LVS with vddl and vss shorted. The thin-oxide inverters' NMOS ring
+(vss) and PMOS ring (vddl) were both tied at their lower left corner, and the PMOS ring sits
+0.25 um lower for its wider device, so the two metal3 tracks to the spines overlapped by 0.15 um.
+Fix: the PMOS ring is tied at its upper corner.
+
+## Long PMOS stripes under the metal1 minimum area (layout/autia_ctrl.tcl)
+
+The drain and source stripes of the 0.3 um wide long PMOS were 0.063 um2 against 0.09 um2 (M1.d,
+28 stripes). Fix: each stripe is grown 0.3 um outward from its end, where its metal2 leaves.
+
+## Generator's vias on narrow devices (layout/autia_ctrl.tcl)
+
+Below 0.8 um of W the kit's generator places the drain and source via pads 0.175 to 0.19 um from
+its top gate via pad on metal2 (M2.b, 0.21 um), which the 0.5 um inverter NMOS and hysteresis
+switch showed. Fix: the rows' narrow devices are generated without those vias and get their own
+below the diffusion, on grown metal1.
+
+## Layout rows behind the cell (layout/autia_ctrl.tcl)
+
+The first layout had four detector NMOS where the cell had six, and lacked the two PMOS that pull
+en_qb and auto_qb to vdd during the reset (LVS: 24 PMOS against 26). Fix: the rows list every
+device of the cell.
+
+## Detector's falling trip below the write level once extracted (autia_ctrl)
+
+The schematic put the falling trip 65 to 84 mV above the vddl that writes a latch, but the
+extracted cell missed it by 4 to 44 mV at every corner but ff_cold. The sense node carried 36 fF
+of wiring, which the 0.1 uA pull-up took about 0.6 us to charge to the inverter's threshold, so
+on a 0.12 V/us vddl drop the trip lagged by some 75 mV. Fix: a pull-up of four units (0.2 uA) with
+a hysteresis of two, the present inverter skewed low, and the sense spine nearest the rows with
+its devices at the rows' ends (25 fF). The extracted margin is now 76 to 118 mV, at least 83 mV
+over 20 mismatch samples at tt.
+
+## Solver stalled on an output gate's inner node (autia_ctrl)
+
+With a charge tolerance of 0.1 fC, the extracted bench stopped with a too small timestep on the
+inner node of the on gate's NMOS stack at the detector's trip (ff_cold, and one mismatch sample at
+tt). The node floats while both NMOS are off and holds far less than 0.1 fC. Fix: the latch's
+NMOS at vss and present's at the output, so that the node stays at vss until the reset, and a
+charge tolerance of 1 fC, which still keeps the steps on the detector's nodes.
