@@ -22,9 +22,9 @@ set pulldown_row {
     {AUTO_ENABLE auto_qb present auto_set} {AUTO_SET auto_set auto vss}
 }
 set gate_nmos_row {
-    {PRESENT_N present sense vss} {DETECT1 sense vddl detect1} {DETECT2 detect1 vddl detect2} {DETECT3 detect2 vddl detect3}
-    {DETECT4 detect3 vddl detect4} {DETECT5 detect4 vddl detect5} {DETECT6 detect5 vddl vss}
-    {ABSENT_N absent present vss}
+    {PRESENT_N present sense vss} {DETECT1 sense vddl detect1} {DETECT2 detect1 vddl detect2}
+    {DETECT3 detect2 vddl detect3} {DETECT4 detect3 vddl detect4} {DETECT5 detect4 vddl detect5}
+    {DETECT6 detect5 vddl vss} {ABSENT_N absent present vss}
     {OFF_N1 off present off_low} {OFF_N2 off_low en_q vss} {ON_N on off vss} {ONB_N onb on vss}
     {FIXED_N1 fixed on fixed_low} {FIXED_N2 fixed_low auto_q vss} {ADAPT_N adapt fixed vss}
 }
