@@ -409,8 +409,9 @@ def post_power_adaptive(folder):
             ("adaptive_mw", adaptive * 1e3)]
 
 
-# These switch the bias off or start it during the record, so no steady bias is checked first.
-UNBIASED = ("startup", "powerdown", "vddl", "wakeup", "wakeup_adaptive")
+# These switch the bias off or start it during the record, or have no bias, so no steady bias is
+# checked first.
+UNBIASED = ("startup", "powerdown", "vddl", "wakeup", "wakeup_adaptive", "ctrl_alone")
 
 # MODE CONTROL
 # the outputs on, onb, adapt, fixed in each mode, and the cases of benches/ctrl_alone.sp
