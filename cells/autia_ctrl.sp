@@ -35,7 +35,7 @@ XAUTO_RESET_P auto_qb present vdd vdd sg13_hv_pmos w=1u l=0.4u
 * VDDL DETECTOR
 * Six narrow NMOS at the pull-downs' L in series (W/L 1/24 of a set path) against four latch PMOS
 * units in series (1/4 of one): the detector trips where a set path would carry six times a latch
-* PMOS current, 80 to 125 mV above the vddl that writes a latch with vddl falling at 0.12 V/us.
+* PMOS current, 76 to 118 mV above the vddl that writes a latch with vddl falling at 0.12 V/us.
 XDETECT1 sense vddl detect1 vss sg13_hv_nmos w=0.5u l=0.45u
 XDETECT2 detect1 vddl detect2 vss sg13_hv_nmos w=0.5u l=0.45u
 XDETECT3 detect2 vddl detect3 vss sg13_hv_nmos w=0.5u l=0.45u
