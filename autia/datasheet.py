@@ -20,10 +20,13 @@ COMMAND = "signoff run signoff/autia.toml"
 TEMPLATE = ROOT / "doc" / "templates" / "datasheet.md"
 TYPICAL = "tt"
 TOP = "autia_rx"
-BLOCKS = ("autia_bias", "autia_core", "autia_post", "autia_sf")  # the receiver's cells
+BLOCKS = ("autia_bias", "autia_core", "autia_ctrl", "autia_dl", "autia_post", "autia_sf")  # the receiver's cells
 PORTS = (
     ("vdd", "supply", "the MCU's 3.3 V I/O supply"),
     ("vss", "ground", ""),
+    ("vddl", "supply", "the MCU's 1.2 V core supply, for the control inputs only"),
+    ("en", "input", "vddl domain; high: receiver on, low: power-down"),
+    ("auto", "input", "vddl domain; high: adaptive decision level, low: the fixed 20 uA reference"),
     ("iin", "input", "photodiode cathode, with the anode on vss"),
     ("outp", "output", "source follower, above outn for a one"),
     ("outn", "output", "source follower"),

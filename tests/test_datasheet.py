@@ -120,13 +120,14 @@ def kinds_of(extracted):
 
 
 @pytest.mark.parametrize("extracted, label", [
-    (("autia_bias", "autia_core", "autia_post", "autia_sf"), "extracted receiver"),
+    (datasheet.BLOCKS, "extracted receiver"),
     (("autia_core", "autia_post", "autia_sf"),
-     "extracted autia_core, autia_post, autia_sf; schematic autia_bias"),
-    (("autia_core",), "extracted autia_core; schematic autia_bias, autia_post, autia_sf"),
-    (("autia_bias", "autia_post", "autia_sf"),
-     "extracted autia_bias, autia_post, autia_sf; schematic autia_core"),
-    ((), "schematic autia_bias, autia_core, autia_post, autia_sf"),
+     "extracted autia_core, autia_post, autia_sf; schematic autia_bias, autia_ctrl, autia_dl"),
+    (("autia_core",),
+     "extracted autia_core; schematic autia_bias, autia_ctrl, autia_dl, autia_post, autia_sf"),
+    (("autia_bias", "autia_ctrl", "autia_dl", "autia_post", "autia_sf"),
+     "extracted autia_bias, autia_ctrl, autia_dl, autia_post, autia_sf; schematic autia_core"),
+    ((), "schematic autia_bias, autia_core, autia_ctrl, autia_dl, autia_post, autia_sf"),
 ])
 def test_source_label(extracted, label):
     assert datasheet.source_label(kinds_of(extracted)) == label
@@ -137,9 +138,11 @@ def test_source_label(extracted, label):
 
 def test_source_label_receiver_needs_every_block():
     kinds = {cell: "extracted" for cell in datasheet.BLOCKS if cell != "autia_bias"}
-    assert datasheet.source_label(kinds) == "extracted autia_core, autia_post, autia_sf"
+    assert datasheet.source_label(kinds) == \
+        "extracted autia_core, autia_ctrl, autia_dl, autia_post, autia_sf"
     assert datasheet.source_label(dict(kinds_of(datasheet.BLOCKS), autia_extra="schematic")) == \
-        "extracted autia_bias, autia_core, autia_post, autia_sf; schematic autia_extra"
+        "extracted autia_bias, autia_core, autia_ctrl, autia_dl, autia_post, autia_sf; " \
+        "schematic autia_extra"
 
 
 @pytest.mark.parametrize("edit", [
