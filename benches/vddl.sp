@@ -37,7 +37,10 @@ Xpd4 pd4 iin4 0 photodiode
 Xload4 outp4 outn4 comparator_load
 
 * the latches' power-up states, during the operating point only
-LATCH_STATES
+.ic v(x1.xctrl.en_q)={vdd} v(x1.xctrl.en_qb)=0 v(x1.xctrl.auto_q)={vdd} v(x1.xctrl.auto_qb)=0
+.ic v(x2.xctrl.en_q)=0 v(x2.xctrl.en_qb)={vdd} v(x2.xctrl.auto_q)=0 v(x2.xctrl.auto_qb)={vdd}
+.ic v(x3.xctrl.en_q)=0 v(x3.xctrl.en_qb)={vdd} v(x3.xctrl.auto_q)=0 v(x3.xctrl.auto_qb)={vdd}
+.ic v(x4.xctrl.en_q)={vdd} v(x4.xctrl.en_qb)=0 v(x4.xctrl.auto_q)=0 v(x4.xctrl.auto_qb)={vdd}
 
 .control
 save vdd1#branch vdd2#branch vdd3#branch vdd4#branch vddl3#branch vddl4#branch

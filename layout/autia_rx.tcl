@@ -5,8 +5,8 @@
 # between the core's two. vos runs under that capacitor and vor over it, each to the input on
 # its own side. The followers stand upside down on the post-amplifier, their inputs' column over
 # its outputs', and the bias stands turned round on the core, beside iin's column. The
-# decision-level loop stands on the followers with its sense taps in their outputs' columns, and
-# the control, mirrored, stands on the bias.
+# decision-level loop stands on the followers, clear of iin's column, and the control, mirrored,
+# stands on the bias.
 set ports {
     autia_core {vdd vss onb fixed adapt iin dref ibc vos vor}
     autia_post {vdd vss inp inn ibp outp outn}
@@ -45,6 +45,7 @@ set ring_width 5.0
 set ring_gap 3.0
 set ring_clearance 4.0
 set column_pitch 2.0                           ;# the mode nets' columns beside iin's
+set loop_clearance 4.2                         ;# those columns to the loop's capacitor
 
 proc pin {net layer x1 y1 x2 y2 side} {
     box [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]
@@ -177,7 +178,7 @@ proc bus {ends y} {
 proc build {} {
     global ports supplies views placed block_gap strip_clearance cap_clearance wire_space
     global iin_clearance track_pitch supply_width ring_width ring_gap ring_clearance
-    global column_pitch supply_widths
+    global column_pitch supply_widths loop_clearance
     set placed [dict create]
     dict for {cell names} $ports {
         gds read build/layout/$cell.gds
@@ -219,17 +220,26 @@ proc build {} {
     lassign [dict get $views(autia_bias) bbox] left - right
     put autia_bias [expr {$iin_x - $iin_clearance - ($right - $left)}] [expr {$core_top + $block_gap}]
 
-    # the loop on the followers, its outp and outn spines in theirs; a band of five tracks between
-    set mode_gap [expr {$block_gap + 4 * $track_pitch}]
+    # the loop on the followers, right of the mode lines' columns beside iin's, with a band of
+    # eight tracks between
+    set columns {on onb fixed adapt ibd}
+    set column [expr {$iin_x + $iin_clearance}]
+    set column_end [expr {$column + ([llength $columns] - 1) * $column_pitch}]
+    set lower_tracks {dref on onb fixed adapt ibd outp outn}
     lassign [outline autia_sf] - - - sf_top
-    lassign [port_at autia_sf outp] sf_outp
-    lassign [port_at autia_sf outn] sf_outn
-    lassign [dict get $views(autia_dl) outp] x1 - x2
-    lassign [dict get $views(autia_dl) bbox] dl_left
-    put autia_dl [expr {$sf_outp - ($x1 + $x2) / 2.0 + $dl_left}] [expr {$sf_top + $mode_gap}]
-    lassign [port_at autia_dl outn] dl_outn
-    if {abs($dl_outn - $sf_outn) > 0.01} {
-        error "the loop's outn spine is at $dl_outn, the followers' at $sf_outn"
+    put autia_dl [expr {$column_end + $loop_clearance}] \
+        [expr {$sf_top + $block_gap + ([llength $lower_tracks] - 1) * $track_pitch}]
+
+    # every column that ends in that band from below or from above stands alone
+    set ending [list [lindex [port_at autia_core dref] 0]]
+    foreach net {onb fixed adapt} {lappend ending [lindex [port_at autia_core $net] 0]}
+    foreach net {on onb outp outn} {lappend ending [lindex [port_at autia_sf $net] 0]}
+    for {set k 0} {$k < [llength $columns]} {incr k} {lappend ending [expr {$column + $k * $column_pitch}]}
+    foreach net {adapt ibd dref outp outn} {
+        set x [lindex [port_at autia_dl $net] 0]
+        foreach other $ending {
+            if {abs($x - $other) < 1.2} {error "the loop's $net column at $x meets another at $other"}
+        }
     }
 
     # the control on the bias, clear of the bias's columns that rise through its top, with a
@@ -240,7 +250,8 @@ proc build {} {
         set rising [expr {min($rising, [lindex [port_at autia_bias $net] 0])}]
     }
     lassign [dict get $views(autia_ctrl) bbox] left - right
-    put autia_ctrl [expr {$rising - 1.0 - ($right - $left)}] [expr {$bias_top + $block_gap + 3 * $track_pitch}]
+    put autia_ctrl [expr {$rising - 1.0 - ($right - $left)}] \
+        [expr {$bias_top + $block_gap + ([llength $columns] - 1) * $track_pitch}]
 
     # nets between the blocks
     link {autia_core vos} {autia_post inn} $vos_y
@@ -249,30 +260,38 @@ proc build {} {
     link {autia_post outp} {autia_sf inp} $gap_y
     link {autia_post outn} {autia_sf inn} $gap_y
 
-    # bias lines: ibp beside the followers' input links, the others over the core
+    # bias lines: ibp beside the followers' input links, ibc and ibf over the core
     link {autia_bias ibp} {autia_post ibp} $gap_y
-    set track_y [expr {$core_top + $block_gap / 2.0 - $track_pitch}]
-    foreach net {ibc ibd ibf} cell {autia_core autia_dl autia_sf} {
+    set track_y [expr {$core_top + $block_gap / 2.0 - $track_pitch / 2.0}]
+    foreach net {ibc ibf} cell {autia_core autia_sf} {
         link [list autia_bias $net] [list $cell $net] $track_y
         set track_y [expr {$track_y + $track_pitch}]
     }
 
-    # mode lines: from the control down to the band on the bias, through columns beside iin's to
-    # the band on the followers, and on to the core, the followers and the loop; dref shares
-    # that band
+    # mode lines and ibd: from the control and the bias down to the band on the bias, through the
+    # columns beside iin's to the band on the followers, and on to the core, the followers and
+    # the loop; dref and the loop's sense taps share that band
     set upper [expr {$bias_top + $block_gap / 2.0}]
     set lower [expr {$sf_top + $block_gap / 2.0}]
-    bus {{autia_core dref} {autia_dl dref}} $lower
-    set column [expr {$iin_x + $iin_clearance}]
+    set far_y [dict create]
+    foreach net $lower_tracks {
+        dict set far_y $net [expr {$lower + [lsearch $lower_tracks $net] * $track_pitch}]
+    }
+    bus {{autia_core dref} {autia_dl dref}} [dict get $far_y dref]
+    bus {{autia_sf outp} {autia_dl outp}} [dict get $far_y outp]
+    bus {{autia_sf outn} {autia_dl outn}} [dict get $far_y outn]
     set k 0
-    foreach net {on onb fixed adapt} far {
+    foreach net $columns near {
+        {{autia_ctrl on} {autia_bias on}} {{autia_ctrl onb} {autia_bias onb}} {{autia_ctrl fixed}}
+        {{autia_ctrl adapt}} {{autia_bias ibd}}
+    } far {
         {{autia_sf on}} {{autia_core onb} {autia_sf onb}} {{autia_core fixed}}
-        {{autia_core adapt} {autia_dl adapt}}
-    } near {{{autia_bias on}} {{autia_bias onb}} {} {}} {
+        {{autia_core adapt} {autia_dl adapt}} {{autia_dl ibd}}
+    } {
         set x [expr {$column + $k * $column_pitch}]
         set y_near [expr {$upper + $k * $track_pitch}]
-        set y_far [expr {$lower + ($k + 1) * $track_pitch}]
-        bus [concat [list [list autia_ctrl $net] [list $x $y_far]] $near] $y_near
+        set y_far [dict get $far_y $net]
+        bus [concat [list [list $x $y_far]] $near] $y_near
         bus [concat [list [list $x $y_near]] $far] $y_far
         incr k
     }
@@ -318,7 +337,7 @@ proc build {} {
 
     # iin, outp, outn and the control inputs out through the top edge
     set edge_top [lindex [dict get $legs vdd] 1]
-    foreach {cell net} {autia_core iin autia_sf outp autia_sf outn autia_ctrl vddl autia_ctrl en
+    foreach {cell net} {autia_core iin autia_dl outp autia_dl outn autia_ctrl vddl autia_ctrl en
         autia_ctrl auto} {
         set x [drop $cell $net [expr {$edge_top - 0.5}]]
         pin $net metal4 [expr {$x - 0.3}] [expr {$edge_top - 1.0}] [expr {$x + 0.3}] $edge_top north
