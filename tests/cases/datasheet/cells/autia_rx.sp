@@ -1,2 +1,2 @@
-.subckt autia_rx vdd vss iin outp outn
+.subckt autia_rx vdd vss vddl en auto iin outp outn
 .ends autia_rx
