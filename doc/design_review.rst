@@ -7,7 +7,9 @@ whole receiver on the schematic, found L1 to L7. A reading of the plan for the d
 model found D1 to D4. A review of the drawn core and the model found V1 to V5, and a reading of
 the plan beyond the specification (the whole receiver drawn, then power-down and an adaptive
 decision level) found M1 to M5. A review of the whole receiver drawn found W1 to W6, and a check
-of the work that they asked for found G1 to G5. Every finding was shown with a failing case.
+of the work that they asked for found G1 to G5. A reader given only the specification, the
+README's design of the modes and the cells tried to break the modes before they were built and
+found N1 to N10. Every finding was shown with a failing case.
 
 Rows are rows of signoff/autia.toml and of the limits it includes, which `signoff run
 signoff/autia.toml` runs at the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot). Tests are
@@ -15,9 +17,11 @@ pytest functions under tests/, run by `make test`. The figures quoted come from 
 schematic of every block for R1 to R10, S1, S2 and L1, L2, L4, L5. Those of L3, L6, L7 and D1 to D4
 were run with the drawn core extracted (capacitance only) and the other blocks as schematics.
 Those of V1 to V5 and W1 to W6, G1 to G5 were run with every block extracted, unless an entry says
-otherwise. M1 to M5 concern the modes, which are not
-built yet: their fixes stand in the plan, and the rows named are the ones that will cover them.
-Parts not built yet are listed in signoff/pending.
+otherwise. M1 to M5 and N1 to N10 concern the modes. Their cells are built and drawn, and each
+cell alone is signed off by its own configuration (signoff/autia_ctrl.toml, signoff/autia_dl.toml,
+signoff/autia_core.toml, signoff/autia_bias.toml, signoff/autia_sf.toml); the receiver's mode
+benches are written but their rows are not yet run at the five corners. Those rows, the two mode
+faults and the long runs are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -402,33 +406,97 @@ Parts not built yet are listed in signoff/pending.
      - The level shifters have no defined state without vddl: with vdd at 3.3 V and vddl at 0 V
        the latch keeps a random or old state, and a share of parts comes up on.
      - High
-     - A vddl-present detector in the vdd domain forces off and fixed (plan). Not built.
-     - Rows on vddl absent from either latch state, vddl rising after vdd and vddl dropped while
-       on (not built).
+     - A vddl-present detector in the vdd domain (six vddl-gated NMOS against a 0.2 uA pull-up,
+       with hysteresis) clears both latches and gates the outputs to off and fixed while vddl is
+       absent or low. Falling trip 76 to 118 mV above the latches' write level, extracted, five
+       corners.
+     - Rows ctrl_wrong_states, ctrl trip margin and absent current in signoff/autia_ctrl.toml; the
+       receiver's vddl rows are pending.
    * - M2
      - Parking outp at vss turns a follower hard on in power-down, and pulling the
        post-amplifier's outputs low draws 3.7 mA through its loads.
      - High
-     - The followers' drains are opened by a PMOS header first, then outp is parked low and outn
-       high with no static path (plan). Not built.
-     - Power-down supply current rows (not built).
+     - A PMOS header opens each follower's drain, then outp is parked low and outn high (autia_sf).
+     - signoff/autia_sf.toml; the receiver's power-down rows are pending.
    * - M3
      - In power-down the photodiode pin leaves the rails or draws supply current under light.
      - High
-     - iin and din shorted to vss, Rb and Rd cut at their vdd ends, the common-gate gates pulled
-       low (plan). Not built.
-     - Power-down current and pin voltage rows at 0, 40 and 400 uA of light (not built).
+     - iin and din shorted to vss, Rb cut at its vdd end, the common-gate gates pulled low, the
+       reference sink's gate switched (autia_core). Pin at -40.8 mV with 400 uA at ss_hot, core vdd
+       current at most 15.5 nA at ff_hot.
+     - Row core_off_pin in signoff/autia_core.toml; the receiver's power-down rows are pending.
    * - M4
      - The adaptive loop's time constant was ten times too long, and its rows would not fit CI.
      - Medium
-     - tau computed at ff_cold at the least mean current; gm_sense of tens of uS with a few pF;
-       the integrator preset to the 20 uA point on wake-up; CI runs the adaptive rows from the
-       preset with short windows (plan). Not built.
-     - Wake-up rows (not built).
+     - Cint 6.1 pF with a sense pair of 11 uS: tau 2.4 to 3.8 us at a 12 uA mean over five corners
+       (extracted loop alone). Cint is preset to 16 to 24 uA of sink during a 1.7 to 2.5 us window
+       on adapt's rise.
+     - Rows dl_time_constant, dl_preset, dl_window and dl_wake in signoff/autia_dl.toml; the
+       receiver's wake-up rows are pending.
    * - M5
      - Neither adding to nor replacing the 20 uA reference works as written: 0 to 24 uA cannot
        be reached by an added sink, and an unclamped replacement winds up in darkness.
      - High
-     - In adaptive mode the 20 uA sink is off and the loop's sink is clamped between about 6 to
-       8 uA and about 230 uA, the integrator clamped to match (plan). Not built.
-     - Rows for a dark fibre and for light back after 100 us of darkness (not built).
+     - The 20 uA sink is switched off in adaptive mode; the loop's sink is a 13-unit floor (6.1 to
+       8.8 uA) plus a wide sink clamped at 247 to 361 uA, the integrator clamped by replicas.
+     - Rows dl_floor and dl_ceiling in signoff/autia_dl.toml; dark-fibre and light-back rows are
+       pending.
+   * - N1
+     - With one header shared by both followers, a follower's drain current found a 0.3 to 0.57 mA
+       path through the other's park in power-down.
+     - High
+     - One header for each follower's drain (XHEAD_P, XHEAD_N).
+     - signoff/autia_sf.toml; power-down rows pending.
+   * - N2
+     - The loop's sink on dref stayed on in fixed mode and doubled the reference.
+     - High
+     - The wide sink's gate is pulled to vss and ibd is switched off while adapt is low
+       (dl_fixed_sink, dl_fixed_supply at most 0.01 uA).
+     - Rows dl_fixed_sink, dl_fixed_supply in signoff/autia_dl.toml.
+   * - N3
+     - A switch in the reference sink's drain ate its saturation margin.
+     - Medium
+     - The switch is on the sink's gate (pass switch and pull-down), not in its drain.
+     - Row sink_saturation_margin (0.225 V at ss_hot, 0.330 V at tt, schematic loop with the
+       extracted blocks).
+   * - N4
+     - Headers on Rd were not needed for the power-down budget and cost bandwidth.
+     - Low
+     - No Rd header; Rb headers only.
+     - Row bandwidth.
+   * - N5
+     - With the bias off, its output lines floated and decayed slowly, so blocks were half on.
+     - Medium
+     - ibc, ibp, ibf and ibd are pulled to vss while on is low.
+     - signoff/autia_bias.toml; power-down rows pending.
+   * - N6
+     - A dark fibre nulled against the chain's offset reads as noise, not as a zero.
+     - Medium
+     - A floor of about 7 uA of sink (6.1 to 8.8 uA), so a dark fibre reads a clear zero; the
+       fixed reference's error no longer enters the offset.
+     - Row dl_floor; dark-fibre row pending.
+   * - N7
+     - At 0 to 24 uA the margin of 10 mV is thin at ss_cold with a 3 mV offset budget.
+     - Medium
+     - Not yet run on the receiver; the loop alone settles within 0.19 mV at every corner.
+     - Row adaptive_small_margin pending.
+   * - N8
+     - The loop's own offset terms (mirror mismatch, finite gain, clamp leakage) enter the decision
+       level.
+     - Medium
+     - A 400 um2 pair in weak inversion with a strong-inversion load, clamps that draw nothing at
+       an operating point.
+     - Row dl_settled_offset; adaptive_offset pending.
+   * - N9
+     - A vddl detector that only gates the outputs leaves a latch in a random state; one whose trip
+       is below the write level lets a half-written latch through.
+     - High
+     - The detector resets both latches and its trip is ratioed to the latches' write level (76 to
+       118 mV above it, extracted).
+     - Rows in signoff/autia_ctrl.toml.
+   * - N10
+     - The loop's power at 0 to 400 uA and its current in fixed mode were not budgeted.
+     - Low
+     - ibd and the loop's mirror are off in fixed mode; extra power 0.036 to 0.062 mW at the 20 uA
+       mean (loop alone).
+     - Row dl_power; adaptive_extra_power pending.

@@ -248,6 +248,24 @@ pattern uses fixed mode.
 | dark fibre; light back after 100 us of darkness | steady zero; bits right within 10 us |
 | power in adaptive mode above fixed mode | <= 0.5 mW at tt |
 
+### Status of the modes
+
+The control, the loop and the power-down switches in the bias, the core and the followers are
+built, drawn DRC and LVS clean, and each block is signed off alone by its own configuration on its
+extracted layout (signoff/autia_ctrl.toml, signoff/autia_dl.toml and the others). The receiver
+instantiates them, and every locked row is judged in fixed mode on the receiver with all six
+blocks extracted. The receiver's mode benches (benches/powerdown.sp, vddl.sp, wakeup.sp,
+wakeup_adaptive.sp, adaptive_small.sp, adaptive_large.sp, light_back.sp, acquire.sp,
+offset_adaptive.sp, power_adaptive.sp) and their post scripts are written, but their rows are not
+yet run at the five corners, so they stand in signoff/pending with the two mode faults and the long
+runs. Only the power-down deck has been run on the receiver so far (tt, extracted), to check that
+it converges.
+
+Every receiver bench sets the control's latch nodes with .ic to the state that its en and auto
+write, for the operating point only. Without it the solver's gmin steps hold the latches' weak
+nodes near 0 V until gmin is small, and the receiver then fails to switch on within one step
+(doc/failures.md).
+
 ## Model
 
 model/autia.va is a Verilog-A model of the whole receiver for OpenVAF: the photocurrent through the
@@ -274,21 +292,26 @@ branch's current after start, and holds the planted start-up fault.
 | autia_bias | layout/autia_bias.tcl | 213.7 x 136.4 | the core unit in the middle of its eight multiples (3 x 3), the tops on pgate in one row, the ibp tops between the threshold mirror's in the cascode row, the threshold rsil array with a dummy bar at both ends | start-up from the dead state; start-up branch off after start |
 | autia_post | layout/autia_post.tcl | 237.5 x 191.2 | pair units ABAB, tails and cascodes ABBA, loads and tail resistors interleaved with end dummies | gain at 10 MHz |
 | autia_sf | layout/autia_sf.tcl | 138.5 x 100.5 | follower and sink units ABBA, sink resistors interleaved with end dummies | bandwidth into 200 fF |
+| autia_ctrl | layout/autia_ctrl.tcl | 83.6 x 121.2 | the latch and detector PMOS one size in one column, the detector NMOS at the pull-downs' L in one row | states and currents with vddl present, absent, rising and dropped; trip above the write level |
+| autia_dl | layout/autia_dl.tcl | 266.3 x 202.8 | sense pair halves ABBA, loads ABBA, sense resistor chains interleaved with end dummies, clamp copies one finger of the wide sink on its source | floor, ceiling, time constant, preset, offset, fixed-mode currents, power |
 
-The macro, layout/autia_rx.tcl, places the four drawn blocks inside a vdd and vss ring and joins
+The macro, layout/autia_rx.tcl, places the six drawn blocks inside a vdd and vss ring and joins
 their ports with straight metal4 runs in the blocks' own spine columns and at most one metal5
 segment a net. The core is mirrored so that its spines face the post-amplifier's across their
 capacitor strips, which overlap, with the post-amplifier's capacitor between the core's two. vos
 passes under that capacitor and vor over it, each to the input on its own side. The followers
 stand upside down on the post-amplifier with their inputs straight above its outputs, and the bias
-stands turned round on the core. The script reads every block's size, port labels and capacitor
+stands turned round on the core. The control stands mirrored on the bias, and the decision-level
+loop on the followers, right of five columns beside iin's that carry on, onb, fixed, adapt and ibd
+between a band of tracks above the bias and a band below the loop, which also holds dref and the
+loop's sense taps. The script reads every block's size, port labels and capacitor
 strip from its GDS, and stops if the core's capacitors would meet the post-amplifier's or the two
-wires. The macro is 517.6 by 359.2 um (0.186 mm2), over our 0.18 mm2 aim since the bias grew by its threshold branch (0.175 mm2 before it). iin, outp and outn are pins on metal4 at the top
-edge, vdd and vss on the ring's metal4 legs. `make layout` writes build/layout/autia_rx.gds with
+wires. With the modes' blocks the macro is 550.5 by 582.8 um (0.321 mm2, 0.186 mm2 before them).
+iin, outp, outn, vddl, en and auto are pins on metal4 at the top edge, vdd and vss on the ring's metal4 legs. `make layout` writes build/layout/autia_rx.gds with
 its LEF abstract autia_rx.lef beside it; signoff/autia_rx.toml checks DRC, LVS and the LEF, and
 holds the bandwidth of the flat extraction, the wiring between the blocks included, to 250 MHz.
-On this arrangement `signoff run signoff/autia_rx.toml` reads 341, 260 and 436 MHz at tt, ss_hot
-and ff_cold. The GDS, the LEF and the extractions are built by make and by the sign-off, never
+Before the modes' blocks were placed, `signoff run signoff/autia_rx.toml` read 341, 260 and 436
+MHz at tt, ss_hot and ff_cold; the figures of the present arrangement are those of the CI run. The GDS, the LEF and the extractions are built by make and by the sign-off, never
 committed.
 
 ![autia_rx macro](doc/autia_rx_layout.png)

@@ -581,3 +581,28 @@ inner node of the on gate's NMOS stack at the detector's trip (ff_cold, and one 
 tt). The node floats while both NMOS are off and holds far less than 0.1 fC. Fix: the latch's
 NMOS at vss and present's at the output, so that the node stays at vss until the reset, and a
 charge tolerance of 1 fC, which still keeps the steps on the detector's nodes.
+
+## Receiver's operating point lost with the control in it (benches/*.sp)
+
+Once autia_ctrl was in the receiver, the operating point of the locked benches failed at some
+corners (ac at tt, macro_ac at tt and ff_cold, powerdown at tt): dynamic and true gmin stepping
+and source stepping all failed, and the transient fallback ended in NaN from the PSP models. The
+control alone and the receiver with ideal control levels both converge. With a large gmin the
+latches' nodes, pulled by 0.75 uA, sit near 0 V, so the receiver stays off until gmin is small and
+then has to switch on within one step. Tried and dropped: nodesets on the latch and output nodes,
+a 1 fC charge tolerance, itl1 and gmin step options, static level shifters, and 10 um instead of
+40 um latch PMOS (each still failed in the 40 uA power-down entry case at tt). 0.5/2 um latch
+PMOS converged but would raise the write level above the detector's trip. Fix: every receiver
+bench sets the latches' nodes with .ic to the state that its en and auto write, for the operating
+point only; the transient then starts from that state, which the latches hold. With it the ac
+bench at tt converges by dynamic gmin stepping on the extracted receiver (Zt 63.995 dBOhm, 335.4
+MHz, `signoff sim signoff/autia.toml ac --corner tt`).
+
+## Larger loop over iin's column (layout/autia_rx.tcl)
+
+The loop grew to 266 x 203 um with its preset, and placed with its sense taps in the followers'
+output columns its capacitor stood over iin's column and over the mode lines' columns, 0.3 um
+into the bias's outline. Fix: the loop stands right of the five mode columns with its own outp and
+outn joined to the followers' by a metal5 jog in the band below it, and ibd goes through the
+bands like the mode lines; the script stops if any of the loop's columns into the band meets
+another.
