@@ -606,3 +606,16 @@ into the bias's outline. Fix: the loop stands right of the five mode columns wit
 outn joined to the followers' by a metal5 jog in the band below it, and ibd goes through the
 bands like the mode lines; the script stops if any of the loop's columns into the band meets
 another.
+
+## Operating point before the small-signal analyses still lost at ff_cold (benches/ac.sp)
+
+The latches' .ic holds only for the transient's operating point. The ac, zin, noise and macro_ac
+benches compute a second operating point for the small-signal analysis, which starts again from
+gmin stepping, and at ff_cold on the extracted receiver it fails (dynamic and true gmin stepping,
+source stepping and the transient fallback; `signoff sim signoff/autia.toml ac --corner ff_cold`,
+trouble at sink_gate), so the locked rows of the ac bench get no value at ff_cold. The same bench
+converges at tt, ss_hot, ss_cold and ff_hot (Zt 63.99, 66.61, 60.38 and 64.16 dBOhm, bandwidth
+335.4, 257.7, 430.2 and 281.3 MHz, CI run), and the 0.75 pF case at ff_cold converges (441.97
+MHz). Nodesets on the latch and control output nodes were tried and did not help. Not fixed yet:
+the latches' weak nodes must resolve at a large gmin, which needs a stronger latch together with a
+detector ratioed to it, or a small-signal point taken from the transient's end.
