@@ -261,9 +261,9 @@ yet run at the five corners, so they stand in signoff/pending with the two mode 
 runs. Only the power-down deck has been run on the receiver so far (tt, extracted), to check that
 it converges.
 
-The control's latches still cost the receiver its small-signal operating point at ff_cold: the
-ac bench gets no value there, so the locked ac rows fail at that corner until the latches resolve
-at a large gmin (doc/failures.md). Every receiver bench sets the control's latch nodes with .ic to the state that its en and auto
+The control's latches still cost the receiver its operating point in some runs (ac, zin and noise
+at ff_cold, noise and thd at tt, five offset samples), so those locked rows get no value and the
+sign-off fails until the latches resolve at a large gmin (doc/failures.md). Every receiver bench sets the control's latch nodes with .ic to the state that its en and auto
 write, for the operating point only. Without it the solver's gmin steps hold the latches' weak
 nodes near 0 V until gmin is small, and the receiver then fails to switch on within one step
 (doc/failures.md).

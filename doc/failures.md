@@ -616,6 +616,9 @@ source stepping and the transient fallback; `signoff sim signoff/autia.toml ac -
 trouble at sink_gate), so the locked rows of the ac bench get no value at ff_cold. The same bench
 converges at tt, ss_hot, ss_cold and ff_hot (Zt 63.99, 66.61, 60.38 and 64.16 dBOhm, bandwidth
 335.4, 257.7, 430.2 and 281.3 MHz, CI run), and the 0.75 pF case at ff_cold converges (441.97
-MHz). Nodesets on the latch and control output nodes were tried and did not help. Not fixed yet:
+MHz). The .ic does not carry every transient either: in the same CI run the operating point also
+failed for noise at tt and ff_cold, zin at ff_cold, thd at tt and five of the offset bench's
+mismatch samples (tt 29 and 33, ff_cold 28, 33 and 44). Nodesets on the latch and control output
+nodes were tried and did not help. Not fixed yet:
 the latches' weak nodes must resolve at a large gmin, which needs a stronger latch together with a
 detector ratioed to it, or a small-signal point taken from the transient's end.
