@@ -619,6 +619,8 @@ converges at tt, ss_hot, ss_cold and ff_hot (Zt 63.99, 66.61, 60.38 and 64.16 dB
 MHz). The .ic does not carry every transient either: in the same CI run the operating point also
 failed for noise at tt and ff_cold, zin at ff_cold, thd at tt and five of the offset bench's
 mismatch samples (tt 29 and 33, ff_cold 28, 33 and 44). Nodesets on the latch and control output
-nodes were tried and did not help. Not fixed yet:
+nodes were tried and did not help, nor did taking on from the latches' strongly driven side (a
+NOR of en_qb and absent, tried on the schematic in the 40 uA power-down entry case at tt without
+the .ic). Not fixed yet:
 the latches' weak nodes must resolve at a large gmin, which needs a stronger latch together with a
 detector ratioed to it, or a small-signal point taken from the transient's end.
