@@ -54,14 +54,6 @@ set spine_right -4
 # Each spine is drawn at the end, from its lowest to its highest connection.
 set spine_span [dict create]
 
-# a metal3 track from x left to the net's spine, with its via to metal4
-proc track {net x y {w 0.4}} {
-    set xs [spine $net]
-    rect metal3 [expr {$xs - 0.2}] [expr {$y - $w / 2.0}] $x [expr {$y + $w / 2.0}]
-    cbox via3 $xs $y 0.4 0.4
-    reach $net $y
-}
-
 # a metal1 strip from x left to the net's spine, with its vias up to metal4
 proc tie {net x y} {
     set xs [spine $net]

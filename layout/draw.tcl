@@ -48,6 +48,15 @@ proc reach {net y} {
     }
 }
 
+# a metal3 track from x left to the net's spine, with its via to metal4; a block with its own
+# kind of track defines it after sourcing this file
+proc track {net x y {w 0.4}} {
+    set xs [spine $net]
+    rect metal3 [expr {$xs - 0.2}] [expr {$y - $w / 2.0}] $x [expr {$y + $w / 2.0}]
+    cbox via3 $xs $y 0.4 0.4
+    reach $net $y
+}
+
 # each track runs from its spine to the farthest stub on it
 proc channel_draw {name} {
     global channel_tracks channel_reach
