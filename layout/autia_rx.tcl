@@ -243,7 +243,7 @@ proc build {} {
     }
 
     # the control on the bias, clear of the bias's columns that rise through its top, with a
-    # band of four tracks between
+    # band of five tracks between
     lassign [outline autia_bias] - - - bias_top
     set rising 1e6
     foreach net {vdd vss on onb} {
