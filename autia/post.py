@@ -448,15 +448,16 @@ class _CtrlRecord:
             return value >= design.CTRL_HIGH * self.vdd
         return value <= design.CTRL_LOW * self.vdd
 
-    def check(self, case, time, mode, en_q, auto_q):
-        """Every output in its mode's level and both latches as given, at one instant."""
-        expected = dict(zip(CTRL_OUTPUTS, CTRL_MODES[mode]), en_q=en_q, auto_q=auto_q)
+    def check(self, case, time, mode, en, auto):
+        """Every output in its mode's level and both input stages as their inputs set them, at one
+        instant: en_q is en, auto_q is auto and en, as auto's stage is opened while en is low."""
+        expected = dict(zip(CTRL_OUTPUTS, CTRL_MODES[mode]), en_q=en, auto_q=int(bool(auto and en)))
         for name, high in expected.items():
             if not self._level(self.at(case, name, time), high):
                 self.wrong.append(f"{case} {name} at {time * 1e6:.3g} us")
 
     def check_below(self, case, vddl, limit, start):
-        """Power-down and both latches clear wherever vddl is below limit, from start on."""
+        """Power-down and both input stages low wherever vddl is below limit, from start on."""
         later = (self.time >= start) & (vddl < limit)
         expected = dict(zip(CTRL_OUTPUTS, CTRL_MODES["off"]), en_q=0, auto_q=0)
         for name, high in expected.items():
@@ -497,7 +498,7 @@ def post_ctrl_alone(folder):
     if time[-1] < end:
         raise PostError(f"ctrl_alone.raw: record ends at {time[-1] * 1e6:.4g} us, before {end * 1e6:.4g} us")
 
-    # write level: the input's level at which its set pull-down takes the latch through vdd / 2
+    # switching level: the input's level at which its set path takes its stage through vdd / 2
     levels = []
     for case, name in (("write_en", "en_qb"), ("write_auto", "auto_qb")):
         turn = record.crossing(case, name, False, design.CTRL_RAMP_START)
@@ -512,7 +513,7 @@ def post_ctrl_alone(folder):
     rise = record.crossing("seq", "onb", False, design.CTRL_EN_RISE)
     fall = record.crossing("seq", "onb", True, design.CTRL_EN_FALL)
 
-    # vddl absent from either latch state
+    # vddl absent, from the input stages high and from them low
     for case in ("absent_on", "absent_off"):
         for moment in (design.CTRL_SETTLE, end):
             record.check(case, moment, "off", 0, 0)

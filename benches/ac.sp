@@ -15,10 +15,6 @@ Xpd pd iin 0 photodiode cpad={cpad}
 * COMPARATOR INPUTS
 Xload outp outn comparator_load
 
-* the control's latches in the state that their inputs write, for the operating point only: the
-* solver does not resolve the latches' weak nodes within its gmin steps
-.ic v(x1.xctrl.en_q)={vdd} v(x1.xctrl.en_qb)=0 v(x1.xctrl.auto_q)=0 v(x1.xctrl.auto_qb)={vdd}
-
 .control
 save outp outn x1.xbias.nr vrep#branch iin x1.xcore.din ncg nref
 save @n.xmcg.nsg13_hv_nmos[vdss] @n.xmref.nsg13_hv_nmos[vdss]

@@ -15,9 +15,11 @@ Cadapt_seq adapt_seq 0 0.1p
 Cfixed_seq fixed_seq 0 0.1p
 
 * VDDL ABSENT
-* from the latches' on state and from their off state
+* from the input stages' nodes set high and set low; in the first case en and auto stand at the
+* nominal vddl while vddl itself is 0 V, as an MCU output whose core domain is off may float up
 Vdd_absent_on vdd_absent_on 0 {vdd}
-Xabsent_on vdd_absent_on 0 0 0 0 on_absent_on onb_absent_on adapt_absent_on fixed_absent_on autia_ctrl
+Vinputs_absent_on inputs_absent_on 0 {vddl}
+Xabsent_on vdd_absent_on 0 0 inputs_absent_on inputs_absent_on on_absent_on onb_absent_on adapt_absent_on fixed_absent_on autia_ctrl
 Con_absent_on on_absent_on 0 0.3p
 Conb_absent_on onb_absent_on 0 1p
 Cadapt_absent_on adapt_absent_on 0 0.1p
@@ -33,7 +35,7 @@ Cfixed_absent_off fixed_absent_off 0 0.1p
 .ic v(xabsent_off.en_q)=0 v(xabsent_off.en_qb)={vdd} v(xabsent_off.auto_q)=0 v(xabsent_off.auto_qb)={vdd}
 
 * VDDL RISING AFTER VDD
-* over 10 us from 1 us, the latches starting on; en low with auto high, then both high
+* over 10 us from 1 us, the input stages' nodes set high; en low with auto high, then both high
 Vdd_rise_low vdd_rise_low 0 {vdd}
 Vddl_rise_low vddl_rise_low 0 pwl(0 0 1u 0 11u {vddl})
 Xrise_low vdd_rise_low 0 vddl_rise_low 0 vddl_rise_low on_rise_low onb_rise_low adapt_rise_low fixed_rise_low autia_ctrl
@@ -62,11 +64,10 @@ Conb_drop onb_drop 0 1p
 Cadapt_drop adapt_drop 0 0.1p
 Cfixed_drop fixed_drop 0 0.1p
 
-* LATCH WRITE
-* One input ramped over 10 us from 1 us on a full vddl: the level at which its set pull-down
-* takes the latch's inner node through vdd / 2 is the gate voltage that writes the latch, which
-* the detector's trip must exceed. The output turns later, once the input inverter has released
-* the clear pull-down, which never holds in a vddl ramp, where the inputs follow vddl.
+* INPUT STAGE SWITCHING
+* One input ramped over 10 us from 1 us on a full vddl: the level at which its set path takes
+* its stage's node through vdd / 2 is the gate voltage that switches the stage, which the
+* detector's trip must exceed.
 Vdd_write vdd_write 0 {vdd}
 Vddl_write vddl_write 0 {vddl}
 Ven_write en_write 0 pwl(0 0 1u 0 11u {vddl})

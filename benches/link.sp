@@ -12,10 +12,6 @@ X1 vdd 0 vddl vddl 0 iin outp outn autia_rx
 Xpd pd iin 0 photodiode cpad={cpad}
 Xload outp outn comparator_load
 
-* the control's latches in the state that their inputs write, for the operating point only: the
-* solver does not resolve the latches' weak nodes within its gmin steps
-.ic v(x1.xctrl.en_q)={vdd} v(x1.xctrl.en_qb)=0 v(x1.xctrl.auto_q)=0 v(x1.xctrl.auto_qb)={vdd}
-
 .control
 save outp outn x1.xbias.nr vrep#branch
 * Breakpoints at the PWL corners hold the edges and the solver sets the step, up to tstep

@@ -14,10 +14,6 @@ Xpd pd iin 0 photodiode
 Xload outp outn comparator_load
 
 * The flat extraction names the blocks' inner nets xbias_nr and so on.
-* the control's latches in the state that their inputs write, for the operating point only: the
-* solver does not resolve the latches' weak nodes within its gmin steps; the macro is extracted
-* flat, so the control's nodes carry its instance name as a prefix
-.ic v(x1.xctrl_en_q)={vdd} v(x1.xctrl_en_qb)=0 v(x1.xctrl_auto_q)=0 v(x1.xctrl_auto_qb)={vdd}
 
 .control
 save outp outn x1.xbias_nr vrep#branch

@@ -16,11 +16,6 @@ Ipda pda 0 dc 20u
 Xpda pda iina 0 photodiode
 Xloada outpa outna comparator_load
 
-* the control's latches in the state that their inputs write, for the operating point only: the
-* solver does not resolve the latches' weak nodes within its gmin steps
-.ic v(xf.xctrl.en_q)={vdd} v(xf.xctrl.en_qb)=0 v(xf.xctrl.auto_q)=0 v(xf.xctrl.auto_qb)={vdd}
-.ic v(xa.xctrl.en_q)={vdd} v(xa.xctrl.en_qb)=0 v(xa.xctrl.auto_q)={vdd} v(xa.xctrl.auto_qb)=0
-
 .control
 save xa.xbias.nr vrep#branch vddf vddlf vdda vddla vddf#branch vddlf#branch vdda#branch vddla#branch
 tran 10n 2u 0 100n

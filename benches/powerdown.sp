@@ -35,13 +35,6 @@ Ipd4 pd4 0 dc 40u
 Xpd4 pd4 iin4 0 photodiode
 Xload4 outp4 outn4 comparator_load
 
-* the control's latches in the state that their inputs write, for the operating point only: the
-* solver does not resolve the latches' weak nodes within its gmin steps
-.ic v(x1.xctrl.en_q)=0 v(x1.xctrl.en_qb)={vdd} v(x1.xctrl.auto_q)=0 v(x1.xctrl.auto_qb)={vdd}
-.ic v(x2.xctrl.en_q)=0 v(x2.xctrl.en_qb)={vdd} v(x2.xctrl.auto_q)=0 v(x2.xctrl.auto_qb)={vdd}
-.ic v(x3.xctrl.en_q)=0 v(x3.xctrl.en_qb)={vdd} v(x3.xctrl.auto_q)=0 v(x3.xctrl.auto_qb)={vdd}
-.ic v(x4.xctrl.en_q)={vdd} v(x4.xctrl.en_qb)=0 v(x4.xctrl.auto_q)=0 v(x4.xctrl.auto_qb)={vdd}
-
 .control
 save vdd1#branch vdd2#branch vdd3#branch vdd4#branch vddl1#branch vddl2#branch vddl3#branch
 + vddl4#branch iin1 iin2 iin3 outp1 outn1 outp2 outn2 outp3 outn3

@@ -31,10 +31,6 @@ Xpd3 pd3 iin3 0 photodiode
 Xload3 outp3 outn3 comparator_load
 .ic v(x3.xbias.ngate)=0 v(x3.xbias.pgate)={vdd}
 
-* the control's latches in the state that their inputs write, for the operating point only: the
-* solver does not resolve the latches' weak nodes within its gmin steps
-.ic v(x3.xctrl.en_q)={vdd} v(x3.xctrl.en_qb)=0 v(x3.xctrl.auto_q)=0 v(x3.xctrl.auto_qb)={vdd}
-
 .control
 save vfast vslow vdead vrep#branch vrst#branch vfast#branch vslow#branch vdead#branch
 save x1.xbias.nr x1.xbias.st_a x1.xbias.st_b x2.xbias.nr x2.xbias.st_a x2.xbias.st_b

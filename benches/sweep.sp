@@ -10,10 +10,6 @@ Ipd pd 0 dc 20u
 Xpd pd iin 0 photodiode
 Xload outp outn comparator_load
 
-* the control's latches in the state that their inputs write, for the operating point only: the
-* solver does not resolve the latches' weak nodes within its gmin steps
-.ic v(x1.xctrl.en_q)={vdd} v(x1.xctrl.en_qb)=0 v(x1.xctrl.auto_q)=0 v(x1.xctrl.auto_qb)={vdd}
-
 .control
 save outp outn x1.xbias.nr vrep#branch
 * the transient's steady state at 20 uA checks the sweep's own operating points

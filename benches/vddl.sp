@@ -2,16 +2,18 @@ autia vddl: the receiver's supply current while the MCU's core supply is absent,
 .include ../cells/autia_rx.sp
 .include photodiode.inc
 * The MCU drives en and auto from vddl, so they are at vddl (en) and at 0 V (auto) or wherever
-* vddl is.
+* vddl is; with vddl absent an unpowered MCU output may float, so the first case holds en and
+* auto at the nominal vddl while vddl itself is 0 V.
 
-* ABSENT, LATCHES POWERED UP ON
+* ABSENT, INPUT STAGES SET ON, EN AND AUTO LEFT HIGH
 VDD1 vdd1 0 {vdd}
-X1 vdd1 0 0 0 0 iin1 outp1 outn1 autia_rx
+VIN1 inputs1 0 {vddl}
+X1 vdd1 0 0 inputs1 inputs1 iin1 outp1 outn1 autia_rx
 Ipd1 pd1 0 dc 40u
 Xpd1 pd1 iin1 0 photodiode
 Xload1 outp1 outn1 comparator_load
 
-* ABSENT, LATCHES POWERED UP OFF
+* ABSENT, INPUT STAGES SET OFF
 VDD2 vdd2 0 {vdd}
 X2 vdd2 0 0 0 0 iin2 outp2 outn2 autia_rx
 Ipd2 pd2 0 dc 40u
@@ -36,7 +38,7 @@ Ipd4 pd4 0 dc 40u
 Xpd4 pd4 iin4 0 photodiode
 Xload4 outp4 outn4 comparator_load
 
-* the latches' power-up states, during the operating point only
+* the input stages' nodes at the start, during the operating point only
 .ic v(x1.xctrl.en_q)={vdd} v(x1.xctrl.en_qb)=0 v(x1.xctrl.auto_q)={vdd} v(x1.xctrl.auto_qb)=0
 .ic v(x2.xctrl.en_q)=0 v(x2.xctrl.en_qb)={vdd} v(x2.xctrl.auto_q)=0 v(x2.xctrl.auto_qb)={vdd}
 .ic v(x3.xctrl.en_q)=0 v(x3.xctrl.en_qb)={vdd} v(x3.xctrl.auto_q)=0 v(x3.xctrl.auto_qb)={vdd}

@@ -11,10 +11,6 @@ X1 vdd 0 vddl en 0 iin outp outn autia_rx
 Xpd pd iin 0 photodiode
 Xload outp outn comparator_load
 
-* the control's latches in the state that their inputs write, for the operating point only: the
-* solver does not resolve the latches' weak nodes within its gmin steps
-.ic v(x1.xctrl.en_q)=0 v(x1.xctrl.en_qb)={vdd} v(x1.xctrl.auto_q)=0 v(x1.xctrl.auto_qb)={vdd}
-
 .control
 save outp outn
 tran 100p 4.8u

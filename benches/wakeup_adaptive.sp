@@ -9,10 +9,6 @@ X1 vdd 0 vddl en vddl iin outp outn autia_rx
 Xpd pd iin 0 photodiode
 Xload outp outn comparator_load
 
-* the control's latches in the state that their inputs write, for the operating point only: the
-* solver does not resolve the latches' weak nodes within its gmin steps
-.ic v(x1.xctrl.en_q)=0 v(x1.xctrl.en_qb)={vdd} v(x1.xctrl.auto_q)={vdd} v(x1.xctrl.auto_qb)=0
-
 .control
 save outp outn
 tran 100p 3u

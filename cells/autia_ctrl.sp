@@ -1,41 +1,53 @@
 .subckt autia_ctrl vdd vss vddl en auto on onb adapt fixed
-* Every long PMOS is the same 0.3/40 um unit, and the detector NMOS are at the pull-downs' L, so
-* that the detector's trip follows the latches' write level over process, supply and temperature.
+* The detector's NMOS are at the input stages' L, so that its trip follows the vddl at which an
+* input stage switches over process, supply and temperature.
 
-* INPUT INVERTERS
-* thin oxide on vddl; L of 0.3 um for leakage at 105 C
-XEN_INV_N en_b en vss vss sg13_lv_nmos w=0.5u l=0.3u
-XEN_INV_P en_b en vddl vddl sg13_lv_pmos w=1u l=0.3u
-XAUTO_INV_N auto_b auto vss vss sg13_lv_nmos w=0.5u l=0.3u
-XAUTO_INV_P auto_b auto vddl vddl sg13_lv_pmos w=1u l=0.3u
+* EN INPUT STAGE
+* A ratioed inverter, not a latch: its node has one level for each input level, so that no
+* state is held while vddl is away and the operating point has one solution. The load's
+* 9 to 26 uA flows only while en is high and vddl present, that is while the receiver is on.
+* 0.3/2 um: strong enough that en_qb stands on its own against the solver's gmin steps
+XEN_LOAD en_qb vss vdd vdd sg13_hv_pmos w=0.3u l=2u
+* 80 um in eight 10 um units, at the detector's L: a set path 12 times below the detector's
+* current density, so that a vddl that the detector passes switches the stage by 60 mV or more
+XEN_SET1 en_qb en en_set vss sg13_hv_nmos w=10u l=0.45u
+XEN_SET2 en_qb en en_set vss sg13_hv_nmos w=10u l=0.45u
+XEN_SET3 en_qb en en_set vss sg13_hv_nmos w=10u l=0.45u
+XEN_SET4 en_qb en en_set vss sg13_hv_nmos w=10u l=0.45u
+XEN_SET5 en_qb en en_set vss sg13_hv_nmos w=10u l=0.45u
+XEN_SET6 en_qb en en_set vss sg13_hv_nmos w=10u l=0.45u
+XEN_SET7 en_qb en en_set vss sg13_hv_nmos w=10u l=0.45u
+XEN_SET8 en_qb en en_set vss sg13_hv_nmos w=10u l=0.45u
+* opens the set path while vddl is below the detector's trip, so that an en left high by an
+* unpowered MCU output draws nothing; full vdd on its gate, about 3 mV in series
+XEN_ENABLE en_set present vss vss sg13_hv_nmos w=10u l=0.45u
+* skewed to switch near 0.8 V, so that en_q is low well before en_qb reaches vdd / 2
+XEN_Q_N en_q en_qb vss vss sg13_hv_nmos w=2u l=0.45u
+XEN_Q_P en_q en_qb vdd vdd sg13_hv_pmos w=0.3u l=2u
 
-* EN LATCH
-* about 0.75 uA at tt, weak so that 1.08 V of gate drive writes it by far at ss, -40 C
-XEN_LATCH_P en_q en_qb vdd vdd sg13_hv_pmos w=0.3u l=40u
-XEN_LATCH_PB en_qb en_q vdd vdd sg13_hv_pmos w=0.3u l=40u
-* wide, so that the detector's NMOS can be a small share of it
-XEN_SET en_set en vss vss sg13_hv_nmos w=4u l=0.45u
-* opens the set path while vddl is below the detector's trip, so that the reset never fights it
-XEN_ENABLE en_qb present en_set vss sg13_hv_nmos w=4u l=0.45u
-XEN_CLEAR en_q en_b vss vss sg13_hv_nmos w=4u l=0.45u
-* The reset drives both nodes with the full vdd, so that it clears the latch from any state
-* and neither node floats while the set path is open.
-XEN_RESET en_q absent vss vss sg13_hv_nmos w=1u l=0.45u
-XEN_RESET_P en_qb present vdd vdd sg13_hv_pmos w=1u l=0.4u
-
-* AUTO LATCH
-XAUTO_LATCH_P auto_q auto_qb vdd vdd sg13_hv_pmos w=0.3u l=40u
-XAUTO_LATCH_PB auto_qb auto_q vdd vdd sg13_hv_pmos w=0.3u l=40u
-XAUTO_SET auto_set auto vss vss sg13_hv_nmos w=4u l=0.45u
-XAUTO_ENABLE auto_qb present auto_set vss sg13_hv_nmos w=4u l=0.45u
-XAUTO_CLEAR auto_q auto_b vss vss sg13_hv_nmos w=4u l=0.45u
-XAUTO_RESET auto_q absent vss vss sg13_hv_nmos w=1u l=0.45u
-XAUTO_RESET_P auto_qb present vdd vdd sg13_hv_pmos w=1u l=0.4u
+* AUTO INPUT STAGE
+* the same stage, its pull-down opened while en is low, so that auto high draws nothing in
+* power-down; auto_q is auto and en
+XAUTO_LOAD auto_qb vss vdd vdd sg13_hv_pmos w=0.3u l=2u
+XAUTO_SET1 auto_qb auto auto_set vss sg13_hv_nmos w=10u l=0.45u
+XAUTO_SET2 auto_qb auto auto_set vss sg13_hv_nmos w=10u l=0.45u
+XAUTO_SET3 auto_qb auto auto_set vss sg13_hv_nmos w=10u l=0.45u
+XAUTO_SET4 auto_qb auto auto_set vss sg13_hv_nmos w=10u l=0.45u
+XAUTO_SET5 auto_qb auto auto_set vss sg13_hv_nmos w=10u l=0.45u
+XAUTO_SET6 auto_qb auto auto_set vss sg13_hv_nmos w=10u l=0.45u
+XAUTO_SET7 auto_qb auto auto_set vss sg13_hv_nmos w=10u l=0.45u
+XAUTO_SET8 auto_qb auto auto_set vss sg13_hv_nmos w=10u l=0.45u
+* full vdd on its gate: about 3 mV in series with the set path at the load's current
+XAUTO_ENABLE auto_set en_q vss vss sg13_hv_nmos w=10u l=0.45u
+* skewed as en's
+XAUTO_Q_N auto_q auto_qb vss vss sg13_hv_nmos w=2u l=0.45u
+XAUTO_Q_P auto_q auto_qb vdd vdd sg13_hv_pmos w=0.3u l=2u
 
 * VDDL DETECTOR
-* Six narrow NMOS at the pull-downs' L in series (W/L 1/24 of a set path) against four latch PMOS
-* units in series (1/4 of one): the detector trips where a set path would carry six times a latch
-* PMOS current, 76 to 118 mV above the vddl that writes a latch with vddl falling at 0.12 V/us.
+* Six narrow NMOS at the set paths' L in series (0.19 squares) against four 0.3/40 um PMOS in
+* series (0.19 uA): about 1 uA a square at the trip, twelve times a set path's density where its
+* stage switches (15.6 uA on 178 squares), so that the trip lies above the vddl that switches an
+* input stage, by 84 to 131 mV with vddl falling at 0.12 V/us (extracted layout, five corners).
 XDETECT1 sense vddl detect1 vss sg13_hv_nmos w=0.5u l=0.45u
 XDETECT2 detect1 vddl detect2 vss sg13_hv_nmos w=0.5u l=0.45u
 XDETECT3 detect2 vddl detect3 vss sg13_hv_nmos w=0.5u l=0.45u
@@ -57,11 +69,9 @@ XHYSTERESIS_SWITCH sense present hysteresis2 vdd sg13_hv_pmos w=0.5u l=0.4u
 * the 0.2 uA pull-up on the sense node's 20 fF of wiring adds to the falling trip.
 XPRESENT_N present sense vss vss sg13_hv_nmos w=2u l=0.45u
 XPRESENT_P present sense vdd vdd sg13_hv_pmos w=0.3u l=2u
-XABSENT_N absent present vss vss sg13_hv_nmos w=1u l=0.45u
-XABSENT_P absent present vdd vdd sg13_hv_pmos w=1u l=0.4u
 
 * OUTPUTS
-* on = en latched and vddl present
+* on = en and vddl present
 XOFF_N1 off present off_low vss sg13_hv_nmos w=1u l=0.45u
 XOFF_N2 off_low en_q vss vss sg13_hv_nmos w=1u l=0.45u
 XOFF_P1 off en_q vdd vdd sg13_hv_pmos w=1u l=0.4u
@@ -72,7 +82,7 @@ XON_P on off vdd vdd sg13_hv_pmos w=2u l=0.4u
 * 1 pF of switch gates
 XONB_N onb on vss vss sg13_hv_nmos w=2u l=0.45u
 XONB_P onb on vdd vdd sg13_hv_pmos w=4u l=0.4u
-* fixed = not (auto latched and on), 0.1 pF
+* fixed = not (auto and on), 0.1 pF
 XFIXED_N1 fixed on fixed_low vss sg13_hv_nmos w=1u l=0.45u
 XFIXED_N2 fixed_low auto_q vss vss sg13_hv_nmos w=1u l=0.45u
 XFIXED_P1 fixed auto_q vdd vdd sg13_hv_pmos w=1u l=0.4u

@@ -3,45 +3,42 @@ source layout/draw.tcl
 netlist_read cells/autia_ctrl.sp
 
 # PLACEMENT
-# Rows from the bottom: the input inverters on vddl, the latch pull-downs, the detector and gate
-# NMOS, the gate PMOS, then the long PMOS in one column. A net that leaves its row rises on its own
-# metal4 spine left of the rows; a net that stays in a row is a metal3 track of its channel. The
-# detector's sense node holds the pull-up's 0.2 uA, so its spine is the nearest and its devices
-# are placed at the ends of the rows next to it.
+# Rows from the bottom: the input stages' set paths, the detector and gate NMOS, the gate PMOS
+# with the input stages' loads, then the long PMOS in one column. A net that leaves its row rises
+# on its own metal4 spine left of the rows; a net that stays in a row is a metal3 track of its
+# channel. The detector's sense node holds the pull-up's 0.2 uA, so its spine is the nearest and
+# its devices are placed at the ends of the rows next to it.
 set track_pitch 0.7
 set spine_pitch 0.9
-set spine_nets {vss vdd vddl en auto en_b auto_b en_q en_qb auto_q auto_qb absent off on onb fixed
-    adapt present hysteresis2 sense}
+set spine_nets {vss vdd vddl en auto en_q en_qb auto_q auto_qb off on onb fixed adapt present
+    hysteresis2 sense}
 set spine_right -3
 set column_pitch 2.6       ;# between the long PMOS
 
 # each row: {name drain gate source}
-set pulldown_row {
-    {EN_SET en_set en vss} {EN_ENABLE en_qb present en_set} {EN_CLEAR en_q en_b vss}
-    {EN_RESET en_q absent vss} {AUTO_RESET auto_q absent vss} {AUTO_CLEAR auto_q auto_b vss}
-    {AUTO_ENABLE auto_qb present auto_set} {AUTO_SET auto_set auto vss}
-}
+# the set paths' units side by side, en's and auto's on either side of their enables
+set pulldown_row {}
+foreach k {1 2 3 4 5 6 7 8} {lappend pulldown_row [list EN_SET$k en_qb en en_set]}
+lappend pulldown_row {EN_ENABLE en_set present vss} {AUTO_ENABLE auto_set en_q vss}
+foreach k {1 2 3 4 5 6 7 8} {lappend pulldown_row [list AUTO_SET$k auto_qb auto auto_set]}
 set gate_nmos_row {
     {PRESENT_N present sense vss} {DETECT1 sense vddl detect1} {DETECT2 detect1 vddl detect2}
     {DETECT3 detect2 vddl detect3} {DETECT4 detect3 vddl detect4} {DETECT5 detect4 vddl detect5}
-    {DETECT6 detect5 vddl vss} {ABSENT_N absent present vss}
+    {DETECT6 detect5 vddl vss} {EN_Q_N en_q en_qb vss} {AUTO_Q_N auto_q auto_qb vss}
     {OFF_N1 off present off_low} {OFF_N2 off_low en_q vss} {ON_N on off vss} {ONB_N onb on vss}
     {FIXED_N1 fixed on fixed_low} {FIXED_N2 fixed_low auto_q vss} {ADAPT_N adapt fixed vss}
 }
 set gate_pmos_row {
     {HYSTERESIS_SWITCH sense present hysteresis2} {PRESENT_P present sense vdd}
-    {ABSENT_P absent present vdd} {OFF_P1 off en_q vdd} {OFF_P2 off present vdd} {ON_P on off vdd}
+    {EN_LOAD en_qb vss vdd} {AUTO_LOAD auto_qb vss vdd} {EN_Q_P en_q en_qb vdd}
+    {AUTO_Q_P auto_q auto_qb vdd} {OFF_P1 off en_q vdd} {OFF_P2 off present vdd} {ON_P on off vdd}
     {ONB_P onb on vdd} {FIXED_P1 fixed auto_q vdd} {FIXED_P2 fixed on vdd} {ADAPT_P adapt fixed vdd}
-    {EN_RESET_P en_qb present vdd} {AUTO_RESET_P auto_qb present vdd}
 }
-set inverter_nmos {{EN_INV_N en_b en vss} {AUTO_INV_N auto_b auto vss}}
-set inverter_pmos {{EN_INV_P en_b en vddl} {AUTO_INV_P auto_b auto vddl}}
 # {name left gate right}, from the bottom; the chains run end to end
 set long_column {
     {PULLUP4 sense vss pullup3} {PULLUP3 pullup2 vss pullup3} {PULLUP2 pullup2 vss pullup1}
     {PULLUP1 vdd vss pullup1} {HYSTERESIS2 hysteresis2 vss hysteresis1}
-    {HYSTERESIS1 vdd vss hysteresis1} {EN_LATCH_P en_q en_qb vdd} {EN_LATCH_PB en_qb en_q vdd}
-    {AUTO_LATCH_P auto_q auto_qb vdd} {AUTO_LATCH_PB auto_qb auto_q vdd}
+    {HYSTERESIS1 vdd vss hysteresis1}
 }
 
 # DEVICES
@@ -242,60 +239,45 @@ proc long_column {x y0 entries} {
 
 # DRAWING
 proc build {} {
-    global pulldown_row gate_nmos_row gate_pmos_row inverter_nmos inverter_pmos long_column
+    global pulldown_row gate_nmos_row gate_pmos_row long_column
     global spine_nets spine_span track_pitch
 
     load autia_ctrl
     select top cell
     delete
 
-    # input inverters on vddl: thin oxide, the PMOS in an n-well of their own on vddl
-    set top [channel inverter_low 1.6 {en_b auto_b}]
-    set shift [expr {$top + 2.5 - [lindex [small_ring 0 0 $inverter_pmos] 1]}]
-    set nbox [small_ring 0 $shift $inverter_nmos]
-    set pbox [small_ring 0 $shift $inverter_pmos]
-    set top [channel inverter_high [expr {max([lindex $nbox 3], [lindex $pbox 3]) + 2.5}] {en auto}]
-    small_row sg13_lv_nmos psc vss 0 $shift $inverter_nmos inverter_low inverter_high
-    set x_pmos [expr {[lindex $nbox 2] + 4.0}]
-    # tied at its top, so that its vddl track passes clear of the NMOS ring's vss track
-    lassign [small_row sg13_lv_pmos nsc vddl $x_pmos $shift $inverter_pmos inverter_low inverter_high \
-        high] x1 y1 x2 y2
-    rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
-    channel_draw inverter_low
-    channel_draw inverter_high
-
-    # pull-downs
-    set top [channel pulldown_low [expr {$top + 3.0}] {en_set en_qb en_q auto_q auto_qb auto_set}]
+    # set paths
+    set top [channel pulldown_low 1.6 {en_qb en_set auto_set auto_qb}]
     set shift [expr {$top + 1.5 - [lindex [small_ring 0 0 $pulldown_row] 1]}]
     set box [small_ring 0 $shift $pulldown_row]
-    set top [channel pulldown_high [expr {[lindex $box 3] + 1.8}] {en present en_b absent auto_b auto}]
+    set top [channel pulldown_high [expr {[lindex $box 3] + 1.8}] {en present en_q auto}]
     small_row sg13_hv_nmos hvpsc vss 0 $shift $pulldown_row pulldown_low pulldown_high
     channel_draw pulldown_low
     channel_draw pulldown_high
 
     # detector and gate NMOS
     set top [channel nmos_low [expr {$top + 2.0}] {sense detect1 detect2 detect3 detect4 detect5
-        present absent off off_low on onb fixed_low fixed adapt}]
+        present en_q auto_q off off_low on onb fixed_low fixed adapt}]
     set shift [expr {$top + 1.5 - [lindex [small_ring 0 0 $gate_nmos_row] 1]}]
     set box [small_ring 0 $shift $gate_nmos_row]
-    set top [channel nmos_high [expr {[lindex $box 3] + 1.8}] {vddl sense present en_q off on auto_q fixed}]
+    set top [channel nmos_high [expr {[lindex $box 3] + 1.8}] {vddl sense present en_q off on auto_q fixed en_qb auto_qb}]
     small_row sg13_hv_nmos hvpsc vss 0 $shift $gate_nmos_row nmos_low nmos_high
     channel_draw nmos_low
     channel_draw nmos_high
 
     # gate PMOS, in their own n-well
-    set top [channel pmos_low [expr {$top + 2.0}] {sense hysteresis2 present absent off on onb fixed adapt
-        en_qb auto_qb}]
+    set top [channel pmos_low [expr {$top + 2.0}] {sense hysteresis2 present off on onb fixed adapt
+        en_qb auto_qb en_q auto_q}]
     set shift [expr {$top + 2.5 - [lindex [small_ring 0 0 $gate_pmos_row] 1]}]
     set box [small_ring 0 $shift $gate_pmos_row]
-    set top [channel pmos_high [expr {[lindex $box 3] + 2.5}] {present sense en_q off on auto_q fixed}]
+    set top [channel pmos_high [expr {[lindex $box 3] + 2.5}] {present sense en_q off on auto_q fixed vss en_qb auto_qb}]
     lassign [small_row sg13_hv_pmos hvnsc vdd 0 $shift $gate_pmos_row pmos_low pmos_high] x1 y1 x2 y2
     rect nwell [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
     channel_draw pmos_low
     channel_draw pmos_high
 
     # long PMOS, in one n-well with its tap ring
-    set half [expr {[size EN_LATCH_P l] / 2.0}]
+    set half [expr {[size PULLUP1 l] / 2.0}]
     set box [long_column [expr {$half + 3.5}] [expr {$top + 6.0}] $long_column]
     lassign $box x1 y1 x2 y2
     ring hvnsc vdd [expr {$x1 - 1.0}] [expr {$y1 - 1.0}] [expr {$x2 + 1.0}] [expr {$y2 + 1.0}]
@@ -308,7 +290,7 @@ proc build {} {
         set high [expr {$high + 1.0}]
         rect metal4 [expr {$x - 0.3}] [expr {$low - 0.5}] [expr {$x + 0.3}] $high
     }
-    # ports in the schematic's order; the latch nodes that the bench sets and probes are labels only
+    # ports in the schematic's order; the input stages' nodes that the benches probe are labels only
     foreach net {vdd vss vddl en auto on onb adapt fixed en_q en_qb auto_q auto_qb} {
         set x [spine $net]
         set high [expr {[lindex [dict get $spine_span $net] 1] + 1.0}]
