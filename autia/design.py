@@ -53,7 +53,10 @@ VDDL_DROP = 1.05e-6  # vddl has fallen in the drop case, s
 DARK_WINDOW = (50e-9, 290e-9)  # darkness read before the light comes back, s
 ACQUIRE_STEP_T = 100e-9  # DC light step after darkness in the acquisition bench, s
 ACQUIRE_LIGHT = 20e-6  # its photocurrent, A
-ACQUIRE_FIT_FROM = 0.5e-6  # the first-order fit starts here, past the loop's slewing, s
+# The loop's sink runs in weak inversion at its floor, so its gain grows with its current and a step
+# from darkness starts slower than a first order; the fit takes the tail, from where the distance
+# to the final value is this share of the step, where the loop is linear about its point.
+ACQUIRE_FIT_BELOW = 0.3
 # the model's adaptive level where no fit sets it: the loop's design values
 LOOP_TAU = 3e-6  # s
 LOOP_FLOOR = 8e-6  # A

@@ -395,7 +395,16 @@ def post_acquire(folder):
     _bias(folder)
     from autia import fit
     plot = read_plot(folder, "acquire.raw", ("time", "vdiff"), "tran")
-    tau, final = fit.first_order(plot["time"], plot["vdiff"], design.ACQUIRE_FIT_FROM)
+    time, vdiff = plot["time"], plot["vdiff"]
+    after = time > design.ACQUIRE_STEP_T
+    if np.count_nonzero(after) < 8:
+        raise PostError("acquire.raw: no record after the light step")
+    start = int(np.argmax(np.abs(vdiff - vdiff[-1]) * after))
+    step = vdiff[start] - vdiff[-1]
+    inside = (np.arange(len(time)) > start) & (np.abs(vdiff - vdiff[-1]) <= design.ACQUIRE_FIT_BELOW * abs(step))
+    if not np.any(inside):
+        raise PostError("acquire.raw: the level never comes within the fit's share of the step")
+    tau, final = fit.first_order(time, vdiff, float(time[np.argmax(inside)]))
     return [("tau_us", tau * 1e6), ("final_mv", final * 1e3)]
 
 

@@ -155,4 +155,9 @@ XOFF_IBC ibc onb vss vss sg13_hv_nmos w=1u l=0.45u
 XOFF_IBP ibp onb vss vss sg13_hv_nmos w=1u l=0.45u
 XOFF_IBF ibf onb vss vss sg13_hv_nmos w=1u l=0.45u
 XOFF_IBD ibd onb vss vss sg13_hv_nmos w=1u l=0.45u
+* The cascode bias's diode and the threshold device hold their gates in weak inversion after the
+* mirror stops, and the pcascode sink and the threshold follower then draw 13 uA from vdd 2 us
+* into power-down, still 10 uA after 12 us: both gates are pulled to vss.
+XOFF_NCASCODE ncascode onb vss vss sg13_hv_nmos w=1u l=0.45u
+XOFF_THRESHOLD_DRAIN threshold_drain onb vss vss sg13_hv_nmos w=1u l=0.45u
 .ends autia_bias

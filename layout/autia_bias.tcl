@@ -335,8 +335,10 @@ proc build {} {
         {KICK pgate sense st_a} {KICK_SWITCH st_b sense kick_enable}
         {KICK_ENABLE kick_enable on vss} {OFF_NGATE ngate onb vss} {OFF_IBC ibc onb vss}
         {OFF_IBP ibp onb vss} {OFF_IBF ibf onb vss} {OFF_IBD ibd onb vss}
+        {OFF_NCASCODE ncascode onb vss} {OFF_THRESHOLD_DRAIN threshold_drain onb vss}
     }
-    set nlow_top [channel nlow 1.6 {pgate ncascode pcascode st_a st_b kick_enable ngate ibc ibp ibf ibd}]
+    set nlow_top [channel nlow 1.6 {pgate ncascode pcascode st_a st_b kick_enable ngate ibc ibp ibf ibd
+        threshold_drain}]
     set shift [expr {$nlow_top + 1.5 - [lindex [small_ring $x_right 0 $small_nmos] 1]}]
     set box [small_ring $x_right $shift $small_nmos]
     set nhigh_top [channel nhigh [expr {[lindex $box 3] + 1.8}] {ncascode sense on onb}]

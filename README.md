@@ -130,23 +130,25 @@ every row of the specification is judged in it.
 | low | any | power-down, every vdd path open | outp at vss, outn at vdd: a steady zero |
 | high | low | fixed: 20 uA reference sink on the dummy | +Zt (Ipd - 20 uA) |
 | high | high | adaptive: the loop's sink on the dummy | +Zt (Ipd - mean Ipd) |
-| vddl absent or below about 0.7 V | any | forced power-down and fixed, whatever the latches hold | as power-down |
+| vddl absent or below about 0.7 V | any | forced power-down and fixed, whatever en and auto hold | as power-down |
 
 ### Control (autia_ctrl)
 
-Ports vdd vss vddl en auto on onb adapt fixed, every output in the vdd domain. en and auto each pass
-an sg13_lv inverter on vddl and drive the two sg13_hv NMOS pull-downs of a cross-coupled sg13_hv
-PMOS latch. The pull-downs see only 1.08 V of gate drive at ss_cold, so the latch PMOS are long and
-the flip is shown at that corner. With vddl absent both inverters give 0 V, neither pull-down
-conducts and a latch keeps whatever state it powered up in. A vddl-present detector in the vdd
-domain (six sg13_hv NMOS in series gated by vddl against a long PMOS pull-up of about 0.2 uA, with
-hysteresis) therefore gates both latch outputs: on = en latched AND vddl present, adapt = auto
-latched AND on, onb and fixed their complements. The detector does more than gate the outputs: while
-vddl is below its trip point it resets both latches to off and fixed, and that trip point is ratioed
-against replicas of a latch pull-down and PMOS so that it lies above the voltage at which the latch
-can be written, at every corner. A slow vddl ramp or a brown-out therefore never leaves a latch in
-its power-up state. The gates are static CMOS, so the control draws no current but the detector's
-0.2 uA while vddl is up.
+Ports vdd vss vddl en auto on onb adapt fixed, every output in the vdd domain. en and auto each
+drive a ratioed sg13_hv input stage: a set path of eight 10/0.45 um NMOS against a 0.3/2 um PMOS
+load, then an inverter skewed to switch near 0.8 V. The plan drew a cross-coupled latch behind
+sg13_lv inverters here; its 0.75 uA side held the receiver's operating point near 0 V through the
+solver's gmin steps and lost it in a dozen runs (doc/failures.md), and a latch keeps a state
+without vddl that a ratioed stage cannot have. The stages draw their load's 9 to 26 uA only while
+their input is high and the receiver on: en's set path has an enable on vddl-present, auto's an
+enable on en, so power-down draws nothing whatever en and auto do. A vddl-present detector in the
+vdd domain (six sg13_hv NMOS in series gated by vddl against a long PMOS pull-up of about 0.2 uA,
+with hysteresis) opens en's set path and gates the outputs: on = en AND vddl present, adapt = auto
+AND on, onb and fixed their complements. Its NMOS are at the set paths' L and run at twelve times
+a set path's current density where that stage switches, so the detector's trip lies 84 to 131 mV
+above the vddl that switches an input stage (extracted, five corners, `signoff run
+signoff/autia_ctrl.toml`): a slow vddl ramp or a brown-out never leaves the receiver on a half-read
+en. The gates are static CMOS, so in power-down the control draws only the detector's 0.2 uA.
 
 ### Power-down
 
@@ -240,7 +242,7 @@ pattern uses fixed mode.
 |---|---|
 | supply current in power-down, vdd and vddl, dark and with 40 and 400 uA of light | <= 1 uA at tt, <= 5 uA |
 | photodiode pin in power-down, with light | within 0.1 V of vss |
-| vddl absent with vdd up, from either latch state; vddl rising after vdd; vddl dropped while on | power-down, same current |
+| vddl absent with vdd up, from the input stages set on (en and auto left high) and set off; vddl rising after vdd; vddl dropped while on | power-down, same current |
 | wake-up, en high to PRBS7 decided right with margin >= 10 mV | <= 5 us fixed, <= 20 us adaptive |
 | en toggled off and on during data | the receiver starts again every time |
 | adaptive mode, PRBS7 at 0 to 24 uA and 0 to 400 uA | 0 errors, margin >= 10 mV |
@@ -294,7 +296,7 @@ branch's current after start, and holds the planted start-up fault.
 | autia_bias | layout/autia_bias.tcl | 213.7 x 136.4 | the core unit in the middle of its eight multiples (3 x 3), the tops on pgate in one row, the ibp tops between the threshold mirror's in the cascode row, the threshold rsil array with a dummy bar at both ends | start-up from the dead state; start-up branch off after start |
 | autia_post | layout/autia_post.tcl | 237.5 x 191.2 | pair units ABAB, tails and cascodes ABBA, loads and tail resistors interleaved with end dummies | gain at 10 MHz |
 | autia_sf | layout/autia_sf.tcl | 138.5 x 100.5 | follower and sink units ABBA, sink resistors interleaved with end dummies | bandwidth into 200 fF |
-| autia_ctrl | layout/autia_ctrl.tcl | 83.6 x 121.2 | the latch and detector PMOS one size in one column, the detector NMOS at the pull-downs' L in one row | states and currents with vddl present, absent, rising and dropped; trip above the write level |
+| autia_ctrl | layout/autia_ctrl.tcl | 93.3 x 103.9 | the set paths' sixteen 10 um units in one row, the detector NMOS at their L in the next, the detector's long PMOS in one column | states and currents with vddl present, absent, rising and dropped; trip above the input stages' switching level |
 | autia_dl | layout/autia_dl.tcl | 266.3 x 202.8 | sense pair halves ABBA, loads ABBA, sense resistor chains interleaved with end dummies, clamp copies one finger of the wide sink on its source | floor, ceiling, time constant, preset, offset, fixed-mode currents, power |
 
 The macro, layout/autia_rx.tcl, places the six drawn blocks inside a vdd and vss ring and joins

@@ -621,6 +621,25 @@ failed for noise at tt and ff_cold, zin at ff_cold, thd at tt and five of the of
 mismatch samples (tt 29 and 33, ff_cold 28, 33 and 44). Nodesets on the latch and control output
 nodes were tried and did not help, nor did taking on from the latches' strongly driven side (a
 NOR of en_qb and absent, tried on the schematic in the 40 uA power-down entry case at tt without
-the .ic). Not fixed yet:
-the latches' weak nodes must resolve at a large gmin, which needs a stronger latch together with a
-detector ratioed to it, or a small-signal point taken from the transient's end.
+the .ic). Fixed by the next note.
+
+## Control's latches replaced by ratioed input stages (autia_ctrl)
+
+Cause of the two notes above: each latch held one node up with 0.75 uA, and under the solver's
+gmin steps that node stays near 0 V until gmin is small, so the receiver switches modes late in
+the homotopy and the step fails. Any bistable stage with a weak side has this. Fix: en and auto
+each drive a ratioed inverter, not a latch: a set path of eight 10/0.45 um NMOS against a 0.3/2 um
+PMOS load (9 to 26 uA over the corners, drawn only while the input is high and vddl present), then
+a skewed inverter. The node has one level for each input level, so there is no state to lose
+without vddl, and the load holds it against gmin. With the schematic of this stage in the
+extracted receiver, every run that had failed (ac, zin and noise at ff_cold, noise and thd at tt,
+the five offset samples) and five that had needed the transient fallback converged by plain
+Newton or dynamic gmin stepping, without any .ic; a 0.3/4 um load still failed noise at tt, and
+0.3/10 and 0.3/40 um loads failed most of them. en's set path has an enable on present, so an en
+left high by an unpowered MCU draws nothing; auto's has an enable on en_q, so auto high draws
+nothing in power-down. The set path is 80 um wide to keep the detector's trip above the stage's
+switching level (84 to 131 mV, extracted, five corners; 88 mV worst of 20 mismatch samples;
+`signoff run signoff/autia_ctrl.toml`). The first cut failed ctrl_wrong_states at ss_hot and
+ff_hot: an unskewed output inverter left en_q halfway while vddl was just below the switching
+level; the output inverters are now skewed to switch near 0.8 V. The .ic lines on the control
+left every receiver bench except vddl.sp, where they set the stages' start.
