@@ -406,12 +406,14 @@ faults and the long runs are listed in signoff/pending.
      - The level shifters have no defined state without vddl: with vdd at 3.3 V and vddl at 0 V
        the latch keeps a random or old state, and a share of parts comes up on.
      - High
-     - A vddl-present detector in the vdd domain (six vddl-gated NMOS against a 0.2 uA pull-up,
-       with hysteresis) clears both latches and gates the outputs to off and fixed while vddl is
-       absent or low. Falling trip 76 to 118 mV above the latches' write level, extracted, five
-       corners.
-     - Rows ctrl_wrong_states, ctrl trip margin and absent current in signoff/autia_ctrl.toml; the
-       receiver's vddl rows are pending.
+     - The latches are replaced by ratioed input stages, which hold no state without vddl (the
+       latches' weak side also cost the receiver its operating point, doc/failures.md). A
+       vddl-present detector in the vdd domain (six vddl-gated NMOS against a 0.2 uA pull-up, with
+       hysteresis) opens en's set path and gates the outputs to off and fixed while vddl is absent
+       or low, also with en and auto left high by an unpowered MCU. Falling trip 84 to 131 mV above
+       the input stages' switching level, extracted, five corners.
+     - Rows ctrl_wrong_states, ctrl_trip_margin, ctrl_supply_absent in signoff/autia_ctrl.toml and
+       vddl_absent_current on the receiver; fault ctrl_detector_gate in both.
    * - M2
      - Parking outp at vss turns a follower hard on in power-down, and pulling the
        post-amplifier's outputs low draws 3.7 mA through its loads.
@@ -491,9 +493,10 @@ faults and the long runs are listed in signoff/pending.
      - A vddl detector that only gates the outputs leaves a latch in a random state; one whose trip
        is below the write level lets a half-written latch through.
      - High
-     - The detector resets both latches and its trip is ratioed to the latches' write level (76 to
-       118 mV above it, extracted).
-     - Rows in signoff/autia_ctrl.toml.
+     - No latch is left: the input stages follow their inputs, the detector opens en's set path
+       and gates the outputs, and its trip is ratioed to the stages' switching level (84 to 131
+       mV above it, extracted).
+     - Rows ctrl_trip_margin and ctrl_trip_margin_mismatch in signoff/autia_ctrl.toml.
    * - N10
      - The loop's power at 0 to 400 uA and its current in fixed mode were not budgeted.
      - Low
