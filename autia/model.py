@@ -114,6 +114,8 @@ def transistors(folder, header, netlist, root=ROOT):
     _, zin = run("zin")
     _, noise = run("noise")
     _, offset = run("offset")
+    # the adaptive level's settling from darkness to 20 uA, for the loop's time constant
+    _, acquire = run("acquire")
     thd = []
     for index, (dc, amplitude) in enumerate(design.THD_RUNS, 1):
         _, result = run("thd", f"thd_{index}", {"thd_dc": f"{dc:g}", "thd_amp": f"{amplitude:g}"})
@@ -127,6 +129,7 @@ def transistors(folder, header, netlist, root=ROOT):
         "rin_ohm": zin["rin_ohm"],
         "in_rms_ua": noise["in_rms_ua"],
         "vos_mv": offset["vos_mv"],
+        "tau_us": acquire["tau_us"],
         "thd": thd,
     }
 
@@ -138,7 +141,7 @@ def fit_parameters(blocks):
     zt, f0, q, error_db = fit.fit_response(blocks["freq"], blocks["h"], rin)
     in_psd = fit.noise_density(blocks["in_rms_ua"] * 1e-6, zt, f0, q, rin)
     params = fit.Parameters(zt=zt, f0=f0, q=q, a3=0.0, vos=blocks["vos_mv"] * 1e-3, rin=rin,
-                            in_psd=in_psd, vcm=blocks["vcm_v"])
+                            in_psd=in_psd, vcm=blocks["vcm_v"], tau=blocks["tau_us"] * 1e-6)
     params = params._replace(a3=fit.fit_compression(blocks["thd"], params))
     return params, error_db
 
@@ -189,6 +192,7 @@ def main(argv=None):
         ("vos_mv", params.vos * 1e3),
         ("rin_ohm", params.rin),
         ("fit_error_db", error_db),
+        ("loop_tau_us", params.tau * 1e6),
     ]
     try:
         post.check_finite(figures)

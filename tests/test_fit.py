@@ -174,3 +174,27 @@ def test_card_names_every_parameter():
     assert card.startswith(".model autia_fit autia ")
     for name in fit.Parameters._fields:
         assert f" {name}=" in card
+
+
+# FIRST ORDER
+
+def test_first_order_recovers_a_known_settling():
+    time = np.linspace(0, 20e-6, 2001)
+    x = 0.004 + (0.02 - 0.004) * np.exp(-time / 1.5e-6)
+    tau, final = fit.first_order(time, x, 0.0)
+    assert tau == pytest.approx(1.5e-6, rel=1e-3)
+    assert final == pytest.approx(0.004, abs=1e-6)
+
+
+@pytest.mark.parametrize("garble", ["ramp", "unsettled", "nan"])
+def test_first_order_refuses_a_garbled_record(garble):
+    time = np.linspace(0, 20e-6, 2001)
+    x = 0.02 * np.exp(-time / 1.5e-6)
+    if garble == "ramp":
+        x = 0.02 - 1e3 * time
+    elif garble == "unsettled":
+        x = 0.02 * np.exp(-time / 40e-6)
+    else:
+        x[100] = np.nan
+    with pytest.raises((fit.FitError, measure.MeasureError)):
+        fit.first_order(time, x, 0.0)

@@ -105,3 +105,45 @@ def test_simulate_fails_on_a_broken_deck(quiet_init):
     with pytest.raises(model.SimulationError):
         model.simulate("broken\nN1 a b c d nomodel\n.control\nop\n.endc\n.end\n",
                        quiet_init / "broken")
+
+
+# ADAPTIVE LEVEL
+
+def _adaptive_run(folder, params, light_on, tstop):
+    """The model in adaptive mode: dark, then a DC photocurrent from light_on; outp - outn."""
+    deck = "\n".join([
+        "autia model: adaptive level against a light step",
+        params.card(),
+        f".include {design.PHOTODIODE}",
+        f"Ipd pd 0 pwl(0 0 {light_on:g} 0 {light_on + 10e-9:g} 20u)",
+        "Xpd pd iin 0 photodiode noisy=0",
+        "Ven en 0 1.2",
+        "Vauto auto 0 1.2",
+        "N1 iin outp outn 0 en auto autia_fit",
+        "Xload outp outn comparator_load",
+        ".control",
+        f"pre_osdi {OSDI}",
+        f"tran 10n {tstop:g} 0 10n",
+        "let vdiff = v(outp) - v(outn)",
+        "write adaptive.raw vdiff",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    model.simulate(deck, folder)
+    plot = rawfile.read(folder / "adaptive.raw")[0]
+    return np.real(plot["time"]), np.real(plot["vdiff"])
+
+
+def test_model_adaptive_level_settles_as_a_first_order(quiet_init):
+    params = PARAMS._replace(vos=0.0, tau=2e-6)
+    time, vdiff = _adaptive_run(quiet_init / "step", params, 1e-6, 21e-6)
+    tau, final = fit.first_order(time, vdiff, 1.1e-6)
+    assert tau == pytest.approx(2e-6, rel=0.05)
+    assert final == pytest.approx(0.0, abs=1e-4)
+
+
+def test_model_adaptive_level_stops_at_its_floor_in_the_dark(quiet_init):
+    params = PARAMS._replace(vos=0.0, tau=2e-6)
+    time, vdiff = _adaptive_run(quiet_init / "dark", params, 30e-6, 20e-6)
+    # dark: the level stands at its floor, so the output reads a clear zero of Zt x Ifloor
+    assert vdiff[-1] == pytest.approx(-params.zt * params.ifloor, rel=0.01)
