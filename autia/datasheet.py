@@ -34,7 +34,7 @@ PORTS = (
 COMPARATOR_LOAD = 200e-15  # per output, F
 PNG_LIMIT = 100_000  # bytes
 THD_HEADER = ["corner", "dc_ua", "amplitude_ua_pp", "thd_dbc"]
-FIT_KEYS = ("zt", "f0", "q", "a3", "vos", "rin", "in_psd", "vcm", "iref")
+FIT_KEYS = ("zt", "f0", "q", "a3", "vos", "rin", "in_psd", "vcm", "iref", "tau")
 LEVEL_FIGURES = ("threshold_ua", "iin_v")
 MODEL_FIGURES = ("bw_mhz", "transistor_bw_mhz", "bw_err_pct", "zt_db", "transistor_zt_db",
                  "fit_error_db")
@@ -523,6 +523,37 @@ def levels_table(levels, corner_names):
     return lines
 
 
+MODE_ROWS = ("powerdown_current", "wakeup_fixed", "wakeup_adaptive", "adaptive_extra_power",
+             "adaptive_small_margin", "adaptive_large_margin")
+
+
+def modes_table(rows):
+    """The three modes with their current or extra power, wake-up time and range, from the
+    mode rows' values at every corner they hold."""
+    found = {name: row_by_name(rows, name) for name in MODE_ROWS}
+    spreads = {name: spread(row) for name, row in found.items()}
+
+    def typical_and_worst(name, worst):
+        value = spreads[name]
+        typical = " to ".join(number(v) for v in dict.fromkeys(value.typical)) or "-"
+        if worst == "max":
+            return f"{typical} typ, {number(value.high)} max ({value.high_corner})"
+        return f"{typical} typ, {number(value.low)} min ({value.low_corner})"
+
+    least_margin = min(spreads["adaptive_small_margin"].low, spreads["adaptive_large_margin"].low)
+    return [
+        "| mode | en | auto | supply | wake-up from en (us) | photocurrent |",
+        "|---|---|---|---|---|---|",
+        f"| power-down | low | any | vdd {typical_and_worst('powerdown_current', 'max')} uA, dark "
+        "to 400 uA of light | | any; the pin held within 0.1 V of vss |",
+        f"| fixed | high | low | the power row above | {typical_and_worst('wakeup_fixed', 'max')} "
+        "| 0 to 40 uA against the 20 uA reference |",
+        f"| adaptive | high | high | {typical_and_worst('adaptive_extra_power', 'max')} mW more "
+        f"than fixed | {typical_and_worst('wakeup_adaptive', 'max')} | 0 to 24 uA up to 0 to 400 uA "
+        f"of DC-balanced data, margin {number(least_margin)} mV or more |",
+    ]
+
+
 def electrical_table(rows, sources, corner_names):
     lines = ["| row | description | conditions | min | typ (tt) | max | limit | unit | source | status |",
              "|---|---|---|---|---|---|---|---|---|---|"]
@@ -581,6 +612,7 @@ def build(run, doc, config=CONFIG, command=COMMAND):
     # WAVEFORMS
     spec = run / "spec"
     ac = {c: attempt(transimpedance, spec / "ac" / c) for c in corner_names}
+    modes_lines = attempt(modes_table, rows) if rows else None
     levels = {c: attempt(read_figures, spec / "ac" / c / "post.log") for c in corner_names}
     levels_lines = attempt(levels_table, levels, corner_names) \
         if all(found is not None for found in levels.values()) else None
@@ -679,7 +711,7 @@ def build(run, doc, config=CONFIG, command=COMMAND):
                         "|---|---|" + "---|" * len(corner_names)]
     scales = (("zt", "Ohm", 1), ("f0", "MHz", 1e-6), ("q", "", 1), ("a3", "1/V^2", 1),
               ("vos", "mV", 1e3), ("rin", "Ohm", 1), ("in_psd", "pA/sqrt(Hz)", None),
-              ("vcm", "V", 1), ("iref", "uA", 1e6))
+              ("vcm", "V", 1), ("iref", "uA", 1e6), ("tau", "us", 1e6))
     for key, unit, scale in scales:
         cells = [number(np.sqrt(fits[c][0][key]) * 1e12 if scale is None else fits[c][0][key] * scale)
                  for c in corner_names]
@@ -713,6 +745,7 @@ def build(run, doc, config=CONFIG, command=COMMAND):
         "project_table": "\n".join(
             electrical_table([row for row in rows if row.project], sources, corner_names)),
         "levels_table": "\n".join(levels_lines),
+        "modes_table": "\n".join(modes_lines),
         "ac_raw": raw("ac", "ac.raw"),
         "ac_source": sources_ac,
         "zin_raw": raw("zin", "zin.raw"),

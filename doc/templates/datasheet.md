@@ -57,6 +57,19 @@ $specification_table
 
 $project_table
 
+### Modes
+
+en and auto come from the MCU's 1.2 V core domain (vddl). From the mode rows above, at every
+corner they hold:
+
+$modes_table
+
+Choose the adaptive level for DC-balanced data (8b10b, Manchester, scrambled links), whose mean
+photocurrent is the middle of the eye: it takes links from 0 to 24 uA up to 0 to 400 uA and
+leaves the reference current's error out of the offset, and a dark fibre reads a steady zero.
+Choose the fixed 20 uA reference for data that is not balanced, such as an encoder's slow or
+long-constant patterns, where the mean says nothing about the middle of the eye.
+
 ### Decision threshold and input level
 
 The decision threshold is the photocurrent at which outp - outn crosses zero, found from the

@@ -9,3 +9,9 @@
 | bandwidth with 0.75 pF on iin | at least 250 | 290.5 | MHz | ss_hot cpad=0.75p | 290.5 | 370.5 | met on the schematic |
 | output common mode | at least 1 | 1.25 | V | ss_hot | 1.25 | 1.625 | met on the schematic |
 | output common mode | at most 2 | 1.625 | V | tt | 1.25 | 1.625 | met on the schematic |
+| vdd current with en low | at most 5 | 0.19 | uA | tt | 0.11 | 0.19 | met on the schematic |
+| fixed mode: en high to PRBS7 decided right | at most 5 | 0.52 | us | ss_hot | 0.47 | 0.52 | met on the schematic |
+| adaptive mode: en high to PRBS7 decided right | at most 20 | 0.41 | us | ss_hot | 0.35 | 0.41 | met on the schematic |
+| supply power in adaptive mode over fixed mode | at most 0.5 | 0.097 | mW | tt | 0.097 | 0.097 | met on the schematic |
+| adaptive mode, 0 to 24 uA PRBS7, eye margin | at least 10 | 12.5 | mV | ss_hot | 12.5 | 18.4 | met on the schematic |
+| adaptive mode, 0 to 400 uA PRBS7, eye margin | at least 10 | 205.9 | mV | ss_hot | 205.9 | 311 | met on the schematic |
