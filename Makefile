@@ -102,6 +102,7 @@ build/layout/%.gds: FORCE
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl > build/layout/$*.log 2>&1 \
 	  || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@ >> build/layout/$*.log
 
 # KLayout's Python (PYTHON_EXE) draws the pictures with the kit's layer colours
 layout-png: layout

@@ -16,6 +16,12 @@ Ipda pda 0 dc 20u
 Xpda pda iina 0 photodiode
 Xloada outpa outna comparator_load
 
+* the vddl detector's nodes, as a first guess of the operating point only: the solver then
+* finds the detector's own levels, which its hysteresis and the leakage-held inner nodes of
+* its hysteresis branch otherwise keep it from finding in some mismatch samples
+.nodeset v(xf.xctrl.present)={vdd} v(xf.xctrl.sense)=0 v(xf.xctrl.hysteresis1)={vdd} v(xf.xctrl.hysteresis2)={vdd}
+.nodeset v(xa.xctrl.present)={vdd} v(xa.xctrl.sense)=0 v(xa.xctrl.hysteresis1)={vdd} v(xa.xctrl.hysteresis2)={vdd}
+
 .control
 save xa.xbias.nr vrep#branch vddf vddlf vdda vddla vddf#branch vddlf#branch vdda#branch vddla#branch
 tran 10n 2u 0 100n

@@ -35,6 +35,14 @@ Ipd4 pd4 0 dc 40u
 Xpd4 pd4 iin4 0 photodiode
 Xload4 outp4 outn4 comparator_load
 
+* the vddl detector's nodes, as a first guess of the operating point only: the solver then
+* finds the detector's own levels, which its hysteresis and the leakage-held inner nodes of
+* its hysteresis branch otherwise keep it from finding in some mismatch samples
+.nodeset v(x1.xctrl.present)={vdd} v(x1.xctrl.sense)=0 v(x1.xctrl.hysteresis1)={vdd} v(x1.xctrl.hysteresis2)={vdd}
+.nodeset v(x2.xctrl.present)={vdd} v(x2.xctrl.sense)=0 v(x2.xctrl.hysteresis1)={vdd} v(x2.xctrl.hysteresis2)={vdd}
+.nodeset v(x3.xctrl.present)={vdd} v(x3.xctrl.sense)=0 v(x3.xctrl.hysteresis1)={vdd} v(x3.xctrl.hysteresis2)={vdd}
+.nodeset v(x4.xctrl.present)={vdd} v(x4.xctrl.sense)=0 v(x4.xctrl.hysteresis1)={vdd} v(x4.xctrl.hysteresis2)={vdd}
+
 .control
 save vdd1#branch vdd2#branch vdd3#branch vdd4#branch vddl1#branch vddl2#branch vddl3#branch
 + vddl4#branch iin1 iin2 iin3 outp1 outn1 outp2 outn2 outp3 outn3

@@ -31,6 +31,13 @@ Xpd3 pd3 iin3 0 photodiode
 Xload3 outp3 outn3 comparator_load
 .ic v(x3.xbias.ngate)=0 v(x3.xbias.pgate)={vdd}
 
+* the vddl detector's nodes, as a first guess of the operating point only: the solver then
+* finds the detector's own levels, which its hysteresis and the leakage-held inner nodes of
+* its hysteresis branch otherwise keep it from finding in some mismatch samples
+.nodeset v(x1.xctrl.present)={vdd} v(x1.xctrl.sense)=0 v(x1.xctrl.hysteresis1)={vdd} v(x1.xctrl.hysteresis2)={vdd}
+.nodeset v(x2.xctrl.present)={vdd} v(x2.xctrl.sense)=0 v(x2.xctrl.hysteresis1)={vdd} v(x2.xctrl.hysteresis2)={vdd}
+.nodeset v(x3.xctrl.present)={vdd} v(x3.xctrl.sense)=0 v(x3.xctrl.hysteresis1)={vdd} v(x3.xctrl.hysteresis2)={vdd}
+
 .control
 save vfast vslow vdead vrep#branch vrst#branch vfast#branch vslow#branch vdead#branch
 save x1.xbias.nr x1.xbias.st_a x1.xbias.st_b x2.xbias.nr x2.xbias.st_a x2.xbias.st_b

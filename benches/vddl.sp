@@ -44,6 +44,14 @@ Xload4 outp4 outn4 comparator_load
 .ic v(x3.xctrl.en_q)=0 v(x3.xctrl.en_qb)={vdd} v(x3.xctrl.auto_q)=0 v(x3.xctrl.auto_qb)={vdd}
 .ic v(x4.xctrl.en_q)={vdd} v(x4.xctrl.en_qb)=0 v(x4.xctrl.auto_q)=0 v(x4.xctrl.auto_qb)={vdd}
 
+* the vddl detector's nodes, as a first guess of the operating point only: the solver then
+* finds the detector's own levels, which its hysteresis and the leakage-held inner nodes of
+* its hysteresis branch otherwise keep it from finding in some mismatch samples
+.nodeset v(x1.xctrl.present)=0 v(x1.xctrl.sense)={vdd} v(x1.xctrl.hysteresis1)={vdd} v(x1.xctrl.hysteresis2)={vdd}
+.nodeset v(x2.xctrl.present)=0 v(x2.xctrl.sense)={vdd} v(x2.xctrl.hysteresis1)={vdd} v(x2.xctrl.hysteresis2)={vdd}
+.nodeset v(x3.xctrl.present)=0 v(x3.xctrl.sense)={vdd} v(x3.xctrl.hysteresis1)={vdd} v(x3.xctrl.hysteresis2)={vdd}
+.nodeset v(x4.xctrl.present)={vdd} v(x4.xctrl.sense)=0 v(x4.xctrl.hysteresis1)={vdd} v(x4.xctrl.hysteresis2)={vdd}
+
 .control
 save vdd1#branch vdd2#branch vdd3#branch vdd4#branch vddl3#branch vddl4#branch
 tran 10n 12u 0 100n

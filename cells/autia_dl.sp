@@ -53,55 +53,13 @@ XPDIODE_OFF pg adapt vdd vdd sg13_hv_pmos w=0.5u l=0.45u
 
 * SENSE
 * 21 kOhm a side: keeps the pair's 0.8 pF off the outputs and filters the data near 10 MHz
-* (24 segments a side, interleaved, dummy bars at both ends)
-XSENSE_RESISTOR_P1 outp sense_p1 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P2 sense_p1 sense_p2 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P3 sense_p2 sense_p3 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P4 sense_p3 sense_p4 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P5 sense_p4 sense_p5 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P6 sense_p5 sense_p6 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P7 sense_p6 sense_p7 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P8 sense_p7 sense_p8 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P9 sense_p8 sense_p9 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P10 sense_p9 sense_p10 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P11 sense_p10 sense_p11 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P12 sense_p11 sense_p12 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P13 sense_p12 sense_p13 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P14 sense_p13 sense_p14 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P15 sense_p14 sense_p15 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P16 sense_p15 sense_p16 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P17 sense_p16 sense_p17 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P18 sense_p17 sense_p18 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P19 sense_p18 sense_p19 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P20 sense_p19 sense_p20 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P21 sense_p20 sense_p21 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P22 sense_p21 sense_p22 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P23 sense_p22 sense_p23 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_P24 sense_p23 sense_p vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N1 outn sense_n1 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N2 sense_n1 sense_n2 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N3 sense_n2 sense_n3 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N4 sense_n3 sense_n4 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N5 sense_n4 sense_n5 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N6 sense_n5 sense_n6 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N7 sense_n6 sense_n7 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N8 sense_n7 sense_n8 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N9 sense_n8 sense_n9 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N10 sense_n9 sense_n10 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N11 sense_n10 sense_n11 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N12 sense_n11 sense_n12 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N13 sense_n12 sense_n13 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N14 sense_n13 sense_n14 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N15 sense_n14 sense_n15 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N16 sense_n15 sense_n16 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N17 sense_n16 sense_n17 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N18 sense_n17 sense_n18 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N19 sense_n18 sense_n19 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N20 sense_n19 sense_n20 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N21 sense_n20 sense_n21 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N22 sense_n21 sense_n22 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N23 sense_n22 sense_n23 vss rsil w=0.5u l=64.21u b=0
-XSENSE_RESISTOR_N24 sense_n23 sense_n vss rsil w=0.5u l=64.21u b=0
+* (2 segments a side, interleaved, dummy bars at both ends). rppd, not rsil: 21 kOhm of rsil is
+* 770 um2 a side, whose distributed capacitance took 9 MHz off the receiver's bandwidth at ss_hot,
+* and 7 kOhm of it damped the chain's peaking and took more.
+XSENSE_RESISTOR_P1 outp sense_p1 vss rppd w=0.5u l=20.6u b=0
+XSENSE_RESISTOR_P2 sense_p1 sense_p vss rppd w=0.5u l=20.6u b=0
+XSENSE_RESISTOR_N1 outn sense_n1 vss rppd w=0.5u l=20.6u b=0
+XSENSE_RESISTOR_N2 sense_n1 sense_n vss rppd w=0.5u l=20.6u b=0
 * 2 units, 1.1 uA at tt: gm_s 11 uS
 XTAIL tail pg vdd vdd sg13_hv_pmos w=2u l=2u ng=2
 * 400 um2 a side in weak inversion, 0.5 mV offset sigma with the loads; outp on the diode side,

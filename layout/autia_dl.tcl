@@ -338,7 +338,7 @@ proc build {} {
     for {set i 0} {$i < $sense_count} {incr i} {
         if {$i % 4 == 0 || $i % 4 == 3} {lappend p $i} else {lappend n $i}
     }
-    set sense_cell [device rsil w $sense_w l $sense_l guard 0 bar 0]
+    set sense_cell [device rppd w $sense_w l $sense_l guard 0 bar 0]
     bars $sense_cell $sense_l $sense_pitch $x_sense $y_bars -1 \
         [list $p {outp sense_p} $n {outn sense_n}] bars_low above
     bar_dummies $sense_cell $x_sense $sense_count $sense_pitch $y_bars [expr {$sense_l / 2.0 + 0.2}] bars_low
