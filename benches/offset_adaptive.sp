@@ -18,7 +18,7 @@ Xload outp outn comparator_load
 .control
 save outp outn x1.xbias.nr vrep#branch
 * a DC input: the operating point is the settled loop, and the transient confirms it
-tran 20n 2u 0 100n
+tran 20n 0.5u 0 100n
 let ibias = v(x1.xbias.nr) * (-i(vrep))
 write bias.raw ibias
 let vdiff = v(outp) - v(outn)

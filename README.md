@@ -254,21 +254,30 @@ pattern uses fixed mode.
 
 The control, the loop and the power-down switches in the bias, the core and the followers are
 built, drawn DRC and LVS clean, and each block is signed off alone by its own configuration on its
-extracted layout (signoff/autia_ctrl.toml, signoff/autia_dl.toml and the others). The receiver
-instantiates them, and every locked row is judged in fixed mode on the receiver with all six
-blocks extracted. The receiver's mode benches (benches/powerdown.sp, vddl.sp, wakeup.sp,
-wakeup_adaptive.sp, adaptive_small.sp, adaptive_large.sp, light_back.sp, acquire.sp,
-offset_adaptive.sp, power_adaptive.sp) and their post scripts are written, but their rows are not
-yet run at the five corners, so they stand in signoff/pending with the two mode faults and the long
-runs. Only the power-down deck has been run on the receiver so far (tt, extracted), to check that
-it converges.
+extracted layout. The receiver's mode benches and rows are in signoff/autia.toml and run at the
+five corners on the receiver with all six blocks extracted. Figures from an interrupted `signoff
+run signoff/autia.toml` (extracted, five corners, with the loop's earlier rsil sense chains; the
+rppd chains came after it):
 
-The control's latches still cost the receiver its operating point in some runs (ac, zin and noise
-at ff_cold, noise and thd at tt, five offset samples), so those locked rows get no value and the
-sign-off fails until the latches resolve at a large gmin (doc/failures.md). Every receiver bench sets the control's latch nodes with .ic to the state that its en and auto
-write, for the operating point only. Without it the solver's gmin steps hold the latches' weak
-nodes near 0 V until gmin is small, and the receiver then fails to switch on within one step
-(doc/failures.md).
+| row | limit | worst | where |
+|---|---|---|---|
+| power-down vdd current, dark and lit | 5 uA (1 uA at tt) | 0.31 uA (0.19 at tt) | ff_cold |
+| power-down entry, 2 us after en falls | 5 uA | 0.32 uA | ff_cold |
+| photodiode pin in power-down | 0.1 V | 40.8 mV | ss_hot |
+| vddl absent, rising, dropped | 5 uA | 3.10 uA, while vddl rises | tt |
+| wake-up, fixed | 5 us | 0.62 us | ss_hot |
+| wake-up, adaptive | 20 us | 0.44 us | ff_hot |
+| adaptive 0 to 24 uA, margin | 10 mV | 12.1 mV | ss_cold |
+| adaptive 0 to 400 uA, margin | 10 mV | 206 mV | ss_cold |
+| dark fibre | below -2 mV | -9.1 mV | ss_cold |
+| light back after darkness | 10 us | 4.3 ns | tt |
+| extra power, adaptive | 0.5 mW | 0.097 mW | tt |
+
+The vddl bench at ff_cold and some adaptive offset samples lost their operating point in that
+run; the benches now guess the vddl detector's nodes (doc/failures.md), which mended the one
+fixed-mode offset sample that had failed. The 0 to 24 uA margin is thin at ss_cold and ff_cold
+(12.1 and 13.0 mV against 10 mV). The long adaptive runs (PRBS15, 8b10b-like patterns, the swing
+sweep) are not built; they stand in signoff/pending.
 
 ## Model
 

@@ -643,3 +643,35 @@ switching level (84 to 131 mV, extracted, five corners; 88 mV worst of 20 mismat
 ff_hot: an unskewed output inverter left en_q halfway while vddl was just below the switching
 level; the output inverters are now skewed to switch near 0.8 V. The .ic lines on the control
 left every receiver bench except vddl.sp, where they set the stages' start.
+
+## Bias drew 13 uA for tens of us after power-down (autia_bias)
+
+The receiver's power-down bench read 13.3 uA from vdd 2 us after en fell with 40 uA of light
+(row powerdown_entry_current, 5 uA), and the vddl bench 10 uA decaying over 12 us: the bias's
+steady power-down current is 0.19 uA. Splitting vdd by block put all of it in the bias. The
+cascode bias's diode (ncascode) and the threshold device's gate (threshold_drain) keep their
+charge in weak inversion once the mirror stops, so the pcascode sink and the threshold follower
+go on conducting from vdd. Fix: both nodes are pulled to vss by 1/0.45 um NMOS on onb; 2 us after
+en falls the bias then draws 5 nA, and the receiver 0.20 uA at tt (`signoff sim
+signoff/autia.toml powerdown --corner tt`).
+
+## Loop's sense resistors took 9 MHz off the receiver (autia_dl)
+
+With the loop in the receiver the ac bench read 257.7 MHz at ss_hot against 266.7 MHz with the
+loop's taps cut, and the flat macro 248.7 MHz against the 250 MHz row. The cost was the 21 kOhm
+rsil chains on outp and outn: 24 bars of 0.5 x 64 um a side, whose own capacitance loads the
+outputs. A 7 kOhm rsil chain (8 bars) was tried and read 253.2 MHz: the pair's 0.8 pF behind less
+resistance damps the chain's peaking (0.63 to 0.39 dB). Fix: 21 kOhm of rppd on two 0.5 x 20.6
+um bars a side; Magic writes rppd without its EXTBlock layer, so layout/extblock.py adds it after
+Magic for every GDS. The ac bench then reads 262.5 MHz at ss_hot and the macro 253.0 MHz
+(extracted, `signoff run signoff/autia_rx.toml`); the loop alone still signs off at five corners.
+
+## Operating point lost in a few mismatch samples (benches/*.sp)
+
+Once the control had no latch, the full run still lost the operating point in one fixed-mode
+offset sample (ff_hot, sample 6), in the vddl bench at ff_cold and in some adaptive offset samples
+at tt; ngspice named the vddl detector's hysteresis branch (x1.xctrl.hysteresis1), whose inner
+nodes carry no current while vddl is present. itl1, gminsteps and srcsteps did not help. Fix: every
+receiver bench gives the detector's nodes a .nodeset, a first guess only, at the levels that its
+vddl sets (present and the branch at vdd, sense at 0 V with vddl up; the other way round with
+vddl absent); ff_hot sample 6 then converges by plain Newton, and eight ff_hot samples run.
