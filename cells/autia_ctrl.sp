@@ -47,7 +47,7 @@ XAUTO_Q_P auto_q auto_qb vdd vdd sg13_hv_pmos w=0.3u l=2u
 * Six narrow NMOS at the set paths' L in series (0.19 squares) against four 0.3/40 um PMOS in
 * series (0.19 uA): about 1 uA a square at the trip, twelve times a set path's density where its
 * stage switches (15.6 uA on 178 squares), so that the trip lies above the vddl that switches an
-* input stage, by 84 to 131 mV with vddl falling at 0.12 V/us (extracted layout, five corners).
+* input stage, by 75 to 124 mV with vddl falling at 0.12 V/us (extracted layout, five corners).
 XDETECT1 sense vddl detect1 vss sg13_hv_nmos w=0.5u l=0.45u
 XDETECT2 detect1 vddl detect2 vss sg13_hv_nmos w=0.5u l=0.45u
 XDETECT3 detect2 vddl detect3 vss sg13_hv_nmos w=0.5u l=0.45u
@@ -68,7 +68,9 @@ XHYSTERESIS_SWITCH sense present hysteresis2 vdd sg13_hv_pmos w=0.5u l=0.4u
 * Skewed low, so that sense rises less before a falling vddl is seen: this shortens the lag that
 * the 0.2 uA pull-up on the sense node's 20 fF of wiring adds to the falling trip.
 XPRESENT_N present sense vss vss sg13_hv_nmos w=2u l=0.45u
-XPRESENT_P present sense vdd vdd sg13_hv_pmos w=0.3u l=2u
+* 0.3/8 um: its crossbar current while sense passes slowly through the threshold, as vddl rises,
+* stays near 5 uA at ff_cold; 0.3/2 um drew 5.1 uA from the receiver over a 0.5 us window there
+XPRESENT_P present sense vdd vdd sg13_hv_pmos w=0.3u l=8u
 
 * OUTPUTS
 * on = en and vddl present

@@ -410,7 +410,7 @@ faults and the long runs are listed in signoff/pending.
        latches' weak side also cost the receiver its operating point, doc/failures.md). A
        vddl-present detector in the vdd domain (six vddl-gated NMOS against a 0.2 uA pull-up, with
        hysteresis) opens en's set path and gates the outputs to off and fixed while vddl is absent
-       or low, also with en and auto left high by an unpowered MCU. Falling trip 84 to 131 mV above
+       or low, also with en and auto left high by an unpowered MCU. Falling trip 75 to 124 mV above
        the input stages' switching level, extracted, five corners.
      - Rows ctrl_wrong_states, ctrl_trip_margin, ctrl_supply_absent in signoff/autia_ctrl.toml and
        vddl_absent_current on the receiver; fault ctrl_detector_gate in both.
@@ -494,7 +494,7 @@ faults and the long runs are listed in signoff/pending.
        is below the write level lets a half-written latch through.
      - High
      - No latch is left: the input stages follow their inputs, the detector opens en's set path
-       and gates the outputs, and its trip is ratioed to the stages' switching level (84 to 131
+       and gates the outputs, and its trip is ratioed to the stages' switching level (75 to 124
        mV above it, extracted).
      - Rows ctrl_trip_margin and ctrl_trip_margin_mismatch in signoff/autia_ctrl.toml.
    * - N10

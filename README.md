@@ -145,7 +145,7 @@ enable on en, so power-down draws nothing whatever en and auto do. A vddl-presen
 vdd domain (six sg13_hv NMOS in series gated by vddl against a long PMOS pull-up of about 0.2 uA,
 with hysteresis) opens en's set path and gates the outputs: on = en AND vddl present, adapt = auto
 AND on, onb and fixed their complements. Its NMOS are at the set paths' L and run at twelve times
-a set path's current density where that stage switches, so the detector's trip lies 84 to 131 mV
+a set path's current density where that stage switches, so the detector's trip lies 75 to 124 mV
 above the vddl that switches an input stage (extracted, five corners, `signoff run
 signoff/autia_ctrl.toml`): a slow vddl ramp or a brown-out never leaves the receiver on a half-read
 en. The gates are static CMOS, so in power-down the control draws only the detector's 0.2 uA.

@@ -638,7 +638,7 @@ Newton or dynamic gmin stepping, without any .ic; a 0.3/4 um load still failed n
 0.3/10 and 0.3/40 um loads failed most of them. en's set path has an enable on present, so an en
 left high by an unpowered MCU draws nothing; auto's has an enable on en_q, so auto high draws
 nothing in power-down. The set path is 80 um wide to keep the detector's trip above the stage's
-switching level (84 to 131 mV, extracted, five corners; 88 mV worst of 20 mismatch samples;
+switching level (75 to 124 mV, extracted, five corners; 82 mV worst of 20 mismatch samples;
 `signoff run signoff/autia_ctrl.toml`). The first cut failed ctrl_wrong_states at ss_hot and
 ff_hot: an unskewed output inverter left en_q halfway while vddl was just below the switching
 level; the output inverters are now skewed to switch near 0.8 V. The .ic lines on the control
@@ -675,3 +675,11 @@ nodes carry no current while vddl is present. itl1, gminsteps and srcsteps did n
 receiver bench gives the detector's nodes a .nodeset, a first guess only, at the levels that its
 vddl sets (present and the branch at vdd, sense at 0 V with vddl up; the other way round with
 vddl absent); ff_hot sample 6 then converges by plain Newton, and eight ff_hot samples run.
+
+## vddl rising drew 5.1 uA at ff_cold (autia_ctrl)
+
+With the operating point found, the receiver's vddl bench read 5.14 uA at ff_cold over the worst
+0.5 us window while vddl rose after vdd, against the 5 uA row: the detector's output inverter
+(2/0.45 um NMOS against a 0.3/2 um PMOS) conducted through while sense passed slowly through its
+threshold. Fix: a 0.3/8 um PMOS; the control alone still signs off, its trip now 75 to 124 mV
+above the input stages' switching level (`signoff run signoff/autia_ctrl.toml`).
