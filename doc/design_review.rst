@@ -17,11 +17,12 @@ pytest functions under tests/, run by `make test`. The figures quoted come from 
 schematic of every block for R1 to R10, S1, S2 and L1, L2, L4, L5. Those of L3, L6, L7 and D1 to D4
 were run with the drawn core extracted (capacitance only) and the other blocks as schematics.
 Those of V1 to V5 and W1 to W6, G1 to G5 were run with every block extracted, unless an entry says
-otherwise. M1 to M5 and N1 to N10 concern the modes. Their cells are built and drawn, and each
+otherwise. M1 to M5 and N1 to N10 concern the modes. Their cells are built and drawn, each
 cell alone is signed off by its own configuration (signoff/autia_ctrl.toml, signoff/autia_dl.toml,
-signoff/autia_core.toml, signoff/autia_bias.toml, signoff/autia_sf.toml); the receiver's mode
-benches are written but their rows are not yet run at the five corners. Those rows, the two mode
-faults and the long runs are listed in signoff/pending.
+signoff/autia_core.toml, signoff/autia_bias.toml, signoff/autia_sf.toml), and the receiver's mode
+rows are in signoff/autia.toml at the five corners; the figures quoted for them come from an
+interrupted full run (README, Status of the modes). The vddl rows at ff_cold, the adaptive offset
+and the long runs are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -419,36 +420,36 @@ faults and the long runs are listed in signoff/pending.
        post-amplifier's outputs low draws 3.7 mA through its loads.
      - High
      - A PMOS header opens each follower's drain, then outp is parked low and outn high (autia_sf).
-     - signoff/autia_sf.toml; the receiver's power-down rows are pending.
+     - signoff/autia_sf.toml; rows powerdown_current, powerdown_output_zero.
    * - M3
      - In power-down the photodiode pin leaves the rails or draws supply current under light.
      - High
      - iin and din shorted to vss, Rb cut at its vdd end, the common-gate gates pulled low, the
        reference sink's gate switched (autia_core). Pin at -40.8 mV with 400 uA at ss_hot, core vdd
        current at most 15.5 nA at ff_hot.
-     - Row core_off_pin in signoff/autia_core.toml; the receiver's power-down rows are pending.
+     - Row core_off_pin in signoff/autia_core.toml; rows powerdown_pin, powerdown_current.
    * - M4
      - The adaptive loop's time constant was ten times too long, and its rows would not fit CI.
      - Medium
      - Cint 6.1 pF with a sense pair of 11 uS: tau 2.4 to 3.8 us at a 12 uA mean over five corners
        (extracted loop alone). Cint is preset to 16 to 24 uA of sink during a 1.7 to 2.5 us window
        on adapt's rise.
-     - Rows dl_time_constant, dl_preset, dl_window and dl_wake in signoff/autia_dl.toml; the
-       receiver's wake-up rows are pending.
+     - Rows dl_time_constant, dl_preset, dl_window and dl_wake in signoff/autia_dl.toml; rows
+       wakeup_adaptive (0.44 us worst) and wakeup_adaptive_restarts on the receiver.
    * - M5
      - Neither adding to nor replacing the 20 uA reference works as written: 0 to 24 uA cannot
        be reached by an added sink, and an unclamped replacement winds up in darkness.
      - High
      - The 20 uA sink is switched off in adaptive mode; the loop's sink is a 13-unit floor (6.1 to
        8.8 uA) plus a wide sink clamped at 247 to 361 uA, the integrator clamped by replicas.
-     - Rows dl_floor and dl_ceiling in signoff/autia_dl.toml; dark-fibre and light-back rows are
-       pending.
+     - Rows dl_floor and dl_ceiling in signoff/autia_dl.toml; rows adaptive_dark_zero and
+       adaptive_light_back on the receiver.
    * - N1
      - With one header shared by both followers, a follower's drain current found a 0.3 to 0.57 mA
        path through the other's park in power-down.
      - High
      - One header for each follower's drain (XHEAD_P, XHEAD_N).
-     - signoff/autia_sf.toml; power-down rows pending.
+     - signoff/autia_sf.toml; row powerdown_current.
    * - N2
      - The loop's sink on dref stayed on in fixed mode and doubled the reference.
      - High
@@ -470,25 +471,26 @@ faults and the long runs are listed in signoff/pending.
      - With the bias off, its output lines floated and decayed slowly, so blocks were half on.
      - Medium
      - ibc, ibp, ibf and ibd are pulled to vss while on is low.
-     - signoff/autia_bias.toml; power-down rows pending.
+     - signoff/autia_bias.toml; rows powerdown_current, powerdown_entry_current.
    * - N6
      - A dark fibre nulled against the chain's offset reads as noise, not as a zero.
      - Medium
      - A floor of about 7 uA of sink (6.1 to 8.8 uA), so a dark fibre reads a clear zero; the
        fixed reference's error no longer enters the offset.
-     - Row dl_floor; dark-fibre row pending.
+     - Row dl_floor; row adaptive_dark_zero.
    * - N7
      - At 0 to 24 uA the margin of 10 mV is thin at ss_cold with a 3 mV offset budget.
      - Medium
-     - Not yet run on the receiver; the loop alone settles within 0.19 mV at every corner.
-     - Row adaptive_small_margin pending.
+     - Run on the receiver at five corners; the loop alone settles within 0.19 mV at every
+       corner.
+     - Row adaptive_small_margin: 12.1 mV at ss_cold, 13.0 mV at ff_cold, thin.
    * - N8
      - The loop's own offset terms (mirror mismatch, finite gain, clamp leakage) enter the decision
        level.
      - Medium
      - A 400 um2 pair in weak inversion with a strong-inversion load, clamps that draw nothing at
        an operating point.
-     - Row dl_settled_offset; adaptive_offset pending.
+     - Row dl_settled_offset; adaptive_offset in signoff/pending.
    * - N9
      - A vddl detector that only gates the outputs leaves a latch in a random state; one whose trip
        is below the write level lets a half-written latch through.
@@ -502,4 +504,4 @@ faults and the long runs are listed in signoff/pending.
      - Low
      - ibd and the loop's mirror are off in fixed mode; extra power 0.036 to 0.062 mW at the 20 uA
        mean (loop alone).
-     - Row dl_power; adaptive_extra_power pending.
+     - Row dl_power; row adaptive_extra_power (0.097 mW at tt).
