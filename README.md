@@ -273,8 +273,10 @@ rppd chains came after it):
 | light back after darkness | 10 us | 4.3 ns | tt |
 | extra power, adaptive | 0.5 mW | 0.097 mW | tt |
 
-The vddl bench at ff_cold and some adaptive offset samples lost their operating point in that
-run; the benches now guess the vddl detector's nodes (doc/failures.md), which mended the one
+On a clean clone the fixed-mode offset bench still lost its operating point in three ff_cold
+mismatch samples, so the locked offset row has no value there and the sign-off fails
+(doc/failures.md). The vddl bench at ff_cold and some adaptive offset samples lost their
+operating point in the interrupted run; the benches now guess the vddl detector's nodes (doc/failures.md), which mended the one
 fixed-mode offset sample that had failed. The 0 to 24 uA margin is thin at ss_cold and ff_cold
 (12.1 and 13.0 mV against 10 mV). The long adaptive runs (PRBS15, 8b10b-like patterns, the swing
 sweep) are not built; they stand in signoff/pending.

@@ -683,3 +683,17 @@ With the operating point found, the receiver's vddl bench read 5.14 uA at ff_col
 (2/0.45 um NMOS against a 0.3/2 um PMOS) conducted through while sense passed slowly through its
 threshold. Fix: a 0.3/8 um PMOS; the control alone still signs off, its trip now 75 to 124 mV
 above the input stages' switching level (`signoff run signoff/autia_ctrl.toml`).
+
+## Operating point still lost in three ff_cold offset samples (autia_ctrl; open)
+
+On a clean clone, `.ci/run` lost the operating point of the fixed-mode offset bench in mismatch
+samples 20, 26 and 33 at ff_cold (ngspice: trouble with node x1.xctrl.auto_q), and 173 of the
+first 220 receiver runs needed ngspice's transient fallback. On sample 20's deck the control of
+the first ratioed cut (no enable on en's set path, plain output inverters, a 0.3/2 um detector
+output PMOS) converges by plain Newton, and so does the present control with any one of those
+three changes undone; the present control does not, with or without the detector's nodesets, and
+with ideal resistors in place of the loop's rppd. The control is therefore at the edge of the
+solver's reach, not held by one device: not fixed yet. The 0.3/8 um detector PMOS that tips it
+mended the vddl row at ff_cold (5.14 uA with 0.3/2 um), so undoing it alone trades one row for
+another; the next attempt is to make every control node that an output hangs on strongly driven
+in both states (the detector's sense node is held by 0.2 uA).
