@@ -533,23 +533,21 @@ def modes_table(rows):
     found = {name: row_by_name(rows, name) for name in MODE_ROWS}
     spreads = {name: spread(row) for name, row in found.items()}
 
-    def typical_and_worst(name, worst):
+    def typical_and_worst(name):
         value = spreads[name]
         typical = " to ".join(number(v) for v in dict.fromkeys(value.typical)) or "-"
-        if worst == "max":
-            return f"{typical} typ, {number(value.high)} max ({value.high_corner})"
-        return f"{typical} typ, {number(value.low)} min ({value.low_corner})"
+        return f"{typical} typ, {number(value.high)} max ({value.high_corner})"
 
     least_margin = min(spreads["adaptive_small_margin"].low, spreads["adaptive_large_margin"].low)
     return [
         "| mode | en | auto | supply | wake-up from en (us) | photocurrent |",
         "|---|---|---|---|---|---|",
-        f"| power-down | low | any | vdd {typical_and_worst('powerdown_current', 'max')} uA, dark "
+        f"| power-down | low | any | vdd {typical_and_worst('powerdown_current')} uA, dark "
         "to 400 uA of light | | any; the pin held within 0.1 V of vss |",
-        f"| fixed | high | low | the power row above | {typical_and_worst('wakeup_fixed', 'max')} "
+        f"| fixed | high | low | the power row above | {typical_and_worst('wakeup_fixed')} "
         "| 0 to 40 uA against the 20 uA reference |",
-        f"| adaptive | high | high | {typical_and_worst('adaptive_extra_power', 'max')} mW more "
-        f"than fixed | {typical_and_worst('wakeup_adaptive', 'max')} | 0 to 24 uA up to 0 to 400 uA "
+        f"| adaptive | high | high | {typical_and_worst('adaptive_extra_power')} mW more "
+        f"than fixed | {typical_and_worst('wakeup_adaptive')} | 0 to 24 uA up to 0 to 400 uA "
         f"of DC-balanced data, margin {number(least_margin)} mV or more |",
     ]
 

@@ -399,9 +399,9 @@ def post_acquire(folder):
     after = time > design.ACQUIRE_STEP_T
     if np.count_nonzero(after) < 8:
         raise PostError("acquire.raw: no record after the light step")
-    start = int(np.argmax(np.abs(vdiff - vdiff[-1]) * after))
-    step = vdiff[start] - vdiff[-1]
-    inside = (np.arange(len(time)) > start) & (np.abs(vdiff - vdiff[-1]) <= design.ACQUIRE_FIT_BELOW * abs(step))
+    distance = np.abs(vdiff - vdiff[-1])
+    start = int(np.argmax(distance * after))
+    inside = (np.arange(len(time)) > start) & (distance <= design.ACQUIRE_FIT_BELOW * distance[start])
     if not np.any(inside):
         raise PostError("acquire.raw: the level never comes within the fit's share of the step")
     tau, final = fit.first_order(time, vdiff, float(time[np.argmax(inside)]))

@@ -17,17 +17,18 @@ def main(path):
     layout = db.Layout()
     layout.read(path)
     block = layout.find_layer(*SALICIDE_BLOCK)
-    marker = layout.layer(*EXT_BLOCK)
     count = 0
-    for cell in layout.each_cell():
-        if not cell.name.startswith("rppd") or block is None:
-            continue
-        if not cell.shapes(marker).is_empty():
-            continue
-        for shape in cell.shapes(block).each():
-            cell.shapes(marker).insert(shape.polygon)
-            count += 1
-    layout.write(path)
+    if block is not None:
+        marker = layout.layer(*EXT_BLOCK)
+        for cell in layout.each_cell():
+            if not cell.name.startswith("rppd") or not cell.shapes(marker).is_empty():
+                continue
+            for shape in cell.shapes(block).each():
+                cell.shapes(marker).insert(shape.polygon)
+                count += 1
+    # a file with no rppd is left as Magic wrote it
+    if count:
+        layout.write(path)
     print(f"{path}: {count} rppd bodies marked")
 
 
