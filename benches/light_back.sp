@@ -9,10 +9,8 @@ X1 vdd 0 vddl vddl vddl iin outp outn autia_rx
 Xpd pd iin 0 photodiode
 Xload outp outn comparator_load
 
-* the vddl detector's nodes, as a first guess of the operating point only: the solver then
-* finds the detector's own levels, which its hysteresis and the leakage-held inner nodes of
-* its hysteresis branch otherwise keep it from finding in some mismatch samples
-.nodeset v(x1.xctrl.present)={vdd} v(x1.xctrl.sense)=0 v(x1.xctrl.hysteresis1)={vdd} v(x1.xctrl.hysteresis2)={vdd}
+* the solver's start: the control's levels held for the operating point, then released
+.include start_adaptive.inc
 
 .control
 save outp outn x1.xbias.nr vrep#branch

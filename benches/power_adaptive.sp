@@ -16,11 +16,23 @@ Ipda pda 0 dc 20u
 Xpda pda iina 0 photodiode
 Xloada outpa outna comparator_load
 
-* the vddl detector's nodes, as a first guess of the operating point only: the solver then
-* finds the detector's own levels, which its hysteresis and the leakage-held inner nodes of
-* its hysteresis branch otherwise keep it from finding in some mismatch samples
+* the solver's start (see start_fixed.inc): each control's levels at t = 0 held while the
+* transient's operating point is solved, released at the first time step, and first guesses of
+* a plain operating point
+.ic v(xf.xctrl.present)={vdd} v(xf.xctrl.sense)=0 v(xf.xctrl.hysteresis1)={vdd} v(xf.xctrl.hysteresis2)={vdd}
+.ic v(xf.xctrl.en_qb)=0 v(xf.xctrl.en_q)={vdd} v(xf.xctrl.off)=0 v(xf.on)={vdd} v(xf.onb)=0
+.ic v(xf.xctrl.auto_qb)={vdd} v(xf.xctrl.auto_q)=0 v(xf.fixed)={vdd} v(xf.adapt)=0
+.ic v(xa.xctrl.present)={vdd} v(xa.xctrl.sense)=0 v(xa.xctrl.hysteresis1)={vdd} v(xa.xctrl.hysteresis2)={vdd}
+.ic v(xa.xctrl.en_qb)=0 v(xa.xctrl.en_q)={vdd} v(xa.xctrl.off)=0 v(xa.on)={vdd} v(xa.onb)=0
+.ic v(xa.xctrl.auto_qb)=0 v(xa.xctrl.auto_q)={vdd} v(xa.fixed)=0 v(xa.adapt)={vdd}
+.ic v(xa.xdl.adaptb)=0 v(xa.xdl.delay)=0 v(xa.xdl.delayb)={vdd} v(xa.xdl.window)=0 v(xa.xdl.windowb)={vdd}
 .nodeset v(xf.xctrl.present)={vdd} v(xf.xctrl.sense)=0 v(xf.xctrl.hysteresis1)={vdd} v(xf.xctrl.hysteresis2)={vdd}
+.nodeset v(xf.xctrl.en_qb)=0 v(xf.xctrl.en_q)={vdd} v(xf.xctrl.off)=0 v(xf.on)={vdd} v(xf.onb)=0
+.nodeset v(xf.xctrl.auto_qb)={vdd} v(xf.xctrl.auto_q)=0 v(xf.fixed)={vdd} v(xf.adapt)=0
 .nodeset v(xa.xctrl.present)={vdd} v(xa.xctrl.sense)=0 v(xa.xctrl.hysteresis1)={vdd} v(xa.xctrl.hysteresis2)={vdd}
+.nodeset v(xa.xctrl.en_qb)=0 v(xa.xctrl.en_q)={vdd} v(xa.xctrl.off)=0 v(xa.on)={vdd} v(xa.onb)=0
+.nodeset v(xa.xctrl.auto_qb)=0 v(xa.xctrl.auto_q)={vdd} v(xa.fixed)=0 v(xa.adapt)={vdd}
+.nodeset v(xa.xdl.adaptb)=0 v(xa.xdl.delay)=0 v(xa.xdl.delayb)={vdd} v(xa.xdl.window)=0 v(xa.xdl.windowb)={vdd}
 
 .control
 save xa.xbias.nr vrep#branch vddf vddlf vdda vddla vddf#branch vddlf#branch vdda#branch vddla#branch

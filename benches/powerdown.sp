@@ -35,13 +35,33 @@ Ipd4 pd4 0 dc 40u
 Xpd4 pd4 iin4 0 photodiode
 Xload4 outp4 outn4 comparator_load
 
-* the vddl detector's nodes, as a first guess of the operating point only: the solver then
-* finds the detector's own levels, which its hysteresis and the leakage-held inner nodes of
-* its hysteresis branch otherwise keep it from finding in some mismatch samples
+* the solver's start (see start_fixed.inc): each control's levels at t = 0 held while the
+* transient's operating point is solved, released at the first time step, and first guesses of
+* a plain operating point
+.ic v(x1.xctrl.present)={vdd} v(x1.xctrl.sense)=0 v(x1.xctrl.hysteresis1)={vdd} v(x1.xctrl.hysteresis2)={vdd}
+.ic v(x1.xctrl.en_qb)={vdd} v(x1.xctrl.en_q)=0 v(x1.xctrl.off)={vdd} v(x1.on)=0 v(x1.onb)={vdd}
+.ic v(x1.xctrl.auto_qb)={vdd} v(x1.xctrl.auto_q)=0 v(x1.fixed)={vdd} v(x1.adapt)=0
+.ic v(x2.xctrl.present)={vdd} v(x2.xctrl.sense)=0 v(x2.xctrl.hysteresis1)={vdd} v(x2.xctrl.hysteresis2)={vdd}
+.ic v(x2.xctrl.en_qb)={vdd} v(x2.xctrl.en_q)=0 v(x2.xctrl.off)={vdd} v(x2.on)=0 v(x2.onb)={vdd}
+.ic v(x2.xctrl.auto_qb)={vdd} v(x2.xctrl.auto_q)=0 v(x2.fixed)={vdd} v(x2.adapt)=0
+.ic v(x3.xctrl.present)={vdd} v(x3.xctrl.sense)=0 v(x3.xctrl.hysteresis1)={vdd} v(x3.xctrl.hysteresis2)={vdd}
+.ic v(x3.xctrl.en_qb)={vdd} v(x3.xctrl.en_q)=0 v(x3.xctrl.off)={vdd} v(x3.on)=0 v(x3.onb)={vdd}
+.ic v(x3.xctrl.auto_qb)={vdd} v(x3.xctrl.auto_q)=0 v(x3.fixed)={vdd} v(x3.adapt)=0
+.ic v(x4.xctrl.present)={vdd} v(x4.xctrl.sense)=0 v(x4.xctrl.hysteresis1)={vdd} v(x4.xctrl.hysteresis2)={vdd}
+.ic v(x4.xctrl.en_qb)=0 v(x4.xctrl.en_q)={vdd} v(x4.xctrl.off)=0 v(x4.on)={vdd} v(x4.onb)=0
+.ic v(x4.xctrl.auto_qb)={vdd} v(x4.xctrl.auto_q)=0 v(x4.fixed)={vdd} v(x4.adapt)=0
 .nodeset v(x1.xctrl.present)={vdd} v(x1.xctrl.sense)=0 v(x1.xctrl.hysteresis1)={vdd} v(x1.xctrl.hysteresis2)={vdd}
+.nodeset v(x1.xctrl.en_qb)={vdd} v(x1.xctrl.en_q)=0 v(x1.xctrl.off)={vdd} v(x1.on)=0 v(x1.onb)={vdd}
+.nodeset v(x1.xctrl.auto_qb)={vdd} v(x1.xctrl.auto_q)=0 v(x1.fixed)={vdd} v(x1.adapt)=0
 .nodeset v(x2.xctrl.present)={vdd} v(x2.xctrl.sense)=0 v(x2.xctrl.hysteresis1)={vdd} v(x2.xctrl.hysteresis2)={vdd}
+.nodeset v(x2.xctrl.en_qb)={vdd} v(x2.xctrl.en_q)=0 v(x2.xctrl.off)={vdd} v(x2.on)=0 v(x2.onb)={vdd}
+.nodeset v(x2.xctrl.auto_qb)={vdd} v(x2.xctrl.auto_q)=0 v(x2.fixed)={vdd} v(x2.adapt)=0
 .nodeset v(x3.xctrl.present)={vdd} v(x3.xctrl.sense)=0 v(x3.xctrl.hysteresis1)={vdd} v(x3.xctrl.hysteresis2)={vdd}
+.nodeset v(x3.xctrl.en_qb)={vdd} v(x3.xctrl.en_q)=0 v(x3.xctrl.off)={vdd} v(x3.on)=0 v(x3.onb)={vdd}
+.nodeset v(x3.xctrl.auto_qb)={vdd} v(x3.xctrl.auto_q)=0 v(x3.fixed)={vdd} v(x3.adapt)=0
 .nodeset v(x4.xctrl.present)={vdd} v(x4.xctrl.sense)=0 v(x4.xctrl.hysteresis1)={vdd} v(x4.xctrl.hysteresis2)={vdd}
+.nodeset v(x4.xctrl.en_qb)=0 v(x4.xctrl.en_q)={vdd} v(x4.xctrl.off)=0 v(x4.on)={vdd} v(x4.onb)=0
+.nodeset v(x4.xctrl.auto_qb)={vdd} v(x4.xctrl.auto_q)=0 v(x4.fixed)={vdd} v(x4.adapt)=0
 
 .control
 save vdd1#branch vdd2#branch vdd3#branch vdd4#branch vddl1#branch vddl2#branch vddl3#branch

@@ -9,10 +9,17 @@ X1 vdd 0 vddl en vddl iin outp outn autia_rx
 Xpd pd iin 0 photodiode
 Xload outp outn comparator_load
 
-* the vddl detector's nodes, as a first guess of the operating point only: the solver then
-* finds the detector's own levels, which its hysteresis and the leakage-held inner nodes of
-* its hysteresis branch otherwise keep it from finding in some mismatch samples
+* the solver's start (see start_fixed.inc): each control's levels at t = 0 held while the
+* transient's operating point is solved, released at the first time step, and first guesses of
+* a plain operating point
+.ic v(x1.xctrl.present)={vdd} v(x1.xctrl.sense)=0 v(x1.xctrl.hysteresis1)={vdd} v(x1.xctrl.hysteresis2)={vdd}
+.ic v(x1.xctrl.en_qb)={vdd} v(x1.xctrl.en_q)=0 v(x1.xctrl.off)={vdd} v(x1.on)=0 v(x1.onb)={vdd}
+.ic v(x1.xctrl.auto_qb)={vdd} v(x1.xctrl.auto_q)=0 v(x1.fixed)={vdd} v(x1.adapt)=0
+.ic v(x1.xdl.adaptb)={vdd} v(x1.xdl.delay)={vdd} v(x1.xdl.delayb)=0 v(x1.xdl.window)=0 v(x1.xdl.windowb)={vdd}
 .nodeset v(x1.xctrl.present)={vdd} v(x1.xctrl.sense)=0 v(x1.xctrl.hysteresis1)={vdd} v(x1.xctrl.hysteresis2)={vdd}
+.nodeset v(x1.xctrl.en_qb)={vdd} v(x1.xctrl.en_q)=0 v(x1.xctrl.off)={vdd} v(x1.on)=0 v(x1.onb)={vdd}
+.nodeset v(x1.xctrl.auto_qb)={vdd} v(x1.xctrl.auto_q)=0 v(x1.fixed)={vdd} v(x1.adapt)=0
+.nodeset v(x1.xdl.adaptb)={vdd} v(x1.xdl.delay)={vdd} v(x1.xdl.delayb)=0 v(x1.xdl.window)=0 v(x1.xdl.windowb)={vdd}
 
 .control
 save outp outn

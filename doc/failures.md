@@ -684,16 +684,25 @@ With the operating point found, the receiver's vddl bench read 5.14 uA at ff_col
 threshold. Fix: a 0.3/8 um PMOS; the control alone still signs off, its trip now 75 to 124 mV
 above the input stages' switching level (`signoff run signoff/autia_ctrl.toml`).
 
-## Operating point still lost in three ff_cold offset samples (autia_ctrl; open)
+## Operating point still lost in ff_cold offset samples (benches/*.sp)
 
 On a clean clone, `.ci/run` lost the operating point of the fixed-mode offset bench in mismatch
 samples 20, 26 and 33 at ff_cold (ngspice: trouble with node x1.xctrl.auto_q), and 173 of the
-first 220 receiver runs needed ngspice's transient fallback. On sample 20's deck the control of
-the first ratioed cut (no enable on en's set path, plain output inverters, a 0.3/2 um detector
-output PMOS) converges by plain Newton, and so does the present control with any one of those
-three changes undone; the present control does not, with or without the detector's nodesets, and
-with ideal resistors in place of the loop's rppd. The control is therefore at the edge of the
-solver's reach, not held by one device: not fixed yet. The 0.3/8 um detector PMOS that tips it
-mended the vddl row at ff_cold (5.14 uA with 0.3/2 um), so undoing it alone trades one row for
-another; the next attempt is to make every control node that an output hangs on strongly driven
-in both states (the detector's sense node is held by 0.2 uA).
+first 220 receiver runs needed ngspice's transient fallback, which took a run from about 15 s to
+40 s or more. First guesses (.nodeset) of the control's logic nodes only moved the failures to
+other samples (7, 13, 16, 17 of the same 50). On those decks every node of the receiver was NaN
+after gmin and source stepping, which had run the detector's nodes out to tens of volts. Cause,
+found by replacing parts of the extracted control in the failing decks: with an ideal control, or
+with the detector alone ideal, every sample converged in the first Newton run; with the
+detector's hysteresis switch removed all converged but three took the fallback; a stronger
+detector output (three inverters) failed in seven of eight. The detector's gains and its
+hysteresis loop around a node held by 0.2 uA are at the edge of what gmin stepping can follow,
+while the circuit itself has one operating point in each state. Fix, in the benches and not in
+the control: the control's logic nodes and the detector's are held at their levels by .ic while
+the transient's operating point is solved, and released at its first time step, where the
+control's own levels are the same (benches/start_fixed.inc and start_adaptive.inc; the mode
+benches hold each instance at its state at t = 0). The eight failing ff_cold samples and four
+failing adaptive samples at tt then converged by plain Newton in 14 to 19 s each; sample 7's
+offset read -3.26171 mV against -3.26168 mV from a plain operating point. The run of 50 ff_cold
+offset samples and 50 tt adaptive offset samples then took no fallback (`signoff sim
+signoff/autia.toml offset --corner ff_cold --samples 50`, and offset_adaptive at tt).
