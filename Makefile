@@ -2,7 +2,7 @@ CONFIG   := signoff/autia.toml
 BENCHES  := link offset model startup thd ac loop zin noise
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # the benches' data: the link's and each mode bench's own
-MODE_DATA := $(patsubst %,benches/prbs7_%.inc,wakeup wakeup_adaptive adaptive_small adaptive_large light_back)
+MODE_DATA := $(patsubst %,benches/prbs7_%.inc,wakeup wakeup_adaptive adaptive_small adaptive_large light_back swing)
 INCLUDES := benches/prbs7.inc $(MODE_DATA)
 
 # PYTHON ENVIRONMENT
@@ -143,6 +143,24 @@ offset-population: deps layout
 build/population/%.log: FORCE
 	mkdir -p build/population
 	-$(subst CORNER,$*,$(POPULATION_RUN)) > $@ 2>&1
+
+# ADAPTIVE SWING SWEEP
+# PRBS7 in adaptive mode at every swing of crossings/autia_swing.toml, at tt and ff_cold, one
+# sign-off run a corner; doc/adaptive_swing.md records every swing's figures, failures too.
+SWING := crossings/autia_swing.toml
+SWING_CORNERS := tt ff_cold
+SWING_RUN = signoff sim $(SWING) swing --corner CORNER -j $(JOBS) --out build/swing/CORNER
+
+.PHONY: adaptive-swing
+
+adaptive-swing: deps $(INCLUDES) layout
+	rm -rf build/swing
+	$(MAKE) $(SWING_CORNERS:%=build/swing/%.log)
+	$(PYTHON) -m autia.swing $(SWING) build/swing doc/adaptive_swing.md "$(SWING_RUN)"
+
+build/swing/%.log: FORCE
+	mkdir -p build/swing
+	-$(subst CORNER,$*,$(SWING_RUN)) > $@ 2>&1
 
 # MODEL RECORDS
 # The model bench fits the model at each corner on the transistors; the records then run the

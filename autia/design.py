@@ -34,6 +34,9 @@ MODE_PATTERNS = {
     "adaptive_small": dict(repeats=2, start=200e-9, low=0.0, high=24e-6, hold=12e-6),
     "adaptive_large": dict(repeats=2, start=200e-9, low=0.0, high=400e-6, hold=200e-6),
     "light_back": dict(repeats=3, start=300e-9, low=0.0, high=40e-6, hold=0.0),
+    # the swing sweep outside CI: a 0 / 1 V pattern that the bench's source scales by its swing,
+    # so that one include serves every swing; the mean is held first, as in the adaptive benches
+    "swing": dict(repeats=2, start=200e-9, low=0.0, high=1.0, hold=0.5, unit=True),
 }
 # en's high windows (on, off) in the wake-up benches; the last ends the record
 WAKE_WINDOWS = {

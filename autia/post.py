@@ -370,6 +370,10 @@ def post_adaptive_large(folder):
     return post_adaptive_named(folder, "adaptive_large")
 
 
+def post_swing(folder):
+    return post_adaptive_named(folder, "swing")
+
+
 def post_light_back(folder):
     _bias(folder)
     plot, settings, bits = _mode_eye(folder, "light_back", "light_back.raw")
@@ -770,6 +774,7 @@ BENCHES = {
     "wakeup_adaptive": post_wakeup_adaptive,
     "adaptive_small": post_adaptive_small,
     "adaptive_large": post_adaptive_large,
+    "swing": post_swing,
     "light_back": post_light_back,
     "acquire": post_acquire,
     "power_adaptive": post_power_adaptive,

@@ -12,12 +12,12 @@ from conftest import ROOT
 UNITS = {"n": 1e-9, "u": 1e-6, "": 1.0}
 
 
-def pwl_of(text):
-    """(time, current) pairs of the include's Ipd source."""
+def pwl_of(text, source="Ipd pd 0"):
+    """(time, value) pairs of the include's source."""
     body = " ".join(
-        line.lstrip("+") for line in text.splitlines() if line.startswith(("Ipd", "+"))
+        line.lstrip("+") for line in text.splitlines() if line.startswith((source, "+"))
     )
-    match = re.fullmatch(r"\s*Ipd pd 0 PWL\((.*)\)\s*", body)
+    match = re.fullmatch(r"\s*" + source + r" PWL\((.*)\)\s*", body)
     assert match, body[:80]
     values = [float(number) * UNITS[unit]
               for number, unit in re.findall(r"([-+0-9.eE]+)([nu]?)", match.group(1))]
@@ -84,8 +84,9 @@ def test_command_output():
     assert result.stdout == prbs.include()
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
 def test_include_in_ngspice(tmp_path):
+    # a missing ngspice fails here rather than skip
+    assert shutil.which("ngspice"), "ngspice not on PATH"
     (tmp_path / "prbs7.inc").write_text(prbs.include())
     (tmp_path / "check.sp").write_text(
         "prbs7 include check\n"
@@ -106,3 +107,15 @@ def test_include_in_ngspice(tmp_path):
     # current leaves pd through the source
     current = -np.interp(centres, table[:, 0], table[:, 1]) / 1e3
     assert np.allclose(current, np.where(bits, design.I_ONE, design.I_ZERO), atol=1e-9)
+
+
+def test_unit_pattern_for_the_swing_sweep():
+    # the swing sweep's data: 0 and 1 V on node data, the mean held before the first bit
+    text = prbs.include(name="swing")
+    assert "Ipd" not in text
+    time, level = pwl_of(text, "Vdata data 0")
+    settings = design.MODE_PATTERNS["swing"]
+    bits = np.array(prbs.mode_pattern("swing"))
+    centres = settings["start"] + (np.arange(bits.size) + 0.5) * design.BIT_PERIOD
+    assert np.allclose(np.interp(centres, time, level), bits.astype(float), rtol=0, atol=1e-12)
+    assert level[0] == pytest.approx(0.5)

@@ -2,6 +2,7 @@ import pytest
 
 from autia import crossings as report
 from autia import population
+from autia import swing
 from autia.runs import RunError
 
 HEAD = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
@@ -100,3 +101,58 @@ def test_population_spread_refuses(tmp_path, lines):
     values.write_text(VALUES + lines)
     with pytest.raises(RunError):
         population.spread(values, ["hot"])
+
+
+# SWING SWEEP
+
+SWING_CONFIG = """
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 3.3
+temp = 27
+
+[[spec]]
+name = "swing_margin"
+figure = "swing.margin_mv"
+min = 10
+at = {swing = ["6u", "12u", "600u"]}
+about = "margin"
+
+[[spec]]
+name = "swing_errors"
+figure = "swing.bit_errors"
+max = 0
+at = {swing = ["6u", "12u", "600u"]}
+about = "errors"
+"""
+
+
+def swing_run(root, lines):
+    folder = root / "tt"
+    (folder / "spec").mkdir(parents=True)
+    (folder / "netlists").mkdir()
+    (folder / "netlists" / "cell.extracted.spice").write_text("")
+    (folder / "spec" / "values.csv").write_text(VALUES + "".join(lines))
+
+
+def test_swing_sweep_counts_range_only_and_finds_smallest(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text(SWING_CONFIG)
+    # 6 uA lies below the range and has errors; 600 uA has no figure, a failure
+    swing_run(tmp_path, ["swing_margin,tt swing=6u,4.0,mV,extracted\n",
+                         "swing_errors,tt swing=6u,3,,extracted\n",
+                         "swing_margin,tt swing=12u,11.5,mV,extracted\n",
+                         "swing_errors,tt swing=12u,0,,extracted\n"])
+    text, failures = swing.markdown(config, tmp_path, "signoff sim")
+    assert failures == 1
+    assert "| tt | tt, typical passives, 3.3 V, 27 C | 6 | 4.0 | 3 | missed |" in text
+    assert "| 600 | no figure | no figure | no figure |" in text
+    # the largest swing has no figure, so no swing counts as clean from there up
+    assert "the largest swing already has errors or no figure" in text
+
+
+def test_swing_smallest_clean():
+    found = {"6u": {"swing_errors": 1}, "12u": {"swing_errors": 0}, "600u": {"swing_errors": 0}}
+    assert swing.smallest_clean(["6u", "12u", "600u"], found) == "12u"
+    assert swing.amps("600u") == pytest.approx(600e-6)

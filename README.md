@@ -362,6 +362,7 @@ Records outside CI:
 | `make crossings` | doc/crossings.md, every crossing's figures against their limits |
 | `make offset-population` | doc/offset_population.md, the offset on 200 other seeds |
 | `make layout-png` | doc/autia_core_layout.png and doc/autia_rx_layout.png |
+| `make adaptive-swing` | doc/adaptive_swing.md, PRBS7 in adaptive mode at swings from 0 to 3 uA up to 0 to 600 uA, at tt and ff_cold, and the smallest swing with 0 errors |
 | `make model-records` | doc/model_records.md and doc/thd_amplitude.csv, long eyes and THD against amplitude on the model |
 | `make datasheet` | doc/datasheet.md and its plots, from the last `make signoff` and the model records |
 
