@@ -31,12 +31,17 @@ Xpd3 pd3 iin3 0 photodiode
 Xload3 outp3 outn3 comparator_load
 .ic v(x3.xbias.ngate)=0 v(x3.xbias.pgate)={vdd}
 
-* the vddl detector's nodes, as a first guess of the operating point only: the solver then
-* finds the detector's own levels, which its hysteresis and the leakage-held inner nodes of
-* its hysteresis branch otherwise keep it from finding in some mismatch samples
-.nodeset v(x1.xctrl.present)={vdd} v(x1.xctrl.sense)=0 v(x1.xctrl.hysteresis1)={vdd} v(x1.xctrl.hysteresis2)={vdd}
-.nodeset v(x2.xctrl.present)={vdd} v(x2.xctrl.sense)=0 v(x2.xctrl.hysteresis1)={vdd} v(x2.xctrl.hysteresis2)={vdd}
+* the solver's start (see start_fixed.inc): the dead start's control held at its levels while the
+* transient's operating point is solved, released at the first time step, and first guesses of a
+* plain operating point; the ramped receivers start from 0 V, where every node is at 0 V. Without
+* the hold the solver lost the operating point and its transient fallback, which ramps the
+* supplies, started the dead receiver's core.
+.ic v(x3.xctrl.present)={vdd} v(x3.xctrl.sense)=0 v(x3.xctrl.hysteresis1)={vdd} v(x3.xctrl.hysteresis2)={vdd}
+.ic v(x3.xctrl.en_qb)=0 v(x3.xctrl.en_q)={vdd} v(x3.xctrl.off)=0 v(x3.on)={vdd} v(x3.onb)=0
+.ic v(x3.xctrl.auto_qb)={vdd} v(x3.xctrl.auto_q)=0 v(x3.fixed)={vdd} v(x3.adapt)=0
 .nodeset v(x3.xctrl.present)={vdd} v(x3.xctrl.sense)=0 v(x3.xctrl.hysteresis1)={vdd} v(x3.xctrl.hysteresis2)={vdd}
+.nodeset v(x3.xctrl.en_qb)=0 v(x3.xctrl.en_q)={vdd} v(x3.xctrl.off)=0 v(x3.on)={vdd} v(x3.onb)=0
+.nodeset v(x3.xctrl.auto_qb)={vdd} v(x3.xctrl.auto_q)=0 v(x3.fixed)={vdd} v(x3.adapt)=0
 
 .control
 save vfast vslow vdead vrep#branch vrst#branch vfast#branch vslow#branch vdead#branch

@@ -9,7 +9,7 @@ autia swing: PRBS7 at 250 Mb/s in adaptive mode at any swing, from the loop's op
 VDD vdd 0 {vdd}
 VDDL vddl 0 {vddl}
 X1 vdd 0 vddl vddl vddl iin outp outn autia_rx
-Bpd pd 0 I={swing}*v(data)
+Gpd pd 0 data 0 {swing}
 Xpd pd iin 0 photodiode
 Xload outp outn comparator_load
 

@@ -20,9 +20,9 @@ Those of V1 to V5 and W1 to W6, G1 to G5 were run with every block extracted, un
 otherwise. M1 to M5 and N1 to N10 concern the modes. Their cells are built and drawn, each
 cell alone is signed off by its own configuration (signoff/autia_ctrl.toml, signoff/autia_dl.toml,
 signoff/autia_core.toml, signoff/autia_bias.toml, signoff/autia_sf.toml), and the receiver's mode
-rows are in signoff/autia.toml at the five corners; the figures quoted for them come from an
-interrupted full run (README, Status of the modes). The vddl rows at ff_cold, the adaptive offset
-and the long runs are listed in signoff/pending.
+rows are in signoff/autia.toml at the five corners; the figures quoted for them come from a
+full run at d03571b (README, Status of the modes). The PRBS15 and 8b10b-like records, the loop's
+fitted floor and ceiling in the model and the mode plots are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -483,14 +483,14 @@ and the long runs are listed in signoff/pending.
      - Medium
      - Run on the receiver at five corners; the loop alone settles within 0.19 mV at every
        corner.
-     - Row adaptive_small_margin: 12.1 mV at ss_cold, 13.0 mV at ff_cold, thin.
+     - Row adaptive_small_margin: 12.3 mV at ss_cold, 13.0 mV at ff_cold, thin.
    * - N8
      - The loop's own offset terms (mirror mismatch, finite gain, clamp leakage) enter the decision
        level.
      - Medium
      - A 400 um2 pair in weak inversion with a strong-inversion load, clamps that draw nothing at
        an operating point.
-     - Row dl_settled_offset; adaptive_offset in signoff/pending.
+     - Row dl_settled_offset; adaptive_offset on the receiver, 1.48 mV at ff_hot.
    * - N9
      - A vddl detector that only gates the outputs leaves a latch in a random state; one whose trip
        is below the write level lets a half-written latch through.

@@ -255,31 +255,38 @@ pattern uses fixed mode.
 The control, the loop and the power-down switches in the bias, the core and the followers are
 built, drawn DRC and LVS clean, and each block is signed off alone by its own configuration on its
 extracted layout. The receiver's mode benches and rows are in signoff/autia.toml and run at the
-five corners on the receiver with all six blocks extracted. Figures from an interrupted `signoff
-run signoff/autia.toml` (extracted, five corners, with the loop's earlier rsil sense chains; the
-rppd chains came after it):
+five corners on the receiver with all six blocks extracted. Figures from a full `signoff run
+signoff/autia.toml` at commit d03571b (extracted, five corners):
 
 | row | limit | worst | where |
 |---|---|---|---|
 | power-down vdd current, dark and lit | 5 uA (1 uA at tt) | 0.31 uA (0.19 at tt) | ff_cold |
 | power-down entry, 2 us after en falls | 5 uA | 0.32 uA | ff_cold |
 | photodiode pin in power-down | 0.1 V | 40.8 mV | ss_hot |
-| vddl absent, rising, dropped | 5 uA | 3.10 uA, while vddl rises | tt |
-| wake-up, fixed | 5 us | 0.62 us | ss_hot |
+| vddl absent, rising, dropped | 5 uA | 2.30 uA, while vddl rises | ff_cold |
+| wake-up, fixed, three times | 5 us | 0.62 us | ss_hot |
 | wake-up, adaptive | 20 us | 0.44 us | ff_hot |
-| adaptive 0 to 24 uA, margin | 10 mV | 12.1 mV | ss_cold |
+| adaptive 0 to 24 uA, margin | 10 mV | 12.3 mV | ss_cold |
 | adaptive 0 to 400 uA, margin | 10 mV | 206 mV | ss_cold |
-| dark fibre | below -2 mV | -9.1 mV | ss_cold |
-| light back after darkness | 10 us | 4.3 ns | tt |
+| dark fibre | below -2 mV | -9.2 mV | ss_cold |
+| light back after darkness | 10 us | 4.3 ns | tt, ff_hot |
+| adaptive offset, mean + 3 sigma, 50 seeds | 3 mV | 1.48 mV | ff_hot |
 | extra power, adaptive | 0.5 mW | 0.097 mW | tt |
 
-On a clean clone the fixed-mode offset bench still lost its operating point in three ff_cold
-mismatch samples, so the locked offset row has no value there and the sign-off fails
-(doc/failures.md). The vddl bench at ff_cold and some adaptive offset samples lost their
-operating point in the interrupted run; the benches now guess the vddl detector's nodes (doc/failures.md), which mended the one
-fixed-mode offset sample that had failed. The 0 to 24 uA margin is thin at ss_cold and ff_cold
-(12.1 and 13.0 mV against 10 mV). The long adaptive runs (PRBS15, 8b10b-like patterns, the swing
-sweep) are not built; they stand in signoff/pending.
+The 0 to 24 uA margin is thin at ss_cold and ff_cold (12.3 and 13.0 mV against 10 mV), and so is
+the margin of the light-back bench's last pattern at ss_cold (10.3 mV; its row is the time to the
+first right bit). The swing sweep (`make adaptive-swing`, doc/adaptive_swing.md, extracted) runs
+PRBS7 in adaptive mode from 0 to 3 uA up to 0 to 600 uA at tt and ff_cold: 0 errors from 0 to
+9 uA up at both, but at 0 to 12 uA, the low end of the range, the margin is 7.5 mV at tt and
+3.4 mV at ff_cold, below 10 mV (doc/failures.md). The PRBS15 and 8b10b-like
+records in adaptive mode are not built; they stand in signoff/pending with the model's loop
+floor and ceiling and the datasheet's mode plots.
+
+CI time: the full `make check` takes well over the 30 minutes aimed at, most of it in the
+receiver's configuration, whose rows ran 6100 s on 8 cores of a machine that other runs shared:
+the five corners of the mode benches (wake-up alone 20 to 30 minutes of one core a corner), the
+550 mismatch runs of the two offset rows and the faults' reruns weigh most (signoff/pending,
+ci_time).
 
 ## Model
 

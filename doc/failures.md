@@ -706,3 +706,26 @@ failing adaptive samples at tt then converged by plain Newton in 14 to 19 s each
 offset read -3.26171 mV against -3.26168 mV from a plain operating point. The run of 50 ff_cold
 offset samples and 50 tt adaptive offset samples then took no fallback (`signoff sim
 signoff/autia.toml offset --corner ff_cold --samples 50`, and offset_adaptive at tt).
+
+## Dead start not dead at the release (benches/startup.sp)
+
+The full run of the receiver's configuration at d03571b gave the start-up bench no figure at any
+corner: "core current 10.01 uA at the release, not dead" (12.4 uA at ss_cold). The .ic that holds
+the dead receiver's core gates off holds only while the operating point is solved by Newton;
+the bench's operating point failed gmin and source stepping, and ngspice's transient fallback,
+which ramps the supplies from 0 V, started the core before the release. Cause: the same control
+nodes as in the offset samples, here with no hold. Fix: the dead receiver's control is held at
+its levels like every other bench's (the ramped receivers start at 0 V and need none); the
+operating point then converges by plain Newton at tt, ff_cold and ss_cold, with the core at
+1e-12 A or less at the release and started within 2 us.
+
+## Adaptive margin below 10 mV at 0 to 12 uA (autia_dl; open)
+
+The swing sweep (`make adaptive-swing`, doc/adaptive_swing.md) decides 0 to 12 uA PRBS7 without
+errors at tt and ff_cold, but with 7.5 and 3.4 mV of margin against the 10 mV of the adaptive
+rows, which hold it at 0 to 24 uA (12.3 mV at ss_cold). Cause: the margin is half the swing
+times the transimpedance less ISI, the loop's droop and the sense pair's offset; half of 12 uA
+on the 1.05 kOhm differential transimpedance of ss_cold (60.4 dBOhm, the least of the corners)
+is 6.3 mV before any loss, so 10 mV is out of reach at 0 to 12 uA there whatever the loop does
+(ss_cold was not swept). Not fixed: the range's low end
+stands in signoff/pending (adaptive_long_runs).
