@@ -729,3 +729,13 @@ on the 1.05 kOhm differential transimpedance of ss_cold (60.4 dBOhm, the least o
 is 6.3 mV before any loss, so 10 mV is out of reach at 0 to 12 uA there whatever the loop does
 (ss_cold was not swept). Not fixed: the range's low end
 stands in signoff/pending (adaptive_long_runs).
+
+## Fault dl_sense_swap not caught (tests/faults/dl_sense_swap.patch; open)
+
+With the loop's sense inputs swapped, the receiver's adaptive_small bench still decided every bit
+at the five corners (margin 9.0 to 13.1 mV, 0 errors; full run at d03571b, faults stage), so the
+fault, listed to fail adaptive_small_errors, is not caught. Cause: the bench starts from the
+operating point at the pattern's mean, which is an equilibrium of the loop whatever its sign,
+and its 1.23 us of data is short against the loop's 1.4 to 3.6 us time constant, so the swapped
+loop has no time to run away. Not fixed: the fault stands in signoff/pending until a row starts
+the loop away from the mean (an acquisition from darkness on the receiver).
