@@ -282,11 +282,10 @@ PRBS7 in adaptive mode from 0 to 3 uA up to 0 to 600 uA at tt and ff_cold: 0 err
 records in adaptive mode are not built; they stand in signoff/pending with the model's loop
 floor and ceiling and the datasheet's mode plots.
 
-CI time: the full `make check` takes well over the 30 minutes aimed at, most of it in the
-receiver's configuration, whose rows ran 6100 s on 8 cores of a machine that other runs shared:
-the five corners of the mode benches (wake-up alone 20 to 30 minutes of one core a corner), the
-550 mismatch runs of the two offset rows and the faults' reruns weigh most (signoff/pending,
-ci_time).
+CI time: `.ci/run` took 95 minutes on 8 cores on a clean clone at ebb4466, well over the 30
+minutes aimed at; the receiver's configuration took 5226 s of it, mostly the five corners of the
+mode benches (wake-up alone 20 to 30 minutes of one core a corner), the 550 mismatch runs of the
+two offset rows and the faults' reruns (signoff/pending, ci_time).
 
 ## Model
 
