@@ -21,13 +21,18 @@ def figures(path, corners):
     if not Path(path).exists():
         return {}
     found = {}
+    values = read_values(path, corners)
     for row in (MARGIN, ERRORS):
-        for value in read_values(path, corners).get(row, []):
+        for value in values.get(row, []):
             at = dict(value.at)
             if "swing" not in at:
                 raise RunError(f"{path}: a {row} figure has no swing")
             found.setdefault(at["swing"], {})[row] = value.value
     return found
+
+
+def shown(value, spec):
+    return "no figure" if value is None else format(value, spec)
 
 
 def smallest_clean(swings, found):
@@ -79,9 +84,8 @@ def markdown(config_path, run_root, command):
                 status = "missed"
             # the range's own swings count; those below it only look for the smallest
             failures += status != "met" and amps(swing) >= RANGE_LOW
-            text = lambda x, f: "no figure" if x is None else format(x, f)
             lines.append(f"| {corner['name']} | {corner_text(corner)} | {amps(swing) * 1e6:g} "
-                         f"| {text(margin, '.1f')} | {text(errors, '.0f')} | {status} |")
+                         f"| {shown(margin, '.1f')} | {shown(errors, '.0f')} | {status} |")
         clean = smallest_clean(swings, found)
         where = netlists(folder / "netlists") if found else "no run"
         summary.append(f"- {corner['name']}: " + (

@@ -36,12 +36,17 @@ about = "offset, |mean| + 3 sigma"
 """
 
 
-def run(root, corner, rows):
+def run_folder(root, corner, netlist, name, text):
+    """A corner's run as a sign-off leaves it: one netlist and one file under spec/."""
     folder = root / corner
     (folder / "spec").mkdir(parents=True)
     (folder / "netlists").mkdir()
-    (folder / "netlists" / "cell.schematic.spice").write_text("")
-    (folder / "spec" / "table.md").write_text(HEAD + "".join(rows))
+    (folder / "netlists" / netlist).write_text("")
+    (folder / "spec" / name).write_text(text)
+
+
+def run(root, corner, rows):
+    run_folder(root, corner, "cell.schematic.spice", "table.md", HEAD + "".join(rows))
 
 
 def test_verdicts_read_escaped_bar(tmp_path):
@@ -129,11 +134,7 @@ about = "errors"
 
 
 def swing_run(root, lines):
-    folder = root / "tt"
-    (folder / "spec").mkdir(parents=True)
-    (folder / "netlists").mkdir()
-    (folder / "netlists" / "cell.extracted.spice").write_text("")
-    (folder / "spec" / "values.csv").write_text(VALUES + "".join(lines))
+    run_folder(root, "tt", "cell.extracted.spice", "values.csv", VALUES + "".join(lines))
 
 
 def test_swing_sweep_counts_range_only_and_finds_smallest(tmp_path):
